@@ -1,0 +1,39 @@
+kearam access bench: clock to last output over six cycles
+* ==============================================================================
+* access.sp
+* Read access of the whole macro with every output toggling
+* ==============================================================================
+* Words 15 and 14 hold 0x5555 and 0xaaaa, so every output toggles on each of
+* the last three reads. All 256 cells are storage cells, and every other
+* word holds 0, the worst bitline leakage for a read of 1.
+
+.include ip/levels/kearam.sp
+.include ip/levels/kearam_array.sp
+.include ip/levels/kearam_row_decoder.sp
+.include ip/levels/kearam_replica_column.sp
+.include ip/levels/kearam_column_periphery.sp
+.include build/ctrl/kearam_ctrl.sp
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vvdd    vdd    0 {vdd}
+vvdda   vdda   0 {vdd}
+vvddc   vddc   0 {vdd}
+vvbench vbench 0 {vdd}
+vvss    vss    0 0
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+xdut clk rst_n ce we addr0 addr1 addr2 addr3
++    din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++    dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++    vdda vddc vdd vss kearam
+
+.include benches/stimulus/access.inc
+
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.tran 0.2n 76n
+.end

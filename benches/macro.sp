@@ -1,0 +1,39 @@
+kearam macro bench: checkerboard and inverse over 16 words at 100 MHz
+* ==============================================================================
+* macro.sp
+* Whole-macro write and read of the checkerboard and its inverse
+* ==============================================================================
+* The critical row and column are storage cells and the rest hold loads. The
+* controller runs as the kit's cell netlists. Errors are counted on the
+* critical row and column only, since the other bits read hold loads.
+
+.include ip/levels/kearam_critical.sp
+.include ip/levels/kearam_array_critical.sp
+.include ip/levels/kearam_row_decoder.sp
+.include ip/levels/kearam_replica_column.sp
+.include ip/levels/kearam_column_periphery.sp
+.include build/ctrl/kearam_ctrl.sp
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vvdd    vdd    0 {vdd}
+vvdda   vdda   0 {vdd}
+vvddc   vddc   0 {vdd}
+vvbench vbench 0 {vdd}
+vvss    vss    0 0
+
+* ------------------------------------------------------------------------------
+* Macro
+* ------------------------------------------------------------------------------
+xdut clk rst_n ce we addr0 addr1 addr2 addr3
++    din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
++    dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
++    vdda vddc vdd vss kearam_critical
+
+.include benches/stimulus/macro.inc
+
+.save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.tran 0.5n 676n
+.end

@@ -1,0 +1,144 @@
+kearam readpath bench: read margin and sense offset of the critical column
+* ==============================================================================
+* readpath.sp
+* Read margin against the replica-timed reference, sense offset included
+* ==============================================================================
+* All 16 columns' periphery on full-size read bitlines and the padded
+* reference, fired by the replica column. The critical column holds 0 in
+* row 15 and 1 in row 14; rows 0 to 13 are idle hold loads, lumped a column,
+* whose q on vss gives the worst read-1 leakage. The other
+* columns read the checkerboard of row 15. Reads come every 3 ns: row 15
+* (read 0), row 14 (read 1), then row 14 again while a current drawn from
+* rbl15 rises by one step a read. That staircase moves rbl15 less ref at
+* sense enable down through the amplifier's decision point, which gives its
+* offset in this mismatch sample. readpath_margin.py turns the written
+* waveforms into the margins.
+
+.param step=1.5u
+
+.include ip/levels/kearam_array_readpath.sp
+.include ip/levels/kearam_replica_column.sp
+.include ip/levels/kearam_column_periphery.sp
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vvdd    vdd    0 {vdd}
+vvbench vbench 0 {vdd}
+vvss    vss    0 0
+
+* ------------------------------------------------------------------------------
+* Array: rows 14 and 15, rows 0 to 13 idle and lumped
+* ------------------------------------------------------------------------------
+xarr  rwl14 rwl15
++     rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
++     wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++     vdd vss kearam_array_readpath
+
+* ------------------------------------------------------------------------------
+* Column periphery
+* ------------------------------------------------------------------------------
+xcol0   vss wde pre_n sae rst_n rbl0 wbl0 ref dout0 vdd vss kearam_column_periphery
+xcol1   vss wde pre_n sae rst_n rbl1 wbl1 ref dout1 vdd vss kearam_column_periphery
+xcol2   vss wde pre_n sae rst_n rbl2 wbl2 ref dout2 vdd vss kearam_column_periphery
+xcol3   vss wde pre_n sae rst_n rbl3 wbl3 ref dout3 vdd vss kearam_column_periphery
+xcol4   vss wde pre_n sae rst_n rbl4 wbl4 ref dout4 vdd vss kearam_column_periphery
+xcol5   vss wde pre_n sae rst_n rbl5 wbl5 ref dout5 vdd vss kearam_column_periphery
+xcol6   vss wde pre_n sae rst_n rbl6 wbl6 ref dout6 vdd vss kearam_column_periphery
+xcol7   vss wde pre_n sae rst_n rbl7 wbl7 ref dout7 vdd vss kearam_column_periphery
+xcol8   vss wde pre_n sae rst_n rbl8 wbl8 ref dout8 vdd vss kearam_column_periphery
+xcol9   vss wde pre_n sae rst_n rbl9 wbl9 ref dout9 vdd vss kearam_column_periphery
+xcol10  vss wde pre_n sae rst_n rbl10 wbl10 ref dout10 vdd vss kearam_column_periphery
+xcol11  vss wde pre_n sae rst_n rbl11 wbl11 ref dout11 vdd vss kearam_column_periphery
+xcol12  vss wde pre_n sae rst_n rbl12 wbl12 ref dout12 vdd vss kearam_column_periphery
+xcol13  vss wde pre_n sae rst_n rbl13 wbl13 ref dout13 vdd vss kearam_column_periphery
+xcol14  vss wde pre_n sae rst_n rbl14 wbl14 ref dout14 vdd vss kearam_column_periphery
+xcol15  vss wde pre_n sae rst_n rbl15 wbl15 ref dout15 vdd vss kearam_column_periphery
+cwdout0   dout0 vss 10f
+cwdout1   dout1 vss 10f
+cwdout2   dout2 vss 10f
+cwdout3   dout3 vss 10f
+cwdout4   dout4 vss 10f
+cwdout5   dout5 vss 10f
+cwdout6   dout6 vss 10f
+cwdout7   dout7 vss 10f
+cwdout8   dout8 vss 10f
+cwdout9   dout9 vss 10f
+cwdout10  dout10 vss 10f
+cwdout11  dout11 vss 10f
+cwdout12  dout12 vss 10f
+cwdout13  dout13 vss 10f
+cwdout14  dout14 vss 10f
+cwdout15  dout15 vss 10f
+
+* ------------------------------------------------------------------------------
+* Replica column, bitline control, wordline drivers
+* ------------------------------------------------------------------------------
+xrep  rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss kearam_replica_column
+xblc  rd_en rwlr vss vss pre_n wde vdd vss kearam_bitline_control
+xhdr  vdd vdd rd_en vss vddwl vdd vss kearam_wl_header
+xend  rd_en rd_en_d vdd vss kearam_enable_delay
+xn15  sel15 vdd rd_en_d rsel15 vdd vss kearam_row_nand3
+xi15  rsel15 rwl15 vddwl vss kearam_wl_inverter
+xn14  sel14 vdd rd_en_d rsel14 vdd vss kearam_row_nand3
+xi14  rsel14 rwl14 vddwl vss kearam_wl_inverter
+
+* ------------------------------------------------------------------------------
+* Controller outputs through kit buffers
+* ------------------------------------------------------------------------------
+vrd_s    rd_s    0 pwl(0 0 2.0n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 5.0n 0 5.1n {vdd} 6.2n {vdd} 6.3n 0 8.0n 0 8.1n {vdd} 9.2n {vdd} 9.3n 0 11.0n 0 11.1n {vdd} 12.2n {vdd} 12.3n 0 14.0n 0 14.1n {vdd} 15.2n {vdd} 15.3n 0 17.0n 0 17.1n {vdd} 18.2n {vdd} 18.3n 0 20.0n 0 20.1n {vdd} 21.2n {vdd} 21.3n 0 23.0n 0 23.1n {vdd} 24.2n {vdd} 24.3n 0 26.0n 0 26.1n {vdd} 27.2n {vdd} 27.3n 0 29.0n 0 29.1n {vdd} 30.2n {vdd} 30.3n 0 32.0n 0 32.1n {vdd} 33.2n {vdd} 33.3n 0 35.0n 0 35.1n {vdd} 36.2n {vdd} 36.3n 0)
+vsel15_s sel15_s 0 pwl(0 {vdd} 4.5n {vdd} 4.6n 0)
+vsel14_s sel14_s 0 pwl(0 0 4.5n 0 4.6n {vdd})
+vrst_s   rst_s   0 pwl(0 0 1n 0 1.1n {vdd})
+xbrd     rd_en   rd_s    vbench vss sg13g2_buf_2
+xbs15    sel15   sel15_s vbench vss sg13g2_buf_2
+xbs14    sel14   sel14_s vbench vss sg13g2_buf_2
+xbrst    rst_n   rst_s   vbench vss sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Staircase draw on rbl15, stepped between reads
+* ------------------------------------------------------------------------------
+istair   rbl15   vss     pwl(0 0 6.5n {0*step} 6.6n {1*step} 9.5n {1*step} 9.6n {2*step} 12.5n {2*step} 12.6n {3*step} 15.5n {3*step} 15.6n {4*step} 18.5n {4*step} 18.6n {5*step} 21.5n {5*step} 21.6n {6*step} 24.5n {6*step} 24.6n {7*step} 27.5n {7*step} 27.6n {8*step} 30.5n {8*step} 30.6n {9*step} 33.5n {9*step} 33.6n {10*step})
+
+* ------------------------------------------------------------------------------
+* Stored values
+* ------------------------------------------------------------------------------
+.ic v(xarr.xr14c15.q)={vdd} v(xarr.xr14c15.a)={vdd} v(xarr.xr14c15.b)={vdd} v(xarr.xr14c15.qb1)=0 v(xarr.xr14c15.qb2)=0
+.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.a)=0 v(xarr.xr15c15.b)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd}
+.ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.a)={vdd} v(xarr.xr15c0.b)={vdd} v(xarr.xr15c0.qb1)=0 v(xarr.xr15c0.qb2)=0
+.ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.a)=0 v(xarr.xr15c1.b)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd}
+.ic v(xarr.xr15c2.q)={vdd} v(xarr.xr15c2.a)={vdd} v(xarr.xr15c2.b)={vdd} v(xarr.xr15c2.qb1)=0 v(xarr.xr15c2.qb2)=0
+.ic v(xarr.xr15c3.q)=0 v(xarr.xr15c3.a)=0 v(xarr.xr15c3.b)=0 v(xarr.xr15c3.qb1)={vdd} v(xarr.xr15c3.qb2)={vdd}
+.ic v(xarr.xr15c4.q)={vdd} v(xarr.xr15c4.a)={vdd} v(xarr.xr15c4.b)={vdd} v(xarr.xr15c4.qb1)=0 v(xarr.xr15c4.qb2)=0
+.ic v(xarr.xr15c5.q)=0 v(xarr.xr15c5.a)=0 v(xarr.xr15c5.b)=0 v(xarr.xr15c5.qb1)={vdd} v(xarr.xr15c5.qb2)={vdd}
+.ic v(xarr.xr15c6.q)={vdd} v(xarr.xr15c6.a)={vdd} v(xarr.xr15c6.b)={vdd} v(xarr.xr15c6.qb1)=0 v(xarr.xr15c6.qb2)=0
+.ic v(xarr.xr15c7.q)=0 v(xarr.xr15c7.a)=0 v(xarr.xr15c7.b)=0 v(xarr.xr15c7.qb1)={vdd} v(xarr.xr15c7.qb2)={vdd}
+.ic v(xarr.xr15c8.q)={vdd} v(xarr.xr15c8.a)={vdd} v(xarr.xr15c8.b)={vdd} v(xarr.xr15c8.qb1)=0 v(xarr.xr15c8.qb2)=0
+.ic v(xarr.xr15c9.q)=0 v(xarr.xr15c9.a)=0 v(xarr.xr15c9.b)=0 v(xarr.xr15c9.qb1)={vdd} v(xarr.xr15c9.qb2)={vdd}
+.ic v(xarr.xr15c10.q)={vdd} v(xarr.xr15c10.a)={vdd} v(xarr.xr15c10.b)={vdd} v(xarr.xr15c10.qb1)=0 v(xarr.xr15c10.qb2)=0
+.ic v(xarr.xr15c11.q)=0 v(xarr.xr15c11.a)=0 v(xarr.xr15c11.b)=0 v(xarr.xr15c11.qb1)={vdd} v(xarr.xr15c11.qb2)={vdd}
+.ic v(xarr.xr15c12.q)={vdd} v(xarr.xr15c12.a)={vdd} v(xarr.xr15c12.b)={vdd} v(xarr.xr15c12.qb1)=0 v(xarr.xr15c12.qb2)=0
+.ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.a)=0 v(xarr.xr15c13.b)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd}
+.ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.a)={vdd} v(xarr.xr15c14.b)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0
+
+.save v(vdd) v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n)
+
+.control
+tran 0.1n 38n
+meas tran supply find v(vdd) at=1n
+echo "vdd $&supply" > readpath.plan
+echo "read 0" >> readpath.plan
+echo "read 1" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+echo "stair" >> readpath.plan
+wrdata readpath.dat v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n)
+.endc
+.end

@@ -1,0 +1,134 @@
+* ==============================================================================
+* energy.inc
+* One write and one 16-bit read
+* ==============================================================================
+* Written by scripts/gen_stimulus.py; edit the script, not this file.
+* Cycles of 10 ns, first rising edge at 5 ns, run ends at 46 ns.
+* 0:I 1:W15 2:R15 3:I
+
+* ------------------------------------------------------------------------------
+* Pin sources, edges of 0.1 ns
+* ------------------------------------------------------------------------------
+vclk_s clk_s 0 pulse(0 {vdd} 4.950n 0.1n 0.1n 4.900n 10.0n 4)
+vrst_n_s rst_n_s 0 pwl(0.000n 0 2.000n 0 2.100n {vdd})
+vce_s ce_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
+vwe_s we_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vaddr0_s addr0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
+vaddr1_s addr1_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
+vaddr2_s addr2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
+vaddr3_s addr3_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
+vdin0_s din0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin1_s din1_s 0 pwl(0.000n 0)
+vdin2_s din2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin3_s din3_s 0 pwl(0.000n 0)
+vdin4_s din4_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin5_s din5_s 0 pwl(0.000n 0)
+vdin6_s din6_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin7_s din7_s 0 pwl(0.000n 0)
+vdin8_s din8_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin9_s din9_s 0 pwl(0.000n 0)
+vdin10_s din10_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin11_s din11_s 0 pwl(0.000n 0)
+vdin12_s din12_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin13_s din13_s 0 pwl(0.000n 0)
+vdin14_s din14_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
+vdin15_s din15_s 0 pwl(0.000n 0)
+
+* ------------------------------------------------------------------------------
+* Processor-side buffers
+* ------------------------------------------------------------------------------
+xbclk      clk      clk_s      vbench vss sg13g2_buf_2
+xbrst_n    rst_n    rst_n_s    vbench vss sg13g2_buf_2
+xbce       ce       ce_s       vbench vss sg13g2_buf_2
+xbwe       we       we_s       vbench vss sg13g2_buf_2
+xbaddr0    addr0    addr0_s    vbench vss sg13g2_buf_2
+xbaddr1    addr1    addr1_s    vbench vss sg13g2_buf_2
+xbaddr2    addr2    addr2_s    vbench vss sg13g2_buf_2
+xbaddr3    addr3    addr3_s    vbench vss sg13g2_buf_2
+xbdin0     din0     din0_s     vbench vss sg13g2_buf_2
+xbdin1     din1     din1_s     vbench vss sg13g2_buf_2
+xbdin2     din2     din2_s     vbench vss sg13g2_buf_2
+xbdin3     din3     din3_s     vbench vss sg13g2_buf_2
+xbdin4     din4     din4_s     vbench vss sg13g2_buf_2
+xbdin5     din5     din5_s     vbench vss sg13g2_buf_2
+xbdin6     din6     din6_s     vbench vss sg13g2_buf_2
+xbdin7     din7     din7_s     vbench vss sg13g2_buf_2
+xbdin8     din8     din8_s     vbench vss sg13g2_buf_2
+xbdin9     din9     din9_s     vbench vss sg13g2_buf_2
+xbdin10    din10    din10_s    vbench vss sg13g2_buf_2
+xbdin11    din11    din11_s    vbench vss sg13g2_buf_2
+xbdin12    din12    din12_s    vbench vss sg13g2_buf_2
+xbdin13    din13    din13_s    vbench vss sg13g2_buf_2
+xbdin14    din14    din14_s    vbench vss sg13g2_buf_2
+xbdin15    din15    din15_s    vbench vss sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Output loads: one flop D pin and 10 fF each
+* ------------------------------------------------------------------------------
+xld0    ldq0 ldqn0 clk dout0 rst_n vbench vss sg13g2_dfrbp_1
+cwdout0   dout0 vss 10f
+xld1    ldq1 ldqn1 clk dout1 rst_n vbench vss sg13g2_dfrbp_1
+cwdout1   dout1 vss 10f
+xld2    ldq2 ldqn2 clk dout2 rst_n vbench vss sg13g2_dfrbp_1
+cwdout2   dout2 vss 10f
+xld3    ldq3 ldqn3 clk dout3 rst_n vbench vss sg13g2_dfrbp_1
+cwdout3   dout3 vss 10f
+xld4    ldq4 ldqn4 clk dout4 rst_n vbench vss sg13g2_dfrbp_1
+cwdout4   dout4 vss 10f
+xld5    ldq5 ldqn5 clk dout5 rst_n vbench vss sg13g2_dfrbp_1
+cwdout5   dout5 vss 10f
+xld6    ldq6 ldqn6 clk dout6 rst_n vbench vss sg13g2_dfrbp_1
+cwdout6   dout6 vss 10f
+xld7    ldq7 ldqn7 clk dout7 rst_n vbench vss sg13g2_dfrbp_1
+cwdout7   dout7 vss 10f
+xld8    ldq8 ldqn8 clk dout8 rst_n vbench vss sg13g2_dfrbp_1
+cwdout8   dout8 vss 10f
+xld9    ldq9 ldqn9 clk dout9 rst_n vbench vss sg13g2_dfrbp_1
+cwdout9   dout9 vss 10f
+xld10   ldq10 ldqn10 clk dout10 rst_n vbench vss sg13g2_dfrbp_1
+cwdout10  dout10 vss 10f
+xld11   ldq11 ldqn11 clk dout11 rst_n vbench vss sg13g2_dfrbp_1
+cwdout11  dout11 vss 10f
+xld12   ldq12 ldqn12 clk dout12 rst_n vbench vss sg13g2_dfrbp_1
+cwdout12  dout12 vss 10f
+xld13   ldq13 ldqn13 clk dout13 rst_n vbench vss sg13g2_dfrbp_1
+cwdout13  dout13 vss 10f
+xld14   ldq14 ldqn14 clk dout14 rst_n vbench vss sg13g2_dfrbp_1
+cwdout14  dout14 vss 10f
+xld15   ldq15 ldqn15 clk dout15 rst_n vbench vss sg13g2_dfrbp_1
+cwdout15  dout15 vss 10f
+
+* ------------------------------------------------------------------------------
+* Initial state: every storage cell holds 0
+* ------------------------------------------------------------------------------
+.ic v(xdut.xarr.xr0c15.q)=0 v(xdut.xarr.xr0c15.a)=0 v(xdut.xarr.xr0c15.b)=0 v(xdut.xarr.xr0c15.qb1)={vdd} v(xdut.xarr.xr0c15.qb2)={vdd}
+.ic v(xdut.xarr.xr1c15.q)=0 v(xdut.xarr.xr1c15.a)=0 v(xdut.xarr.xr1c15.b)=0 v(xdut.xarr.xr1c15.qb1)={vdd} v(xdut.xarr.xr1c15.qb2)={vdd}
+.ic v(xdut.xarr.xr2c15.q)=0 v(xdut.xarr.xr2c15.a)=0 v(xdut.xarr.xr2c15.b)=0 v(xdut.xarr.xr2c15.qb1)={vdd} v(xdut.xarr.xr2c15.qb2)={vdd}
+.ic v(xdut.xarr.xr3c15.q)=0 v(xdut.xarr.xr3c15.a)=0 v(xdut.xarr.xr3c15.b)=0 v(xdut.xarr.xr3c15.qb1)={vdd} v(xdut.xarr.xr3c15.qb2)={vdd}
+.ic v(xdut.xarr.xr4c15.q)=0 v(xdut.xarr.xr4c15.a)=0 v(xdut.xarr.xr4c15.b)=0 v(xdut.xarr.xr4c15.qb1)={vdd} v(xdut.xarr.xr4c15.qb2)={vdd}
+.ic v(xdut.xarr.xr5c15.q)=0 v(xdut.xarr.xr5c15.a)=0 v(xdut.xarr.xr5c15.b)=0 v(xdut.xarr.xr5c15.qb1)={vdd} v(xdut.xarr.xr5c15.qb2)={vdd}
+.ic v(xdut.xarr.xr6c15.q)=0 v(xdut.xarr.xr6c15.a)=0 v(xdut.xarr.xr6c15.b)=0 v(xdut.xarr.xr6c15.qb1)={vdd} v(xdut.xarr.xr6c15.qb2)={vdd}
+.ic v(xdut.xarr.xr7c15.q)=0 v(xdut.xarr.xr7c15.a)=0 v(xdut.xarr.xr7c15.b)=0 v(xdut.xarr.xr7c15.qb1)={vdd} v(xdut.xarr.xr7c15.qb2)={vdd}
+.ic v(xdut.xarr.xr8c15.q)=0 v(xdut.xarr.xr8c15.a)=0 v(xdut.xarr.xr8c15.b)=0 v(xdut.xarr.xr8c15.qb1)={vdd} v(xdut.xarr.xr8c15.qb2)={vdd}
+.ic v(xdut.xarr.xr9c15.q)=0 v(xdut.xarr.xr9c15.a)=0 v(xdut.xarr.xr9c15.b)=0 v(xdut.xarr.xr9c15.qb1)={vdd} v(xdut.xarr.xr9c15.qb2)={vdd}
+.ic v(xdut.xarr.xr10c15.q)=0 v(xdut.xarr.xr10c15.a)=0 v(xdut.xarr.xr10c15.b)=0 v(xdut.xarr.xr10c15.qb1)={vdd} v(xdut.xarr.xr10c15.qb2)={vdd}
+.ic v(xdut.xarr.xr11c15.q)=0 v(xdut.xarr.xr11c15.a)=0 v(xdut.xarr.xr11c15.b)=0 v(xdut.xarr.xr11c15.qb1)={vdd} v(xdut.xarr.xr11c15.qb2)={vdd}
+.ic v(xdut.xarr.xr12c15.q)=0 v(xdut.xarr.xr12c15.a)=0 v(xdut.xarr.xr12c15.b)=0 v(xdut.xarr.xr12c15.qb1)={vdd} v(xdut.xarr.xr12c15.qb2)={vdd}
+.ic v(xdut.xarr.xr13c15.q)=0 v(xdut.xarr.xr13c15.a)=0 v(xdut.xarr.xr13c15.b)=0 v(xdut.xarr.xr13c15.qb1)={vdd} v(xdut.xarr.xr13c15.qb2)={vdd}
+.ic v(xdut.xarr.xr14c15.q)=0 v(xdut.xarr.xr14c15.a)=0 v(xdut.xarr.xr14c15.b)=0 v(xdut.xarr.xr14c15.qb1)={vdd} v(xdut.xarr.xr14c15.qb2)={vdd}
+.ic v(xdut.xarr.xr15c0.q)=0 v(xdut.xarr.xr15c0.a)=0 v(xdut.xarr.xr15c0.b)=0 v(xdut.xarr.xr15c0.qb1)={vdd} v(xdut.xarr.xr15c0.qb2)={vdd}
+.ic v(xdut.xarr.xr15c1.q)=0 v(xdut.xarr.xr15c1.a)=0 v(xdut.xarr.xr15c1.b)=0 v(xdut.xarr.xr15c1.qb1)={vdd} v(xdut.xarr.xr15c1.qb2)={vdd}
+.ic v(xdut.xarr.xr15c2.q)=0 v(xdut.xarr.xr15c2.a)=0 v(xdut.xarr.xr15c2.b)=0 v(xdut.xarr.xr15c2.qb1)={vdd} v(xdut.xarr.xr15c2.qb2)={vdd}
+.ic v(xdut.xarr.xr15c3.q)=0 v(xdut.xarr.xr15c3.a)=0 v(xdut.xarr.xr15c3.b)=0 v(xdut.xarr.xr15c3.qb1)={vdd} v(xdut.xarr.xr15c3.qb2)={vdd}
+.ic v(xdut.xarr.xr15c4.q)=0 v(xdut.xarr.xr15c4.a)=0 v(xdut.xarr.xr15c4.b)=0 v(xdut.xarr.xr15c4.qb1)={vdd} v(xdut.xarr.xr15c4.qb2)={vdd}
+.ic v(xdut.xarr.xr15c5.q)=0 v(xdut.xarr.xr15c5.a)=0 v(xdut.xarr.xr15c5.b)=0 v(xdut.xarr.xr15c5.qb1)={vdd} v(xdut.xarr.xr15c5.qb2)={vdd}
+.ic v(xdut.xarr.xr15c6.q)=0 v(xdut.xarr.xr15c6.a)=0 v(xdut.xarr.xr15c6.b)=0 v(xdut.xarr.xr15c6.qb1)={vdd} v(xdut.xarr.xr15c6.qb2)={vdd}
+.ic v(xdut.xarr.xr15c7.q)=0 v(xdut.xarr.xr15c7.a)=0 v(xdut.xarr.xr15c7.b)=0 v(xdut.xarr.xr15c7.qb1)={vdd} v(xdut.xarr.xr15c7.qb2)={vdd}
+.ic v(xdut.xarr.xr15c8.q)=0 v(xdut.xarr.xr15c8.a)=0 v(xdut.xarr.xr15c8.b)=0 v(xdut.xarr.xr15c8.qb1)={vdd} v(xdut.xarr.xr15c8.qb2)={vdd}
+.ic v(xdut.xarr.xr15c9.q)=0 v(xdut.xarr.xr15c9.a)=0 v(xdut.xarr.xr15c9.b)=0 v(xdut.xarr.xr15c9.qb1)={vdd} v(xdut.xarr.xr15c9.qb2)={vdd}
+.ic v(xdut.xarr.xr15c10.q)=0 v(xdut.xarr.xr15c10.a)=0 v(xdut.xarr.xr15c10.b)=0 v(xdut.xarr.xr15c10.qb1)={vdd} v(xdut.xarr.xr15c10.qb2)={vdd}
+.ic v(xdut.xarr.xr15c11.q)=0 v(xdut.xarr.xr15c11.a)=0 v(xdut.xarr.xr15c11.b)=0 v(xdut.xarr.xr15c11.qb1)={vdd} v(xdut.xarr.xr15c11.qb2)={vdd}
+.ic v(xdut.xarr.xr15c12.q)=0 v(xdut.xarr.xr15c12.a)=0 v(xdut.xarr.xr15c12.b)=0 v(xdut.xarr.xr15c12.qb1)={vdd} v(xdut.xarr.xr15c12.qb2)={vdd}
+.ic v(xdut.xarr.xr15c13.q)=0 v(xdut.xarr.xr15c13.a)=0 v(xdut.xarr.xr15c13.b)=0 v(xdut.xarr.xr15c13.qb1)={vdd} v(xdut.xarr.xr15c13.qb2)={vdd}
+.ic v(xdut.xarr.xr15c14.q)=0 v(xdut.xarr.xr15c14.a)=0 v(xdut.xarr.xr15c14.b)=0 v(xdut.xarr.xr15c14.qb1)={vdd} v(xdut.xarr.xr15c14.qb2)={vdd}
+.ic v(xdut.xarr.xr15c15.q)=0 v(xdut.xarr.xr15c15.a)=0 v(xdut.xarr.xr15c15.b)=0 v(xdut.xarr.xr15c15.qb1)={vdd} v(xdut.xarr.xr15c15.qb2)={vdd}

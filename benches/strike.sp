@@ -1,0 +1,133 @@
+kearam strike bench: double-exponential strikes on each sensitive node of cell (15, 15)
+* ==============================================================================
+* strike.sp
+* Single-event strikes on a critical-column cell in hold
+* ==============================================================================
+* The critical column's 16 cells, its periphery, the replica column, the row
+* decoder and the wordline supplies, with the controller's outputs driven
+* through kit buffers. Each case starts from the operating point with the
+* cell's stored value as the guess, so a and b sit at their leakage levels.
+* The strike comes at 5 ns, in the middle of the idle cycle, and row 15 is
+* read from the edge at 10 ns. A strike pulls a node at 1 down (an NMOS drain
+* junction) and pushes a node at 0 up (a PMOS drain junction). b at 0 has no
+* PMOS junction and is not struck.
+
+.param charge=2e-13
+.param rise=10p fall=200p
+.param peak={charge/(fall-rise)}
+
+* ------------------------------------------------------------------------------
+* Cases: stored value, then the sign of the strike on each node
+* ------------------------------------------------------------------------------
+*  case   0   1    2    3   4   5   6    7    8
+*  state  1   1    1    1   1   0   0    0    0
+*  node   q-  qb1+ qb2+ a-  b-  q+  qb1- qb2- a+
+.param case=0
+.param state={case < 5 ? 1 : 0}
+.param sq={case == 0 ? -1 : case == 5 ? 1 : 0}
+.param sqb1={case == 1 ? 1 : case == 6 ? -1 : 0}
+.param sqb2={case == 2 ? 1 : case == 7 ? -1 : 0}
+.param sa={case == 3 ? -1 : case == 8 ? 1 : 0}
+.param sb={case == 4 ? -1 : 0}
+
+.include ip/levels/kearam_column.sp
+.include ip/levels/kearam_row_decoder.sp
+.include ip/levels/kearam_replica_column.sp
+.include ip/levels/kearam_column_periphery.sp
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vvdd    vdd    0 {vdd}
+vvbench vbench 0 {vdd}
+vvss    vss    0 0
+
+* ------------------------------------------------------------------------------
+* Critical column and its periphery
+* ------------------------------------------------------------------------------
+xcol  rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++     rbl wbl vdd vss kearam_column
+xper  din_q wde pre_n sae rst_n rbl wbl ref dout vdd vss kearam_column_periphery
+xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
++     rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++     rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder
+xhdr  ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header
+xrail wr_en_d vwr vddwl vdd vss kearam_write_rail
+xrep  rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss kearam_replica_column
+xblc  rd_en rwlr wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control
+
+* ------------------------------------------------------------------------------
+* Controller outputs: read of row 15 from the edge at 10 ns
+* ------------------------------------------------------------------------------
+vaddr_s  addr_s  0 {vdd}
+vce_s    ce_s    0 {vdd}
+vzero_s  zero_s  0 0
+vrst_s   rst_s   0 pwl(0 0 1n 0 1.1n {vdd})
+vrd_s    rd_s    0 pwl(0 0 10.4n 0 10.5n {vdd} 12.4n {vdd} 12.5n 0)
+xba0     addr_q0 addr_s vbench vss sg13g2_buf_2
+xba1     addr_q1 addr_s vbench vss sg13g2_buf_2
+xba2     addr_q2 addr_s vbench vss sg13g2_buf_2
+xba3     addr_q3 addr_s vbench vss sg13g2_buf_2
+xbce     ce      ce_s   vbench vss sg13g2_buf_2
+xbceq    ce_q    ce_s   vbench vss sg13g2_buf_2
+xbwr     wr_en   zero_s vbench vss sg13g2_buf_2
+xbdin    din_q   zero_s vbench vss sg13g2_buf_2
+xbrst    rst_n   rst_s  vbench vss sg13g2_buf_2
+xbrd     rd_en   rd_s   vbench vss sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Output load
+* ------------------------------------------------------------------------------
+xld   ldq ldqn vss dout rst_n vbench vss sg13g2_dfrbp_1
+cwd   dout vss 10f
+
+* ------------------------------------------------------------------------------
+* Strike sources: 10 ps rise, 200 ps fall, from 5 ns
+* ------------------------------------------------------------------------------
+istq   0 xcol.xr15.q   exp(0 {sq*peak}   5n {rise} 5n {fall})
+istqb1 0 xcol.xr15.qb1 exp(0 {sqb1*peak} 5n {rise} 5n {fall})
+istqb2 0 xcol.xr15.qb2 exp(0 {sqb2*peak} 5n {rise} 5n {fall})
+ista   0 xcol.xr15.a   exp(0 {sa*peak}   5n {rise} 5n {fall})
+istb   0 xcol.xr15.b   exp(0 {sb*peak}   5n {rise} 5n {fall})
+
+* ------------------------------------------------------------------------------
+* Stored values: cell 15 holds state, the others 0
+* ------------------------------------------------------------------------------
+.nodeset v(xcol.xr15.q)={state*vdd} v(xcol.xr15.a)={state*vdd} v(xcol.xr15.b)={state*vdd}
+.nodeset v(xcol.xr15.qb1)={vdd-state*vdd} v(xcol.xr15.qb2)={vdd-state*vdd}
+.nodeset v(xcol.xr14.q)=0 v(xcol.xr14.qb1)={vdd} v(xcol.xr14.qb2)={vdd}
+.nodeset v(xper.xlat.q)=0
+
+.save v(vdd) v(xcol.xr15.q) v(xcol.xr15.qb1) v(xcol.xr15.qb2) v(xcol.xr15.a) v(xcol.xr15.b)
++     v(xper.out1_n) v(xper.out0_n) v(dout) v(sae)
+
+* ------------------------------------------------------------------------------
+* Nine strikes and the read after each
+* ------------------------------------------------------------------------------
+.control
+let errors = 0
+let strikes = 0
+foreach number 0 1 2 3 4 5 6 7 8
+  alterparam case=$number
+  reset
+  tran 0.1n 20n
+  meas tran q_before find v(xcol.xr15.q) at=4.9n
+  meas tran q_after  find v(xcol.xr15.q) at=9.9n
+  meas tran one_low  min v(xper.out1_n) from=10n to=19n
+  meas tran zero_low min v(xper.out0_n) from=10n to=19n
+  meas tran dout_end find v(dout) at=19.8n
+  meas tran supply   find v(vdd) at=1n
+  let half      = supply/2
+  let read_one  = (one_low lt half) * (zero_low gt half) * (dout_end gt half)
+  let read_zero = (zero_low lt half) * (one_low gt half) * (dout_end lt half)
+  let expected  = $number lt 5
+  let right     = expected*read_one + (1 - expected)*read_zero
+  let errors    = errors + 1 - right
+  let strikes   = strikes + 1
+  echo "case $number: q from $&q_before to $&q_after, read right $&right"
+end
+print errors strikes
+.endc
+.end

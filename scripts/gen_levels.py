@@ -1,0 +1,277 @@
+# ==============================================================================
+# gen_levels.py
+# Writes the kearam level netlists above the leaf cells
+# ==============================================================================
+"""Tiles the leaf cells of ip/ into the levels of ip/levels/.
+
+Run `python3 scripts/gen_levels.py` to rewrite them, or with --check to fail
+when a committed level differs from what this script writes.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROWS = 16
+BITS = 16
+CRITICAL_ROW = ROWS - 1
+CRITICAL_BIT = BITS - 1
+
+# Wire estimates at 0.2 fF/um on a 6.0 um by 3.0 um cell
+FF_PER_UM = 0.2
+CELL_WIDTH_UM = 6.0
+CELL_HEIGHT_UM = 3.0
+ROW_WIRE_FF = FF_PER_UM * CELL_WIDTH_UM * BITS
+COLUMN_WIRE_FF = FF_PER_UM * CELL_HEIGHT_UM * ROWS
+
+# Replica column roles, counted from the periphery end
+TIMING_CELLS = 4
+REFERENCE_CELLS = 8
+REF_PRECHARGES = 16
+REF_PAD_UM = 11.0
+
+HEADER = """\
+* ==============================================================================
+* {name}.sp
+* {title}
+* ==============================================================================
+* Written by scripts/gen_levels.py; edit the script, not this file.
+* Plain capacitors named cw* are wire estimates at {ff} fF/um, to be replaced
+* by the drawn core's extraction.
+"""
+
+
+def bus(name, width):
+    return " ".join(f"{name}{index}" for index in range(width))
+
+
+def wire(name, node, femtofarads):
+    return f"{name:<14} {node:<10} vss  {femtofarads:.1f}f"
+
+
+def wrap(first, words, width=100):
+    """A card split into continuation lines of at most `width` characters."""
+    lines, line = [], first
+    for word in words.split():
+        if len(line) + 1 + len(word) > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def level(name, title, ports, body):
+    lines = [HEADER.format(name=name, title=title, ff=FF_PER_UM), *wrap(f".subckt {name}", ports)]
+    lines += body
+    lines += ["", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def section(title):
+    rule = "* " + "-" * 78
+    return ["", rule, f"* {title}", rule]
+
+
+# ------------------------------------------------------------------------------
+# Arrays
+# ------------------------------------------------------------------------------
+
+def array(name, title, real):
+    ports = " ".join([bus("rwl", ROWS), bus("wwl", ROWS), bus("rbl", BITS), bus("wbl", BITS), "vdd vss"])
+    body = []
+    for row in range(ROWS):
+        body += section(f"Row {row}")
+        for bit in range(BITS):
+            cell = "kearam_bitcell" if real(row, bit) else "kearam_hold_load"
+            body.append(f"xr{row}c{bit:<3} rbl{bit} wbl{bit} rwl{row} wwl{row} vdd vss {cell}")
+    body += section("Wire estimates")
+    for row in range(ROWS):
+        body.append(wire(f"cwrwl{row}", f"rwl{row}", ROW_WIRE_FF))
+        body.append(wire(f"cwwwl{row}", f"wwl{row}", ROW_WIRE_FF))
+    for bit in range(BITS):
+        body.append(wire(f"cwrbl{bit}", f"rbl{bit}", COLUMN_WIRE_FF))
+        body.append(wire(f"cwwbl{bit}", f"wbl{bit}", COLUMN_WIRE_FF))
+    return level(name, title, ports, body)
+
+
+def readpath_array():
+    """Rows 14 and 15 as in the critical array, rows 0 to 13 as one idle bank a column."""
+    ports = " ".join(["rwl14 rwl15", bus("rbl", BITS), bus("wbl", BITS), "vdd vss"])
+    body = section("Idle rows 0 to 13")
+    for bit in range(BITS):
+        body.append(f"xbank{bit:<3} rbl{bit} wbl{bit} vdd vss kearam_hold_bank")
+    for row in (14, 15):
+        body += section(f"Row {row}")
+        for bit in range(BITS):
+            cell = "kearam_bitcell" if row == CRITICAL_ROW or bit == CRITICAL_BIT else "kearam_hold_load"
+            body.append(f"xr{row}c{bit:<3} rbl{bit} wbl{bit} rwl{row} vss vdd vss {cell}")
+    body += section("Wire estimates")
+    for row in (14, 15):
+        body.append(wire(f"cwrwl{row}", f"rwl{row}", ROW_WIRE_FF))
+    for bit in range(BITS):
+        body.append(wire(f"cwrbl{bit}", f"rbl{bit}", COLUMN_WIRE_FF))
+        body.append(wire(f"cwwbl{bit}", f"wbl{bit}", COLUMN_WIRE_FF))
+    return level("kearam_array_readpath", "Read-path array: rows 14 and 15, idle rows lumped", ports, body)
+
+
+# ------------------------------------------------------------------------------
+# Row decoder
+# ------------------------------------------------------------------------------
+
+def row_decoder():
+    ports = " ".join([bus("addr_q", 4), "rd_en wr_en", bus("rwl", ROWS), bus("wwl", ROWS), "rd_en_d wr_en_d vddwl vwr vdd vss"])
+    body = section("Predecoders")
+    body.append("xplow   addr_q0 addr_q1 pl0 pl1 pl2 pl3 vdd vss kearam_predecoder")
+    body.append("xphigh  addr_q2 addr_q3 ph0 ph1 ph2 ph3 vdd vss kearam_predecoder")
+    body += section("Enables")
+    body.append("xrden   rd_en rd_en_d vdd vss kearam_enable_delay")
+    body.append("xwren   wr_en wr_en_d vdd vss kearam_enable_delay")
+    for row in range(ROWS):
+        low, high = row % 4, row // 4
+        body += section(f"Row {row}")
+        body.append(f"xrn{row:<4} pl{low} ph{high} rd_en_d rsel{row} vdd vss kearam_row_nand3")
+        body.append(f"xri{row:<4} rsel{row} rwl{row} vddwl vss kearam_wl_inverter")
+        body.append(f"xwn{row:<4} pl{low} ph{high} wr_en_d wsel{row} vwr vss kearam_row_nand3")
+        body.append(f"xwi{row:<4} wsel{row} wwl{row} vwr vss kearam_wl_inverter")
+    body += section("Wire estimates")
+    line = FF_PER_UM * CELL_HEIGHT_UM * ROWS
+    for index in range(4):
+        body.append(wire(f"cwpl{index}", f"pl{index}", line))
+        body.append(wire(f"cwph{index}", f"ph{index}", line))
+    body.append(wire("cwrden", "rd_en_d", line))
+    body.append(wire("cwwren", "wr_en_d", line))
+    return level("kearam_row_decoder", "Row decoder and wordline drivers", ports, body)
+
+
+# ------------------------------------------------------------------------------
+# Column periphery and replica column
+# ------------------------------------------------------------------------------
+
+def column_periphery():
+    ports = "din wde pre_n sae rst_n rbl wbl ref dout vdd vss"
+    body = section("Read")
+    body.append("xpre   rbl pre_n vdd kearam_precharge")
+    body.append("xsa    sae rbl ref out1_n out0_n vdd vss kearam_sense_amp")
+    body.append("xlat   out1_n out0_n rst_n dout vdd vss kearam_out_latch")
+    body += section("Write")
+    body.append("xwd    din wde wbl vdd vss kearam_write_driver")
+    return level("kearam_column_periphery", "Precharge, write driver, sense amplifier and output latch", ports, body)
+
+
+def replica_column():
+    ports = "rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss"
+    body = section("Dummy row driver")
+    body.append("xdn    vdd vdd rd_en_d rsel vdd vss kearam_row_nand3")
+    body.append("xdi    rsel rwlr vddwl vss kearam_wl_inverter")
+    body += section("Replica cells")
+    for index in range(ROWS):
+        if index < TIMING_CELLS:
+            role, line = "timing", f"rblt ref rwlr"
+        elif index < TIMING_CELLS + REFERENCE_CELLS:
+            role, line = "reference", f"ref ref rwlr"
+        else:
+            role, line = "load", f"rblt ref vss"
+        body.append(f"xrc{index:<4} {line:<14} vdd vss kearam_cell_replica   $ {role}")
+    body += section("Precharge")
+    body.append("xpt    rblt pre_n vdd kearam_precharge")
+    for index in range(REF_PRECHARGES):
+        body.append(f"xpr{index}   ref pre_n vdd kearam_precharge")
+    body += section("Reference padding")
+    body.append(f"xcpad  ref vss cap_cmim w={REF_PAD_UM:.2f}u l={REF_PAD_UM:.2f}u")
+    body += section("Timing")
+    body.append("xrt    rblt rdone sae vdd vss kearam_replica_timing")
+    body += section("Wire estimates")
+    body.append(wire("cwrblt", "rblt", COLUMN_WIRE_FF))
+    body.append(wire("cwref", "ref", COLUMN_WIRE_FF))
+    body.append(wire("cwrwlr", "rwlr", ROW_WIRE_FF))
+    return level("kearam_replica_column", "Replica column, reference track and sense timing", ports, body)
+
+
+# ------------------------------------------------------------------------------
+# Core and macro
+# ------------------------------------------------------------------------------
+
+def core():
+    """Everything but the array. It is written into each macro level rather than
+    kept as a subcircuit of its own: with its 107 ports, ngspice's parameter
+    pass replaced the port vdd by the deck's parameter vdd and left it open."""
+    body = section("Controller")
+    body += wrap("xctrl", f"clk rst_n ce we {bus('addr', 4)} {bus('din', BITS)} rdone "
+                          f"{bus('addr_q', 4)} {bus('din_q', BITS)} rd_en wr_en ce_q vddc vss kearam_ctrl")
+    body += section("Wordline supplies")
+    body.append("xhdr   ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header")
+    body.append("xrail  wr_en_d vwr vddwl vdd vss kearam_write_rail")
+    body += section("Row decoder")
+    body += wrap("xdec", f"{bus('addr_q', 4)} rd_en wr_en {bus('rwl', ROWS)} "
+                         f"{bus('wwl', ROWS)} rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder")
+    body += section("Replica column and bitline control")
+    body.append("xrep   rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss kearam_replica_column")
+    body.append("xblc   rd_en rwlr wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control")
+    body += section("Columns")
+    for bit in range(BITS):
+        body.append(f"xcol{bit:<3} din_q{bit} wde pre_n sae rst_n rbl{bit} wbl{bit} ref dout{bit} vdd vss kearam_column_periphery")
+    body += section("Wire estimates")
+    across = FF_PER_UM * CELL_WIDTH_UM * (BITS + 1)
+    for node in ("sae", "pre_n", "wde", "ref"):
+        body.append(wire(f"cw{node.replace('_', '')}", node, across))
+    for bit in range(BITS):
+        body.append(wire(f"cwdin{bit}", f"din_q{bit}", across / 2))
+    return body
+
+
+def macro(name, title, array_name):
+    pins = " ".join(["clk rst_n ce we", bus("addr", 4), bus("din", BITS), bus("dout", BITS)])
+    inner = " ".join([bus("rwl", ROWS), bus("wwl", ROWS), bus("rbl", BITS), bus("wbl", BITS)])
+    body = core() + section("Array") + wrap("xarr", f"{inner} vdda vss {array_name}")
+    return level(name, title, f"{pins} vdda vddc vdd vss", body)
+
+
+def column():
+    ports = " ".join([bus("rwl", ROWS), bus("wwl", ROWS), "rbl wbl vdd vss"])
+    body = section("Cells")
+    for row in range(ROWS):
+        body.append(f"xr{row:<4} rbl wbl rwl{row} wwl{row} vdd vss kearam_bitcell")
+    body += section("Wire estimates")
+    body.append(wire("cwrbl", "rbl", COLUMN_WIRE_FF))
+    body.append(wire("cwwbl", "wbl", COLUMN_WIRE_FF))
+    return level("kearam_column", "One data column of 16 storage cells", ports, body)
+
+
+def levels():
+    def critical(row, bit):
+        return row == CRITICAL_ROW or bit == CRITICAL_BIT
+
+    return {
+        "kearam_array": array("kearam_array", "Full array of 256 storage cells", lambda row, bit: True),
+        "kearam_array_critical": array("kearam_array_critical", "Array with the critical row and column as cells", critical),
+        "kearam_array_readpath": readpath_array(),
+        "kearam_column": column(),
+        "kearam_row_decoder": row_decoder(),
+        "kearam_column_periphery": column_periphery(),
+        "kearam_replica_column": replica_column(),
+        "kearam": macro("kearam", "The kearam macro", "kearam_array"),
+        "kearam_critical": macro("kearam_critical", "The macro with hold loads off the critical row and column", "kearam_array_critical"),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="ip/levels")
+    parser.add_argument("--check", action="store_true")
+    args = parser.parse_args()
+    folder = Path(args.out)
+    stale = []
+    for name, text in levels().items():
+        path = folder / f"{name}.sp"
+        if args.check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(str(path))
+        else:
+            folder.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    if stale:
+        sys.exit("stale level netlists: " + " ".join(stale))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,332 @@
+# ==============================================================================
+# gen_stimulus.py
+# Writes the cycle programs that drive the kearam benches
+# ==============================================================================
+"""Turns a list of cycles into the pin sources, loads and checks of a bench.
+
+Run `python3 scripts/gen_stimulus.py` to rewrite benches/stimulus/, or with
+--check to fail when a committed file differs from what this script writes.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+BITS = 16
+ADDRESS_BITS = 4
+CRITICAL_ROW = 15
+CRITICAL_BIT = 15
+
+PERIOD_NS = 10.0
+FIRST_EDGE_NS = 5.0
+EDGE_NS = 0.1
+INPUT_DELAY_NS = 0.5
+RESET_END_NS = 2.0
+SAMPLE_BEFORE_NS = 0.2
+DOUT_LOAD_FF = 10
+
+# A data bit written as the deck's parameter state (0 or 1)
+STATE = 2
+
+
+@dataclass(frozen=True)
+class Cycle:
+    """One clock cycle: 'write', 'read' or 'idle', with its address and data word."""
+
+    kind: str
+    address: int = 0
+    data: int = 0
+
+
+def checkerboard(word, inverse=False):
+    value = sum(((word + bit) % 2) << bit for bit in range(BITS))
+    return value ^ 0xFFFF if inverse else value
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + index * PERIOD_NS
+
+
+def end_ns(cycles):
+    return edge_ns(len(cycles)) + 1.0
+
+
+# ------------------------------------------------------------------------------
+# Pin waveforms
+# ------------------------------------------------------------------------------
+
+def levels(cycles, pin):
+    """The value a pin takes in each cycle, from INPUT_DELAY_NS after the cycle's edge."""
+    values = []
+    for cycle in cycles:
+        active = cycle.kind != "idle"
+        if pin == "ce":
+            values.append(int(active))
+        elif pin == "we":
+            values.append(int(cycle.kind == "write"))
+        elif pin.startswith("addr"):
+            values.append((cycle.address >> int(pin[4:])) & 1 if active else 0)
+        elif cycle.kind == "write" and cycle.data is None:
+            values.append(STATE)
+        else:
+            values.append((cycle.data >> int(pin[3:])) & 1 if cycle.kind == "write" else 0)
+    return values
+
+
+def pwl(points):
+    text = " ".join(f"{time:.3f}n {level}" for time, level in points)
+    return f"pwl({text})"
+
+
+def pin_source(pin, values):
+    """Inputs change INPUT_DELAY_NS after an edge, as a processor's flop would drive them."""
+    level = {0: "0", 1: "{vdd}", STATE: "{state*vdd}"}
+    points, now = [(0.0, level[0])], 0
+    # The first cycle's value is set up before the first edge.
+    start = edge_ns(0) - PERIOD_NS / 2
+    if values and values[0] != now:
+        points += [(start, level[now]), (start + EDGE_NS, level[values[0]])]
+        now = values[0]
+    for index, value in enumerate(values[1:], start=1):
+        if value != now:
+            at = edge_ns(index - 1) + INPUT_DELAY_NS
+            points += [(at, level[now]), (at + EDGE_NS, level[value])]
+            now = value
+    return f"v{pin}_s {pin}_s 0 {pwl(points)}"
+
+
+def clock_source(cycles):
+    high = PERIOD_NS / 2
+    return (f"vclk_s clk_s 0 pulse(0 {{vdd}} {edge_ns(0) - EDGE_NS / 2:.3f}n {EDGE_NS}n {EDGE_NS}n "
+            f"{high - EDGE_NS:.3f}n {PERIOD_NS}n {len(cycles)})")
+
+
+def reset_source():
+    points = [(0.0, "0"), (RESET_END_NS, "0"), (RESET_END_NS + EDGE_NS, "{vdd}")]
+    return f"vrst_n_s rst_n_s 0 {pwl(points)}"
+
+
+def pins():
+    return ["ce", "we"] + [f"addr{bit}" for bit in range(ADDRESS_BITS)] + [f"din{bit}" for bit in range(BITS)]
+
+
+def drive(cycles):
+    lines = section("Pin sources, edges of 0.1 ns")
+    lines.append(clock_source(cycles))
+    lines.append(reset_source())
+    for pin in pins():
+        lines.append(pin_source(pin, levels(cycles, pin)))
+    lines += section("Processor-side buffers")
+    for pin in ["clk", "rst_n"] + pins():
+        lines.append(f"xb{pin:<8} {pin:<8} {pin + '_s':<10} vbench vss sg13g2_buf_2")
+    lines += section("Output loads: one flop D pin and 10 fF each")
+    for bit in range(BITS):
+        lines.append(f"xld{bit:<4} ldq{bit} ldqn{bit} clk dout{bit} rst_n vbench vss sg13g2_dfrbp_1")
+        lines.append(f"cwdout{bit:<3} dout{bit} vss {DOUT_LOAD_FF}f")
+    return lines
+
+
+def section(title):
+    rule = "* " + "-" * 78
+    return ["", rule, f"* {title}", rule]
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def read_checks(cycles):
+    """Each read of the critical row or column, sampled just before the next edge."""
+    checks = []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "read":
+            continue
+        bits = range(BITS) if cycle.address == CRITICAL_ROW else [CRITICAL_BIT]
+        for bit in bits:
+            checks.append((index, bit, (cycle.data >> bit) & 1))
+    return checks
+
+
+def error_measures(cycles):
+    checks = read_checks(cycles)
+    lines = section(f"Checks: {len(checks)} bits of the critical row and column")
+    terms = []
+    for index, bit, expected in checks:
+        name = f"d{index}b{bit}"
+        at = edge_ns(index + 1) - SAMPLE_BEFORE_NS
+        lines.append(f".meas tran {name} find v(dout{bit}) at={at:.3f}n")
+        wrong = f"({name} < vdd/2 ? 1 : 0)" if expected else f"({name} > vdd/2 ? 1 : 0)"
+        terms.append(wrong)
+    groups = [terms[start:start + 16] for start in range(0, len(terms), 16)]
+    for number, group in enumerate(groups):
+        lines.append(f".meas tran wrong{number} param='{' + '.join(group)}'")
+    lines.append(f".meas tran errors param='{' + '.join(f'wrong{number}' for number in range(len(groups)))}'")
+    lines.append(f".meas tran checked param='{len(checks)}'")
+    return lines
+
+
+def access_measures(cycles, first):
+    """Clock pin to the last dout crossing of vdd/2, over reads from cycle `first` on."""
+    lines = section("Access: clk at vdd/2 to the last dout at vdd/2")
+    worst = []
+    for index in range(first, len(cycles)):
+        if cycles[index].kind != "read":
+            continue
+        lines.append(f".meas tran clk{index} when v(clk)={{vdd/2}} rise={index + 1}")
+        delays = []
+        for bit in range(BITS):
+            name = f"t{index}b{bit}"
+            lines.append(f".meas tran {name} when v(dout{bit})={{vdd/2}} td={edge_ns(index):.3f}n cross=1")
+            delays.append(name)
+        nested = delays[0]
+        for name in delays[1:]:
+            nested = f"max({nested},{name})"
+        lines.append(f".meas tran last{index} param='{nested} - clk{index}'")
+        worst.append(f"last{index}")
+    nested = worst[0]
+    for name in worst[1:]:
+        nested = f"max({nested},{name})"
+    lines.append(f".meas tran access_ns param='1e9*{nested}'")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Programs
+# ------------------------------------------------------------------------------
+
+def macro_program():
+    """Idle, checkerboard written and read, inverse written and read, idle between phases."""
+    cycles = [Cycle("idle")]
+    for inverse in (False, True):
+        cycles += [Cycle("write", word, checkerboard(word, inverse)) for word in range(16)]
+        cycles.append(Cycle("idle"))
+        cycles += [Cycle("read", word, checkerboard(word, inverse)) for word in range(16)]
+    return cycles
+
+
+def access_program():
+    """Every dout bit toggles on each of the last three reads."""
+    first, second = 0x5555, 0xAAAA
+    return [Cycle("idle"), Cycle("write", 15, first), Cycle("write", 14, second),
+            Cycle("read", 15, first), Cycle("read", 14, second), Cycle("read", 15, first), Cycle("read", 14, second)]
+
+
+def energy_program():
+    return [Cycle("idle"), Cycle("write", 15, 0x5555), Cycle("read", 15, 0x5555), Cycle("idle")]
+
+
+def initial_state(full, state="0"):
+    """Every storage cell starts holding `state`; 0 is the worst leakage for a read of 1."""
+    one, zero = ("{vdd}", "0") if state == "1" else ("0", "{vdd}") if state == "0" else ("{state*vdd}", "{vdd-state*vdd}")
+    lines = section(f"Initial state: every storage cell holds {state}")
+    for row in range(16):
+        for bit in range(BITS):
+            if full or row == CRITICAL_ROW or bit == CRITICAL_BIT:
+                cell = f"xdut.xarr.xr{row}c{bit}"
+                lines.append(f".ic v({cell}.q)={one} v({cell}.a)={one} v({cell}.b)={one} v({cell}.qb1)={zero} v({cell}.qb2)={zero}")
+    return lines
+
+
+def initial_zero(full):
+    return initial_state(full, "0")
+
+
+def leakage_program():
+    """One write of the state into word 15, then ce low and the clock stopped low."""
+    return [Cycle("idle"), Cycle("write", 15, None), Cycle("idle")]
+
+
+def stimulus(name, title, cycles, measures):
+    header = [
+        "* " + "=" * 78,
+        f"* {name}.inc",
+        f"* {title}",
+        "* " + "=" * 78,
+        "* Written by scripts/gen_stimulus.py; edit the script, not this file.",
+        f"* Cycles of {PERIOD_NS:g} ns, first rising edge at {FIRST_EDGE_NS:g} ns, run ends at {end_ns(cycles):g} ns.",
+        "* " + " ".join(f"{index}:{cycle.kind[0].upper()}{cycle.address if cycle.kind != 'idle' else ''}"
+                        for index, cycle in enumerate(cycles)),
+    ]
+    return "\n".join(header + drive(cycles) + measures) + "\n"
+
+
+def decoder_drive():
+    """Controller outputs for 16 reads, idle, 16 writes, idle, at 5 ns a cycle."""
+    period, settle, read_width = 5.0, 0.35, 1.5
+    level = {0: "0", 1: "{vdd}"}
+    addresses = list(range(16)) + [15] + list(range(16)) + [15]
+    kinds = ["read"] * 16 + ["idle"] + ["write"] * 16 + ["idle"]
+
+    def source(name, spans):
+        points, now = [(0.0, "0")], 0
+        for start, value in spans:
+            if value != now:
+                points += [(start, level[now]), (start + EDGE_NS, level[value])]
+                now = value
+        return f"v{name}_s {name}_s 0 {pwl(points)}"
+
+    lines = section("Controller outputs, 5 ns cycles from 2.5 ns")
+    for bit in range(ADDRESS_BITS):
+        spans = [(2.5 + index * period + settle, (address >> bit) & 1) for index, address in enumerate(addresses)]
+        lines.append(source(f"addr_q{bit}", spans))
+    read, write = [], []
+    for index, kind in enumerate(kinds):
+        edge = 2.5 + index * period
+        if kind == "read":
+            read += [(edge + settle, 1), (edge + settle + read_width, 0)]
+        if kind == "write":
+            write += [(edge + settle, 1), (edge + period / 2 + settle, 0)]
+    lines.append(source("rd_en", read))
+    lines.append(source("wr_en", write))
+    lines.append(source("ce", [(0.5, 1)]))
+    lines += section("Controller output buffers")
+    for name in [f"addr_q{bit}" for bit in range(ADDRESS_BITS)] + ["rd_en", "wr_en"]:
+        lines.append(f"xb{name:<8} {name:<8} {name + '_s':<10} vbench vss sg13g2_buf_2")
+    lines.append(f"xb{'ce':<8} {'ce':<8} {'ce_s':<10} vbench vss sg13g2_buf_2")
+    lines.append(f"xb{'ce_q':<8} {'ce_q':<8} {'ce_s':<10} vbench vss sg13g2_buf_2")
+    header = [
+        "* " + "=" * 78,
+        "* decoder.inc",
+        "* Controller outputs for every address in read and write",
+        "* " + "=" * 78,
+        "* Written by scripts/gen_stimulus.py; edit the script, not this file.",
+    ]
+    return "\n".join(header + lines) + "\n"
+
+
+def files():
+    macro, access, energy = macro_program(), access_program(), energy_program()
+    return {
+        "macro.inc": stimulus("macro", "Checkerboard and inverse over 16 words", macro,
+                              error_measures(macro) + initial_zero(False)),
+        "access.inc": stimulus("access", "Six cycles with every dout bit toggling", access,
+                               access_measures(access, 4) + initial_zero(True)),
+        "energy.inc": stimulus("energy", "One write and one 16-bit read", energy, initial_zero(False)),
+        "decoder.inc": decoder_drive(),
+        "leakage.inc": stimulus("leakage", "Every cell in the state, then standby", leakage_program(),
+                                initial_state(True, "state")),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="benches/stimulus")
+    parser.add_argument("--check", action="store_true")
+    args = parser.parse_args()
+    folder = Path(args.out)
+    stale = []
+    for name, text in files().items():
+        path = folder / name
+        if args.check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(str(path))
+        else:
+            folder.mkdir(parents=True, exist_ok=True)
+            path.write_text(text)
+    if stale:
+        sys.exit("stale stimulus files: " + " ".join(stale))
+
+
+if __name__ == "__main__":
+    main()
