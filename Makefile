@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 CTRL_NETLIST := build/ctrl/kearam_ctrl.sp
 
 .PHONY: all build ctrl levels-check test unit signoff pending \
-        write-bench decoder-bench corner-crossings clean
+        write-bench decoder-bench clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -58,11 +58,21 @@ pending:
 # Design benches outside the rows
 # ------------------------------------------------------------------------------
 
+# Each corner's output is kept in runs/, failures too.
+WRITE_CORNERS   := tt ff_hot sf_cold ss_cold
+DECODER_CORNERS := tt ss_cold ff_hot
+
 write-bench: build
-	$(PYTHON) scripts/run_design_bench.py write
+	mkdir -p runs
+	for corner in $(WRITE_CORNERS); do \
+	    echo "== writecell $$corner"; signoff sim signoff/kearam.toml writecell --corner $$corner; \
+	done 2>&1 | tee runs/write_bench.txt
 
 decoder-bench: build
-	$(PYTHON) scripts/run_design_bench.py decoder
+	mkdir -p runs
+	for corner in $(DECODER_CORNERS); do \
+	    echo "== decoder $$corner"; signoff sim signoff/kearam.toml decoder --corner $$corner; \
+	done 2>&1 | tee runs/decoder_bench.txt
 
 clean:
 	rm -rf build

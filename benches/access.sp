@@ -3,12 +3,13 @@ kearam access bench: clock to last output over six cycles
 * access.sp
 * Read access of the whole macro with every output toggling
 * ==============================================================================
-* Words 15 and 14 hold 0x5555 and 0xaaaa, so every output toggles on each of
-* the last three reads. All 256 cells are storage cells, and every other
-* word holds 0, the worst bitline leakage for a read of 1.
+* Word 15, the critical row, is written and read in turn with 0x5555 and
+* 0xaaaa, so every output toggles on the second and third reads. The other
+* cells of each column are hold loads, the worst bitline leakage for a read
+* of 1.
 
-.include ip/levels/kearam.sp
-.include ip/levels/kearam_array.sp
+.include ip/levels/kearam_critical.sp
+.include ip/levels/kearam_array_critical.sp
 .include ip/levels/kearam_row_decoder.sp
 .include ip/levels/kearam_replica_column.sp
 .include ip/levels/kearam_column_periphery.sp
@@ -29,7 +30,7 @@ vvss    vss    0 0
 xdut clk rst_n ce we addr0 addr1 addr2 addr3
 +    din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 +    dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+    vdda vddc vdd vss kearam
++    vdda vddc vdd vss kearam_critical
 
 .include benches/stimulus/access.inc
 

@@ -3,10 +3,10 @@ kearam leakage bench: standby current with every cell at 0 and at 1
 * leakage.sp
 * Standby supply current of the whole macro
 * ==============================================================================
-* All 256 cells are storage cells. Each state is set in every cell, written
-* once more into word 15, and then the macro idles with ce low and the clock
-* stopped low. The floating a and b nodes settle over microseconds, so the
-* current is averaged from 3 us to 4 us.
+* All 256 cells are storage cells. Each state is set in every cell, with a
+* and b at their hold levels from the operating point, written once more
+* into word 15, and then the macro idles with ce low and the clock stopped
+* low. The current is averaged from 150 ns to 200 ns.
 
 .param state=0
 
@@ -45,12 +45,12 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 foreach value 0 1
   alterparam state=$value
   reset
-  tran 20n 4u
-  meas tran periphery avg i(vvdd)  from=3u to=4u
-  meas tran array     avg i(vvdda) from=3u to=4u
-  meas tran control   avg i(vvddc) from=3u to=4u
-  meas tran cell_last find v(xdut.xarr.xr15c15.q) at=4u
-  meas tran cell_first find v(xdut.xarr.xr0c0.q) at=4u
+  tran 2n 200n
+  meas tran periphery avg i(vvdd)  from=150n to=200n
+  meas tran array     avg i(vvdda) from=150n to=200n
+  meas tran control   avg i(vvddc) from=150n to=200n
+  meas tran cell_last find v(xdut.xarr.xr15c15.q) at=200n
+  meas tran cell_first find v(xdut.xarr.xr0c0.q) at=200n
   let periphery_na = -1e9*periphery
   let array_na = -1e9*array
   let controller_na = -1e9*control

@@ -35,5 +35,5 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.tran 0.5n 676n
+.tran 1n 676n
 .end

@@ -5,16 +5,16 @@ kearam readpath bench: read margin and sense offset of the critical column
 * ==============================================================================
 * All 16 columns' periphery on full-size read bitlines and the padded
 * reference, fired by the replica column. The critical column holds 0 in
-* row 15 and 1 in row 14; rows 0 to 13 are idle hold loads, lumped a column,
-* whose q on vss gives the worst read-1 leakage. The other
-* columns read the checkerboard of row 15. Reads come every 3 ns: row 15
-* (read 0), row 14 (read 1), then row 14 again while a current drawn from
-* rbl15 rises by one step a read. That staircase moves rbl15 less ref at
-* sense enable down through the amplifier's decision point, which gives its
-* offset in this mismatch sample. readpath_margin.py turns the written
-* waveforms into the margins.
-
-.param step=1.5u
+* row 15 and 1 in row 14; rows 0 to 13 are idle hold loads, lumped a
+* column, whose q on vss gives the worst read-1 leakage. The other columns
+* read the checkerboard of row 15. Reads come every 3 ns: row 15 (read 0),
+* row 14 (read 1), then row 14 again while a current drawn from rbl15 rises
+* a step a read, in 0.5 uA steps from 3.5 uA to 5.5 uA and coarsely
+* outside, which covers the corners. A step moves the input by about 22 mV
+* at tt, which adds about 6 mV rms to the offset spread. That staircase moves rbl15 less ref at sense enable
+* down through the amplifier's decision point, which gives its offset in
+* this mismatch sample. readpath_margin.py turns the waveforms into the
+* margins.
 
 .include ip/levels/kearam_array_readpath.sp
 .include ip/levels/kearam_replica_column.sp
@@ -86,7 +86,11 @@ xi14  rsel14 rwl14 vddwl vss kearam_wl_inverter
 * ------------------------------------------------------------------------------
 * Controller outputs through kit buffers
 * ------------------------------------------------------------------------------
-vrd_s    rd_s    0 pwl(0 0 2.0n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 5.0n 0 5.1n {vdd} 6.2n {vdd} 6.3n 0 8.0n 0 8.1n {vdd} 9.2n {vdd} 9.3n 0 11.0n 0 11.1n {vdd} 12.2n {vdd} 12.3n 0 14.0n 0 14.1n {vdd} 15.2n {vdd} 15.3n 0 17.0n 0 17.1n {vdd} 18.2n {vdd} 18.3n 0 20.0n 0 20.1n {vdd} 21.2n {vdd} 21.3n 0 23.0n 0 23.1n {vdd} 24.2n {vdd} 24.3n 0 26.0n 0 26.1n {vdd} 27.2n {vdd} 27.3n 0 29.0n 0 29.1n {vdd} 30.2n {vdd} 30.3n 0 32.0n 0 32.1n {vdd} 33.2n {vdd} 33.3n 0 35.0n 0 35.1n {vdd} 36.2n {vdd} 36.3n 0)
+vrd_s    rd_s    0 pwl(0 0 2.0n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 5.0n 0 5.1n {vdd} 6.2n {vdd} 6.3n 0
++ 8.0n 0 8.1n {vdd} 9.2n {vdd} 9.3n 0 11.0n 0 11.1n {vdd} 12.2n {vdd} 12.3n 0 14.0n 0 14.1n {vdd}
++ 15.2n {vdd} 15.3n 0 17.0n 0 17.1n {vdd} 18.2n {vdd} 18.3n 0 20.0n 0 20.1n {vdd} 21.2n {vdd} 21.3n
++ 0 23.0n 0 23.1n {vdd} 24.2n {vdd} 24.3n 0 26.0n 0 26.1n {vdd} 27.2n {vdd} 27.3n 0 29.0n 0 29.1n
++ {vdd} 30.2n {vdd} 30.3n 0 32.0n 0 32.1n {vdd} 33.2n {vdd} 33.3n 0)
 vsel15_s sel15_s 0 pwl(0 {vdd} 4.5n {vdd} 4.6n 0)
 vsel14_s sel14_s 0 pwl(0 0 4.5n 0 4.6n {vdd})
 vrst_s   rst_s   0 pwl(0 0 1n 0 1.1n {vdd})
@@ -98,47 +102,42 @@ xbrst    rst_n   rst_s   vbench vss sg13g2_buf_2
 * ------------------------------------------------------------------------------
 * Staircase draw on rbl15, stepped between reads
 * ------------------------------------------------------------------------------
-istair   rbl15   vss     pwl(0 0 6.5n {0*step} 6.6n {1*step} 9.5n {1*step} 9.6n {2*step} 12.5n {2*step} 12.6n {3*step} 15.5n {3*step} 15.6n {4*step} 18.5n {4*step} 18.6n {5*step} 21.5n {5*step} 21.6n {6*step} 24.5n {6*step} 24.6n {7*step} 27.5n {7*step} 27.6n {8*step} 30.5n {8*step} 30.6n {9*step} 33.5n {9*step} 33.6n {10*step})
+istair   rbl15   vss     pwl(0 0 6.5n 0u 6.6n 1u 9.5n 1u 9.6n 2.5u 12.5n 2.5u 12.6n 3.5u 15.5n 3.5u
++ 15.6n 4u 18.5n 4u 18.6n 4.5u 21.5n 4.5u 21.6n 5u 24.5n 5u 24.6n 5.5u 27.5n 5.5u 27.6n 6.5u 30.5n
++ 6.5u 30.6n 9u)
 
 * ------------------------------------------------------------------------------
 * Stored values
 * ------------------------------------------------------------------------------
-.ic v(xarr.xr14c15.q)={vdd} v(xarr.xr14c15.a)={vdd} v(xarr.xr14c15.b)={vdd} v(xarr.xr14c15.qb1)=0 v(xarr.xr14c15.qb2)=0
-.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.a)=0 v(xarr.xr15c15.b)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd}
-.ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.a)={vdd} v(xarr.xr15c0.b)={vdd} v(xarr.xr15c0.qb1)=0 v(xarr.xr15c0.qb2)=0
-.ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.a)=0 v(xarr.xr15c1.b)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd}
-.ic v(xarr.xr15c2.q)={vdd} v(xarr.xr15c2.a)={vdd} v(xarr.xr15c2.b)={vdd} v(xarr.xr15c2.qb1)=0 v(xarr.xr15c2.qb2)=0
-.ic v(xarr.xr15c3.q)=0 v(xarr.xr15c3.a)=0 v(xarr.xr15c3.b)=0 v(xarr.xr15c3.qb1)={vdd} v(xarr.xr15c3.qb2)={vdd}
-.ic v(xarr.xr15c4.q)={vdd} v(xarr.xr15c4.a)={vdd} v(xarr.xr15c4.b)={vdd} v(xarr.xr15c4.qb1)=0 v(xarr.xr15c4.qb2)=0
-.ic v(xarr.xr15c5.q)=0 v(xarr.xr15c5.a)=0 v(xarr.xr15c5.b)=0 v(xarr.xr15c5.qb1)={vdd} v(xarr.xr15c5.qb2)={vdd}
-.ic v(xarr.xr15c6.q)={vdd} v(xarr.xr15c6.a)={vdd} v(xarr.xr15c6.b)={vdd} v(xarr.xr15c6.qb1)=0 v(xarr.xr15c6.qb2)=0
-.ic v(xarr.xr15c7.q)=0 v(xarr.xr15c7.a)=0 v(xarr.xr15c7.b)=0 v(xarr.xr15c7.qb1)={vdd} v(xarr.xr15c7.qb2)={vdd}
-.ic v(xarr.xr15c8.q)={vdd} v(xarr.xr15c8.a)={vdd} v(xarr.xr15c8.b)={vdd} v(xarr.xr15c8.qb1)=0 v(xarr.xr15c8.qb2)=0
-.ic v(xarr.xr15c9.q)=0 v(xarr.xr15c9.a)=0 v(xarr.xr15c9.b)=0 v(xarr.xr15c9.qb1)={vdd} v(xarr.xr15c9.qb2)={vdd}
-.ic v(xarr.xr15c10.q)={vdd} v(xarr.xr15c10.a)={vdd} v(xarr.xr15c10.b)={vdd} v(xarr.xr15c10.qb1)=0 v(xarr.xr15c10.qb2)=0
-.ic v(xarr.xr15c11.q)=0 v(xarr.xr15c11.a)=0 v(xarr.xr15c11.b)=0 v(xarr.xr15c11.qb1)={vdd} v(xarr.xr15c11.qb2)={vdd}
-.ic v(xarr.xr15c12.q)={vdd} v(xarr.xr15c12.a)={vdd} v(xarr.xr15c12.b)={vdd} v(xarr.xr15c12.qb1)=0 v(xarr.xr15c12.qb2)=0
-.ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.a)=0 v(xarr.xr15c13.b)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd}
-.ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.a)={vdd} v(xarr.xr15c14.b)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0
+.ic v(xarr.xr14c15.q)={vdd} v(xarr.xr14c15.qb1)=0 v(xarr.xr14c15.qb2)=0
+.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd}
+.ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.qb1)=0 v(xarr.xr15c0.qb2)=0
+.ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd}
+.ic v(xarr.xr15c2.q)={vdd} v(xarr.xr15c2.qb1)=0 v(xarr.xr15c2.qb2)=0
+.ic v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb1)={vdd} v(xarr.xr15c3.qb2)={vdd}
+.ic v(xarr.xr15c4.q)={vdd} v(xarr.xr15c4.qb1)=0 v(xarr.xr15c4.qb2)=0
+.ic v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb1)={vdd} v(xarr.xr15c5.qb2)={vdd}
+.ic v(xarr.xr15c6.q)={vdd} v(xarr.xr15c6.qb1)=0 v(xarr.xr15c6.qb2)=0
+.ic v(xarr.xr15c7.q)=0 v(xarr.xr15c7.qb1)={vdd} v(xarr.xr15c7.qb2)={vdd}
+.ic v(xarr.xr15c8.q)={vdd} v(xarr.xr15c8.qb1)=0 v(xarr.xr15c8.qb2)=0
+.ic v(xarr.xr15c9.q)=0 v(xarr.xr15c9.qb1)={vdd} v(xarr.xr15c9.qb2)={vdd}
+.ic v(xarr.xr15c10.q)={vdd} v(xarr.xr15c10.qb1)=0 v(xarr.xr15c10.qb2)=0
+.ic v(xarr.xr15c11.q)=0 v(xarr.xr15c11.qb1)={vdd} v(xarr.xr15c11.qb2)={vdd}
+.ic v(xarr.xr15c12.q)={vdd} v(xarr.xr15c12.qb1)=0 v(xarr.xr15c12.qb2)=0
+.ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd}
+.ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0
 
 .save v(vdd) v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n)
 
 .control
-tran 0.1n 38n
+tran 0.2n 35n
 meas tran supply find v(vdd) at=1n
 echo "vdd $&supply" > readpath.plan
 echo "read 0" >> readpath.plan
 echo "read 1" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
-echo "stair" >> readpath.plan
+repeat 9
+  echo "stair" >> readpath.plan
+end
 wrdata readpath.dat v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n)
 .endc
 .end

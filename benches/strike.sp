@@ -6,7 +6,7 @@ kearam strike bench: double-exponential strikes on each sensitive node of cell (
 * The critical column's 16 cells, its periphery, the replica column, the row
 * decoder and the wordline supplies, with the controller's outputs driven
 * through kit buffers. Each case starts from the operating point with the
-* cell's stored value as the guess, so a and b sit at their leakage levels.
+* cell's stored value, so a and b sit at their leakage levels.
 * The strike comes at 5 ns, in the middle of the idle cycle, and row 15 is
 * read from the edge at 10 ns. A strike pulls a node at 1 down (an NMOS drain
 * junction) and pushes a node at 0 up (a PMOS drain junction). b at 0 has no
@@ -95,10 +95,24 @@ istb   0 xcol.xr15.b   exp(0 {sb*peak}   5n {rise} 5n {fall})
 * ------------------------------------------------------------------------------
 * Stored values: cell 15 holds state, the others 0
 * ------------------------------------------------------------------------------
-.nodeset v(xcol.xr15.q)={state*vdd} v(xcol.xr15.a)={state*vdd} v(xcol.xr15.b)={state*vdd}
-.nodeset v(xcol.xr15.qb1)={vdd-state*vdd} v(xcol.xr15.qb2)={vdd-state*vdd}
-.nodeset v(xcol.xr14.q)=0 v(xcol.xr14.qb1)={vdd} v(xcol.xr14.qb2)={vdd}
-.nodeset v(xper.xlat.q)=0
+* Only q, qb1 and qb2 are set, so the operating point leaves a and b at the
+* levels that leakage gives them in hold.
+.ic v(xcol.xr15.q)={state*vdd} v(xcol.xr15.qb1)={vdd-state*vdd} v(xcol.xr15.qb2)={vdd-state*vdd}
+.ic v(xcol.xr0.q)=0 v(xcol.xr0.qb1)={vdd} v(xcol.xr0.qb2)={vdd}
+.ic v(xcol.xr1.q)=0 v(xcol.xr1.qb1)={vdd} v(xcol.xr1.qb2)={vdd}
+.ic v(xcol.xr2.q)=0 v(xcol.xr2.qb1)={vdd} v(xcol.xr2.qb2)={vdd}
+.ic v(xcol.xr3.q)=0 v(xcol.xr3.qb1)={vdd} v(xcol.xr3.qb2)={vdd}
+.ic v(xcol.xr4.q)=0 v(xcol.xr4.qb1)={vdd} v(xcol.xr4.qb2)={vdd}
+.ic v(xcol.xr5.q)=0 v(xcol.xr5.qb1)={vdd} v(xcol.xr5.qb2)={vdd}
+.ic v(xcol.xr6.q)=0 v(xcol.xr6.qb1)={vdd} v(xcol.xr6.qb2)={vdd}
+.ic v(xcol.xr7.q)=0 v(xcol.xr7.qb1)={vdd} v(xcol.xr7.qb2)={vdd}
+.ic v(xcol.xr8.q)=0 v(xcol.xr8.qb1)={vdd} v(xcol.xr8.qb2)={vdd}
+.ic v(xcol.xr9.q)=0 v(xcol.xr9.qb1)={vdd} v(xcol.xr9.qb2)={vdd}
+.ic v(xcol.xr10.q)=0 v(xcol.xr10.qb1)={vdd} v(xcol.xr10.qb2)={vdd}
+.ic v(xcol.xr11.q)=0 v(xcol.xr11.qb1)={vdd} v(xcol.xr11.qb2)={vdd}
+.ic v(xcol.xr12.q)=0 v(xcol.xr12.qb1)={vdd} v(xcol.xr12.qb2)={vdd}
+.ic v(xcol.xr13.q)=0 v(xcol.xr13.qb1)={vdd} v(xcol.xr13.qb2)={vdd}
+.ic v(xcol.xr14.q)=0 v(xcol.xr14.qb1)={vdd} v(xcol.xr14.qb2)={vdd}
 
 .save v(vdd) v(xcol.xr15.q) v(xcol.xr15.qb1) v(xcol.xr15.qb2) v(xcol.xr15.a) v(xcol.xr15.b)
 +     v(xper.out1_n) v(xper.out0_n) v(dout) v(sae)

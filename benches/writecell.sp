@@ -3,12 +3,14 @@ kearam write bench: write 1 over 0 and 0 over 1 in cell (15, 15)
 * writecell.sp
 * Bitcell write through the real driver and write rail
 * ==============================================================================
-* The critical column with its periphery, the row decoder and the write
-* rail. Cell 15 starts at 0; word 15 is written with 1 from the edge at
-* 10 ns and with 0 from the edge at 20 ns. The write enable runs from each
-* rising edge to the falling edge, as the controller's does.
+* The critical array with the critical column's periphery, the row decoder
+* and the write rail, so that every wordline carries its full load; the
+* other columns' bitlines sit at vdd, as idle write bitlines do. Cell 15
+* starts at 0; word 15 is written with 1 from the edge at 10 ns and with 0
+* from the edge at 20 ns. The write enable runs from each rising edge to the
+* falling edge, as the controller's does.
 
-.include ip/levels/kearam_column.sp
+.include ip/levels/kearam_array_critical.sp
 .include ip/levels/kearam_row_decoder.sp
 .include ip/levels/kearam_replica_column.sp
 .include ip/levels/kearam_column_periphery.sp
@@ -21,11 +23,13 @@ vvbench vbench 0 {vdd}
 vvss    vss    0 0
 
 * ------------------------------------------------------------------------------
-* Critical column and its periphery
+* Critical array and column 15's periphery
 * ------------------------------------------------------------------------------
-xcol  rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+xarr  rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+     rbl wbl vdd vss kearam_column
++     vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd rbl
++     vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wbl
++     vdd vss kearam_array_critical
 xper  din_q wde pre_n sae rst_n rbl wbl ref dout vdd vss kearam_column_periphery
 xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -65,9 +69,9 @@ cwd   dout vss 10f
 * ------------------------------------------------------------------------------
 * Cell 15 starts at 0
 * ------------------------------------------------------------------------------
-.ic v(xcol.xr15.q)=0 v(xcol.xr15.a)=0 v(xcol.xr15.b)=0 v(xcol.xr15.qb1)={vdd} v(xcol.xr15.qb2)={vdd}
+.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.a)=0 v(xarr.xr15c15.b)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd}
 
-.save v(vdd) v(wwl15) v(vwr) v(wbl) v(xcol.xr15.q) v(xcol.xr15.b) v(xcol.xr15.a)
+.save v(vdd) v(wwl15) v(vwr) v(wbl) v(xarr.xr15c15.q) v(xarr.xr15c15.b) v(xarr.xr15c15.a)
 
 * ------------------------------------------------------------------------------
 * Write times, b 0.5 ns into the wordline, rail peak
@@ -79,10 +83,10 @@ meas tran wwl_one  when v(wwl15)=$&supply/2 rise=1
 meas tran wwl_zero when v(wwl15)=$&supply/2 rise=2
 let high = 0.9*supply
 let low  = 0.1*supply
-meas tran q_one    when v(xcol.xr15.q)=$&high rise=1
-meas tran q_zero   when v(xcol.xr15.q)=$&low fall=1
+meas tran q_one    when v(xarr.xr15c15.q)=$&high rise=1
+meas tran q_zero   when v(xarr.xr15c15.q)=$&low fall=1
 let early = wwl_one + 0.5e-9
-meas tran b_early  find v(xcol.xr15.b) at=$&early
+meas tran b_early  find v(xarr.xr15c15.b) at=$&early
 meas tran wwl_peak max v(wwl15)
 meas tran rail_peak max v(vwr)
 let write_one_ns  = 1e9*(q_one - wwl_one)

@@ -3,30 +3,33 @@
 * Dual-driven separated-feedback 13T storage cell
 * ==============================================================================
 * Storage nodes: q (read), qb1 and qb2 (two feedback drivers), a and b (the
-* separated feedback inputs). Hold 1: q=1, a=1, b high, qb1=qb2=0. Hold 0: q=0,
-* a=0, b=0, qb1=qb2=1. Bodies sit on the rails.
+* separated feedback inputs). Hold 1: q=1, a=1, qb1=qb2=0, and b floats at
+* its leakage level, 0.2 V to 0.35 V in this kit. Hold 0: q=0, b=0,
+* qb1=qb2=1, and a floats at 0.7 V to 1.1 V. Bodies sit on the rails.
 
 .subckt kearam_bitcell rbl wbl rwl wwl vdd vss
 
 * ------------------------------------------------------------------------------
 * Feedback drivers qb1, qb2
 * ------------------------------------------------------------------------------
-* long, narrow: loses to n1, n2 in a write 1 and an a strike
+* long, narrow: loses to n1, n2 in a write 1 and an a strike; PMOS
+* leakage falls with length
 xmp1  qb1 a   vdd vdd  sg13_lv_pmos  w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmp2  qb2 a   vdd vdd  sg13_lv_pmos  w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* over 3x p1, p2 at b's hold level; off in hold 0, so long
+* over 3x p1, p2. At 0.13 um the write 1 fails at -40 C, since b
+* reaches only 0.5 V; 0.25 um has the lower threshold, at some leakage
 xmn1  qb1 b   vss vss  sg13_lv_nmos  w=0.60u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmn2  qb2 b   vss vss  sg13_lv_nmos  w=0.60u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * ------------------------------------------------------------------------------
 * Output stage q
 * ------------------------------------------------------------------------------
-* q recovery after a strike; off in hold 0, so long
-xmp3  q   qb1 vdd vdd  sg13_lv_pmos  w=0.30u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp4  q   qb2 vdd vdd  sg13_lv_pmos  w=0.30u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* read current path, minimum length
-xmn3  q   qb1 vss vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
-xmn4  q   qb2 vss vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+* q recovery after a strike; off in hold 0, so long for leakage
+xmp3  q   qb1 vdd vdd  sg13_lv_pmos  w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp4  q   qb2 vdd vdd  sg13_lv_pmos  w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* read current path and hold-1 leakage path, minimum length
+xmn3  q   qb1 vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmn4  q   qb2 vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ------------------------------------------------------------------------------
 * Weak loop closure
@@ -38,9 +41,10 @@ xmn5  b   qb2 q   vss  sg13_lv_nmos  w=0.15u l=5.00u as=0.051p ad=0.051p ps=0.98
 * ------------------------------------------------------------------------------
 * Write and read access
 * ------------------------------------------------------------------------------
-* wide, so b passes vtn+0.2 V early in a write 1; off in hold, so long
-xmn6  a   wwl wbl vss  sg13_lv_nmos  w=0.80u l=0.25u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmn7  b   wwl wbl vss  sg13_lv_nmos  w=0.80u l=0.25u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* wide, so b rises early in a write 1. Off in hold: minimum length,
+* since this kit's NMOS leaks several times more at 0.25 um to 1.5 um
+xmn6  a   wwl wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xmn7  b   wwl wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 * narrow and long: 10 to 15 uA over corners, slow enough to time, and
 * stays far under half of n3+n4, so q bumps under 0.15 V in a read
 xmn8  rbl rwl q   vss  sg13_lv_nmos  w=0.15u l=1.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u

@@ -20,10 +20,10 @@ xmn2  qb2 b   vss vss  sg13_lv_nmos  w=0.60u l=0.25u as=0.204p ad=0.204p ps=1.88
 * ------------------------------------------------------------------------------
 * Output stage, q tied to vss
 * ------------------------------------------------------------------------------
-xmp3  vss qb1 vdd vdd  sg13_lv_pmos  w=0.30u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp4  vss qb2 vdd vdd  sg13_lv_pmos  w=0.30u l=0.25u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn3  vss qb1 vss vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
-xmn4  vss qb2 vss vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xmp3  vss qb1 vdd vdd  sg13_lv_pmos  w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp4  vss qb2 vdd vdd  sg13_lv_pmos  w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn3  vss qb1 vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmn4  vss qb2 vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ------------------------------------------------------------------------------
 * Loop closure
@@ -34,8 +34,8 @@ xmn5  b   qb2 vss vss  sg13_lv_nmos  w=0.15u l=5.00u as=0.051p ad=0.051p ps=0.98
 * ------------------------------------------------------------------------------
 * Access, wwl tied to vss
 * ------------------------------------------------------------------------------
-xmn6  a   vss wbl vss  sg13_lv_nmos  w=0.80u l=0.25u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmn7  b   vss wbl vss  sg13_lv_nmos  w=0.80u l=0.25u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+xmn6  a   vss wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xmn7  b   vss wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 * read device on q=0: the replica's and the reference's current
 xmn8  rbl rwl vss vss  sg13_lv_nmos  w=0.15u l=1.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 

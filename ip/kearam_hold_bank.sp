@@ -12,7 +12,7 @@
 * Access devices, gates on vss
 * ------------------------------------------------------------------------------
 * 14 x (n6 + n7) of the cell
-xmn67 vss vss wbl vss  sg13_lv_nmos  w=22.4u l=0.25u as=7.616p ad=7.616p ps=63.84u pd=63.84u
+xmn67 vss vss wbl vss  sg13_lv_nmos  w=28.0u l=0.13u as=9.520p ad=9.520p ps=75.04u pd=75.04u
 * 14 x n8 of the cell
 xmn8  rbl vss vss vss  sg13_lv_nmos  w=2.10u l=1.50u as=0.714p ad=0.714p ps=13.72u pd=13.72u
 

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 * n6 and n7 of the cell as one device of their summed width and junctions:
 * the same load on wbl and wwl, and one device less to evaluate
-xmn67 vss wwl wbl vss  sg13_lv_nmos  w=1.60u l=0.25u as=0.544p ad=0.544p ps=4.56u pd=4.56u
+xmn67 vss wwl wbl vss  sg13_lv_nmos  w=2.00u l=0.13u as=0.680p ad=0.680p ps=5.36u pd=5.36u
 xmn8  rbl rwl vss vss  sg13_lv_nmos  w=0.15u l=1.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends kearam_hold_load

@@ -37,7 +37,8 @@ xmn4  kick   kick_n  vss vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p 
 * wide: refills the wordline charge before it opens; off while
 * boosted, with the gate at vdd under the source at vwr; well on vwr
 xmp7  vwr    open    vddwl vwr  sg13_lv_pmos  w=12.0u l=0.13u as=4.080p ad=4.080p ps=24.68u pd=24.68u
-* MIM, top plate on vwr: 30 fF on about 210 fF of rail gives 1.125x
-xcb   vwr    kick    cap_cmim  w=4.50u l=4.50u
+* MIM, top plate on vwr: 16 fF on about 160 fF of rail and wordline
+* gives 1.10x, which leaves room for the creep of the floating rail
+xcb   vwr    kick    cap_cmim  w=3.30u l=3.30u
 
 .ends kearam_write_rail

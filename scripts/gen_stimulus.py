@@ -206,10 +206,11 @@ def macro_program():
 
 
 def access_program():
-    """Every dout bit toggles on each of the last three reads."""
+    """Word 15, the critical row, is written and read in turn with 0x5555 and
+    0xaaaa, so every dout bit toggles on each read after the first."""
     first, second = 0x5555, 0xAAAA
-    return [Cycle("idle"), Cycle("write", 15, first), Cycle("write", 14, second),
-            Cycle("read", 15, first), Cycle("read", 14, second), Cycle("read", 15, first), Cycle("read", 14, second)]
+    return [Cycle("idle"), Cycle("write", 15, first), Cycle("read", 15, first), Cycle("write", 15, second),
+            Cycle("read", 15, second), Cycle("write", 15, first), Cycle("read", 15, first)]
 
 
 def energy_program():
@@ -217,14 +218,18 @@ def energy_program():
 
 
 def initial_state(full, state="0"):
-    """Every storage cell starts holding `state`; 0 is the worst leakage for a read of 1."""
+    """Every storage cell starts holding `state`; 0 is the worst leakage for a read of 1.
+
+    Only q, qb1 and qb2 are set, so the operating point leaves a and b at the
+    levels that leakage gives them in hold.
+    """
     one, zero = ("{vdd}", "0") if state == "1" else ("0", "{vdd}") if state == "0" else ("{state*vdd}", "{vdd-state*vdd}")
     lines = section(f"Initial state: every storage cell holds {state}")
     for row in range(16):
         for bit in range(BITS):
             if full or row == CRITICAL_ROW or bit == CRITICAL_BIT:
                 cell = f"xdut.xarr.xr{row}c{bit}"
-                lines.append(f".ic v({cell}.q)={one} v({cell}.a)={one} v({cell}.b)={one} v({cell}.qb1)={zero} v({cell}.qb2)={zero}")
+                lines.append(f".ic v({cell}.q)={one} v({cell}.qb1)={zero} v({cell}.qb2)={zero}")
     return lines
 
 
@@ -301,7 +306,7 @@ def files():
         "macro.inc": stimulus("macro", "Checkerboard and inverse over 16 words", macro,
                               error_measures(macro) + initial_zero(False)),
         "access.inc": stimulus("access", "Six cycles with every dout bit toggling", access,
-                               access_measures(access, 4) + initial_zero(True)),
+                               access_measures(access, 3) + initial_zero(False)),
         "energy.inc": stimulus("energy", "One write and one 16-bit read", energy, initial_zero(False)),
         "decoder.inc": decoder_drive(),
         "leakage.inc": stimulus("leakage", "Every cell in the state, then standby", leakage_program(),

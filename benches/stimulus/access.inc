@@ -4,7 +4,7 @@
 * ==============================================================================
 * Written by scripts/gen_stimulus.py; edit the script, not this file.
 * Cycles of 10 ns, first rising edge at 5 ns, run ends at 76 ns.
-* 0:I 1:W15 2:W14 3:R15 4:R14 5:R15 6:R14
+* 0:I 1:W15 2:R15 3:W15 4:R15 5:W15 6:R15
 
 * ------------------------------------------------------------------------------
 * Pin sources, edges of 0.1 ns
@@ -12,27 +12,27 @@
 vclk_s clk_s 0 pulse(0 {vdd} 4.950n 0.1n 0.1n 4.900n 10.0n 7)
 vrst_n_s rst_n_s 0 pwl(0.000n 0 2.000n 0 2.100n {vdd})
 vce_s ce_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd})
-vwe_s we_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
-vaddr0_s addr0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vwe_s we_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vaddr0_s addr0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd})
 vaddr1_s addr1_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd})
 vaddr2_s addr2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd})
 vaddr3_s addr3_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd})
-vdin0_s din0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin1_s din1_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
-vdin2_s din2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin3_s din3_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
-vdin4_s din4_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin5_s din5_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
-vdin6_s din6_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin7_s din7_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
-vdin8_s din8_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin9_s din9_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
-vdin10_s din10_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin11_s din11_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
-vdin12_s din12_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin13_s din13_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
-vdin14_s din14_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin15_s din15_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0)
+vdin0_s din0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin1_s din1_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
+vdin2_s din2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin3_s din3_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
+vdin4_s din4_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin5_s din5_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
+vdin6_s din6_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin7_s din7_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
+vdin8_s din8_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin9_s din9_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
+vdin10_s din10_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin11_s din11_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
+vdin12_s din12_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin13_s din13_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
+vdin14_s din14_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0 45.500n 0 45.600n {vdd} 55.500n {vdd} 55.600n 0)
+vdin15_s din15_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 35.500n {vdd} 35.600n 0)
 
 * ------------------------------------------------------------------------------
 * Processor-side buffers
@@ -119,24 +119,6 @@ cwdout15  dout15 vss 10f
 .meas tran t4b14 when v(dout14)={vdd/2} td=45.000n cross=1
 .meas tran t4b15 when v(dout15)={vdd/2} td=45.000n cross=1
 .meas tran last4 param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(t4b0,t4b1),t4b2),t4b3),t4b4),t4b5),t4b6),t4b7),t4b8),t4b9),t4b10),t4b11),t4b12),t4b13),t4b14),t4b15) - clk4'
-.meas tran clk5 when v(clk)={vdd/2} rise=6
-.meas tran t5b0 when v(dout0)={vdd/2} td=55.000n cross=1
-.meas tran t5b1 when v(dout1)={vdd/2} td=55.000n cross=1
-.meas tran t5b2 when v(dout2)={vdd/2} td=55.000n cross=1
-.meas tran t5b3 when v(dout3)={vdd/2} td=55.000n cross=1
-.meas tran t5b4 when v(dout4)={vdd/2} td=55.000n cross=1
-.meas tran t5b5 when v(dout5)={vdd/2} td=55.000n cross=1
-.meas tran t5b6 when v(dout6)={vdd/2} td=55.000n cross=1
-.meas tran t5b7 when v(dout7)={vdd/2} td=55.000n cross=1
-.meas tran t5b8 when v(dout8)={vdd/2} td=55.000n cross=1
-.meas tran t5b9 when v(dout9)={vdd/2} td=55.000n cross=1
-.meas tran t5b10 when v(dout10)={vdd/2} td=55.000n cross=1
-.meas tran t5b11 when v(dout11)={vdd/2} td=55.000n cross=1
-.meas tran t5b12 when v(dout12)={vdd/2} td=55.000n cross=1
-.meas tran t5b13 when v(dout13)={vdd/2} td=55.000n cross=1
-.meas tran t5b14 when v(dout14)={vdd/2} td=55.000n cross=1
-.meas tran t5b15 when v(dout15)={vdd/2} td=55.000n cross=1
-.meas tran last5 param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(t5b0,t5b1),t5b2),t5b3),t5b4),t5b5),t5b6),t5b7),t5b8),t5b9),t5b10),t5b11),t5b12),t5b13),t5b14),t5b15) - clk5'
 .meas tran clk6 when v(clk)={vdd/2} rise=7
 .meas tran t6b0 when v(dout0)={vdd/2} td=65.000n cross=1
 .meas tran t6b1 when v(dout1)={vdd/2} td=65.000n cross=1
@@ -155,264 +137,39 @@ cwdout15  dout15 vss 10f
 .meas tran t6b14 when v(dout14)={vdd/2} td=65.000n cross=1
 .meas tran t6b15 when v(dout15)={vdd/2} td=65.000n cross=1
 .meas tran last6 param='max(max(max(max(max(max(max(max(max(max(max(max(max(max(max(t6b0,t6b1),t6b2),t6b3),t6b4),t6b5),t6b6),t6b7),t6b8),t6b9),t6b10),t6b11),t6b12),t6b13),t6b14),t6b15) - clk6'
-.meas tran access_ns param='1e9*max(max(last4,last5),last6)'
+.meas tran access_ns param='1e9*max(last4,last6)'
 
 * ------------------------------------------------------------------------------
 * Initial state: every storage cell holds 0
 * ------------------------------------------------------------------------------
-.ic v(xdut.xarr.xr0c0.q)=0 v(xdut.xarr.xr0c0.a)=0 v(xdut.xarr.xr0c0.b)=0 v(xdut.xarr.xr0c0.qb1)={vdd} v(xdut.xarr.xr0c0.qb2)={vdd}
-.ic v(xdut.xarr.xr0c1.q)=0 v(xdut.xarr.xr0c1.a)=0 v(xdut.xarr.xr0c1.b)=0 v(xdut.xarr.xr0c1.qb1)={vdd} v(xdut.xarr.xr0c1.qb2)={vdd}
-.ic v(xdut.xarr.xr0c2.q)=0 v(xdut.xarr.xr0c2.a)=0 v(xdut.xarr.xr0c2.b)=0 v(xdut.xarr.xr0c2.qb1)={vdd} v(xdut.xarr.xr0c2.qb2)={vdd}
-.ic v(xdut.xarr.xr0c3.q)=0 v(xdut.xarr.xr0c3.a)=0 v(xdut.xarr.xr0c3.b)=0 v(xdut.xarr.xr0c3.qb1)={vdd} v(xdut.xarr.xr0c3.qb2)={vdd}
-.ic v(xdut.xarr.xr0c4.q)=0 v(xdut.xarr.xr0c4.a)=0 v(xdut.xarr.xr0c4.b)=0 v(xdut.xarr.xr0c4.qb1)={vdd} v(xdut.xarr.xr0c4.qb2)={vdd}
-.ic v(xdut.xarr.xr0c5.q)=0 v(xdut.xarr.xr0c5.a)=0 v(xdut.xarr.xr0c5.b)=0 v(xdut.xarr.xr0c5.qb1)={vdd} v(xdut.xarr.xr0c5.qb2)={vdd}
-.ic v(xdut.xarr.xr0c6.q)=0 v(xdut.xarr.xr0c6.a)=0 v(xdut.xarr.xr0c6.b)=0 v(xdut.xarr.xr0c6.qb1)={vdd} v(xdut.xarr.xr0c6.qb2)={vdd}
-.ic v(xdut.xarr.xr0c7.q)=0 v(xdut.xarr.xr0c7.a)=0 v(xdut.xarr.xr0c7.b)=0 v(xdut.xarr.xr0c7.qb1)={vdd} v(xdut.xarr.xr0c7.qb2)={vdd}
-.ic v(xdut.xarr.xr0c8.q)=0 v(xdut.xarr.xr0c8.a)=0 v(xdut.xarr.xr0c8.b)=0 v(xdut.xarr.xr0c8.qb1)={vdd} v(xdut.xarr.xr0c8.qb2)={vdd}
-.ic v(xdut.xarr.xr0c9.q)=0 v(xdut.xarr.xr0c9.a)=0 v(xdut.xarr.xr0c9.b)=0 v(xdut.xarr.xr0c9.qb1)={vdd} v(xdut.xarr.xr0c9.qb2)={vdd}
-.ic v(xdut.xarr.xr0c10.q)=0 v(xdut.xarr.xr0c10.a)=0 v(xdut.xarr.xr0c10.b)=0 v(xdut.xarr.xr0c10.qb1)={vdd} v(xdut.xarr.xr0c10.qb2)={vdd}
-.ic v(xdut.xarr.xr0c11.q)=0 v(xdut.xarr.xr0c11.a)=0 v(xdut.xarr.xr0c11.b)=0 v(xdut.xarr.xr0c11.qb1)={vdd} v(xdut.xarr.xr0c11.qb2)={vdd}
-.ic v(xdut.xarr.xr0c12.q)=0 v(xdut.xarr.xr0c12.a)=0 v(xdut.xarr.xr0c12.b)=0 v(xdut.xarr.xr0c12.qb1)={vdd} v(xdut.xarr.xr0c12.qb2)={vdd}
-.ic v(xdut.xarr.xr0c13.q)=0 v(xdut.xarr.xr0c13.a)=0 v(xdut.xarr.xr0c13.b)=0 v(xdut.xarr.xr0c13.qb1)={vdd} v(xdut.xarr.xr0c13.qb2)={vdd}
-.ic v(xdut.xarr.xr0c14.q)=0 v(xdut.xarr.xr0c14.a)=0 v(xdut.xarr.xr0c14.b)=0 v(xdut.xarr.xr0c14.qb1)={vdd} v(xdut.xarr.xr0c14.qb2)={vdd}
-.ic v(xdut.xarr.xr0c15.q)=0 v(xdut.xarr.xr0c15.a)=0 v(xdut.xarr.xr0c15.b)=0 v(xdut.xarr.xr0c15.qb1)={vdd} v(xdut.xarr.xr0c15.qb2)={vdd}
-.ic v(xdut.xarr.xr1c0.q)=0 v(xdut.xarr.xr1c0.a)=0 v(xdut.xarr.xr1c0.b)=0 v(xdut.xarr.xr1c0.qb1)={vdd} v(xdut.xarr.xr1c0.qb2)={vdd}
-.ic v(xdut.xarr.xr1c1.q)=0 v(xdut.xarr.xr1c1.a)=0 v(xdut.xarr.xr1c1.b)=0 v(xdut.xarr.xr1c1.qb1)={vdd} v(xdut.xarr.xr1c1.qb2)={vdd}
-.ic v(xdut.xarr.xr1c2.q)=0 v(xdut.xarr.xr1c2.a)=0 v(xdut.xarr.xr1c2.b)=0 v(xdut.xarr.xr1c2.qb1)={vdd} v(xdut.xarr.xr1c2.qb2)={vdd}
-.ic v(xdut.xarr.xr1c3.q)=0 v(xdut.xarr.xr1c3.a)=0 v(xdut.xarr.xr1c3.b)=0 v(xdut.xarr.xr1c3.qb1)={vdd} v(xdut.xarr.xr1c3.qb2)={vdd}
-.ic v(xdut.xarr.xr1c4.q)=0 v(xdut.xarr.xr1c4.a)=0 v(xdut.xarr.xr1c4.b)=0 v(xdut.xarr.xr1c4.qb1)={vdd} v(xdut.xarr.xr1c4.qb2)={vdd}
-.ic v(xdut.xarr.xr1c5.q)=0 v(xdut.xarr.xr1c5.a)=0 v(xdut.xarr.xr1c5.b)=0 v(xdut.xarr.xr1c5.qb1)={vdd} v(xdut.xarr.xr1c5.qb2)={vdd}
-.ic v(xdut.xarr.xr1c6.q)=0 v(xdut.xarr.xr1c6.a)=0 v(xdut.xarr.xr1c6.b)=0 v(xdut.xarr.xr1c6.qb1)={vdd} v(xdut.xarr.xr1c6.qb2)={vdd}
-.ic v(xdut.xarr.xr1c7.q)=0 v(xdut.xarr.xr1c7.a)=0 v(xdut.xarr.xr1c7.b)=0 v(xdut.xarr.xr1c7.qb1)={vdd} v(xdut.xarr.xr1c7.qb2)={vdd}
-.ic v(xdut.xarr.xr1c8.q)=0 v(xdut.xarr.xr1c8.a)=0 v(xdut.xarr.xr1c8.b)=0 v(xdut.xarr.xr1c8.qb1)={vdd} v(xdut.xarr.xr1c8.qb2)={vdd}
-.ic v(xdut.xarr.xr1c9.q)=0 v(xdut.xarr.xr1c9.a)=0 v(xdut.xarr.xr1c9.b)=0 v(xdut.xarr.xr1c9.qb1)={vdd} v(xdut.xarr.xr1c9.qb2)={vdd}
-.ic v(xdut.xarr.xr1c10.q)=0 v(xdut.xarr.xr1c10.a)=0 v(xdut.xarr.xr1c10.b)=0 v(xdut.xarr.xr1c10.qb1)={vdd} v(xdut.xarr.xr1c10.qb2)={vdd}
-.ic v(xdut.xarr.xr1c11.q)=0 v(xdut.xarr.xr1c11.a)=0 v(xdut.xarr.xr1c11.b)=0 v(xdut.xarr.xr1c11.qb1)={vdd} v(xdut.xarr.xr1c11.qb2)={vdd}
-.ic v(xdut.xarr.xr1c12.q)=0 v(xdut.xarr.xr1c12.a)=0 v(xdut.xarr.xr1c12.b)=0 v(xdut.xarr.xr1c12.qb1)={vdd} v(xdut.xarr.xr1c12.qb2)={vdd}
-.ic v(xdut.xarr.xr1c13.q)=0 v(xdut.xarr.xr1c13.a)=0 v(xdut.xarr.xr1c13.b)=0 v(xdut.xarr.xr1c13.qb1)={vdd} v(xdut.xarr.xr1c13.qb2)={vdd}
-.ic v(xdut.xarr.xr1c14.q)=0 v(xdut.xarr.xr1c14.a)=0 v(xdut.xarr.xr1c14.b)=0 v(xdut.xarr.xr1c14.qb1)={vdd} v(xdut.xarr.xr1c14.qb2)={vdd}
-.ic v(xdut.xarr.xr1c15.q)=0 v(xdut.xarr.xr1c15.a)=0 v(xdut.xarr.xr1c15.b)=0 v(xdut.xarr.xr1c15.qb1)={vdd} v(xdut.xarr.xr1c15.qb2)={vdd}
-.ic v(xdut.xarr.xr2c0.q)=0 v(xdut.xarr.xr2c0.a)=0 v(xdut.xarr.xr2c0.b)=0 v(xdut.xarr.xr2c0.qb1)={vdd} v(xdut.xarr.xr2c0.qb2)={vdd}
-.ic v(xdut.xarr.xr2c1.q)=0 v(xdut.xarr.xr2c1.a)=0 v(xdut.xarr.xr2c1.b)=0 v(xdut.xarr.xr2c1.qb1)={vdd} v(xdut.xarr.xr2c1.qb2)={vdd}
-.ic v(xdut.xarr.xr2c2.q)=0 v(xdut.xarr.xr2c2.a)=0 v(xdut.xarr.xr2c2.b)=0 v(xdut.xarr.xr2c2.qb1)={vdd} v(xdut.xarr.xr2c2.qb2)={vdd}
-.ic v(xdut.xarr.xr2c3.q)=0 v(xdut.xarr.xr2c3.a)=0 v(xdut.xarr.xr2c3.b)=0 v(xdut.xarr.xr2c3.qb1)={vdd} v(xdut.xarr.xr2c3.qb2)={vdd}
-.ic v(xdut.xarr.xr2c4.q)=0 v(xdut.xarr.xr2c4.a)=0 v(xdut.xarr.xr2c4.b)=0 v(xdut.xarr.xr2c4.qb1)={vdd} v(xdut.xarr.xr2c4.qb2)={vdd}
-.ic v(xdut.xarr.xr2c5.q)=0 v(xdut.xarr.xr2c5.a)=0 v(xdut.xarr.xr2c5.b)=0 v(xdut.xarr.xr2c5.qb1)={vdd} v(xdut.xarr.xr2c5.qb2)={vdd}
-.ic v(xdut.xarr.xr2c6.q)=0 v(xdut.xarr.xr2c6.a)=0 v(xdut.xarr.xr2c6.b)=0 v(xdut.xarr.xr2c6.qb1)={vdd} v(xdut.xarr.xr2c6.qb2)={vdd}
-.ic v(xdut.xarr.xr2c7.q)=0 v(xdut.xarr.xr2c7.a)=0 v(xdut.xarr.xr2c7.b)=0 v(xdut.xarr.xr2c7.qb1)={vdd} v(xdut.xarr.xr2c7.qb2)={vdd}
-.ic v(xdut.xarr.xr2c8.q)=0 v(xdut.xarr.xr2c8.a)=0 v(xdut.xarr.xr2c8.b)=0 v(xdut.xarr.xr2c8.qb1)={vdd} v(xdut.xarr.xr2c8.qb2)={vdd}
-.ic v(xdut.xarr.xr2c9.q)=0 v(xdut.xarr.xr2c9.a)=0 v(xdut.xarr.xr2c9.b)=0 v(xdut.xarr.xr2c9.qb1)={vdd} v(xdut.xarr.xr2c9.qb2)={vdd}
-.ic v(xdut.xarr.xr2c10.q)=0 v(xdut.xarr.xr2c10.a)=0 v(xdut.xarr.xr2c10.b)=0 v(xdut.xarr.xr2c10.qb1)={vdd} v(xdut.xarr.xr2c10.qb2)={vdd}
-.ic v(xdut.xarr.xr2c11.q)=0 v(xdut.xarr.xr2c11.a)=0 v(xdut.xarr.xr2c11.b)=0 v(xdut.xarr.xr2c11.qb1)={vdd} v(xdut.xarr.xr2c11.qb2)={vdd}
-.ic v(xdut.xarr.xr2c12.q)=0 v(xdut.xarr.xr2c12.a)=0 v(xdut.xarr.xr2c12.b)=0 v(xdut.xarr.xr2c12.qb1)={vdd} v(xdut.xarr.xr2c12.qb2)={vdd}
-.ic v(xdut.xarr.xr2c13.q)=0 v(xdut.xarr.xr2c13.a)=0 v(xdut.xarr.xr2c13.b)=0 v(xdut.xarr.xr2c13.qb1)={vdd} v(xdut.xarr.xr2c13.qb2)={vdd}
-.ic v(xdut.xarr.xr2c14.q)=0 v(xdut.xarr.xr2c14.a)=0 v(xdut.xarr.xr2c14.b)=0 v(xdut.xarr.xr2c14.qb1)={vdd} v(xdut.xarr.xr2c14.qb2)={vdd}
-.ic v(xdut.xarr.xr2c15.q)=0 v(xdut.xarr.xr2c15.a)=0 v(xdut.xarr.xr2c15.b)=0 v(xdut.xarr.xr2c15.qb1)={vdd} v(xdut.xarr.xr2c15.qb2)={vdd}
-.ic v(xdut.xarr.xr3c0.q)=0 v(xdut.xarr.xr3c0.a)=0 v(xdut.xarr.xr3c0.b)=0 v(xdut.xarr.xr3c0.qb1)={vdd} v(xdut.xarr.xr3c0.qb2)={vdd}
-.ic v(xdut.xarr.xr3c1.q)=0 v(xdut.xarr.xr3c1.a)=0 v(xdut.xarr.xr3c1.b)=0 v(xdut.xarr.xr3c1.qb1)={vdd} v(xdut.xarr.xr3c1.qb2)={vdd}
-.ic v(xdut.xarr.xr3c2.q)=0 v(xdut.xarr.xr3c2.a)=0 v(xdut.xarr.xr3c2.b)=0 v(xdut.xarr.xr3c2.qb1)={vdd} v(xdut.xarr.xr3c2.qb2)={vdd}
-.ic v(xdut.xarr.xr3c3.q)=0 v(xdut.xarr.xr3c3.a)=0 v(xdut.xarr.xr3c3.b)=0 v(xdut.xarr.xr3c3.qb1)={vdd} v(xdut.xarr.xr3c3.qb2)={vdd}
-.ic v(xdut.xarr.xr3c4.q)=0 v(xdut.xarr.xr3c4.a)=0 v(xdut.xarr.xr3c4.b)=0 v(xdut.xarr.xr3c4.qb1)={vdd} v(xdut.xarr.xr3c4.qb2)={vdd}
-.ic v(xdut.xarr.xr3c5.q)=0 v(xdut.xarr.xr3c5.a)=0 v(xdut.xarr.xr3c5.b)=0 v(xdut.xarr.xr3c5.qb1)={vdd} v(xdut.xarr.xr3c5.qb2)={vdd}
-.ic v(xdut.xarr.xr3c6.q)=0 v(xdut.xarr.xr3c6.a)=0 v(xdut.xarr.xr3c6.b)=0 v(xdut.xarr.xr3c6.qb1)={vdd} v(xdut.xarr.xr3c6.qb2)={vdd}
-.ic v(xdut.xarr.xr3c7.q)=0 v(xdut.xarr.xr3c7.a)=0 v(xdut.xarr.xr3c7.b)=0 v(xdut.xarr.xr3c7.qb1)={vdd} v(xdut.xarr.xr3c7.qb2)={vdd}
-.ic v(xdut.xarr.xr3c8.q)=0 v(xdut.xarr.xr3c8.a)=0 v(xdut.xarr.xr3c8.b)=0 v(xdut.xarr.xr3c8.qb1)={vdd} v(xdut.xarr.xr3c8.qb2)={vdd}
-.ic v(xdut.xarr.xr3c9.q)=0 v(xdut.xarr.xr3c9.a)=0 v(xdut.xarr.xr3c9.b)=0 v(xdut.xarr.xr3c9.qb1)={vdd} v(xdut.xarr.xr3c9.qb2)={vdd}
-.ic v(xdut.xarr.xr3c10.q)=0 v(xdut.xarr.xr3c10.a)=0 v(xdut.xarr.xr3c10.b)=0 v(xdut.xarr.xr3c10.qb1)={vdd} v(xdut.xarr.xr3c10.qb2)={vdd}
-.ic v(xdut.xarr.xr3c11.q)=0 v(xdut.xarr.xr3c11.a)=0 v(xdut.xarr.xr3c11.b)=0 v(xdut.xarr.xr3c11.qb1)={vdd} v(xdut.xarr.xr3c11.qb2)={vdd}
-.ic v(xdut.xarr.xr3c12.q)=0 v(xdut.xarr.xr3c12.a)=0 v(xdut.xarr.xr3c12.b)=0 v(xdut.xarr.xr3c12.qb1)={vdd} v(xdut.xarr.xr3c12.qb2)={vdd}
-.ic v(xdut.xarr.xr3c13.q)=0 v(xdut.xarr.xr3c13.a)=0 v(xdut.xarr.xr3c13.b)=0 v(xdut.xarr.xr3c13.qb1)={vdd} v(xdut.xarr.xr3c13.qb2)={vdd}
-.ic v(xdut.xarr.xr3c14.q)=0 v(xdut.xarr.xr3c14.a)=0 v(xdut.xarr.xr3c14.b)=0 v(xdut.xarr.xr3c14.qb1)={vdd} v(xdut.xarr.xr3c14.qb2)={vdd}
-.ic v(xdut.xarr.xr3c15.q)=0 v(xdut.xarr.xr3c15.a)=0 v(xdut.xarr.xr3c15.b)=0 v(xdut.xarr.xr3c15.qb1)={vdd} v(xdut.xarr.xr3c15.qb2)={vdd}
-.ic v(xdut.xarr.xr4c0.q)=0 v(xdut.xarr.xr4c0.a)=0 v(xdut.xarr.xr4c0.b)=0 v(xdut.xarr.xr4c0.qb1)={vdd} v(xdut.xarr.xr4c0.qb2)={vdd}
-.ic v(xdut.xarr.xr4c1.q)=0 v(xdut.xarr.xr4c1.a)=0 v(xdut.xarr.xr4c1.b)=0 v(xdut.xarr.xr4c1.qb1)={vdd} v(xdut.xarr.xr4c1.qb2)={vdd}
-.ic v(xdut.xarr.xr4c2.q)=0 v(xdut.xarr.xr4c2.a)=0 v(xdut.xarr.xr4c2.b)=0 v(xdut.xarr.xr4c2.qb1)={vdd} v(xdut.xarr.xr4c2.qb2)={vdd}
-.ic v(xdut.xarr.xr4c3.q)=0 v(xdut.xarr.xr4c3.a)=0 v(xdut.xarr.xr4c3.b)=0 v(xdut.xarr.xr4c3.qb1)={vdd} v(xdut.xarr.xr4c3.qb2)={vdd}
-.ic v(xdut.xarr.xr4c4.q)=0 v(xdut.xarr.xr4c4.a)=0 v(xdut.xarr.xr4c4.b)=0 v(xdut.xarr.xr4c4.qb1)={vdd} v(xdut.xarr.xr4c4.qb2)={vdd}
-.ic v(xdut.xarr.xr4c5.q)=0 v(xdut.xarr.xr4c5.a)=0 v(xdut.xarr.xr4c5.b)=0 v(xdut.xarr.xr4c5.qb1)={vdd} v(xdut.xarr.xr4c5.qb2)={vdd}
-.ic v(xdut.xarr.xr4c6.q)=0 v(xdut.xarr.xr4c6.a)=0 v(xdut.xarr.xr4c6.b)=0 v(xdut.xarr.xr4c6.qb1)={vdd} v(xdut.xarr.xr4c6.qb2)={vdd}
-.ic v(xdut.xarr.xr4c7.q)=0 v(xdut.xarr.xr4c7.a)=0 v(xdut.xarr.xr4c7.b)=0 v(xdut.xarr.xr4c7.qb1)={vdd} v(xdut.xarr.xr4c7.qb2)={vdd}
-.ic v(xdut.xarr.xr4c8.q)=0 v(xdut.xarr.xr4c8.a)=0 v(xdut.xarr.xr4c8.b)=0 v(xdut.xarr.xr4c8.qb1)={vdd} v(xdut.xarr.xr4c8.qb2)={vdd}
-.ic v(xdut.xarr.xr4c9.q)=0 v(xdut.xarr.xr4c9.a)=0 v(xdut.xarr.xr4c9.b)=0 v(xdut.xarr.xr4c9.qb1)={vdd} v(xdut.xarr.xr4c9.qb2)={vdd}
-.ic v(xdut.xarr.xr4c10.q)=0 v(xdut.xarr.xr4c10.a)=0 v(xdut.xarr.xr4c10.b)=0 v(xdut.xarr.xr4c10.qb1)={vdd} v(xdut.xarr.xr4c10.qb2)={vdd}
-.ic v(xdut.xarr.xr4c11.q)=0 v(xdut.xarr.xr4c11.a)=0 v(xdut.xarr.xr4c11.b)=0 v(xdut.xarr.xr4c11.qb1)={vdd} v(xdut.xarr.xr4c11.qb2)={vdd}
-.ic v(xdut.xarr.xr4c12.q)=0 v(xdut.xarr.xr4c12.a)=0 v(xdut.xarr.xr4c12.b)=0 v(xdut.xarr.xr4c12.qb1)={vdd} v(xdut.xarr.xr4c12.qb2)={vdd}
-.ic v(xdut.xarr.xr4c13.q)=0 v(xdut.xarr.xr4c13.a)=0 v(xdut.xarr.xr4c13.b)=0 v(xdut.xarr.xr4c13.qb1)={vdd} v(xdut.xarr.xr4c13.qb2)={vdd}
-.ic v(xdut.xarr.xr4c14.q)=0 v(xdut.xarr.xr4c14.a)=0 v(xdut.xarr.xr4c14.b)=0 v(xdut.xarr.xr4c14.qb1)={vdd} v(xdut.xarr.xr4c14.qb2)={vdd}
-.ic v(xdut.xarr.xr4c15.q)=0 v(xdut.xarr.xr4c15.a)=0 v(xdut.xarr.xr4c15.b)=0 v(xdut.xarr.xr4c15.qb1)={vdd} v(xdut.xarr.xr4c15.qb2)={vdd}
-.ic v(xdut.xarr.xr5c0.q)=0 v(xdut.xarr.xr5c0.a)=0 v(xdut.xarr.xr5c0.b)=0 v(xdut.xarr.xr5c0.qb1)={vdd} v(xdut.xarr.xr5c0.qb2)={vdd}
-.ic v(xdut.xarr.xr5c1.q)=0 v(xdut.xarr.xr5c1.a)=0 v(xdut.xarr.xr5c1.b)=0 v(xdut.xarr.xr5c1.qb1)={vdd} v(xdut.xarr.xr5c1.qb2)={vdd}
-.ic v(xdut.xarr.xr5c2.q)=0 v(xdut.xarr.xr5c2.a)=0 v(xdut.xarr.xr5c2.b)=0 v(xdut.xarr.xr5c2.qb1)={vdd} v(xdut.xarr.xr5c2.qb2)={vdd}
-.ic v(xdut.xarr.xr5c3.q)=0 v(xdut.xarr.xr5c3.a)=0 v(xdut.xarr.xr5c3.b)=0 v(xdut.xarr.xr5c3.qb1)={vdd} v(xdut.xarr.xr5c3.qb2)={vdd}
-.ic v(xdut.xarr.xr5c4.q)=0 v(xdut.xarr.xr5c4.a)=0 v(xdut.xarr.xr5c4.b)=0 v(xdut.xarr.xr5c4.qb1)={vdd} v(xdut.xarr.xr5c4.qb2)={vdd}
-.ic v(xdut.xarr.xr5c5.q)=0 v(xdut.xarr.xr5c5.a)=0 v(xdut.xarr.xr5c5.b)=0 v(xdut.xarr.xr5c5.qb1)={vdd} v(xdut.xarr.xr5c5.qb2)={vdd}
-.ic v(xdut.xarr.xr5c6.q)=0 v(xdut.xarr.xr5c6.a)=0 v(xdut.xarr.xr5c6.b)=0 v(xdut.xarr.xr5c6.qb1)={vdd} v(xdut.xarr.xr5c6.qb2)={vdd}
-.ic v(xdut.xarr.xr5c7.q)=0 v(xdut.xarr.xr5c7.a)=0 v(xdut.xarr.xr5c7.b)=0 v(xdut.xarr.xr5c7.qb1)={vdd} v(xdut.xarr.xr5c7.qb2)={vdd}
-.ic v(xdut.xarr.xr5c8.q)=0 v(xdut.xarr.xr5c8.a)=0 v(xdut.xarr.xr5c8.b)=0 v(xdut.xarr.xr5c8.qb1)={vdd} v(xdut.xarr.xr5c8.qb2)={vdd}
-.ic v(xdut.xarr.xr5c9.q)=0 v(xdut.xarr.xr5c9.a)=0 v(xdut.xarr.xr5c9.b)=0 v(xdut.xarr.xr5c9.qb1)={vdd} v(xdut.xarr.xr5c9.qb2)={vdd}
-.ic v(xdut.xarr.xr5c10.q)=0 v(xdut.xarr.xr5c10.a)=0 v(xdut.xarr.xr5c10.b)=0 v(xdut.xarr.xr5c10.qb1)={vdd} v(xdut.xarr.xr5c10.qb2)={vdd}
-.ic v(xdut.xarr.xr5c11.q)=0 v(xdut.xarr.xr5c11.a)=0 v(xdut.xarr.xr5c11.b)=0 v(xdut.xarr.xr5c11.qb1)={vdd} v(xdut.xarr.xr5c11.qb2)={vdd}
-.ic v(xdut.xarr.xr5c12.q)=0 v(xdut.xarr.xr5c12.a)=0 v(xdut.xarr.xr5c12.b)=0 v(xdut.xarr.xr5c12.qb1)={vdd} v(xdut.xarr.xr5c12.qb2)={vdd}
-.ic v(xdut.xarr.xr5c13.q)=0 v(xdut.xarr.xr5c13.a)=0 v(xdut.xarr.xr5c13.b)=0 v(xdut.xarr.xr5c13.qb1)={vdd} v(xdut.xarr.xr5c13.qb2)={vdd}
-.ic v(xdut.xarr.xr5c14.q)=0 v(xdut.xarr.xr5c14.a)=0 v(xdut.xarr.xr5c14.b)=0 v(xdut.xarr.xr5c14.qb1)={vdd} v(xdut.xarr.xr5c14.qb2)={vdd}
-.ic v(xdut.xarr.xr5c15.q)=0 v(xdut.xarr.xr5c15.a)=0 v(xdut.xarr.xr5c15.b)=0 v(xdut.xarr.xr5c15.qb1)={vdd} v(xdut.xarr.xr5c15.qb2)={vdd}
-.ic v(xdut.xarr.xr6c0.q)=0 v(xdut.xarr.xr6c0.a)=0 v(xdut.xarr.xr6c0.b)=0 v(xdut.xarr.xr6c0.qb1)={vdd} v(xdut.xarr.xr6c0.qb2)={vdd}
-.ic v(xdut.xarr.xr6c1.q)=0 v(xdut.xarr.xr6c1.a)=0 v(xdut.xarr.xr6c1.b)=0 v(xdut.xarr.xr6c1.qb1)={vdd} v(xdut.xarr.xr6c1.qb2)={vdd}
-.ic v(xdut.xarr.xr6c2.q)=0 v(xdut.xarr.xr6c2.a)=0 v(xdut.xarr.xr6c2.b)=0 v(xdut.xarr.xr6c2.qb1)={vdd} v(xdut.xarr.xr6c2.qb2)={vdd}
-.ic v(xdut.xarr.xr6c3.q)=0 v(xdut.xarr.xr6c3.a)=0 v(xdut.xarr.xr6c3.b)=0 v(xdut.xarr.xr6c3.qb1)={vdd} v(xdut.xarr.xr6c3.qb2)={vdd}
-.ic v(xdut.xarr.xr6c4.q)=0 v(xdut.xarr.xr6c4.a)=0 v(xdut.xarr.xr6c4.b)=0 v(xdut.xarr.xr6c4.qb1)={vdd} v(xdut.xarr.xr6c4.qb2)={vdd}
-.ic v(xdut.xarr.xr6c5.q)=0 v(xdut.xarr.xr6c5.a)=0 v(xdut.xarr.xr6c5.b)=0 v(xdut.xarr.xr6c5.qb1)={vdd} v(xdut.xarr.xr6c5.qb2)={vdd}
-.ic v(xdut.xarr.xr6c6.q)=0 v(xdut.xarr.xr6c6.a)=0 v(xdut.xarr.xr6c6.b)=0 v(xdut.xarr.xr6c6.qb1)={vdd} v(xdut.xarr.xr6c6.qb2)={vdd}
-.ic v(xdut.xarr.xr6c7.q)=0 v(xdut.xarr.xr6c7.a)=0 v(xdut.xarr.xr6c7.b)=0 v(xdut.xarr.xr6c7.qb1)={vdd} v(xdut.xarr.xr6c7.qb2)={vdd}
-.ic v(xdut.xarr.xr6c8.q)=0 v(xdut.xarr.xr6c8.a)=0 v(xdut.xarr.xr6c8.b)=0 v(xdut.xarr.xr6c8.qb1)={vdd} v(xdut.xarr.xr6c8.qb2)={vdd}
-.ic v(xdut.xarr.xr6c9.q)=0 v(xdut.xarr.xr6c9.a)=0 v(xdut.xarr.xr6c9.b)=0 v(xdut.xarr.xr6c9.qb1)={vdd} v(xdut.xarr.xr6c9.qb2)={vdd}
-.ic v(xdut.xarr.xr6c10.q)=0 v(xdut.xarr.xr6c10.a)=0 v(xdut.xarr.xr6c10.b)=0 v(xdut.xarr.xr6c10.qb1)={vdd} v(xdut.xarr.xr6c10.qb2)={vdd}
-.ic v(xdut.xarr.xr6c11.q)=0 v(xdut.xarr.xr6c11.a)=0 v(xdut.xarr.xr6c11.b)=0 v(xdut.xarr.xr6c11.qb1)={vdd} v(xdut.xarr.xr6c11.qb2)={vdd}
-.ic v(xdut.xarr.xr6c12.q)=0 v(xdut.xarr.xr6c12.a)=0 v(xdut.xarr.xr6c12.b)=0 v(xdut.xarr.xr6c12.qb1)={vdd} v(xdut.xarr.xr6c12.qb2)={vdd}
-.ic v(xdut.xarr.xr6c13.q)=0 v(xdut.xarr.xr6c13.a)=0 v(xdut.xarr.xr6c13.b)=0 v(xdut.xarr.xr6c13.qb1)={vdd} v(xdut.xarr.xr6c13.qb2)={vdd}
-.ic v(xdut.xarr.xr6c14.q)=0 v(xdut.xarr.xr6c14.a)=0 v(xdut.xarr.xr6c14.b)=0 v(xdut.xarr.xr6c14.qb1)={vdd} v(xdut.xarr.xr6c14.qb2)={vdd}
-.ic v(xdut.xarr.xr6c15.q)=0 v(xdut.xarr.xr6c15.a)=0 v(xdut.xarr.xr6c15.b)=0 v(xdut.xarr.xr6c15.qb1)={vdd} v(xdut.xarr.xr6c15.qb2)={vdd}
-.ic v(xdut.xarr.xr7c0.q)=0 v(xdut.xarr.xr7c0.a)=0 v(xdut.xarr.xr7c0.b)=0 v(xdut.xarr.xr7c0.qb1)={vdd} v(xdut.xarr.xr7c0.qb2)={vdd}
-.ic v(xdut.xarr.xr7c1.q)=0 v(xdut.xarr.xr7c1.a)=0 v(xdut.xarr.xr7c1.b)=0 v(xdut.xarr.xr7c1.qb1)={vdd} v(xdut.xarr.xr7c1.qb2)={vdd}
-.ic v(xdut.xarr.xr7c2.q)=0 v(xdut.xarr.xr7c2.a)=0 v(xdut.xarr.xr7c2.b)=0 v(xdut.xarr.xr7c2.qb1)={vdd} v(xdut.xarr.xr7c2.qb2)={vdd}
-.ic v(xdut.xarr.xr7c3.q)=0 v(xdut.xarr.xr7c3.a)=0 v(xdut.xarr.xr7c3.b)=0 v(xdut.xarr.xr7c3.qb1)={vdd} v(xdut.xarr.xr7c3.qb2)={vdd}
-.ic v(xdut.xarr.xr7c4.q)=0 v(xdut.xarr.xr7c4.a)=0 v(xdut.xarr.xr7c4.b)=0 v(xdut.xarr.xr7c4.qb1)={vdd} v(xdut.xarr.xr7c4.qb2)={vdd}
-.ic v(xdut.xarr.xr7c5.q)=0 v(xdut.xarr.xr7c5.a)=0 v(xdut.xarr.xr7c5.b)=0 v(xdut.xarr.xr7c5.qb1)={vdd} v(xdut.xarr.xr7c5.qb2)={vdd}
-.ic v(xdut.xarr.xr7c6.q)=0 v(xdut.xarr.xr7c6.a)=0 v(xdut.xarr.xr7c6.b)=0 v(xdut.xarr.xr7c6.qb1)={vdd} v(xdut.xarr.xr7c6.qb2)={vdd}
-.ic v(xdut.xarr.xr7c7.q)=0 v(xdut.xarr.xr7c7.a)=0 v(xdut.xarr.xr7c7.b)=0 v(xdut.xarr.xr7c7.qb1)={vdd} v(xdut.xarr.xr7c7.qb2)={vdd}
-.ic v(xdut.xarr.xr7c8.q)=0 v(xdut.xarr.xr7c8.a)=0 v(xdut.xarr.xr7c8.b)=0 v(xdut.xarr.xr7c8.qb1)={vdd} v(xdut.xarr.xr7c8.qb2)={vdd}
-.ic v(xdut.xarr.xr7c9.q)=0 v(xdut.xarr.xr7c9.a)=0 v(xdut.xarr.xr7c9.b)=0 v(xdut.xarr.xr7c9.qb1)={vdd} v(xdut.xarr.xr7c9.qb2)={vdd}
-.ic v(xdut.xarr.xr7c10.q)=0 v(xdut.xarr.xr7c10.a)=0 v(xdut.xarr.xr7c10.b)=0 v(xdut.xarr.xr7c10.qb1)={vdd} v(xdut.xarr.xr7c10.qb2)={vdd}
-.ic v(xdut.xarr.xr7c11.q)=0 v(xdut.xarr.xr7c11.a)=0 v(xdut.xarr.xr7c11.b)=0 v(xdut.xarr.xr7c11.qb1)={vdd} v(xdut.xarr.xr7c11.qb2)={vdd}
-.ic v(xdut.xarr.xr7c12.q)=0 v(xdut.xarr.xr7c12.a)=0 v(xdut.xarr.xr7c12.b)=0 v(xdut.xarr.xr7c12.qb1)={vdd} v(xdut.xarr.xr7c12.qb2)={vdd}
-.ic v(xdut.xarr.xr7c13.q)=0 v(xdut.xarr.xr7c13.a)=0 v(xdut.xarr.xr7c13.b)=0 v(xdut.xarr.xr7c13.qb1)={vdd} v(xdut.xarr.xr7c13.qb2)={vdd}
-.ic v(xdut.xarr.xr7c14.q)=0 v(xdut.xarr.xr7c14.a)=0 v(xdut.xarr.xr7c14.b)=0 v(xdut.xarr.xr7c14.qb1)={vdd} v(xdut.xarr.xr7c14.qb2)={vdd}
-.ic v(xdut.xarr.xr7c15.q)=0 v(xdut.xarr.xr7c15.a)=0 v(xdut.xarr.xr7c15.b)=0 v(xdut.xarr.xr7c15.qb1)={vdd} v(xdut.xarr.xr7c15.qb2)={vdd}
-.ic v(xdut.xarr.xr8c0.q)=0 v(xdut.xarr.xr8c0.a)=0 v(xdut.xarr.xr8c0.b)=0 v(xdut.xarr.xr8c0.qb1)={vdd} v(xdut.xarr.xr8c0.qb2)={vdd}
-.ic v(xdut.xarr.xr8c1.q)=0 v(xdut.xarr.xr8c1.a)=0 v(xdut.xarr.xr8c1.b)=0 v(xdut.xarr.xr8c1.qb1)={vdd} v(xdut.xarr.xr8c1.qb2)={vdd}
-.ic v(xdut.xarr.xr8c2.q)=0 v(xdut.xarr.xr8c2.a)=0 v(xdut.xarr.xr8c2.b)=0 v(xdut.xarr.xr8c2.qb1)={vdd} v(xdut.xarr.xr8c2.qb2)={vdd}
-.ic v(xdut.xarr.xr8c3.q)=0 v(xdut.xarr.xr8c3.a)=0 v(xdut.xarr.xr8c3.b)=0 v(xdut.xarr.xr8c3.qb1)={vdd} v(xdut.xarr.xr8c3.qb2)={vdd}
-.ic v(xdut.xarr.xr8c4.q)=0 v(xdut.xarr.xr8c4.a)=0 v(xdut.xarr.xr8c4.b)=0 v(xdut.xarr.xr8c4.qb1)={vdd} v(xdut.xarr.xr8c4.qb2)={vdd}
-.ic v(xdut.xarr.xr8c5.q)=0 v(xdut.xarr.xr8c5.a)=0 v(xdut.xarr.xr8c5.b)=0 v(xdut.xarr.xr8c5.qb1)={vdd} v(xdut.xarr.xr8c5.qb2)={vdd}
-.ic v(xdut.xarr.xr8c6.q)=0 v(xdut.xarr.xr8c6.a)=0 v(xdut.xarr.xr8c6.b)=0 v(xdut.xarr.xr8c6.qb1)={vdd} v(xdut.xarr.xr8c6.qb2)={vdd}
-.ic v(xdut.xarr.xr8c7.q)=0 v(xdut.xarr.xr8c7.a)=0 v(xdut.xarr.xr8c7.b)=0 v(xdut.xarr.xr8c7.qb1)={vdd} v(xdut.xarr.xr8c7.qb2)={vdd}
-.ic v(xdut.xarr.xr8c8.q)=0 v(xdut.xarr.xr8c8.a)=0 v(xdut.xarr.xr8c8.b)=0 v(xdut.xarr.xr8c8.qb1)={vdd} v(xdut.xarr.xr8c8.qb2)={vdd}
-.ic v(xdut.xarr.xr8c9.q)=0 v(xdut.xarr.xr8c9.a)=0 v(xdut.xarr.xr8c9.b)=0 v(xdut.xarr.xr8c9.qb1)={vdd} v(xdut.xarr.xr8c9.qb2)={vdd}
-.ic v(xdut.xarr.xr8c10.q)=0 v(xdut.xarr.xr8c10.a)=0 v(xdut.xarr.xr8c10.b)=0 v(xdut.xarr.xr8c10.qb1)={vdd} v(xdut.xarr.xr8c10.qb2)={vdd}
-.ic v(xdut.xarr.xr8c11.q)=0 v(xdut.xarr.xr8c11.a)=0 v(xdut.xarr.xr8c11.b)=0 v(xdut.xarr.xr8c11.qb1)={vdd} v(xdut.xarr.xr8c11.qb2)={vdd}
-.ic v(xdut.xarr.xr8c12.q)=0 v(xdut.xarr.xr8c12.a)=0 v(xdut.xarr.xr8c12.b)=0 v(xdut.xarr.xr8c12.qb1)={vdd} v(xdut.xarr.xr8c12.qb2)={vdd}
-.ic v(xdut.xarr.xr8c13.q)=0 v(xdut.xarr.xr8c13.a)=0 v(xdut.xarr.xr8c13.b)=0 v(xdut.xarr.xr8c13.qb1)={vdd} v(xdut.xarr.xr8c13.qb2)={vdd}
-.ic v(xdut.xarr.xr8c14.q)=0 v(xdut.xarr.xr8c14.a)=0 v(xdut.xarr.xr8c14.b)=0 v(xdut.xarr.xr8c14.qb1)={vdd} v(xdut.xarr.xr8c14.qb2)={vdd}
-.ic v(xdut.xarr.xr8c15.q)=0 v(xdut.xarr.xr8c15.a)=0 v(xdut.xarr.xr8c15.b)=0 v(xdut.xarr.xr8c15.qb1)={vdd} v(xdut.xarr.xr8c15.qb2)={vdd}
-.ic v(xdut.xarr.xr9c0.q)=0 v(xdut.xarr.xr9c0.a)=0 v(xdut.xarr.xr9c0.b)=0 v(xdut.xarr.xr9c0.qb1)={vdd} v(xdut.xarr.xr9c0.qb2)={vdd}
-.ic v(xdut.xarr.xr9c1.q)=0 v(xdut.xarr.xr9c1.a)=0 v(xdut.xarr.xr9c1.b)=0 v(xdut.xarr.xr9c1.qb1)={vdd} v(xdut.xarr.xr9c1.qb2)={vdd}
-.ic v(xdut.xarr.xr9c2.q)=0 v(xdut.xarr.xr9c2.a)=0 v(xdut.xarr.xr9c2.b)=0 v(xdut.xarr.xr9c2.qb1)={vdd} v(xdut.xarr.xr9c2.qb2)={vdd}
-.ic v(xdut.xarr.xr9c3.q)=0 v(xdut.xarr.xr9c3.a)=0 v(xdut.xarr.xr9c3.b)=0 v(xdut.xarr.xr9c3.qb1)={vdd} v(xdut.xarr.xr9c3.qb2)={vdd}
-.ic v(xdut.xarr.xr9c4.q)=0 v(xdut.xarr.xr9c4.a)=0 v(xdut.xarr.xr9c4.b)=0 v(xdut.xarr.xr9c4.qb1)={vdd} v(xdut.xarr.xr9c4.qb2)={vdd}
-.ic v(xdut.xarr.xr9c5.q)=0 v(xdut.xarr.xr9c5.a)=0 v(xdut.xarr.xr9c5.b)=0 v(xdut.xarr.xr9c5.qb1)={vdd} v(xdut.xarr.xr9c5.qb2)={vdd}
-.ic v(xdut.xarr.xr9c6.q)=0 v(xdut.xarr.xr9c6.a)=0 v(xdut.xarr.xr9c6.b)=0 v(xdut.xarr.xr9c6.qb1)={vdd} v(xdut.xarr.xr9c6.qb2)={vdd}
-.ic v(xdut.xarr.xr9c7.q)=0 v(xdut.xarr.xr9c7.a)=0 v(xdut.xarr.xr9c7.b)=0 v(xdut.xarr.xr9c7.qb1)={vdd} v(xdut.xarr.xr9c7.qb2)={vdd}
-.ic v(xdut.xarr.xr9c8.q)=0 v(xdut.xarr.xr9c8.a)=0 v(xdut.xarr.xr9c8.b)=0 v(xdut.xarr.xr9c8.qb1)={vdd} v(xdut.xarr.xr9c8.qb2)={vdd}
-.ic v(xdut.xarr.xr9c9.q)=0 v(xdut.xarr.xr9c9.a)=0 v(xdut.xarr.xr9c9.b)=0 v(xdut.xarr.xr9c9.qb1)={vdd} v(xdut.xarr.xr9c9.qb2)={vdd}
-.ic v(xdut.xarr.xr9c10.q)=0 v(xdut.xarr.xr9c10.a)=0 v(xdut.xarr.xr9c10.b)=0 v(xdut.xarr.xr9c10.qb1)={vdd} v(xdut.xarr.xr9c10.qb2)={vdd}
-.ic v(xdut.xarr.xr9c11.q)=0 v(xdut.xarr.xr9c11.a)=0 v(xdut.xarr.xr9c11.b)=0 v(xdut.xarr.xr9c11.qb1)={vdd} v(xdut.xarr.xr9c11.qb2)={vdd}
-.ic v(xdut.xarr.xr9c12.q)=0 v(xdut.xarr.xr9c12.a)=0 v(xdut.xarr.xr9c12.b)=0 v(xdut.xarr.xr9c12.qb1)={vdd} v(xdut.xarr.xr9c12.qb2)={vdd}
-.ic v(xdut.xarr.xr9c13.q)=0 v(xdut.xarr.xr9c13.a)=0 v(xdut.xarr.xr9c13.b)=0 v(xdut.xarr.xr9c13.qb1)={vdd} v(xdut.xarr.xr9c13.qb2)={vdd}
-.ic v(xdut.xarr.xr9c14.q)=0 v(xdut.xarr.xr9c14.a)=0 v(xdut.xarr.xr9c14.b)=0 v(xdut.xarr.xr9c14.qb1)={vdd} v(xdut.xarr.xr9c14.qb2)={vdd}
-.ic v(xdut.xarr.xr9c15.q)=0 v(xdut.xarr.xr9c15.a)=0 v(xdut.xarr.xr9c15.b)=0 v(xdut.xarr.xr9c15.qb1)={vdd} v(xdut.xarr.xr9c15.qb2)={vdd}
-.ic v(xdut.xarr.xr10c0.q)=0 v(xdut.xarr.xr10c0.a)=0 v(xdut.xarr.xr10c0.b)=0 v(xdut.xarr.xr10c0.qb1)={vdd} v(xdut.xarr.xr10c0.qb2)={vdd}
-.ic v(xdut.xarr.xr10c1.q)=0 v(xdut.xarr.xr10c1.a)=0 v(xdut.xarr.xr10c1.b)=0 v(xdut.xarr.xr10c1.qb1)={vdd} v(xdut.xarr.xr10c1.qb2)={vdd}
-.ic v(xdut.xarr.xr10c2.q)=0 v(xdut.xarr.xr10c2.a)=0 v(xdut.xarr.xr10c2.b)=0 v(xdut.xarr.xr10c2.qb1)={vdd} v(xdut.xarr.xr10c2.qb2)={vdd}
-.ic v(xdut.xarr.xr10c3.q)=0 v(xdut.xarr.xr10c3.a)=0 v(xdut.xarr.xr10c3.b)=0 v(xdut.xarr.xr10c3.qb1)={vdd} v(xdut.xarr.xr10c3.qb2)={vdd}
-.ic v(xdut.xarr.xr10c4.q)=0 v(xdut.xarr.xr10c4.a)=0 v(xdut.xarr.xr10c4.b)=0 v(xdut.xarr.xr10c4.qb1)={vdd} v(xdut.xarr.xr10c4.qb2)={vdd}
-.ic v(xdut.xarr.xr10c5.q)=0 v(xdut.xarr.xr10c5.a)=0 v(xdut.xarr.xr10c5.b)=0 v(xdut.xarr.xr10c5.qb1)={vdd} v(xdut.xarr.xr10c5.qb2)={vdd}
-.ic v(xdut.xarr.xr10c6.q)=0 v(xdut.xarr.xr10c6.a)=0 v(xdut.xarr.xr10c6.b)=0 v(xdut.xarr.xr10c6.qb1)={vdd} v(xdut.xarr.xr10c6.qb2)={vdd}
-.ic v(xdut.xarr.xr10c7.q)=0 v(xdut.xarr.xr10c7.a)=0 v(xdut.xarr.xr10c7.b)=0 v(xdut.xarr.xr10c7.qb1)={vdd} v(xdut.xarr.xr10c7.qb2)={vdd}
-.ic v(xdut.xarr.xr10c8.q)=0 v(xdut.xarr.xr10c8.a)=0 v(xdut.xarr.xr10c8.b)=0 v(xdut.xarr.xr10c8.qb1)={vdd} v(xdut.xarr.xr10c8.qb2)={vdd}
-.ic v(xdut.xarr.xr10c9.q)=0 v(xdut.xarr.xr10c9.a)=0 v(xdut.xarr.xr10c9.b)=0 v(xdut.xarr.xr10c9.qb1)={vdd} v(xdut.xarr.xr10c9.qb2)={vdd}
-.ic v(xdut.xarr.xr10c10.q)=0 v(xdut.xarr.xr10c10.a)=0 v(xdut.xarr.xr10c10.b)=0 v(xdut.xarr.xr10c10.qb1)={vdd} v(xdut.xarr.xr10c10.qb2)={vdd}
-.ic v(xdut.xarr.xr10c11.q)=0 v(xdut.xarr.xr10c11.a)=0 v(xdut.xarr.xr10c11.b)=0 v(xdut.xarr.xr10c11.qb1)={vdd} v(xdut.xarr.xr10c11.qb2)={vdd}
-.ic v(xdut.xarr.xr10c12.q)=0 v(xdut.xarr.xr10c12.a)=0 v(xdut.xarr.xr10c12.b)=0 v(xdut.xarr.xr10c12.qb1)={vdd} v(xdut.xarr.xr10c12.qb2)={vdd}
-.ic v(xdut.xarr.xr10c13.q)=0 v(xdut.xarr.xr10c13.a)=0 v(xdut.xarr.xr10c13.b)=0 v(xdut.xarr.xr10c13.qb1)={vdd} v(xdut.xarr.xr10c13.qb2)={vdd}
-.ic v(xdut.xarr.xr10c14.q)=0 v(xdut.xarr.xr10c14.a)=0 v(xdut.xarr.xr10c14.b)=0 v(xdut.xarr.xr10c14.qb1)={vdd} v(xdut.xarr.xr10c14.qb2)={vdd}
-.ic v(xdut.xarr.xr10c15.q)=0 v(xdut.xarr.xr10c15.a)=0 v(xdut.xarr.xr10c15.b)=0 v(xdut.xarr.xr10c15.qb1)={vdd} v(xdut.xarr.xr10c15.qb2)={vdd}
-.ic v(xdut.xarr.xr11c0.q)=0 v(xdut.xarr.xr11c0.a)=0 v(xdut.xarr.xr11c0.b)=0 v(xdut.xarr.xr11c0.qb1)={vdd} v(xdut.xarr.xr11c0.qb2)={vdd}
-.ic v(xdut.xarr.xr11c1.q)=0 v(xdut.xarr.xr11c1.a)=0 v(xdut.xarr.xr11c1.b)=0 v(xdut.xarr.xr11c1.qb1)={vdd} v(xdut.xarr.xr11c1.qb2)={vdd}
-.ic v(xdut.xarr.xr11c2.q)=0 v(xdut.xarr.xr11c2.a)=0 v(xdut.xarr.xr11c2.b)=0 v(xdut.xarr.xr11c2.qb1)={vdd} v(xdut.xarr.xr11c2.qb2)={vdd}
-.ic v(xdut.xarr.xr11c3.q)=0 v(xdut.xarr.xr11c3.a)=0 v(xdut.xarr.xr11c3.b)=0 v(xdut.xarr.xr11c3.qb1)={vdd} v(xdut.xarr.xr11c3.qb2)={vdd}
-.ic v(xdut.xarr.xr11c4.q)=0 v(xdut.xarr.xr11c4.a)=0 v(xdut.xarr.xr11c4.b)=0 v(xdut.xarr.xr11c4.qb1)={vdd} v(xdut.xarr.xr11c4.qb2)={vdd}
-.ic v(xdut.xarr.xr11c5.q)=0 v(xdut.xarr.xr11c5.a)=0 v(xdut.xarr.xr11c5.b)=0 v(xdut.xarr.xr11c5.qb1)={vdd} v(xdut.xarr.xr11c5.qb2)={vdd}
-.ic v(xdut.xarr.xr11c6.q)=0 v(xdut.xarr.xr11c6.a)=0 v(xdut.xarr.xr11c6.b)=0 v(xdut.xarr.xr11c6.qb1)={vdd} v(xdut.xarr.xr11c6.qb2)={vdd}
-.ic v(xdut.xarr.xr11c7.q)=0 v(xdut.xarr.xr11c7.a)=0 v(xdut.xarr.xr11c7.b)=0 v(xdut.xarr.xr11c7.qb1)={vdd} v(xdut.xarr.xr11c7.qb2)={vdd}
-.ic v(xdut.xarr.xr11c8.q)=0 v(xdut.xarr.xr11c8.a)=0 v(xdut.xarr.xr11c8.b)=0 v(xdut.xarr.xr11c8.qb1)={vdd} v(xdut.xarr.xr11c8.qb2)={vdd}
-.ic v(xdut.xarr.xr11c9.q)=0 v(xdut.xarr.xr11c9.a)=0 v(xdut.xarr.xr11c9.b)=0 v(xdut.xarr.xr11c9.qb1)={vdd} v(xdut.xarr.xr11c9.qb2)={vdd}
-.ic v(xdut.xarr.xr11c10.q)=0 v(xdut.xarr.xr11c10.a)=0 v(xdut.xarr.xr11c10.b)=0 v(xdut.xarr.xr11c10.qb1)={vdd} v(xdut.xarr.xr11c10.qb2)={vdd}
-.ic v(xdut.xarr.xr11c11.q)=0 v(xdut.xarr.xr11c11.a)=0 v(xdut.xarr.xr11c11.b)=0 v(xdut.xarr.xr11c11.qb1)={vdd} v(xdut.xarr.xr11c11.qb2)={vdd}
-.ic v(xdut.xarr.xr11c12.q)=0 v(xdut.xarr.xr11c12.a)=0 v(xdut.xarr.xr11c12.b)=0 v(xdut.xarr.xr11c12.qb1)={vdd} v(xdut.xarr.xr11c12.qb2)={vdd}
-.ic v(xdut.xarr.xr11c13.q)=0 v(xdut.xarr.xr11c13.a)=0 v(xdut.xarr.xr11c13.b)=0 v(xdut.xarr.xr11c13.qb1)={vdd} v(xdut.xarr.xr11c13.qb2)={vdd}
-.ic v(xdut.xarr.xr11c14.q)=0 v(xdut.xarr.xr11c14.a)=0 v(xdut.xarr.xr11c14.b)=0 v(xdut.xarr.xr11c14.qb1)={vdd} v(xdut.xarr.xr11c14.qb2)={vdd}
-.ic v(xdut.xarr.xr11c15.q)=0 v(xdut.xarr.xr11c15.a)=0 v(xdut.xarr.xr11c15.b)=0 v(xdut.xarr.xr11c15.qb1)={vdd} v(xdut.xarr.xr11c15.qb2)={vdd}
-.ic v(xdut.xarr.xr12c0.q)=0 v(xdut.xarr.xr12c0.a)=0 v(xdut.xarr.xr12c0.b)=0 v(xdut.xarr.xr12c0.qb1)={vdd} v(xdut.xarr.xr12c0.qb2)={vdd}
-.ic v(xdut.xarr.xr12c1.q)=0 v(xdut.xarr.xr12c1.a)=0 v(xdut.xarr.xr12c1.b)=0 v(xdut.xarr.xr12c1.qb1)={vdd} v(xdut.xarr.xr12c1.qb2)={vdd}
-.ic v(xdut.xarr.xr12c2.q)=0 v(xdut.xarr.xr12c2.a)=0 v(xdut.xarr.xr12c2.b)=0 v(xdut.xarr.xr12c2.qb1)={vdd} v(xdut.xarr.xr12c2.qb2)={vdd}
-.ic v(xdut.xarr.xr12c3.q)=0 v(xdut.xarr.xr12c3.a)=0 v(xdut.xarr.xr12c3.b)=0 v(xdut.xarr.xr12c3.qb1)={vdd} v(xdut.xarr.xr12c3.qb2)={vdd}
-.ic v(xdut.xarr.xr12c4.q)=0 v(xdut.xarr.xr12c4.a)=0 v(xdut.xarr.xr12c4.b)=0 v(xdut.xarr.xr12c4.qb1)={vdd} v(xdut.xarr.xr12c4.qb2)={vdd}
-.ic v(xdut.xarr.xr12c5.q)=0 v(xdut.xarr.xr12c5.a)=0 v(xdut.xarr.xr12c5.b)=0 v(xdut.xarr.xr12c5.qb1)={vdd} v(xdut.xarr.xr12c5.qb2)={vdd}
-.ic v(xdut.xarr.xr12c6.q)=0 v(xdut.xarr.xr12c6.a)=0 v(xdut.xarr.xr12c6.b)=0 v(xdut.xarr.xr12c6.qb1)={vdd} v(xdut.xarr.xr12c6.qb2)={vdd}
-.ic v(xdut.xarr.xr12c7.q)=0 v(xdut.xarr.xr12c7.a)=0 v(xdut.xarr.xr12c7.b)=0 v(xdut.xarr.xr12c7.qb1)={vdd} v(xdut.xarr.xr12c7.qb2)={vdd}
-.ic v(xdut.xarr.xr12c8.q)=0 v(xdut.xarr.xr12c8.a)=0 v(xdut.xarr.xr12c8.b)=0 v(xdut.xarr.xr12c8.qb1)={vdd} v(xdut.xarr.xr12c8.qb2)={vdd}
-.ic v(xdut.xarr.xr12c9.q)=0 v(xdut.xarr.xr12c9.a)=0 v(xdut.xarr.xr12c9.b)=0 v(xdut.xarr.xr12c9.qb1)={vdd} v(xdut.xarr.xr12c9.qb2)={vdd}
-.ic v(xdut.xarr.xr12c10.q)=0 v(xdut.xarr.xr12c10.a)=0 v(xdut.xarr.xr12c10.b)=0 v(xdut.xarr.xr12c10.qb1)={vdd} v(xdut.xarr.xr12c10.qb2)={vdd}
-.ic v(xdut.xarr.xr12c11.q)=0 v(xdut.xarr.xr12c11.a)=0 v(xdut.xarr.xr12c11.b)=0 v(xdut.xarr.xr12c11.qb1)={vdd} v(xdut.xarr.xr12c11.qb2)={vdd}
-.ic v(xdut.xarr.xr12c12.q)=0 v(xdut.xarr.xr12c12.a)=0 v(xdut.xarr.xr12c12.b)=0 v(xdut.xarr.xr12c12.qb1)={vdd} v(xdut.xarr.xr12c12.qb2)={vdd}
-.ic v(xdut.xarr.xr12c13.q)=0 v(xdut.xarr.xr12c13.a)=0 v(xdut.xarr.xr12c13.b)=0 v(xdut.xarr.xr12c13.qb1)={vdd} v(xdut.xarr.xr12c13.qb2)={vdd}
-.ic v(xdut.xarr.xr12c14.q)=0 v(xdut.xarr.xr12c14.a)=0 v(xdut.xarr.xr12c14.b)=0 v(xdut.xarr.xr12c14.qb1)={vdd} v(xdut.xarr.xr12c14.qb2)={vdd}
-.ic v(xdut.xarr.xr12c15.q)=0 v(xdut.xarr.xr12c15.a)=0 v(xdut.xarr.xr12c15.b)=0 v(xdut.xarr.xr12c15.qb1)={vdd} v(xdut.xarr.xr12c15.qb2)={vdd}
-.ic v(xdut.xarr.xr13c0.q)=0 v(xdut.xarr.xr13c0.a)=0 v(xdut.xarr.xr13c0.b)=0 v(xdut.xarr.xr13c0.qb1)={vdd} v(xdut.xarr.xr13c0.qb2)={vdd}
-.ic v(xdut.xarr.xr13c1.q)=0 v(xdut.xarr.xr13c1.a)=0 v(xdut.xarr.xr13c1.b)=0 v(xdut.xarr.xr13c1.qb1)={vdd} v(xdut.xarr.xr13c1.qb2)={vdd}
-.ic v(xdut.xarr.xr13c2.q)=0 v(xdut.xarr.xr13c2.a)=0 v(xdut.xarr.xr13c2.b)=0 v(xdut.xarr.xr13c2.qb1)={vdd} v(xdut.xarr.xr13c2.qb2)={vdd}
-.ic v(xdut.xarr.xr13c3.q)=0 v(xdut.xarr.xr13c3.a)=0 v(xdut.xarr.xr13c3.b)=0 v(xdut.xarr.xr13c3.qb1)={vdd} v(xdut.xarr.xr13c3.qb2)={vdd}
-.ic v(xdut.xarr.xr13c4.q)=0 v(xdut.xarr.xr13c4.a)=0 v(xdut.xarr.xr13c4.b)=0 v(xdut.xarr.xr13c4.qb1)={vdd} v(xdut.xarr.xr13c4.qb2)={vdd}
-.ic v(xdut.xarr.xr13c5.q)=0 v(xdut.xarr.xr13c5.a)=0 v(xdut.xarr.xr13c5.b)=0 v(xdut.xarr.xr13c5.qb1)={vdd} v(xdut.xarr.xr13c5.qb2)={vdd}
-.ic v(xdut.xarr.xr13c6.q)=0 v(xdut.xarr.xr13c6.a)=0 v(xdut.xarr.xr13c6.b)=0 v(xdut.xarr.xr13c6.qb1)={vdd} v(xdut.xarr.xr13c6.qb2)={vdd}
-.ic v(xdut.xarr.xr13c7.q)=0 v(xdut.xarr.xr13c7.a)=0 v(xdut.xarr.xr13c7.b)=0 v(xdut.xarr.xr13c7.qb1)={vdd} v(xdut.xarr.xr13c7.qb2)={vdd}
-.ic v(xdut.xarr.xr13c8.q)=0 v(xdut.xarr.xr13c8.a)=0 v(xdut.xarr.xr13c8.b)=0 v(xdut.xarr.xr13c8.qb1)={vdd} v(xdut.xarr.xr13c8.qb2)={vdd}
-.ic v(xdut.xarr.xr13c9.q)=0 v(xdut.xarr.xr13c9.a)=0 v(xdut.xarr.xr13c9.b)=0 v(xdut.xarr.xr13c9.qb1)={vdd} v(xdut.xarr.xr13c9.qb2)={vdd}
-.ic v(xdut.xarr.xr13c10.q)=0 v(xdut.xarr.xr13c10.a)=0 v(xdut.xarr.xr13c10.b)=0 v(xdut.xarr.xr13c10.qb1)={vdd} v(xdut.xarr.xr13c10.qb2)={vdd}
-.ic v(xdut.xarr.xr13c11.q)=0 v(xdut.xarr.xr13c11.a)=0 v(xdut.xarr.xr13c11.b)=0 v(xdut.xarr.xr13c11.qb1)={vdd} v(xdut.xarr.xr13c11.qb2)={vdd}
-.ic v(xdut.xarr.xr13c12.q)=0 v(xdut.xarr.xr13c12.a)=0 v(xdut.xarr.xr13c12.b)=0 v(xdut.xarr.xr13c12.qb1)={vdd} v(xdut.xarr.xr13c12.qb2)={vdd}
-.ic v(xdut.xarr.xr13c13.q)=0 v(xdut.xarr.xr13c13.a)=0 v(xdut.xarr.xr13c13.b)=0 v(xdut.xarr.xr13c13.qb1)={vdd} v(xdut.xarr.xr13c13.qb2)={vdd}
-.ic v(xdut.xarr.xr13c14.q)=0 v(xdut.xarr.xr13c14.a)=0 v(xdut.xarr.xr13c14.b)=0 v(xdut.xarr.xr13c14.qb1)={vdd} v(xdut.xarr.xr13c14.qb2)={vdd}
-.ic v(xdut.xarr.xr13c15.q)=0 v(xdut.xarr.xr13c15.a)=0 v(xdut.xarr.xr13c15.b)=0 v(xdut.xarr.xr13c15.qb1)={vdd} v(xdut.xarr.xr13c15.qb2)={vdd}
-.ic v(xdut.xarr.xr14c0.q)=0 v(xdut.xarr.xr14c0.a)=0 v(xdut.xarr.xr14c0.b)=0 v(xdut.xarr.xr14c0.qb1)={vdd} v(xdut.xarr.xr14c0.qb2)={vdd}
-.ic v(xdut.xarr.xr14c1.q)=0 v(xdut.xarr.xr14c1.a)=0 v(xdut.xarr.xr14c1.b)=0 v(xdut.xarr.xr14c1.qb1)={vdd} v(xdut.xarr.xr14c1.qb2)={vdd}
-.ic v(xdut.xarr.xr14c2.q)=0 v(xdut.xarr.xr14c2.a)=0 v(xdut.xarr.xr14c2.b)=0 v(xdut.xarr.xr14c2.qb1)={vdd} v(xdut.xarr.xr14c2.qb2)={vdd}
-.ic v(xdut.xarr.xr14c3.q)=0 v(xdut.xarr.xr14c3.a)=0 v(xdut.xarr.xr14c3.b)=0 v(xdut.xarr.xr14c3.qb1)={vdd} v(xdut.xarr.xr14c3.qb2)={vdd}
-.ic v(xdut.xarr.xr14c4.q)=0 v(xdut.xarr.xr14c4.a)=0 v(xdut.xarr.xr14c4.b)=0 v(xdut.xarr.xr14c4.qb1)={vdd} v(xdut.xarr.xr14c4.qb2)={vdd}
-.ic v(xdut.xarr.xr14c5.q)=0 v(xdut.xarr.xr14c5.a)=0 v(xdut.xarr.xr14c5.b)=0 v(xdut.xarr.xr14c5.qb1)={vdd} v(xdut.xarr.xr14c5.qb2)={vdd}
-.ic v(xdut.xarr.xr14c6.q)=0 v(xdut.xarr.xr14c6.a)=0 v(xdut.xarr.xr14c6.b)=0 v(xdut.xarr.xr14c6.qb1)={vdd} v(xdut.xarr.xr14c6.qb2)={vdd}
-.ic v(xdut.xarr.xr14c7.q)=0 v(xdut.xarr.xr14c7.a)=0 v(xdut.xarr.xr14c7.b)=0 v(xdut.xarr.xr14c7.qb1)={vdd} v(xdut.xarr.xr14c7.qb2)={vdd}
-.ic v(xdut.xarr.xr14c8.q)=0 v(xdut.xarr.xr14c8.a)=0 v(xdut.xarr.xr14c8.b)=0 v(xdut.xarr.xr14c8.qb1)={vdd} v(xdut.xarr.xr14c8.qb2)={vdd}
-.ic v(xdut.xarr.xr14c9.q)=0 v(xdut.xarr.xr14c9.a)=0 v(xdut.xarr.xr14c9.b)=0 v(xdut.xarr.xr14c9.qb1)={vdd} v(xdut.xarr.xr14c9.qb2)={vdd}
-.ic v(xdut.xarr.xr14c10.q)=0 v(xdut.xarr.xr14c10.a)=0 v(xdut.xarr.xr14c10.b)=0 v(xdut.xarr.xr14c10.qb1)={vdd} v(xdut.xarr.xr14c10.qb2)={vdd}
-.ic v(xdut.xarr.xr14c11.q)=0 v(xdut.xarr.xr14c11.a)=0 v(xdut.xarr.xr14c11.b)=0 v(xdut.xarr.xr14c11.qb1)={vdd} v(xdut.xarr.xr14c11.qb2)={vdd}
-.ic v(xdut.xarr.xr14c12.q)=0 v(xdut.xarr.xr14c12.a)=0 v(xdut.xarr.xr14c12.b)=0 v(xdut.xarr.xr14c12.qb1)={vdd} v(xdut.xarr.xr14c12.qb2)={vdd}
-.ic v(xdut.xarr.xr14c13.q)=0 v(xdut.xarr.xr14c13.a)=0 v(xdut.xarr.xr14c13.b)=0 v(xdut.xarr.xr14c13.qb1)={vdd} v(xdut.xarr.xr14c13.qb2)={vdd}
-.ic v(xdut.xarr.xr14c14.q)=0 v(xdut.xarr.xr14c14.a)=0 v(xdut.xarr.xr14c14.b)=0 v(xdut.xarr.xr14c14.qb1)={vdd} v(xdut.xarr.xr14c14.qb2)={vdd}
-.ic v(xdut.xarr.xr14c15.q)=0 v(xdut.xarr.xr14c15.a)=0 v(xdut.xarr.xr14c15.b)=0 v(xdut.xarr.xr14c15.qb1)={vdd} v(xdut.xarr.xr14c15.qb2)={vdd}
-.ic v(xdut.xarr.xr15c0.q)=0 v(xdut.xarr.xr15c0.a)=0 v(xdut.xarr.xr15c0.b)=0 v(xdut.xarr.xr15c0.qb1)={vdd} v(xdut.xarr.xr15c0.qb2)={vdd}
-.ic v(xdut.xarr.xr15c1.q)=0 v(xdut.xarr.xr15c1.a)=0 v(xdut.xarr.xr15c1.b)=0 v(xdut.xarr.xr15c1.qb1)={vdd} v(xdut.xarr.xr15c1.qb2)={vdd}
-.ic v(xdut.xarr.xr15c2.q)=0 v(xdut.xarr.xr15c2.a)=0 v(xdut.xarr.xr15c2.b)=0 v(xdut.xarr.xr15c2.qb1)={vdd} v(xdut.xarr.xr15c2.qb2)={vdd}
-.ic v(xdut.xarr.xr15c3.q)=0 v(xdut.xarr.xr15c3.a)=0 v(xdut.xarr.xr15c3.b)=0 v(xdut.xarr.xr15c3.qb1)={vdd} v(xdut.xarr.xr15c3.qb2)={vdd}
-.ic v(xdut.xarr.xr15c4.q)=0 v(xdut.xarr.xr15c4.a)=0 v(xdut.xarr.xr15c4.b)=0 v(xdut.xarr.xr15c4.qb1)={vdd} v(xdut.xarr.xr15c4.qb2)={vdd}
-.ic v(xdut.xarr.xr15c5.q)=0 v(xdut.xarr.xr15c5.a)=0 v(xdut.xarr.xr15c5.b)=0 v(xdut.xarr.xr15c5.qb1)={vdd} v(xdut.xarr.xr15c5.qb2)={vdd}
-.ic v(xdut.xarr.xr15c6.q)=0 v(xdut.xarr.xr15c6.a)=0 v(xdut.xarr.xr15c6.b)=0 v(xdut.xarr.xr15c6.qb1)={vdd} v(xdut.xarr.xr15c6.qb2)={vdd}
-.ic v(xdut.xarr.xr15c7.q)=0 v(xdut.xarr.xr15c7.a)=0 v(xdut.xarr.xr15c7.b)=0 v(xdut.xarr.xr15c7.qb1)={vdd} v(xdut.xarr.xr15c7.qb2)={vdd}
-.ic v(xdut.xarr.xr15c8.q)=0 v(xdut.xarr.xr15c8.a)=0 v(xdut.xarr.xr15c8.b)=0 v(xdut.xarr.xr15c8.qb1)={vdd} v(xdut.xarr.xr15c8.qb2)={vdd}
-.ic v(xdut.xarr.xr15c9.q)=0 v(xdut.xarr.xr15c9.a)=0 v(xdut.xarr.xr15c9.b)=0 v(xdut.xarr.xr15c9.qb1)={vdd} v(xdut.xarr.xr15c9.qb2)={vdd}
-.ic v(xdut.xarr.xr15c10.q)=0 v(xdut.xarr.xr15c10.a)=0 v(xdut.xarr.xr15c10.b)=0 v(xdut.xarr.xr15c10.qb1)={vdd} v(xdut.xarr.xr15c10.qb2)={vdd}
-.ic v(xdut.xarr.xr15c11.q)=0 v(xdut.xarr.xr15c11.a)=0 v(xdut.xarr.xr15c11.b)=0 v(xdut.xarr.xr15c11.qb1)={vdd} v(xdut.xarr.xr15c11.qb2)={vdd}
-.ic v(xdut.xarr.xr15c12.q)=0 v(xdut.xarr.xr15c12.a)=0 v(xdut.xarr.xr15c12.b)=0 v(xdut.xarr.xr15c12.qb1)={vdd} v(xdut.xarr.xr15c12.qb2)={vdd}
-.ic v(xdut.xarr.xr15c13.q)=0 v(xdut.xarr.xr15c13.a)=0 v(xdut.xarr.xr15c13.b)=0 v(xdut.xarr.xr15c13.qb1)={vdd} v(xdut.xarr.xr15c13.qb2)={vdd}
-.ic v(xdut.xarr.xr15c14.q)=0 v(xdut.xarr.xr15c14.a)=0 v(xdut.xarr.xr15c14.b)=0 v(xdut.xarr.xr15c14.qb1)={vdd} v(xdut.xarr.xr15c14.qb2)={vdd}
-.ic v(xdut.xarr.xr15c15.q)=0 v(xdut.xarr.xr15c15.a)=0 v(xdut.xarr.xr15c15.b)=0 v(xdut.xarr.xr15c15.qb1)={vdd} v(xdut.xarr.xr15c15.qb2)={vdd}
+.ic v(xdut.xarr.xr0c15.q)=0 v(xdut.xarr.xr0c15.qb1)={vdd} v(xdut.xarr.xr0c15.qb2)={vdd}
+.ic v(xdut.xarr.xr1c15.q)=0 v(xdut.xarr.xr1c15.qb1)={vdd} v(xdut.xarr.xr1c15.qb2)={vdd}
+.ic v(xdut.xarr.xr2c15.q)=0 v(xdut.xarr.xr2c15.qb1)={vdd} v(xdut.xarr.xr2c15.qb2)={vdd}
+.ic v(xdut.xarr.xr3c15.q)=0 v(xdut.xarr.xr3c15.qb1)={vdd} v(xdut.xarr.xr3c15.qb2)={vdd}
+.ic v(xdut.xarr.xr4c15.q)=0 v(xdut.xarr.xr4c15.qb1)={vdd} v(xdut.xarr.xr4c15.qb2)={vdd}
+.ic v(xdut.xarr.xr5c15.q)=0 v(xdut.xarr.xr5c15.qb1)={vdd} v(xdut.xarr.xr5c15.qb2)={vdd}
+.ic v(xdut.xarr.xr6c15.q)=0 v(xdut.xarr.xr6c15.qb1)={vdd} v(xdut.xarr.xr6c15.qb2)={vdd}
+.ic v(xdut.xarr.xr7c15.q)=0 v(xdut.xarr.xr7c15.qb1)={vdd} v(xdut.xarr.xr7c15.qb2)={vdd}
+.ic v(xdut.xarr.xr8c15.q)=0 v(xdut.xarr.xr8c15.qb1)={vdd} v(xdut.xarr.xr8c15.qb2)={vdd}
+.ic v(xdut.xarr.xr9c15.q)=0 v(xdut.xarr.xr9c15.qb1)={vdd} v(xdut.xarr.xr9c15.qb2)={vdd}
+.ic v(xdut.xarr.xr10c15.q)=0 v(xdut.xarr.xr10c15.qb1)={vdd} v(xdut.xarr.xr10c15.qb2)={vdd}
+.ic v(xdut.xarr.xr11c15.q)=0 v(xdut.xarr.xr11c15.qb1)={vdd} v(xdut.xarr.xr11c15.qb2)={vdd}
+.ic v(xdut.xarr.xr12c15.q)=0 v(xdut.xarr.xr12c15.qb1)={vdd} v(xdut.xarr.xr12c15.qb2)={vdd}
+.ic v(xdut.xarr.xr13c15.q)=0 v(xdut.xarr.xr13c15.qb1)={vdd} v(xdut.xarr.xr13c15.qb2)={vdd}
+.ic v(xdut.xarr.xr14c15.q)=0 v(xdut.xarr.xr14c15.qb1)={vdd} v(xdut.xarr.xr14c15.qb2)={vdd}
+.ic v(xdut.xarr.xr15c0.q)=0 v(xdut.xarr.xr15c0.qb1)={vdd} v(xdut.xarr.xr15c0.qb2)={vdd}
+.ic v(xdut.xarr.xr15c1.q)=0 v(xdut.xarr.xr15c1.qb1)={vdd} v(xdut.xarr.xr15c1.qb2)={vdd}
+.ic v(xdut.xarr.xr15c2.q)=0 v(xdut.xarr.xr15c2.qb1)={vdd} v(xdut.xarr.xr15c2.qb2)={vdd}
+.ic v(xdut.xarr.xr15c3.q)=0 v(xdut.xarr.xr15c3.qb1)={vdd} v(xdut.xarr.xr15c3.qb2)={vdd}
+.ic v(xdut.xarr.xr15c4.q)=0 v(xdut.xarr.xr15c4.qb1)={vdd} v(xdut.xarr.xr15c4.qb2)={vdd}
+.ic v(xdut.xarr.xr15c5.q)=0 v(xdut.xarr.xr15c5.qb1)={vdd} v(xdut.xarr.xr15c5.qb2)={vdd}
+.ic v(xdut.xarr.xr15c6.q)=0 v(xdut.xarr.xr15c6.qb1)={vdd} v(xdut.xarr.xr15c6.qb2)={vdd}
+.ic v(xdut.xarr.xr15c7.q)=0 v(xdut.xarr.xr15c7.qb1)={vdd} v(xdut.xarr.xr15c7.qb2)={vdd}
+.ic v(xdut.xarr.xr15c8.q)=0 v(xdut.xarr.xr15c8.qb1)={vdd} v(xdut.xarr.xr15c8.qb2)={vdd}
+.ic v(xdut.xarr.xr15c9.q)=0 v(xdut.xarr.xr15c9.qb1)={vdd} v(xdut.xarr.xr15c9.qb2)={vdd}
+.ic v(xdut.xarr.xr15c10.q)=0 v(xdut.xarr.xr15c10.qb1)={vdd} v(xdut.xarr.xr15c10.qb2)={vdd}
+.ic v(xdut.xarr.xr15c11.q)=0 v(xdut.xarr.xr15c11.qb1)={vdd} v(xdut.xarr.xr15c11.qb2)={vdd}
+.ic v(xdut.xarr.xr15c12.q)=0 v(xdut.xarr.xr15c12.qb1)={vdd} v(xdut.xarr.xr15c12.qb2)={vdd}
+.ic v(xdut.xarr.xr15c13.q)=0 v(xdut.xarr.xr15c13.qb1)={vdd} v(xdut.xarr.xr15c13.qb2)={vdd}
+.ic v(xdut.xarr.xr15c14.q)=0 v(xdut.xarr.xr15c14.qb1)={vdd} v(xdut.xarr.xr15c14.qb2)={vdd}
+.ic v(xdut.xarr.xr15c15.q)=0 v(xdut.xarr.xr15c15.qb1)={vdd} v(xdut.xarr.xr15c15.qb2)={vdd}
