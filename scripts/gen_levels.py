@@ -8,9 +8,7 @@ Run `python3 scripts/gen_levels.py` to rewrite them, or with --check to fail
 when a committed level differs from what this script writes.
 """
 
-import argparse
-import sys
-from pathlib import Path
+from generated import write_or_check
 
 ROWS = 16
 BITS = 16
@@ -255,22 +253,7 @@ def levels():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="ip/levels")
-    parser.add_argument("--check", action="store_true")
-    args = parser.parse_args()
-    folder = Path(args.out)
-    stale = []
-    for name, text in levels().items():
-        path = folder / f"{name}.sp"
-        if args.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path))
-        else:
-            folder.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-    if stale:
-        sys.exit("stale level netlists: " + " ".join(stale))
+    write_or_check(__doc__, "ip/levels", {f"{name}.sp": text for name, text in levels().items()})
 
 
 if __name__ == "__main__":

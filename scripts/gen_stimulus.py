@@ -8,10 +8,9 @@ Run `python3 scripts/gen_stimulus.py` to rewrite benches/stimulus/, or with
 --check to fail when a committed file differs from what this script writes.
 """
 
-import argparse
-import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from generated import write_or_check
 
 BITS = 16
 ADDRESS_BITS = 4
@@ -315,22 +314,7 @@ def files():
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--out", default="benches/stimulus")
-    parser.add_argument("--check", action="store_true")
-    args = parser.parse_args()
-    folder = Path(args.out)
-    stale = []
-    for name, text in files().items():
-        path = folder / name
-        if args.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path))
-        else:
-            folder.mkdir(parents=True, exist_ok=True)
-            path.write_text(text)
-    if stale:
-        sys.exit("stale stimulus files: " + " ".join(stale))
+    write_or_check(__doc__, "benches/stimulus", files())
 
 
 if __name__ == "__main__":
