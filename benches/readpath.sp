@@ -109,23 +109,23 @@ istair   rbl15   vss     pwl(0 0 6.5n 0u 6.6n 1u 9.5n 1u 9.6n 2.5u 12.5n 2.5u 12
 * ------------------------------------------------------------------------------
 * Stored values
 * ------------------------------------------------------------------------------
-.ic v(xarr.xr14c15.q)={vdd} v(xarr.xr14c15.qb1)=0 v(xarr.xr14c15.qb2)=0
-.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd}
-.ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.qb1)=0 v(xarr.xr15c0.qb2)=0
-.ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd}
-.ic v(xarr.xr15c2.q)={vdd} v(xarr.xr15c2.qb1)=0 v(xarr.xr15c2.qb2)=0
-.ic v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb1)={vdd} v(xarr.xr15c3.qb2)={vdd}
-.ic v(xarr.xr15c4.q)={vdd} v(xarr.xr15c4.qb1)=0 v(xarr.xr15c4.qb2)=0
-.ic v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb1)={vdd} v(xarr.xr15c5.qb2)={vdd}
-.ic v(xarr.xr15c6.q)={vdd} v(xarr.xr15c6.qb1)=0 v(xarr.xr15c6.qb2)=0
-.ic v(xarr.xr15c7.q)=0 v(xarr.xr15c7.qb1)={vdd} v(xarr.xr15c7.qb2)={vdd}
-.ic v(xarr.xr15c8.q)={vdd} v(xarr.xr15c8.qb1)=0 v(xarr.xr15c8.qb2)=0
-.ic v(xarr.xr15c9.q)=0 v(xarr.xr15c9.qb1)={vdd} v(xarr.xr15c9.qb2)={vdd}
-.ic v(xarr.xr15c10.q)={vdd} v(xarr.xr15c10.qb1)=0 v(xarr.xr15c10.qb2)=0
-.ic v(xarr.xr15c11.q)=0 v(xarr.xr15c11.qb1)={vdd} v(xarr.xr15c11.qb2)={vdd}
-.ic v(xarr.xr15c12.q)={vdd} v(xarr.xr15c12.qb1)=0 v(xarr.xr15c12.qb2)=0
-.ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd}
-.ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0
+.ic v(xarr.xr14c15.q)={vdd} v(xarr.xr14c15.qb1)=0 v(xarr.xr14c15.qb2)=0 v(xarr.xr14c15.a)={vdd} v(xarr.xr14c15.b)={vdd}
+.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd} v(xarr.xr15c15.a)=0 v(xarr.xr15c15.b)=0
+.ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.qb1)=0 v(xarr.xr15c0.qb2)=0 v(xarr.xr15c0.a)={vdd} v(xarr.xr15c0.b)={vdd}
+.ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd} v(xarr.xr15c1.a)=0 v(xarr.xr15c1.b)=0
+.ic v(xarr.xr15c2.q)={vdd} v(xarr.xr15c2.qb1)=0 v(xarr.xr15c2.qb2)=0 v(xarr.xr15c2.a)={vdd} v(xarr.xr15c2.b)={vdd}
+.ic v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb1)={vdd} v(xarr.xr15c3.qb2)={vdd} v(xarr.xr15c3.a)=0 v(xarr.xr15c3.b)=0
+.ic v(xarr.xr15c4.q)={vdd} v(xarr.xr15c4.qb1)=0 v(xarr.xr15c4.qb2)=0 v(xarr.xr15c4.a)={vdd} v(xarr.xr15c4.b)={vdd}
+.ic v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb1)={vdd} v(xarr.xr15c5.qb2)={vdd} v(xarr.xr15c5.a)=0 v(xarr.xr15c5.b)=0
+.ic v(xarr.xr15c6.q)={vdd} v(xarr.xr15c6.qb1)=0 v(xarr.xr15c6.qb2)=0 v(xarr.xr15c6.a)={vdd} v(xarr.xr15c6.b)={vdd}
+.ic v(xarr.xr15c7.q)=0 v(xarr.xr15c7.qb1)={vdd} v(xarr.xr15c7.qb2)={vdd} v(xarr.xr15c7.a)=0 v(xarr.xr15c7.b)=0
+.ic v(xarr.xr15c8.q)={vdd} v(xarr.xr15c8.qb1)=0 v(xarr.xr15c8.qb2)=0 v(xarr.xr15c8.a)={vdd} v(xarr.xr15c8.b)={vdd}
+.ic v(xarr.xr15c9.q)=0 v(xarr.xr15c9.qb1)={vdd} v(xarr.xr15c9.qb2)={vdd} v(xarr.xr15c9.a)=0 v(xarr.xr15c9.b)=0
+.ic v(xarr.xr15c10.q)={vdd} v(xarr.xr15c10.qb1)=0 v(xarr.xr15c10.qb2)=0 v(xarr.xr15c10.a)={vdd} v(xarr.xr15c10.b)={vdd}
+.ic v(xarr.xr15c11.q)=0 v(xarr.xr15c11.qb1)={vdd} v(xarr.xr15c11.qb2)={vdd} v(xarr.xr15c11.a)=0 v(xarr.xr15c11.b)=0
+.ic v(xarr.xr15c12.q)={vdd} v(xarr.xr15c12.qb1)=0 v(xarr.xr15c12.qb2)=0 v(xarr.xr15c12.a)={vdd} v(xarr.xr15c12.b)={vdd}
+.ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd} v(xarr.xr15c13.a)=0 v(xarr.xr15c13.b)=0
+.ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0 v(xarr.xr15c14.a)={vdd} v(xarr.xr15c14.b)={vdd}
 
 .save v(vdd) v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n)
 

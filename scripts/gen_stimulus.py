@@ -216,11 +216,13 @@ def energy_program():
     return [Cycle("idle"), Cycle("write", 15, 0x5555), Cycle("read", 15, 0x5555), Cycle("idle")]
 
 
-def initial_state(full, state="0"):
+def initial_state(full, state="0", settled=False):
     """Every storage cell starts holding `state`; 0 is the worst leakage for a read of 1.
 
-    Only q, qb1 and qb2 are set, so the operating point leaves a and b at the
-    levels that leakage gives them in hold.
+    With settled, only q, qb1 and qb2 are set, and the operating point leaves
+    a and b at the levels that leakage gives them in hold. That point fails to
+    converge for the whole macro at -40 C, where those nodes carry femtoamps,
+    so the other benches set a and b too.
     """
     one, zero = ("{vdd}", "0") if state == "1" else ("0", "{vdd}") if state == "0" else ("{state*vdd}", "{vdd-state*vdd}")
     lines = section(f"Initial state: every storage cell holds {state}")
@@ -228,7 +230,10 @@ def initial_state(full, state="0"):
         for bit in range(BITS):
             if full or row == CRITICAL_ROW or bit == CRITICAL_BIT:
                 cell = f"xdut.xarr.xr{row}c{bit}"
-                lines.append(f".ic v({cell}.q)={one} v({cell}.qb1)={zero} v({cell}.qb2)={zero}")
+                nodes = f".ic v({cell}.q)={one} v({cell}.qb1)={zero} v({cell}.qb2)={zero}"
+                if not settled:
+                    nodes += f" v({cell}.a)={one} v({cell}.b)={one}"
+                lines.append(nodes)
     return lines
 
 
@@ -309,7 +314,7 @@ def files():
         "energy.inc": stimulus("energy", "One write and one 16-bit read", energy, initial_zero(False)),
         "decoder.inc": decoder_drive(),
         "leakage.inc": stimulus("leakage", "Every cell in the state, then standby", leakage_program(),
-                                initial_state(True, "state")),
+                                initial_state(True, "state", settled=True)),
     }
 
 
