@@ -27,38 +27,40 @@ wire loads; none is from an extracted layout.
      - high
      - Bootstrapped write rail, kicked after the wordline has risen; p1, p2
        long; n1, n2 at 0.25 um for their lower threshold
-     - WRITE_R1
+     - Write bench: write 1 completes in 0.88 ns at tt, 1.59 ns at sf_cold and 2.23 ns at ss_cold (section 2). The checkerboard row: 0 errors of 62 at all five corners (signoff sim macro)
    * - R2
      - Write 1 over 0 can't raise b against n5
      - high
      - n5, p5 at W/L 0.03; n6, n7 at 0.5 um by 0.13 um
-     - WRITE_R2
+     - Write bench: b at 0.5 ns is 0.64 V at tt and 0.49 V at sf_cold; the write of 1 over 0 completes at every corner run
    * - R3
      - Sense-enable kickback on the shared reference flips reads of 0
      - high
-     - Reference padded with kit MIM (11 um square) and 16 precharge devices,
-       so it carries 16 amplifiers' kick on about 16 bitlines' capacitance;
-       8 reference cells
-     - READPATH_R3
+     - Reference padded with kit MIM (11 um square) and given 16 precharge
+       devices, so that it carries 16 amplifiers' kick on about 16 bitlines'
+       capacitance; 8 reference cells. Each amplifier also cancels most of
+       its own kick with a gate capacitor on each input whose channel sits
+       at sae
+     - Readpath bench with all 16 amplifiers: read-0 margin 105.0 mV and read-1 margin 128.9 mV at tt (40 samples, CI run); at ss_hot 73.6 mV and 37.9 mV (40 samples), the read-1 margin short of 60 mV because the offset sigma grows to 25.6 mV; at ss_cold, ff_hot and sf_cold both hold with 12 samples (88 mV or more)
    * - R4
      - Wordline drivers of the wrong polarity
      - high
      - One inverter after each NAND3
-     - DECODER_R4
+     - Decoder bench at tt and ff_hot: exactly one wordline high in each of the 32 accesses and none in the two idle cycles (34 of 34 cycles right)
    * - R5
      - Negative strike on a in hold 1 flips the cell
      - high
      - Not fixed. The planned fix assumes b settles high in hold 1; in this
        kit it settles at 0.24 V at tt whatever the write bitline's idle level
        (doc/notes/b_settles_low.rst)
-     - STRIKE_R5
+     - Strike bench, 200 fC: a struck down in hold 1 flips the cell at tt and ss_cold; qb2 struck up in hold 1 flips it too (2 of 9 wrong at tt, 3 of 9 at ss_cold). Open
    * - R6
      - Standby leakage over the limit
      - high
      - Header on the wordline drivers and the write rail; the cell's off NMOS
        at minimum length, since this kit's NMOS leaks more at 0.25 um to
        1.5 um than at 0.13 um; p3, p4 long. Still over the limit
-     - LEAKAGE_R6
+     - Leakage bench at ff_hot: 96.0 nA a bit with every cell at 0 and 33.9 nA at 1, against 10 nA (doc/notes/leakage.rst). Open
    * - R7
      - Every write also writes the row's replica cell
      - medium
@@ -66,12 +68,12 @@ wire loads; none is from an extracted layout.
        at the array's edge
      - The replica cells have no write wordline port, so no write reaches
        them. The leakage bench writes word 15 and measures standby after it
-       (LEAKAGE_R6)
+       (Leakage bench at ff_hot: 96.0 nA a bit with every cell at 0 and 33.9 nA at 1, against 10 nA (doc/notes/leakage.rst). Open)
    * - R8
      - Positive strike on q in hold 0 lifts b through n5
      - medium
      - n5, p5 at W/L 0.03
-     - STRIKE_R8
+     - Strike bench: q struck up in hold 0 reads right at tt and ss_cold, 200 fC, and at tt, 500 fC
    * - R9
      - CI over its time budget
      - medium
@@ -86,7 +88,7 @@ wire loads; none is from an extracted layout.
        wordline enable is high
      - The macro bench takes ce low 0.5 ns after the last write's edge and
        after the last read's edge, with idle cycles between the phases
-       (MACRO_C1)
+       (0 errors of 62 at all five corners, signoff sim macro)
    * - C2
      - Sustained zero writes drain b through n7, and a strike then flips a
        stored 1
@@ -94,7 +96,7 @@ wire loads; none is from an extracted layout.
      - The write bitline returns to vdd four gate delays after the write
        wordline falls. The strike still flips a stored 1 from b's settled
        level, which is low whatever the bitline does (R5)
-     - STRIKE_R5; still open
+     - Strike bench, 200 fC: a struck down in hold 1 flips the cell at tt and ss_cold; qb2 struck up in hold 1 flips it too (2 of 9 wrong at tt, 3 of 9 at ss_cold). Open; still open
    * - C3
      - The strike bench reads 5 ns after the strike, before floating nodes
        drift
@@ -108,7 +110,7 @@ wire loads; none is from an extracted layout.
      - The idle write drivers' NAND3 gates run from the rail, so the idle
        pull-ups stay off. The ratio is still set by the 1.5 V limit at
        1.32 V, and b passes 0.5 V, not vtn plus 0.2 V, at 0.5 ns at 1.08 V
-     - WRITE_C4; still open
+     - Write bench: rail peak 1.46 V at ff_hot (under 1.5 V); at ss_cold b is 0.45 V at 0.5 ns and the write of 1 takes 2.23 ns; still open
    * - C5
      - Taking the smaller margin in each sample understates the 3 sigma
        spread
@@ -116,7 +118,7 @@ wire loads; none is from an extracted layout.
      - The readpath prints the read-0 margin (margin_mv, the specification's
        row) and the read-1 margin (margin1_mv, the project's row
        read_margin_one), each less the signed offset of the same sample
-     - READPATH_C5
+     - Readpath bench: the read-0 and read-1 margins are held apart, 105.0 mV and 128.9 mV at tt
 
 2. Design benches
 =================
@@ -125,10 +127,50 @@ The write bench writes 1 over 0 and 0 over 1 in cell (15, 15) through the
 real write driver, decoder and write rail, with the critical array on every
 wordline. Its results are below (``make write-bench``, runs/write_bench.txt).
 
-WRITE_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Write 1 (ns)
+     - Write 0 (ns)
+     - b at 0.5 ns (V)
+     - Wordline peak (V)
+   * - tt
+     - 0.88
+     - 0.52
+     - 0.64
+     - 1.34
+   * - ff_hot
+     - 0.60
+     - 0.47
+     - 0.92
+     - 1.46
+   * - sf_cold
+     - 1.59
+     - 0.59
+     - 0.49
+     - 1.19
+   * - ss_cold
+     - 2.23
+     - 0.68
+     - 0.45
+     - 1.19
+
+Write times run from the write wordline at vdd/2 to q at 90% (write 1) or
+10% (write 0) of vdd. Every write completes within the wordline pulse, and
+the wordline stays under the 1.5 V device limit at ff_hot. The plan's rule
+that b pass the threshold plus 0.2 V within 0.5 ns is missed at the cold
+corners, and the write of 1 at ss_cold takes longer than 2 ns (C4). The
+bench ran without mismatch; the 40-sample write run of R1 is not built.
+The ss_cold line was run alone after the other three, in the same file.
 
 The decoder bench runs 16 reads, an idle cycle, 16 writes and an idle cycle,
 and counts the wordlines above vdd/2 in each cycle (``make decoder-bench``,
 runs/decoder_bench.txt).
 
-DECODER_TABLE
+The bench passed at tt and ff_hot: 34 of 34 cycles right, with the write
+rail peaking at 1.34 V and 1.46 V. At ss_cold its operating point failed to
+converge (timestep too small): it starts the critical array's cells from no
+set state, and their a and b nodes carry femtoamps at -40 C. The macro
+benches set every cell's nodes for that reason; the decoder bench does not
+yet, and its ss_cold run stays a recorded failure.

@@ -31,7 +31,9 @@ voltage and temperature.
 
 The ports are listed below. Inputs are captured at the rising clock edge and
 must be held for 0.5 ns after it, since the controller's clock passes one
-buffer before its flops.
+buffer before its flops. ce must rise at least 1 ns before the first edge of
+an access, so that the wordline drivers' supply header is on; the header then
+stays on while ce, the registered ce or either wordline enable is high.
 
 | Port      | Dir    | Width | Function                                        |
 |-----------|--------|-------|-------------------------------------------------|
@@ -52,7 +54,52 @@ measure the array, periphery and controller currents.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads; no part
+is drawn or extracted yet. The runs that made them are named in the last
+column: "CI run" is the clean-clone run of .ci/run started at 00:27 on
+2026-12-23, stopped after its access and read-path runs because the macro
+runs ran into their time limit; "sim" is `signoff sim signoff/kearam.toml
+BENCH` on the committed circuit.
+
+| Row                      | Limit          | Corner                 | Figure                  | Run                      |
+|--------------------------|----------------|------------------------|-------------------------|--------------------------|
+| function_typical         | 0 errors       | tt                     | 0 of 62 bits            | sim                      |
+| checkerboard             | 0 errors       | all five corners       | 0 of 62 bits each       | sim                      |
+| read_access              | at most 5 ns   | ss_cold, ss_hot        | 2.91 ns, 3.03 ns        | CI run                   |
+| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot        | 2.91 ns, 3.03 ns        | CI run                   |
+| read_margin (read 0)     | at least 60 mV | tt, 40 samples         | 105.0 mV                | CI run                   |
+| read_margin_one (read 1) | at least 60 mV | tt, 40 samples         | 128.9 mV                | CI run                   |
+| read_margin (read 0)     | at least 60 mV | ss_hot, 40 samples     | 73.6 mV                 | sim                      |
+| read_margin_one (read 1) | at least 60 mV | ss_hot, 40 samples     | 37.9 mV (unmet)         | sim                      |
+| read_margin (read 0)     | at least 60 mV | ss_cold, ff_hot, sf_cold, 12 samples | 102.3, 100.0, 95.2 mV | CI run (ss_cold, 11 samples), sim |
+| read_margin_one (read 1) | at least 60 mV | ss_cold, ff_hot, sf_cold, 12 samples | 123.3, 100.8, 105.2 mV | CI run (ss_cold, 11 samples), sim |
+| strike                   | 0 wrong reads  | tt, ss_cold            | 2, 3 of 9 (200 fC)      | sim (tt), deck by hand (ss_cold) |
+| strike_stretch           | 0 wrong reads  | tt                     | 2 of 9 (500 fC)         | sim                      |
+| standby_leakage          | at most 10 nA  | ff_hot                 | 96.0 nA (all 0), 33.9 nA (all 1) | sim             |
+| read_energy              | at most 3 pJ   | tt                     | 3.45 pJ                 | sim                      |
+| model_access, logic and flow rows | see the specification | | not built yet       |                          |
+
+The read margin is the bitline less the reference at sense enable, less the
+amplifier's signed offset found in the same mismatch sample, as mean minus
+three sigma. Unmet rows and unbuilt parts stand in signoff/pending.
+
+The run time of each bench, one ngspice thread a run, measured in the CI run
+above with all eight cores busy, is given below.
+
+| Bench    | Runs in CI | Minutes a run      |
+|----------|------------|--------------------|
+| macro    | 5          | 28 to 31 (sim, five at once), over 35 in the CI run |
+| access   | 2          | 5.4                |
+| readpath | 200        | 1.6                |
+| strike   | 10         | about 5 (by hand)  |
+| leakage  | 1          | not timed in CI    |
+| energy   | 1          | 2.5 (sim)          |
+
+A whole CI run has not finished in this session. From these times it needs
+about 500 CPU minutes, over an hour on eight cores, and a macro run takes
+28 to 31 minutes alone but over 35 minutes when every core is busy; its time
+limit is therefore 60 minutes. The macro figures above come from
+`signoff sim signoff/kearam.toml macro -j 5`, which ran all five corners.
 
 ## 3. Build and test
 
@@ -86,3 +133,4 @@ over all 16 addresses). Their results are in doc/design_review.rst.
 | scripts/      | netlist and stimulus writers, design bench runner            |
 | tests/        | tests of the project's scripts                               |
 | doc/          | design review and notes on design failures                   |
+| runs/         | recorded output of the design benches, failures too          |
