@@ -57,9 +57,10 @@ measure the array, periphery and controller currents.
 Every figure below is from the schematic with estimated wire loads; no part
 is drawn or extracted yet. The runs that made them are named in the last
 column: "CI run" is the clean-clone run of .ci/run started at 00:27 on
-2026-12-23, stopped after its access and read-path runs because the macro
-runs ran into their time limit; "sim" is `signoff sim signoff/kearam.toml
-BENCH` on the committed circuit.
+2026-12-23, stopped by hand at 01:01 after its access runs, its 40 read-path
+samples at tt and 11 at ss_cold, when its macro runs were about to reach
+their 35-minute limit; "sim" is `signoff sim signoff/kearam.toml BENCH` on
+the committed circuit.
 
 | Row                      | Limit          | Corner                 | Figure                  | Run                      |
 |--------------------------|----------------|------------------------|-------------------------|--------------------------|
