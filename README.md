@@ -82,7 +82,10 @@ the committed circuit.
 
 The read margin is the bitline less the reference at sense enable, less the
 amplifier's signed offset found in the same mismatch sample, as mean minus
-three sigma. Unmet rows and unbuilt parts stand in signoff/pending.
+three sigma. The strike and leakage figures were run on the present cell and
+periphery but with the first, smaller sense amplifier; neither depends on
+the amplifier beyond its own few nanoamps. Unmet rows and unbuilt parts
+stand in signoff/pending.
 
 The run time of each bench, one ngspice thread a run, measured in the CI run
 above with all eight cores busy, is given below.
