@@ -62,17 +62,19 @@ pending:
 WRITE_CORNERS   := tt ff_hot sf_cold ss_cold
 DECODER_CORNERS := tt ss_cold ff_hot
 
-write-bench: build
+# $(call design_bench,BENCH,CORNERS,RECORD)
+define design_bench
 	mkdir -p runs
-	for corner in $(WRITE_CORNERS); do \
-	    echo "== writecell $$corner"; signoff sim signoff/kearam.toml writecell --corner $$corner; \
-	done 2>&1 | tee runs/write_bench.txt
+	for corner in $(2); do \
+	    echo "== $(1) $$corner"; signoff sim signoff/kearam.toml $(1) --corner $$corner; \
+	done 2>&1 | tee runs/$(3).txt
+endef
+
+write-bench: build
+	$(call design_bench,writecell,$(WRITE_CORNERS),write_bench)
 
 decoder-bench: build
-	mkdir -p runs
-	for corner in $(DECODER_CORNERS); do \
-	    echo "== decoder $$corner"; signoff sim signoff/kearam.toml decoder --corner $$corner; \
-	done 2>&1 | tee runs/decoder_bench.txt
+	$(call design_bench,decoder,$(DECODER_CORNERS),decoder_bench)
 
 clean:
 	rm -rf build
