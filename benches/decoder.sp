@@ -6,7 +6,9 @@ kearam decoder bench: one wordline per access over all 16 addresses
 * Sixteen reads, an idle cycle, sixteen writes and an idle cycle, 5 ns each,
 * with the address and enables driven through kit buffers the way the
 * controller's flops drive them. The wordlines carry the critical array;
-* its bitlines sit at vdd as precharged.
+* its bitlines sit at vdd as precharged. Every cell of the critical row and
+* column starts from a set state, since the operating point does not converge
+* at -40 C with their a and b left to leakage.
 
 .include ip/levels/kearam_row_decoder.sp
 .include ip/levels/kearam_array_critical.sp

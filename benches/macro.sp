@@ -33,6 +33,14 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 
 .include benches/stimulus/macro.inc
 
+* ------------------------------------------------------------------------------
+* Integration
+* ------------------------------------------------------------------------------
+* Trapezoidal steps: about 28% fewer than gear, so a corner runs in about 15
+* minutes. They move the bitline swing at sense enable by up to 10 mV, which
+* an error count tolerates; the readpath and access benches keep gear.
+.option method=trap
+
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .tran 1n 676n

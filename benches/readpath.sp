@@ -3,22 +3,26 @@ kearam readpath bench: read margin and sense offset of the critical column
 * readpath.sp
 * Read margin against the replica-timed reference, sense offset included
 * ==============================================================================
-* All 16 columns' periphery on full-size read bitlines and the padded
-* reference, fired by the replica column. The critical column holds 0 in
-* row 15 and 1 in row 14; rows 0 to 13 are idle hold loads, lumped a
-* column, whose q on vss gives the worst read-1 leakage. The other columns
-* read the checkerboard of row 15. Reads come every 3 ns: row 15 (read 0),
-* row 14 (read 1), then row 14 again while a current drawn from rbl15 rises
-* a step a read, in 0.5 uA steps from 3.5 uA to 5.5 uA and coarsely
-* outside, which covers the corners. A step moves the input by about 22 mV
-* at tt, which adds about 6 mV rms to the offset spread. That staircase moves rbl15 less ref at sense enable
-* down through the amplifier's decision point, which gives its offset in
-* this mismatch sample. readpath_margin.py turns the waveforms into the
-* margins.
+* All 16 sense amplifiers on full-size read bitlines and the padded
+* reference, fired by the replica column. The margin is taken on column 15
+* alone, so columns 0 to 14 carry no output latch: their amplifiers load and
+* kick the reference as in the macro, and their outputs miss only the latch's
+* 1.5 fF inputs. The critical column holds 0 in row 15 and 1 in row 14; rows
+* 0 to 13 are idle hold loads, lumped a column, whose q on vss gives the worst
+* read-1 leakage. The other columns read the checkerboard of row 15.
+*
+* Reads come every 3 ns: row 15 (read 0), row 14 (read 1), then row 14 again
+* while a current drawn from rbl15 rises a step a read, in 0.5 uA steps from
+* 3.5 uA to 5.5 uA and coarsely outside, which covers the corners. A step
+* moves the input by about 22 mV at tt, which adds about 6 mV rms to the
+* offset spread. That staircase moves rbl15 less ref at sense enable down
+* through the amplifier's decision point, which gives its offset in this
+* mismatch sample. readpath_margin.py turns the waveforms into the margins.
 
 .include ip/levels/kearam_array_readpath.sp
 .include ip/levels/kearam_replica_column.sp
 .include ip/levels/kearam_column_periphery.sp
+.include ip/levels/kearam_column_sense.sp
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -36,39 +40,24 @@ xarr  rwl14 rwl15
 +     vdd vss kearam_array_readpath
 
 * ------------------------------------------------------------------------------
-* Column periphery
+* Column periphery: 15 reference loads and the critical column
 * ------------------------------------------------------------------------------
-xcol0   vss wde pre_n sae rst_n rbl0 wbl0 ref dout0 vdd vss kearam_column_periphery
-xcol1   vss wde pre_n sae rst_n rbl1 wbl1 ref dout1 vdd vss kearam_column_periphery
-xcol2   vss wde pre_n sae rst_n rbl2 wbl2 ref dout2 vdd vss kearam_column_periphery
-xcol3   vss wde pre_n sae rst_n rbl3 wbl3 ref dout3 vdd vss kearam_column_periphery
-xcol4   vss wde pre_n sae rst_n rbl4 wbl4 ref dout4 vdd vss kearam_column_periphery
-xcol5   vss wde pre_n sae rst_n rbl5 wbl5 ref dout5 vdd vss kearam_column_periphery
-xcol6   vss wde pre_n sae rst_n rbl6 wbl6 ref dout6 vdd vss kearam_column_periphery
-xcol7   vss wde pre_n sae rst_n rbl7 wbl7 ref dout7 vdd vss kearam_column_periphery
-xcol8   vss wde pre_n sae rst_n rbl8 wbl8 ref dout8 vdd vss kearam_column_periphery
-xcol9   vss wde pre_n sae rst_n rbl9 wbl9 ref dout9 vdd vss kearam_column_periphery
-xcol10  vss wde pre_n sae rst_n rbl10 wbl10 ref dout10 vdd vss kearam_column_periphery
-xcol11  vss wde pre_n sae rst_n rbl11 wbl11 ref dout11 vdd vss kearam_column_periphery
-xcol12  vss wde pre_n sae rst_n rbl12 wbl12 ref dout12 vdd vss kearam_column_periphery
-xcol13  vss wde pre_n sae rst_n rbl13 wbl13 ref dout13 vdd vss kearam_column_periphery
-xcol14  vss wde pre_n sae rst_n rbl14 wbl14 ref dout14 vdd vss kearam_column_periphery
+xcol0   vss wde pre_n sae rbl0 wbl0 ref vdd vss kearam_column_sense
+xcol1   vss wde pre_n sae rbl1 wbl1 ref vdd vss kearam_column_sense
+xcol2   vss wde pre_n sae rbl2 wbl2 ref vdd vss kearam_column_sense
+xcol3   vss wde pre_n sae rbl3 wbl3 ref vdd vss kearam_column_sense
+xcol4   vss wde pre_n sae rbl4 wbl4 ref vdd vss kearam_column_sense
+xcol5   vss wde pre_n sae rbl5 wbl5 ref vdd vss kearam_column_sense
+xcol6   vss wde pre_n sae rbl6 wbl6 ref vdd vss kearam_column_sense
+xcol7   vss wde pre_n sae rbl7 wbl7 ref vdd vss kearam_column_sense
+xcol8   vss wde pre_n sae rbl8 wbl8 ref vdd vss kearam_column_sense
+xcol9   vss wde pre_n sae rbl9 wbl9 ref vdd vss kearam_column_sense
+xcol10  vss wde pre_n sae rbl10 wbl10 ref vdd vss kearam_column_sense
+xcol11  vss wde pre_n sae rbl11 wbl11 ref vdd vss kearam_column_sense
+xcol12  vss wde pre_n sae rbl12 wbl12 ref vdd vss kearam_column_sense
+xcol13  vss wde pre_n sae rbl13 wbl13 ref vdd vss kearam_column_sense
+xcol14  vss wde pre_n sae rbl14 wbl14 ref vdd vss kearam_column_sense
 xcol15  vss wde pre_n sae rst_n rbl15 wbl15 ref dout15 vdd vss kearam_column_periphery
-cwdout0   dout0 vss 10f
-cwdout1   dout1 vss 10f
-cwdout2   dout2 vss 10f
-cwdout3   dout3 vss 10f
-cwdout4   dout4 vss 10f
-cwdout5   dout5 vss 10f
-cwdout6   dout6 vss 10f
-cwdout7   dout7 vss 10f
-cwdout8   dout8 vss 10f
-cwdout9   dout9 vss 10f
-cwdout10  dout10 vss 10f
-cwdout11  dout11 vss 10f
-cwdout12  dout12 vss 10f
-cwdout13  dout13 vss 10f
-cwdout14  dout14 vss 10f
 cwdout15  dout15 vss 10f
 
 * ------------------------------------------------------------------------------

@@ -46,7 +46,7 @@ wire loads; none is from an extracted layout.
      - Wordline drivers of the wrong polarity
      - high
      - One inverter after each NAND3
-     - Decoder bench at tt and ff_hot: exactly one wordline high in each of the 32 accesses and none in the two idle cycles (34 of 34 cycles right)
+     - Decoder bench at tt, ss_cold and ff_hot: exactly one wordline high in each of the 32 accesses and none in the two idle cycles (34 of 34 cycles right at each)
    * - R5
      - Negative strike on a in hold 1 flips the cell
      - high
@@ -78,7 +78,9 @@ wire loads; none is from an extracted layout.
      - CI over its time budget
      - medium
      - Readpath offset from one staircase transient a sample; decks save only
-       the nodes they measure; the readpath's idle rows lumped
+       the nodes they measure; the readpath's idle rows lumped and its
+       columns 0 to 14 without output latches; the macro deck integrates with
+       the trapezoidal rule (doc/notes/ci_time.rst)
      - CPU minutes of each bench in the README, from the CI run
    * - C1
      - The ce-controlled header cuts the wordline supply during the last
@@ -168,9 +170,9 @@ The decoder bench runs 16 reads, an idle cycle, 16 writes and an idle cycle,
 and counts the wordlines above vdd/2 in each cycle (``make decoder-bench``,
 runs/decoder_bench.txt).
 
-The bench passed at tt and ff_hot: 34 of 34 cycles right, with the write
-rail peaking at 1.34 V and 1.46 V. At ss_cold its operating point failed to
-converge (timestep too small): it starts the critical array's cells from no
-set state, and their a and b nodes carry femtoamps at -40 C. The macro
-benches set every cell's nodes for that reason; the decoder bench does not
-yet, and its ss_cold run stays a recorded failure.
+The bench passes at tt, ss_cold and ff_hot: 34 of 34 cycles right at each,
+with the write rail peaking at 1.36 V, 1.21 V and 1.47 V. Its first ss_cold
+run failed to converge at the operating point (timestep too small), since it
+started the critical array's cells from no set state and their a and b nodes
+carry femtoamps at -40 C. The bench now sets every cell of the critical row
+and column to 0 at the start, as the macro benches do.

@@ -156,6 +156,18 @@ def column_periphery():
     return level("kearam_column_periphery", "Precharge, write driver, sense amplifier and output latch", ports, body)
 
 
+def column_sense():
+    """A column's periphery less its output latch: a reference load for the
+    read-path bench, whose margin is taken on the critical column alone."""
+    ports = "din wde pre_n sae rbl wbl ref vdd vss"
+    body = section("Read")
+    body.append("xpre   rbl pre_n vdd kearam_precharge")
+    body.append("xsa    sae rbl ref out1_n out0_n vdd vss kearam_sense_amp")
+    body += section("Write")
+    body.append("xwd    din wde wbl vdd vss kearam_write_driver")
+    return level("kearam_column_sense", "Precharge, write driver and sense amplifier", ports, body)
+
+
 def replica_column():
     ports = "rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss"
     body = section("Dummy row driver")
@@ -246,6 +258,7 @@ def levels():
         "kearam_column": column(),
         "kearam_row_decoder": row_decoder(),
         "kearam_column_periphery": column_periphery(),
+        "kearam_column_sense": column_sense(),
         "kearam_replica_column": replica_column(),
         "kearam": macro("kearam", "The kearam macro", "kearam_array"),
         "kearam_critical": macro("kearam_critical", "The macro with hold loads off the critical row and column", "kearam_array_critical"),

@@ -216,7 +216,7 @@ def energy_program():
     return [Cycle("idle"), Cycle("write", 15, 0x5555), Cycle("read", 15, 0x5555), Cycle("idle")]
 
 
-def initial_state(full, state="0", settled=False):
+def initial_state(full, state="0", settled=False, array="xdut.xarr"):
     """Every storage cell starts holding `state`; 0 is the worst leakage for a read of 1.
 
     With settled, only q, qb1 and qb2 are set, and the operating point leaves
@@ -229,7 +229,7 @@ def initial_state(full, state="0", settled=False):
     for row in range(16):
         for bit in range(BITS):
             if full or row == CRITICAL_ROW or bit == CRITICAL_BIT:
-                cell = f"xdut.xarr.xr{row}c{bit}"
+                cell = f"{array}.xr{row}c{bit}"
                 nodes = f".ic v({cell}.q)={one} v({cell}.qb1)={zero} v({cell}.qb2)={zero}"
                 if not settled:
                     nodes += f" v({cell}.a)={one} v({cell}.b)={one}"
@@ -294,6 +294,7 @@ def decoder_drive():
         lines.append(f"xb{name:<8} {name:<8} {name + '_s':<10} vbench vss sg13g2_buf_2")
     lines.append(f"xb{'ce':<8} {'ce':<8} {'ce_s':<10} vbench vss sg13g2_buf_2")
     lines.append(f"xb{'ce_q':<8} {'ce_q':<8} {'ce_s':<10} vbench vss sg13g2_buf_2")
+    lines += initial_state(False, "0", array="xarr")
     header = [
         "* " + "=" * 78,
         "* decoder.inc",

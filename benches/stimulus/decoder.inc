@@ -26,3 +26,38 @@ xbrd_en    rd_en    rd_en_s    vbench vss sg13g2_buf_2
 xbwr_en    wr_en    wr_en_s    vbench vss sg13g2_buf_2
 xbce       ce       ce_s       vbench vss sg13g2_buf_2
 xbce_q     ce_q     ce_s       vbench vss sg13g2_buf_2
+
+* ------------------------------------------------------------------------------
+* Initial state: every storage cell holds 0
+* ------------------------------------------------------------------------------
+.ic v(xarr.xr0c15.q)=0 v(xarr.xr0c15.qb1)={vdd} v(xarr.xr0c15.qb2)={vdd} v(xarr.xr0c15.a)=0 v(xarr.xr0c15.b)=0
+.ic v(xarr.xr1c15.q)=0 v(xarr.xr1c15.qb1)={vdd} v(xarr.xr1c15.qb2)={vdd} v(xarr.xr1c15.a)=0 v(xarr.xr1c15.b)=0
+.ic v(xarr.xr2c15.q)=0 v(xarr.xr2c15.qb1)={vdd} v(xarr.xr2c15.qb2)={vdd} v(xarr.xr2c15.a)=0 v(xarr.xr2c15.b)=0
+.ic v(xarr.xr3c15.q)=0 v(xarr.xr3c15.qb1)={vdd} v(xarr.xr3c15.qb2)={vdd} v(xarr.xr3c15.a)=0 v(xarr.xr3c15.b)=0
+.ic v(xarr.xr4c15.q)=0 v(xarr.xr4c15.qb1)={vdd} v(xarr.xr4c15.qb2)={vdd} v(xarr.xr4c15.a)=0 v(xarr.xr4c15.b)=0
+.ic v(xarr.xr5c15.q)=0 v(xarr.xr5c15.qb1)={vdd} v(xarr.xr5c15.qb2)={vdd} v(xarr.xr5c15.a)=0 v(xarr.xr5c15.b)=0
+.ic v(xarr.xr6c15.q)=0 v(xarr.xr6c15.qb1)={vdd} v(xarr.xr6c15.qb2)={vdd} v(xarr.xr6c15.a)=0 v(xarr.xr6c15.b)=0
+.ic v(xarr.xr7c15.q)=0 v(xarr.xr7c15.qb1)={vdd} v(xarr.xr7c15.qb2)={vdd} v(xarr.xr7c15.a)=0 v(xarr.xr7c15.b)=0
+.ic v(xarr.xr8c15.q)=0 v(xarr.xr8c15.qb1)={vdd} v(xarr.xr8c15.qb2)={vdd} v(xarr.xr8c15.a)=0 v(xarr.xr8c15.b)=0
+.ic v(xarr.xr9c15.q)=0 v(xarr.xr9c15.qb1)={vdd} v(xarr.xr9c15.qb2)={vdd} v(xarr.xr9c15.a)=0 v(xarr.xr9c15.b)=0
+.ic v(xarr.xr10c15.q)=0 v(xarr.xr10c15.qb1)={vdd} v(xarr.xr10c15.qb2)={vdd} v(xarr.xr10c15.a)=0 v(xarr.xr10c15.b)=0
+.ic v(xarr.xr11c15.q)=0 v(xarr.xr11c15.qb1)={vdd} v(xarr.xr11c15.qb2)={vdd} v(xarr.xr11c15.a)=0 v(xarr.xr11c15.b)=0
+.ic v(xarr.xr12c15.q)=0 v(xarr.xr12c15.qb1)={vdd} v(xarr.xr12c15.qb2)={vdd} v(xarr.xr12c15.a)=0 v(xarr.xr12c15.b)=0
+.ic v(xarr.xr13c15.q)=0 v(xarr.xr13c15.qb1)={vdd} v(xarr.xr13c15.qb2)={vdd} v(xarr.xr13c15.a)=0 v(xarr.xr13c15.b)=0
+.ic v(xarr.xr14c15.q)=0 v(xarr.xr14c15.qb1)={vdd} v(xarr.xr14c15.qb2)={vdd} v(xarr.xr14c15.a)=0 v(xarr.xr14c15.b)=0
+.ic v(xarr.xr15c0.q)=0 v(xarr.xr15c0.qb1)={vdd} v(xarr.xr15c0.qb2)={vdd} v(xarr.xr15c0.a)=0 v(xarr.xr15c0.b)=0
+.ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd} v(xarr.xr15c1.a)=0 v(xarr.xr15c1.b)=0
+.ic v(xarr.xr15c2.q)=0 v(xarr.xr15c2.qb1)={vdd} v(xarr.xr15c2.qb2)={vdd} v(xarr.xr15c2.a)=0 v(xarr.xr15c2.b)=0
+.ic v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb1)={vdd} v(xarr.xr15c3.qb2)={vdd} v(xarr.xr15c3.a)=0 v(xarr.xr15c3.b)=0
+.ic v(xarr.xr15c4.q)=0 v(xarr.xr15c4.qb1)={vdd} v(xarr.xr15c4.qb2)={vdd} v(xarr.xr15c4.a)=0 v(xarr.xr15c4.b)=0
+.ic v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb1)={vdd} v(xarr.xr15c5.qb2)={vdd} v(xarr.xr15c5.a)=0 v(xarr.xr15c5.b)=0
+.ic v(xarr.xr15c6.q)=0 v(xarr.xr15c6.qb1)={vdd} v(xarr.xr15c6.qb2)={vdd} v(xarr.xr15c6.a)=0 v(xarr.xr15c6.b)=0
+.ic v(xarr.xr15c7.q)=0 v(xarr.xr15c7.qb1)={vdd} v(xarr.xr15c7.qb2)={vdd} v(xarr.xr15c7.a)=0 v(xarr.xr15c7.b)=0
+.ic v(xarr.xr15c8.q)=0 v(xarr.xr15c8.qb1)={vdd} v(xarr.xr15c8.qb2)={vdd} v(xarr.xr15c8.a)=0 v(xarr.xr15c8.b)=0
+.ic v(xarr.xr15c9.q)=0 v(xarr.xr15c9.qb1)={vdd} v(xarr.xr15c9.qb2)={vdd} v(xarr.xr15c9.a)=0 v(xarr.xr15c9.b)=0
+.ic v(xarr.xr15c10.q)=0 v(xarr.xr15c10.qb1)={vdd} v(xarr.xr15c10.qb2)={vdd} v(xarr.xr15c10.a)=0 v(xarr.xr15c10.b)=0
+.ic v(xarr.xr15c11.q)=0 v(xarr.xr15c11.qb1)={vdd} v(xarr.xr15c11.qb2)={vdd} v(xarr.xr15c11.a)=0 v(xarr.xr15c11.b)=0
+.ic v(xarr.xr15c12.q)=0 v(xarr.xr15c12.qb1)={vdd} v(xarr.xr15c12.qb2)={vdd} v(xarr.xr15c12.a)=0 v(xarr.xr15c12.b)=0
+.ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd} v(xarr.xr15c13.a)=0 v(xarr.xr15c13.b)=0
+.ic v(xarr.xr15c14.q)=0 v(xarr.xr15c14.qb1)={vdd} v(xarr.xr15c14.qb2)={vdd} v(xarr.xr15c14.a)=0 v(xarr.xr15c14.b)=0
+.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd} v(xarr.xr15c15.a)=0 v(xarr.xr15c15.b)=0

@@ -16,4 +16,5 @@ Fix
    The macro, access, energy and readpath benches set a and b of every cell
    too. The leakage bench, which runs only at ff_hot, and the strike bench,
    whose column-level circuit converges at ss_cold, keep the settled start.
-   The decoder bench sets no cell state and still fails at ss_cold.
+   The decoder bench failed the same way at ss_cold until it too set every
+   cell of the critical row and column; it now passes there.
