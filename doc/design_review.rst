@@ -27,7 +27,7 @@ wire loads; none is from an extracted layout.
      - high
      - Bootstrapped write rail, kicked after the wordline has risen; p1, p2
        long; n1, n2 at 0.25 um for their lower threshold
-     - Write bench: write 1 completes in 0.88 ns at tt, 1.59 ns at sf_cold and 2.23 ns at ss_cold (section 2). The checkerboard row: 0 errors of 62 at all five corners (signoff sim macro)
+     - Write bench: write 1 completes in 0.88 ns at tt, 1.59 ns at sf_cold and 2.23 ns at ss_cold (section 2). The checkerboard row: 0 errors of 62 at all five corners (CI run)
    * - R2
      - Write 1 over 0 can't raise b against n5
      - high
@@ -41,7 +41,7 @@ wire loads; none is from an extracted layout.
        capacitance; 8 reference cells. Each amplifier also cancels most of
        its own kick with a gate capacitor on each input whose channel sits
        at sae
-     - Readpath bench with all 16 amplifiers: read-0 margin 105.0 mV and read-1 margin 128.9 mV at tt (40 samples, CI run); at ss_hot 73.6 mV and 37.9 mV (40 samples), the read-1 margin short of 60 mV because the offset sigma grows to 25.6 mV; at ss_cold, ff_hot and sf_cold both hold with 12 samples (88 mV or more)
+     - Readpath bench with all 16 amplifiers, 40 samples a corner (CI run): read-0 margin 82.2 mV or more at every corner (101.4 mV at tt); read-1 margin 103.5 mV or more at every corner but ss_hot, where it is 43.4 mV, short of 60 mV, because the offset sigma grows to 21.8 mV with a mean of +26.2 mV
    * - R4
      - Wordline drivers of the wrong polarity
      - high
@@ -53,14 +53,14 @@ wire loads; none is from an extracted layout.
      - Not fixed. The planned fix assumes b settles high in hold 1; in this
        kit it settles at 0.24 V at tt whatever the write bitline's idle level
        (doc/notes/b_settles_low.rst)
-     - Strike bench, 200 fC: a struck down in hold 1 flips the cell at tt and ss_cold; qb2 struck up in hold 1 flips it too (2 of 9 wrong at tt, 3 of 9 at ss_cold). Open
+     - Strike bench, 200 fC (CI run): a struck down and qb2 struck up in hold 1 flip the cell at every corner, and qb1 struck up in hold 1 also at ss_cold and sf_cold (2 of 9 wrong at tt, ss_hot and ff_hot, 3 of 9 at ss_cold and sf_cold). Open
    * - R6
      - Standby leakage over the limit
      - high
      - Header on the wordline drivers and the write rail; the cell's off NMOS
        at minimum length, since this kit's NMOS leaks more at 0.25 um to
        1.5 um than at 0.13 um; p3, p4 long. Still over the limit
-     - Leakage bench at ff_hot: 96.0 nA a bit with every cell at 0 and 33.9 nA at 1, against 10 nA (doc/notes/leakage.rst). Open
+     - Leakage bench at ff_hot (CI run): 101.5 nA a bit with every cell at 0 and 39.4 nA at 1, against 10 nA (doc/notes/leakage.rst). Open
    * - R7
      - Every write also writes the row's replica cell
      - medium
@@ -68,12 +68,12 @@ wire loads; none is from an extracted layout.
        at the array's edge
      - The replica cells have no write wordline port, so no write reaches
        them. The leakage bench writes word 15 and measures standby after it
-       (Leakage bench at ff_hot: 96.0 nA a bit with every cell at 0 and 33.9 nA at 1, against 10 nA (doc/notes/leakage.rst). Open)
+       (leakage bench at ff_hot, CI run: 101.5 nA a bit with every cell at 0 and 39.4 nA at 1). Open
    * - R8
      - Positive strike on q in hold 0 lifts b through n5
      - medium
      - n5, p5 at W/L 0.03
-     - Strike bench: q struck up in hold 0 reads right at tt and ss_cold, 200 fC, and at tt, 500 fC
+     - Strike bench (CI run): q struck up in hold 0 reads right at every corner, at 200 fC and at 500 fC
    * - R9
      - CI over its time budget
      - medium
@@ -81,7 +81,7 @@ wire loads; none is from an extracted layout.
        the nodes they measure; the readpath's idle rows lumped and its
        columns 0 to 14 without output latches; the macro deck integrates with
        the trapezoidal rule (doc/notes/ci_time.rst)
-     - CPU minutes of each bench in the README, from the CI run
+     - CI run: 31.7 minutes on 8 cores, about 220 CPU minutes, the longest run a macro corner at 15.7 minutes; the CPU minutes of each bench are in the README
    * - C1
      - The ce-controlled header cuts the wordline supply during the last
        access before idle
@@ -90,7 +90,7 @@ wire loads; none is from an extracted layout.
        wordline enable is high
      - The macro bench takes ce low 0.5 ns after the last write's edge and
        after the last read's edge, with idle cycles between the phases
-       (0 errors of 62 at all five corners, signoff sim macro)
+       (0 errors of 62 at all five corners, CI run)
    * - C2
      - Sustained zero writes drain b through n7, and a strike then flips a
        stored 1
@@ -98,7 +98,7 @@ wire loads; none is from an extracted layout.
      - The write bitline returns to vdd four gate delays after the write
        wordline falls. The strike still flips a stored 1 from b's settled
        level, which is low whatever the bitline does (R5)
-     - Strike bench, 200 fC: a struck down in hold 1 flips the cell at tt and ss_cold; qb2 struck up in hold 1 flips it too (2 of 9 wrong at tt, 3 of 9 at ss_cold). Open; still open
+     - Strike bench, 200 fC (CI run): a struck down in hold 1 and qb2 struck up in hold 1 flip the cell at every corner (2 or 3 of 9 wrong). Still open
    * - C3
      - The strike bench reads 5 ns after the strike, before floating nodes
        drift
@@ -120,7 +120,7 @@ wire loads; none is from an extracted layout.
      - The readpath prints the read-0 margin (margin_mv, the specification's
        row) and the read-1 margin (margin1_mv, the project's row
        read_margin_one), each less the signed offset of the same sample
-     - Readpath bench: the read-0 and read-1 margins are held apart, 105.0 mV and 128.9 mV at tt
+     - Readpath bench: the read-0 and read-1 margins are held apart, 101.4 mV and 127.1 mV at tt (40 samples, CI run)
 
 2. Design benches
 =================

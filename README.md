@@ -55,55 +55,59 @@ measure the array, periphery and controller currents.
 ## 2. Results
 
 Every figure below is from the schematic with estimated wire loads; no part
-is drawn or extracted yet. The runs that made them are named in the last
-column: "CI run" is the clean-clone run of .ci/run started at 00:27 on
-2026-12-23, stopped by hand at 01:01 after its access runs, its 40 read-path
-samples at tt and 11 at ss_cold, when its macro runs were about to reach
-their 35-minute limit; "sim" is `signoff sim signoff/kearam.toml BENCH` on
-the committed circuit.
+is drawn or extracted yet. "CI run" is a clean-clone run of `.ci/run` on
+8 cores, started at 06:16 on 2026-12-23, which ended with `SIGNOFF OPEN` in
+31.7 minutes. The read margins are mean less three sigma of 40 mismatch
+samples at each corner.
 
-| Row                      | Limit          | Corner                 | Figure                  | Run                      |
-|--------------------------|----------------|------------------------|-------------------------|--------------------------|
-| function_typical         | 0 errors       | tt                     | 0 of 62 bits            | sim                      |
-| checkerboard             | 0 errors       | all five corners       | 0 of 62 bits each       | sim                      |
-| read_access              | at most 5 ns   | ss_cold, ss_hot        | 2.91 ns, 3.03 ns        | CI run                   |
-| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot        | 2.91 ns, 3.03 ns        | CI run                   |
-| read_margin (read 0)     | at least 60 mV | tt, 40 samples         | 105.0 mV                | CI run                   |
-| read_margin_one (read 1) | at least 60 mV | tt, 40 samples         | 128.9 mV                | CI run                   |
-| read_margin (read 0)     | at least 60 mV | ss_hot, 40 samples     | 73.6 mV                 | sim                      |
-| read_margin_one (read 1) | at least 60 mV | ss_hot, 40 samples     | 37.9 mV (unmet)         | sim                      |
-| read_margin (read 0)     | at least 60 mV | ss_cold, ff_hot, sf_cold, 12 samples | 102.3, 100.0, 95.2 mV | CI run (ss_cold, 11 samples), sim |
-| read_margin_one (read 1) | at least 60 mV | ss_cold, ff_hot, sf_cold, 12 samples | 123.3, 100.8, 105.2 mV | CI run (ss_cold, 11 samples), sim |
-| strike                   | 0 wrong reads  | tt, ss_cold            | 2, 3 of 9 (200 fC)      | sim (tt), deck by hand (ss_cold) |
-| strike_stretch           | 0 wrong reads  | tt                     | 2 of 9 (500 fC)         | sim                      |
-| standby_leakage          | at most 10 nA  | ff_hot                 | 96.0 nA (all 0), 33.9 nA (all 1) | sim             |
-| read_energy              | at most 3 pJ   | tt                     | 3.45 pJ                 | sim                      |
-| model_access, logic and flow rows | see the specification | | not built yet       |                          |
+| Row                      | Limit          | Corner   | Figure                              | Run     |
+|--------------------------|----------------|----------|-------------------------------------|---------|
+| function_typical         | 0 errors       | tt       | 0 of 62 bits                        | CI run  |
+| checkerboard             | 0 errors       | all five | 0 of 62 bits at each                | CI run  |
+| read_access              | at most 5 ns   | ss_cold  | 2.91 ns                             | CI run  |
+| read_access              | at most 5 ns   | ss_hot   | 3.03 ns                             | CI run  |
+| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 2.91 ns, 3.03 ns             | CI run  |
+| read_margin (read 0)     | at least 60 mV | tt       | 101.4 mV                            | CI run  |
+| read_margin (read 0)     | at least 60 mV | ss_cold  | 82.2 mV                             | CI run  |
+| read_margin (read 0)     | at least 60 mV | ss_hot   | 84.8 mV                             | CI run  |
+| read_margin (read 0)     | at least 60 mV | ff_hot   | 85.4 mV                             | CI run  |
+| read_margin (read 0)     | at least 60 mV | sf_cold  | 83.0 mV                             | CI run  |
+| read_margin_one (read 1) | at least 60 mV | tt       | 127.1 mV                            | CI run  |
+| read_margin_one (read 1) | at least 60 mV | ss_cold  | 124.2 mV                            | CI run  |
+| read_margin_one (read 1) | at least 60 mV | ss_hot   | 43.4 mV (unmet)                     | CI run  |
+| read_margin_one (read 1) | at least 60 mV | ff_hot   | 103.5 mV                            | CI run  |
+| read_margin_one (read 1) | at least 60 mV | sf_cold  | 121.4 mV                            | CI run  |
+| strike (200 fC)          | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each (unmet)    | CI run  |
+| strike (200 fC)          | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each (unmet)    | CI run  |
+| strike_stretch (500 fC)  | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each            | CI run  |
+| strike_stretch (500 fC)  | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each            | CI run  |
+| standby_leakage          | at most 10 nA  | ff_hot   | 101.5 nA (all 0), 39.4 nA (all 1), unmet | CI run |
+| read_energy              | at most 3 pJ   | tt       | 3.45 pJ (unmet)                     | CI run  |
+| model_access, logic and flow rows | see the specification | | not built yet         |         |
 
 The read margin is the bitline less the reference at sense enable, less the
-amplifier's signed offset found in the same mismatch sample, as mean minus
-three sigma. The strike and leakage figures were run on the present cell and
-periphery but with the first, smaller sense amplifier; neither depends on
-the amplifier beyond its own few nanoamps. Unmet rows and unbuilt parts
-stand in signoff/pending.
+amplifier's signed offset found in the same mismatch sample. At ss_hot the
+offset has a mean of +26.2 mV and a sigma of 21.8 mV over the 40 samples of
+the CI run, against -8.5 mV and 10.5 mV at tt, which is what leaves the read
+of 1 short there. Unmet rows and unbuilt parts stand in signoff/pending.
 
-The run time of each bench, one ngspice thread a run, measured in the CI run
-above with all eight cores busy, is given below.
+The run time of each bench in the CI run above, one ngspice thread a run
+with eight runs at once, is given below.
 
-| Bench    | Runs in CI | Minutes a run      |
-|----------|------------|--------------------|
-| macro    | 5          | 28 to 31 (sim, five at once), over 35 in the CI run |
-| access   | 2          | 5.4                |
-| readpath | 200        | 1.6                |
-| strike   | 10         | about 5 (by hand)  |
-| leakage  | 1          | not timed in CI    |
-| energy   | 1          | 2.5 (sim)          |
+| Bench    | Runs in CI | Minutes a run             | CPU minutes |
+|----------|------------|---------------------------|-------------|
+| macro    | 5          | 14.7 to 15.7              | 76          |
+| leakage  | 1          | 5.3                       | 5           |
+| access   | 2          | 2.8 to 3.0                | 6           |
+| strike   | 10         | 1.4 to 1.7                | 16          |
+| energy   | 1          | 1.7                       | 2           |
+| readpath | 200        | 0.47 to 0.69 by corner    | 115         |
 
-A whole CI run has not finished in this session. From these times it needs
-about 500 CPU minutes, over an hour on eight cores, and a macro run takes
-28 to 31 minutes alone but over 35 minutes when every core is busy; its time
-limit is therefore 60 minutes. The macro figures above come from
-`signoff sim signoff/kearam.toml macro -j 5`, which ran all five corners.
+The whole run took about 220 CPU minutes. A readpath sample took 0.57
+minutes on average, least at ss_hot and most at ff_hot. The macro deck
+integrates with the trapezoidal rule and the readpath deck gives its 15
+reference columns no output latch. Before that, run alone at tt, a macro run
+took 20.5 minutes and a readpath sample 0.83 minutes (doc/notes/ci_time.rst).
 
 ## 3. Build and test
 
