@@ -57,8 +57,9 @@ measure the array, periphery and controller currents.
 Every figure below is from the schematic with estimated wire loads; no part
 is drawn or extracted yet. "CI run" is a clean-clone run of `.ci/run` on
 8 cores, started at 06:16 on 2026-12-23, which ended with `SIGNOFF OPEN` in
-31.7 minutes. The read margins are mean less three sigma of 40 mismatch
-samples at each corner.
+31.7 minutes; a second such run at 06:52, after the benches were listed in
+another order, took 31.9 minutes and gave the same figures. The read margins
+are mean less three sigma of 40 mismatch samples at each corner.
 
 | Row                      | Limit          | Corner   | Figure                              | Run     |
 |--------------------------|----------------|----------|-------------------------------------|---------|
