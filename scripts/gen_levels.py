@@ -145,26 +145,20 @@ def row_decoder():
 # Column periphery and replica column
 # ------------------------------------------------------------------------------
 
-def column_periphery():
-    ports = "din wde pre_n sae rst_n rbl wbl ref dout vdd vss"
+def column_periphery(latch=True):
+    """A column's precharge, amplifier and write driver, with its output latch.
+    Without the latch it is the read-path bench's reference load, since that
+    bench takes its margin on the critical column alone."""
+    ports = "din wde pre_n sae rst_n rbl wbl ref dout vdd vss" if latch else "din wde pre_n sae rbl wbl ref vdd vss"
     body = section("Read")
     body.append("xpre   rbl pre_n vdd kearam_precharge")
     body.append("xsa    sae rbl ref out1_n out0_n vdd vss kearam_sense_amp")
-    body.append("xlat   out1_n out0_n rst_n dout vdd vss kearam_out_latch")
+    if latch:
+        body.append("xlat   out1_n out0_n rst_n dout vdd vss kearam_out_latch")
     body += section("Write")
     body.append("xwd    din wde wbl vdd vss kearam_write_driver")
-    return level("kearam_column_periphery", "Precharge, write driver, sense amplifier and output latch", ports, body)
-
-
-def column_sense():
-    """A column's periphery less its output latch: a reference load for the
-    read-path bench, whose margin is taken on the critical column alone."""
-    ports = "din wde pre_n sae rbl wbl ref vdd vss"
-    body = section("Read")
-    body.append("xpre   rbl pre_n vdd kearam_precharge")
-    body.append("xsa    sae rbl ref out1_n out0_n vdd vss kearam_sense_amp")
-    body += section("Write")
-    body.append("xwd    din wde wbl vdd vss kearam_write_driver")
+    if latch:
+        return level("kearam_column_periphery", "Precharge, write driver, sense amplifier and output latch", ports, body)
     return level("kearam_column_sense", "Precharge, write driver and sense amplifier", ports, body)
 
 
@@ -258,7 +252,7 @@ def levels():
         "kearam_column": column(),
         "kearam_row_decoder": row_decoder(),
         "kearam_column_periphery": column_periphery(),
-        "kearam_column_sense": column_sense(),
+        "kearam_column_sense": column_periphery(latch=False),
         "kearam_replica_column": replica_column(),
         "kearam": macro("kearam", "The kearam macro", "kearam_array"),
         "kearam_critical": macro("kearam_critical", "The macro with hold loads off the critical row and column", "kearam_array_critical"),

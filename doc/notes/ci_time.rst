@@ -19,12 +19,14 @@ Fix
    The macro deck integrates with the trapezoidal rule, which took 28% fewer
    iterations on the 80 ns window. The five corners then ran at once, with
    three readpath runs beside them, in 17.4 minutes each, with 0 errors at
-   every corner.
+   every corner (``signoff sim macro``). In the clean-clone CI run of
+   2026-12-23 06:16 a macro corner took 14.7 to 15.7 minutes.
 
    The readpath deck gives columns 0 to 14 no output latch, since the margin
    is taken on column 15 alone and those amplifiers only load and kick the
    reference. The deck falls from 1339 to 1039 devices and a sample from
-   0.83 to 0.59 minutes alone, or 0.71 minutes with eight runs at once. With
+   0.83 to 0.59 minutes alone, or 0.71 minutes with eight runs at once
+   (0.57 minutes on average over the five corners in the same CI run). With
    40 samples at tt the margins are 101.4 mV (read 0) and 127.1 mV (read 1),
    against 105.0 mV and 128.9 mV before. The mismatch draw of every device
    after the removed ones changes, so the two sets of samples differ.
