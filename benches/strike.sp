@@ -10,11 +10,17 @@ kearam strike bench: double-exponential strikes on each sensitive node of cell (
 * The strike comes at 5 ns, in the middle of the idle cycle, and row 15 is
 * read from the edge at 10 ns. A strike pulls a node at 1 down (an NMOS drain
 * junction) and pushes a node at 0 up (a PMOS drain junction). b at 0 has no
-* PMOS junction and is not struck.
+* PMOS junction and is not struck. q must be back within 10% of its rail
+* 2 ns after the strike begins; a case whose q is still out of that band at
+* the end of the run is given the whole run after the strike. At 1.32 V
+* (the fast, hot corner) each case is also read 1 us and 10 us after the
+* strike, while the struck cell's floating nodes drift by leakage.
 
 .param charge=2e-13
 .param rise=10p fall=200p
 .param peak={charge/(fall-rise)}
+.param tread=10.4n
+.csparam supply_cs={vdd}
 
 * ------------------------------------------------------------------------------
 * Cases: stored value, then the sign of the strike on each node
@@ -65,7 +71,7 @@ vaddr_s  addr_s  0 {vdd}
 vce_s    ce_s    0 {vdd}
 vzero_s  zero_s  0 0
 vrst_s   rst_s   0 pwl(0 0 1n 0 1.1n {vdd})
-vrd_s    rd_s    0 pwl(0 0 10.4n 0 10.5n {vdd} 12.4n {vdd} 12.5n 0)
+vrd_s    rd_s    0 pwl(0 0 {tread} 0 {tread+0.1n} {vdd} {tread+2n} {vdd} {tread+2.1n} 0)
 xba0     addr_q0 addr_s vbench vss sg13g2_buf_2
 xba1     addr_q1 addr_s vbench vss sg13g2_buf_2
 xba2     addr_q2 addr_s vbench vss sg13g2_buf_2
@@ -118,30 +124,80 @@ istb   0 xcol.xr15.b   exp(0 {sb*peak}   5n {rise} 5n {fall})
 +     v(xper.out1_n) v(xper.out0_n) v(dout) v(sae)
 
 * ------------------------------------------------------------------------------
-* Nine strikes and the read after each
+* Nine strikes, the read after each and q's recovery
 * ------------------------------------------------------------------------------
 .control
-let errors = 0
-let strikes = 0
+let errors   = 0
+let strikes  = 0
+let recovery = 0
+let supply   = $&supply_cs
+let band     = 0.1*supply
+let half     = supply/2
+
+* read 5 ns after the strike
 foreach number 0 1 2 3 4 5 6 7 8
   alterparam case=$number
+  alterparam tread=10.4n
   reset
   tran 0.1n 20n
-  meas tran q_before find v(xcol.xr15.q) at=4.9n
-  meas tran q_after  find v(xcol.xr15.q) at=9.9n
+  let stored = 1
+  if $number gt 4
+    let stored = 0
+  end
   meas tran one_low  min v(xper.out1_n) from=10n to=19n
   meas tran zero_low min v(xper.out0_n) from=10n to=19n
   meas tran dout_end find v(dout) at=19.8n
-  meas tran supply   find v(vdd) at=1n
-  let half      = supply/2
+  meas tran q_end    find v(xcol.xr15.q) at=19.9n
   let read_one  = (one_low lt half) * (zero_low gt half) * (dout_end gt half)
   let read_zero = (zero_low lt half) * (one_low gt half) * (dout_end lt half)
-  let expected  = $number lt 5
-  let right     = expected*read_one + (1 - expected)*read_zero
+  let right     = stored*read_one + (1 - stored)*read_zero
   let errors    = errors + 1 - right
   let strikes   = strikes + 1
-  echo "case $number: q from $&q_before to $&q_after, read right $&right"
+
+  * recovery: the last time q is out of its band, less the strike's start
+  let q_off     = abs(v(xcol.xr15.q) - stored*supply)
+  let q_out     = (q_off gt band) * (time ge 5n) * time
+  let this_rec  = vecmax(q_out) - 5n
+  if this_rec lt 0
+    let this_rec = 0
+  end
+  if this_rec gt recovery
+    let recovery = this_rec
+  end
+  echo "case $number: read right $&right, q at $&q_end V after the read, back in its band $&this_rec s after the strike"
 end
-print errors strikes
+
+* reads 1 us and 10 us after the strike at the fast, hot corner
+if supply gt 1.3
+  foreach delay 1e-6 1e-5
+    foreach number 0 1 2 3 4 5 6 7 8
+      alterparam case=$number
+      alterparam tread=$delay
+      reset
+      let t_stop = $delay + 9.6n
+      tran 1n $&t_stop 0 5n
+      let t_read = $delay
+      let t_from = t_read - 0.4n
+      let t_to   = t_read + 8.6n
+      let t_out  = t_read + 9.4n
+      let stored = 1
+      if $number gt 4
+        let stored = 0
+      end
+      meas tran one_low  min v(xper.out1_n) from=$&t_from to=$&t_to
+      meas tran zero_low min v(xper.out0_n) from=$&t_from to=$&t_to
+      meas tran dout_end find v(dout) at=$&t_out
+      let read_one  = (one_low lt half) * (zero_low gt half) * (dout_end gt half)
+      let read_zero = (zero_low lt half) * (one_low gt half) * (dout_end lt half)
+      let right     = stored*read_one + (1 - stored)*read_zero
+      let errors    = errors + 1 - right
+      let strikes   = strikes + 1
+      echo "case $number, read $delay s after the strike: read right $&right"
+    end
+  end
+end
+
+let recovery_ns = recovery*1e9
+print errors strikes recovery_ns
 .endc
 .end

@@ -16,10 +16,11 @@
 * leakage falls with length
 xmp1  qb1 a   vdd vdd  sg13_lv_pmos  w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmp2  qb2 a   vdd vdd  sg13_lv_pmos  w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* over 3x p1, p2. At 0.13 um the write 1 fails at -40 C, since b
-* reaches only 0.5 V; 0.25 um has the lower threshold, at some leakage
-xmn1  qb1 b   vss vss  sg13_lv_nmos  w=0.60u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmn2  qb2 b   vss vss  sg13_lv_nmos  w=0.60u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* off in hold 0: minimum length, where this kit's NMOS leaks least
+* (7 nA/um at ff_hot against 30 at 0.25 um); the write rail's 1.4 V
+* wordline at 1.08 V lifts b far enough for their higher threshold
+xmn1  qb1 b   vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmn2  qb2 b   vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ------------------------------------------------------------------------------
 * Output stage q
@@ -34,19 +35,20 @@ xmn4  q   qb2 vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48
 * ------------------------------------------------------------------------------
 * Weak loop closure
 * ------------------------------------------------------------------------------
-* W/L 0.03: a q strike moves a, b little, and n6, n7 win a write
-xmp5  a   qb2 q   vdd  sg13_lv_pmos  w=0.15u l=5.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn5  b   qb2 q   vss  sg13_lv_nmos  w=0.15u l=5.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* W/L 0.05: a q strike moves a, b little, and n6, n7 win a write.
+* Gate leakage grows with area (about 9 nA/um2 at ff_hot), so no longer
+xmp5  a   qb2 q   vdd  sg13_lv_pmos  w=0.15u l=3.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn5  b   qb2 q   vss  sg13_lv_nmos  w=0.15u l=3.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Write and read access
 * ------------------------------------------------------------------------------
-* wide, so b rises early in a write 1. Off in hold: minimum length,
-* since this kit's NMOS leaks several times more at 0.25 um to 1.5 um
-xmn6  a   wwl wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-xmn7  b   wwl wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-* narrow and long: 10 to 15 uA over corners, slow enough to time, and
-* stays far under half of n3+n4, so q bumps under 0.15 V in a read
-xmn8  rbl rwl q   vss  sg13_lv_nmos  w=0.15u l=1.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* off in hold, minimum length; wide enough that b passes 0.8 V within
+* 0.5 ns of the boosted wordline at ss_cold
+xmn6  a   wwl wbl vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xmn7  b   wwl wbl vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+* minimum size: 40 to 95 uA over corners with q bumping under 0.11 V.
+* At 1.5 um it leaked 15 nA from the bitline at ff_hot in hold 0
+xmn8  rbl rwl q   vss  sg13_lv_nmos  w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends kearam_bitcell

@@ -14,8 +14,8 @@
 * ------------------------------------------------------------------------------
 xmp1  qb1 a   vdd vdd  sg13_lv_pmos  w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 xmp2  qb2 a   vdd vdd  sg13_lv_pmos  w=0.15u l=0.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn1  qb1 b   vss vss  sg13_lv_nmos  w=0.60u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmn2  qb2 b   vss vss  sg13_lv_nmos  w=0.60u l=0.25u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn1  qb1 b   vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmn2  qb2 b   vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * ------------------------------------------------------------------------------
 * Output stage, q tied to vss
@@ -28,15 +28,15 @@ xmn4  vss qb2 vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48
 * ------------------------------------------------------------------------------
 * Loop closure
 * ------------------------------------------------------------------------------
-xmp5  a   qb2 vss vdd  sg13_lv_pmos  w=0.15u l=5.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn5  b   qb2 vss vss  sg13_lv_nmos  w=0.15u l=5.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmp5  a   qb2 vss vdd  sg13_lv_pmos  w=0.15u l=3.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn5  b   qb2 vss vss  sg13_lv_nmos  w=0.15u l=3.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 * ------------------------------------------------------------------------------
 * Access, wwl tied to vss
 * ------------------------------------------------------------------------------
-xmn6  a   vss wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-xmn7  b   vss wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xmn6  a   vss wbl vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xmn7  b   vss wbl vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 * read device on q=0: the replica's and the reference's current
-xmn8  rbl rwl vss vss  sg13_lv_nmos  w=0.15u l=1.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn8  rbl rwl vss vss  sg13_lv_nmos  w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends kearam_cell_replica

@@ -12,8 +12,8 @@
 * Access devices, gates on vss
 * ------------------------------------------------------------------------------
 * 14 x (n6 + n7) of the cell
-xmn67 vss vss wbl vss  sg13_lv_nmos  w=28.0u l=0.13u as=9.520p ad=9.520p ps=75.04u pd=75.04u
+xmn67 vss vss wbl vss  sg13_lv_nmos  w=14.0u l=0.13u as=4.760p ad=4.760p ps=47.04u pd=47.04u
 * 14 x n8 of the cell
-xmn8  rbl vss vss vss  sg13_lv_nmos  w=2.10u l=1.50u as=0.714p ad=0.714p ps=13.72u pd=13.72u
+xmn8  rbl vss vss vss  sg13_lv_nmos  w=2.10u l=0.13u as=0.714p ad=0.714p ps=13.72u pd=13.72u
 
 .ends kearam_hold_bank

@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 * n6 and n7 of the cell as one device of their summed width and junctions:
 * the same load on wbl and wwl, and one device less to evaluate
-xmn67 vss wwl wbl vss  sg13_lv_nmos  w=2.00u l=0.13u as=0.680p ad=0.680p ps=5.36u pd=5.36u
-xmn8  rbl rwl vss vss  sg13_lv_nmos  w=0.15u l=1.50u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn67 vss wwl wbl vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=3.36u pd=3.36u
+xmn8  rbl rwl vss vss  sg13_lv_nmos  w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
 .ends kearam_hold_load

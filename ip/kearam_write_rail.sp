@@ -6,7 +6,7 @@
 * boost capacitor. The selected write wordline rises from vwr at vddwl; four
 * gate delays later the switch opens, and two more later the capacitor's
 * bottom plate is kicked to vdd, which lifts vwr and the wordline together
-* by the capacitor ratio. The ratio is set for a 1.5 V peak at 1.32 V.
+* by the capacitor ratio, which is set for 1.08 V.
 
 .subckt kearam_write_rail wr_en_d vwr vddwl vdd vss
 
@@ -26,10 +26,10 @@ xmn6  open   d3      vss vss  sg13_lv_nmos  w=0.30u l=0.13u as=0.102p ad=0.102p 
 * ------------------------------------------------------------------------------
 * Kick buffer
 * ------------------------------------------------------------------------------
-xmp3  kick_n open    vdd vdd  sg13_lv_pmos  w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xmn3  kick_n open    vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmp4  kick   kick_n  vdd vdd  sg13_lv_pmos  w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
-xmn4  kick   kick_n  vss vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xmp3  kick_n open    vdd vdd  sg13_lv_pmos  w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+xmn3  kick_n open    vss vss  sg13_lv_nmos  w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+xmp4  kick   kick_n  vdd vdd  sg13_lv_pmos  w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u
+xmn4  kick   kick_n  vss vss  sg13_lv_nmos  w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
 
 * ------------------------------------------------------------------------------
 * Rail switch and boost capacitor
@@ -37,8 +37,22 @@ xmn4  kick   kick_n  vss vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p ad=0.340p 
 * wide: refills the wordline charge before it opens; off while
 * boosted, with the gate at vdd under the source at vwr; well on vwr
 xmp7  vwr    open    vddwl vwr  sg13_lv_pmos  w=12.0u l=0.13u as=4.080p ad=4.080p ps=24.68u pd=24.68u
-* MIM, top plate on vwr: 16 fF on about 160 fF of rail and wordline
-* gives 1.10x, which leaves room for the creep of the floating rail
-xcb   vwr    kick    cap_cmim  w=3.30u l=3.30u
+* MIM, top plate on vwr: about 70 fF on 160 fF of rail and wordline
+* lifts the rail by 0.3 vdd, for a 1.4 V wordline at 1.08 V
+xcb   vwr    kick    cap_cmim  w=6.80u l=6.80u
+
+* ------------------------------------------------------------------------------
+* Peak clamp
+* ------------------------------------------------------------------------------
+* At 1.32 V the same lift would take the rail to 1.7 V. The clamp PMOS
+* returns the excess to vdd once vwr passes its gate by a threshold; the
+* gate sits two NMOS thresholds up, so the clamp stays off at 1.08 V and
+* -40 C. It never pulls vwr below vdd.
+xmp8  vclamp vss     vddwl vddwl  sg13_lv_pmos  w=0.15u l=8.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn8  vclamp vclamp  vmid  vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn9  vmid   vmid    vss   vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* gate capacitor keeps the kick from lifting vclamp through the clamp's gate
+xmc1  vss    vclamp  vss   vss    sg13_lv_nmos  w=3.00u l=3.00u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+xmp9  vdd    vclamp  vwr   vwr    sg13_lv_pmos  w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 
 .ends kearam_write_rail
