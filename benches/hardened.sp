@@ -77,6 +77,37 @@ cwd   dout vss 10f
 ista   0 xcol.xr15.a   exp(0 {-peak} {tstrike} {rise} {tstrike} {fall})
 
 * ------------------------------------------------------------------------------
+* Time points through the strike
+* ------------------------------------------------------------------------------
+* The wait runs with long steps. The corners of this source force steps of
+* 20 ps through the strike and 100 ps after it; it drives only its resistor.
+vstep   step   0 pwl(0 0 {tstrike+0.00n} 0m {tstrike+0.02n} 1m
++      {tstrike+0.04n} 0m {tstrike+0.06n} 1m {tstrike+0.08n} 0m
++      {tstrike+0.10n} 1m {tstrike+0.12n} 0m {tstrike+0.14n} 1m
++      {tstrike+0.16n} 0m {tstrike+0.18n} 1m {tstrike+0.20n} 0m
++      {tstrike+0.22n} 1m {tstrike+0.24n} 0m {tstrike+0.26n} 1m
++      {tstrike+0.28n} 0m {tstrike+0.30n} 1m {tstrike+0.32n} 0m
++      {tstrike+0.34n} 1m {tstrike+0.36n} 0m {tstrike+0.38n} 1m
++      {tstrike+0.40n} 0m {tstrike+0.42n} 1m {tstrike+0.44n} 0m
++      {tstrike+0.46n} 1m {tstrike+0.48n} 0m {tstrike+0.50n} 1m
++      {tstrike+0.52n} 0m {tstrike+0.54n} 1m {tstrike+0.56n} 0m
++      {tstrike+0.58n} 1m {tstrike+0.60n} 0m {tstrike+0.62n} 1m
++      {tstrike+0.64n} 0m {tstrike+0.66n} 1m {tstrike+0.68n} 0m
++      {tstrike+0.70n} 1m {tstrike+0.72n} 0m {tstrike+0.74n} 1m
++      {tstrike+0.76n} 0m {tstrike+0.78n} 1m {tstrike+0.80n} 0m
++      {tstrike+0.82n} 1m {tstrike+0.84n} 0m {tstrike+0.86n} 1m
++      {tstrike+0.88n} 0m {tstrike+0.90n} 1m {tstrike+0.92n} 0m
++      {tstrike+0.94n} 1m {tstrike+0.96n} 0m {tstrike+0.98n} 1m
++      {tstrike+1.00n} 0m {tstrike+1.10n} 1m {tstrike+1.20n} 0m
++      {tstrike+1.30n} 1m {tstrike+1.40n} 0m {tstrike+1.50n} 1m
++      {tstrike+1.60n} 0m {tstrike+1.70n} 1m {tstrike+1.80n} 0m
++      {tstrike+1.90n} 1m {tstrike+2.00n} 0m {tstrike+2.10n} 1m
++      {tstrike+2.20n} 0m {tstrike+2.30n} 1m {tstrike+2.40n} 0m
++      {tstrike+2.50n} 1m {tstrike+2.60n} 0m {tstrike+2.70n} 1m
++      {tstrike+2.80n} 0m {tstrike+2.90n} 1m {tstrike+3.00n} 0m)
+rstep   step   0 1meg
+
+* ------------------------------------------------------------------------------
 * Stored values: every cell 0
 * ------------------------------------------------------------------------------
 .ic v(xcol.xr0.q)=0 v(xcol.xr0.qb1)={vdd} v(xcol.xr0.qb2)={vdd}

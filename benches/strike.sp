@@ -99,6 +99,24 @@ ista   0 xcol.xr15.a   exp(0 {sa*peak}   5n {rise} 5n {fall})
 istb   0 xcol.xr15.b   exp(0 {sb*peak}   5n {rise} 5n {fall})
 
 * ------------------------------------------------------------------------------
+* Time points through the strike
+* ------------------------------------------------------------------------------
+* The delayed reads run with steps of up to 5 ns. The corners of this source
+* force steps of 20 ps through the strike and 100 ps after it; it drives only
+* its own resistor.
+vstep   step   0 pwl(0 0 5.00n 0m 5.02n 1m 5.04n 0m 5.06n 1m 5.08n 0m 5.10n 1m
++      5.12n 0m 5.14n 1m 5.16n 0m 5.18n 1m 5.20n 0m 5.22n 1m 5.24n 0m 5.26n 1m
++      5.28n 0m 5.30n 1m 5.32n 0m 5.34n 1m 5.36n 0m 5.38n 1m 5.40n 0m 5.42n 1m
++      5.44n 0m 5.46n 1m 5.48n 0m 5.50n 1m 5.52n 0m 5.54n 1m 5.56n 0m 5.58n 1m
++      5.60n 0m 5.62n 1m 5.64n 0m 5.66n 1m 5.68n 0m 5.70n 1m 5.72n 0m 5.74n 1m
++      5.76n 0m 5.78n 1m 5.80n 0m 5.82n 1m 5.84n 0m 5.86n 1m 5.88n 0m 5.90n 1m
++      5.92n 0m 5.94n 1m 5.96n 0m 5.98n 1m 6.00n 0m 6.10n 1m 6.20n 0m 6.30n 1m
++      6.40n 0m 6.50n 1m 6.60n 0m 6.70n 1m 6.80n 0m 6.90n 1m 7.00n 0m 7.10n 1m
++      7.20n 0m 7.30n 1m 7.40n 0m 7.50n 1m 7.60n 0m 7.70n 1m 7.80n 0m 7.90n 1m
++      8.00n 0m)
+rstep   step   0 1meg
+
+* ------------------------------------------------------------------------------
 * Stored values: cell 15 holds state, the others 0
 * ------------------------------------------------------------------------------
 * Only q, qb1 and qb2 are set, so the operating point leaves a and b at the
@@ -187,12 +205,13 @@ if supply gt 1.3
       meas tran one_low  min v(xper.out1_n) from=$&t_from to=$&t_to
       meas tran zero_low min v(xper.out0_n) from=$&t_from to=$&t_to
       meas tran dout_end find v(dout) at=$&t_out
+      meas tran q_late   find v(xcol.xr15.q) at=$&t_from
       let read_one  = (one_low lt half) * (zero_low gt half) * (dout_end gt half)
       let read_zero = (zero_low lt half) * (one_low gt half) * (dout_end lt half)
       let right     = stored*read_one + (1 - stored)*read_zero
       let errors    = errors + 1 - right
       let strikes   = strikes + 1
-      echo "case $number, read $delay s after the strike: read right $&right"
+      echo "case $number, read $delay s after the strike: q at $&q_late V before the read, read right $&right"
     end
   end
 end
