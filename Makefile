@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 CTRL_NETLIST := build/ctrl/kearam_ctrl.sp
 
 .PHONY: all build ctrl levels-check test unit signoff pending \
-        write-bench decoder-bench hardened-bench clean
+        write-bench decoder-bench hardened-bench write-mismatch clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -59,8 +59,8 @@ pending:
 # ------------------------------------------------------------------------------
 
 # Each corner's output is kept in runs/, failures too.
-WRITE_CORNERS   := tt ff_hot sf_cold ss_cold
-DECODER_CORNERS := tt ss_cold ff_hot
+WRITE_CORNERS    := tt ff_hot sf_cold ss_cold
+DECODER_CORNERS  := tt ss_cold ff_hot
 HARDENED_CORNERS := tt ff_hot
 
 # $(call design_bench,BENCH,CORNERS,RECORD)
@@ -79,6 +79,14 @@ decoder-bench: build
 
 hardened-bench: build
 	$(call design_bench,hardened,$(HARDENED_CORNERS),hardened_bench)
+
+# 40 mismatch samples of the write bench at the two cold, 1.08 V corners
+write-mismatch: build
+	mkdir -p runs
+	for corner in ss_cold sf_cold; do \
+	    echo "== writecell $$corner, 40 samples"; \
+	    signoff sim signoff/kearam.toml writecell --corner $$corner --samples 40 -j $(JOBS); \
+	done 2>&1 | tee runs/write_mismatch.txt
 
 clean:
 	rm -rf build

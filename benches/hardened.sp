@@ -133,7 +133,10 @@ rstep   step   0 1meg
 * Write, wait, strike and read, 10 us and 1 ms after the write
 * ------------------------------------------------------------------------------
 .control
-let wrong = 0
+let wrong   = 0
+let index   = 0
+let b_at    = vector(2)
+let read_at = vector(2)
 foreach wait 1e-5 1e-3
   alterparam delay=$wait
   reset
@@ -162,8 +165,15 @@ foreach wait 1e-5 1e-3
   let half  = supply/2
   let right = (q_write gt half) * (one_low lt half) * (zero_low gt half) * (dout_end gt half)
   let wrong = wrong + 1 - right
+  let b_at[index]    = b_strike
+  let read_at[index] = right
+  let index = index + 1
   echo "strike $wait s after the write: b at $&b_strike V, read right $&right"
 end
-print wrong
+let b_10us     = b_at[0]
+let b_1ms      = b_at[1]
+let right_10us = read_at[0]
+let right_1ms  = read_at[1]
+print b_10us right_10us b_1ms right_1ms wrong
 .endc
 .end
