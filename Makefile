@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 CTRL_NETLIST := build/ctrl/kearam_ctrl.sp
 
 .PHONY: all build ctrl levels-check test unit signoff pending \
-        write-bench decoder-bench hardened-bench write-mismatch clean
+        write-bench decoder-bench hardened-bench write-mismatch crossings clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -79,6 +79,23 @@ decoder-bench: build
 
 hardened-bench: build
 	$(call design_bench,hardened,$(HARDENED_CORNERS),hardened_bench)
+
+# Each block's shortest bench at the crossings of process, supply,
+# temperature and MIM capacitance; one record a run, joined in runs/.
+CROSS_CONFIG  := crossings/kearam_crossings.toml
+CROSS_CORNERS := ss_hv_cold ff_lv_hot fs_cold fs_hot sf_hot ss_cold_cmin ff_hot_cmax
+CROSS_BENCHES := writecell decoder strike readpath access leakage
+
+crossings: build
+	mkdir -p build/crossings runs
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	    echo "$$bench $$corner"; \
+	done; done | xargs -P $(JOBS) -L 1 sh -c \
+	    'signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 \
+	        --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; true'
+	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
+	    echo "== $$bench $$corner"; grep -v '^Not a sign-off' build/crossings/$${bench}_$${corner}.txt; \
+	done; done > runs/crossings.txt
 
 # 40 mismatch samples of the write bench at the two cold, 1.08 V corners
 write-mismatch: build
