@@ -21,3 +21,18 @@ Fix so far
    threshold leaves them off with b at 0.5 V). A cell holding 0 now leaks
    about 65 nA at ff_hot, from 88 nA. The row stands in the pending list with
    its figure; this is the first recorded attempt.
+
+Second attempt, the cell
+   A single-cell deck at ff_hot with the bitlines held at vdd split the
+   hold-0 leakage by device: n1 and n2 at 0.25 um took 36 nA, the read
+   device n8 at 0.15/1.5 um 15 nA from the read bitline (this kit's NMOS
+   leaks more at long channels), and the long p5 and n5 a few nA of gate
+   leakage each (about 9 nA/um2). With n1, n2, n6, n7 and n8 at 0.13 um and
+   p5, n5 at 3 um, a cell leaks 17 nA holding 0 and 6.6 nA holding 1 at
+   ff_hot, from 69 and 6.7 nA. n8 at minimum size reads with 40 to 95 uA
+   over the corners, about five times the old current, with q bumping under
+   0.11 V. The write of 1 through n1 and n2 at 0.13 um needs the write rail's
+   higher lift at 1.08 V (see the write rail note). Holding 0, the cell is
+   still about three times the 6 nA that the macro's budget allows it; the
+   rest is n1, n2 and n7 at their minimum useful widths, n8 and the gate
+   leakage of the output stage.

@@ -24,3 +24,30 @@ Cause and fix
    square (19 fF), which lifts the wordline by about 11% of vdd. At 1.08 V
    this lift is 0.12 V; the write still completes within 2 ns at ss and sf,
    -40 C, in the write bench, though b passes only 0.5 V at 0.5 ns.
+
+Second attempt, a lift set for 1.08 V
+   With n1 and n2 at 0.13 um for leakage, a wordline of 1.19 V (the old
+   lift at 1.08 V) left the write of 1 failing at ss_cold and sf_cold in a
+   single-cell deck; it needs about 1.4 V. The boost capacitor is now
+   6.8 um square (about 70 fF), which lifts the rail by 0.3 vdd, and a clamp
+   PMOS returns the excess to vdd once the rail passes its gate by a
+   threshold. Its gate sits two long NMOS thresholds above ground on a gate
+   capacitor, so that the kick cannot lift it. The clamp can only take the
+   rail down to vdd. Write bench, schematic: the wordline peaks at 1.41 V at
+   ss_cold and 1.46 V at ff_hot (1.53 V before the gate capacitor was
+   added), and a write of 1 takes 1.94 ns at ss_cold.
+
+Write under mismatch
+   40 mismatch samples of the write bench at ss_cold and sf_cold
+   (``make write-mismatch``, runs/write_mismatch.txt): every write
+   completed; the slowest write of 1 took 2.56 ns at ss_cold and 2.68 ns at
+   sf_cold, with a sigma of 0.21 and 0.31 ns, and the slowest write of 0
+   took 0.63 and 0.55 ns. The write enable holds the wordline for at least
+   4 ns, so these writes complete; they are slower than the 2 ns the
+   architecture set for sf_cold.
+
+Limit of the clamp
+   The clamp's threshold follows the devices' thresholds, which rise by
+   about 0.2 V from 125 to -40 C, while the allowed window at -40 C is only
+   1.4 to 1.5 V. At ss, 1.32 V, -40 C (a crossing, not a sign-off corner)
+   the wordline reached 1.68 V with the first clamp; see the crossing runs.
