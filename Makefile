@@ -10,8 +10,14 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 JOBS    ?= $(shell nproc)
 
 CTRL_NETLIST := build/ctrl/kearam_ctrl.sp
+CORE_GDS     := build/gds/kearam_core.gds
+CORE_SOURCES := layout/core.py ip/kearam_core.sp ip/kearam_bitcell.sp \
+                ip/kearam_cell_replica.sp ip/kearam_precharge.sp \
+                ip/kearam_write_driver.sp ip/kearam_sense_amp.sp
 
-.PHONY: all build ctrl levels-check test unit signoff pending \
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+.PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
         write-bench decoder-bench clean
 
 all: build
@@ -21,9 +27,18 @@ all: build
 # Build
 # ------------------------------------------------------------------------------
 
-build: ctrl levels-check
+build: ctrl levels-check core-gds
 
 ctrl: $(CTRL_NETLIST)
+
+core-gds: $(CORE_GDS)
+
+$(CORE_GDS): $(CORE_SOURCES)
+	$(PYTHON) layout/core.py $@
+
+# The picture in the README; rerun after the drawing changes.
+core-png: $(CORE_GDS)
+	$(PYTHON) layout/core.py $(CORE_GDS) --png doc/kearam_core.png
 
 build/ctrl/kearam_ctrl.v: rtl/kearam_ctrl.sv flow/synth_ctrl.tcl
 	mkdir -p build/ctrl

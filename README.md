@@ -54,8 +54,8 @@ measure the array, periphery and controller currents.
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads; no part
-is drawn or extracted yet. "CI run" is a clean-clone run of `.ci/run` on
+Every figure below is from the schematic with estimated wire loads; the
+drawn core of section 3 is not in these benches yet. "CI run" is a clean-clone run of `.ci/run` on
 8 cores, started at 06:16 on 2026-12-23, which ended with `SIGNOFF OPEN` in
 31.7 minutes; a second such run at 06:52, after the benches were listed in
 another order, took 31.9 minutes and gave the same figures. The read margins
@@ -110,7 +110,98 @@ integrates with the trapezoidal rule and the readpath deck gives its 15
 reference columns no output latch. Before that, run alone at tt, a macro run
 took 20.5 minutes and a readpath sample 0.83 minutes (doc/notes/ci_time.rst).
 
-## 3. Build and test
+## 3. Drawn core
+
+The drawn core is one data column and the replica column, each 16 cells
+high, with the data column's precharge, write driver and sense amplifier,
+the replica column's 17 precharge devices and the reference pad. It is the
+leaf cell kearam_core (ip/kearam_core.sp). layout/core.py draws it from the
+kit's PCells into build/gds/kearam_core.gds (`make core-gds`, part of
+`make build`), reading every device size from the subcircuit files, and
+`make core-png` redraws the picture below. The GDS is never committed.
+
+![kearam core](doc/kearam_core.png)
+
+Every block is a single row of devices. Sources and drains rise on Metal2
+to one Metal3 track a net above the row, gates drop to tracks below it,
+and the column nets run down on Metal4. The two columns' shared nets meet
+on Metal5 under the core, and the reference pad is a kit MIM under the
+replica precharge. The storage cell is drawn once and tiled in both
+columns. A replica cell is the same tile with Via3 ties that put q, wwl and,
+for a load cell, rwl on vss. Row 15 is at the top, farthest from the
+periphery. In the cell row, qb1's junctions (n1, p1) and qb2's (n2, p2)
+sit at opposite ends, with the vdd and q diffusions of p3 and p4 and the
+long p5 between the two PMOS, as in section V of "A Low-Voltage
+Radiation-Hardened 13T SRAM Bitcell for Ultralow Power Space Applications".
+The amplifier's input pair is one shared diffusion, in1, in0, in0, in1,
+closed by a dummy at each end.
+
+The sizes and the extracted wire loads are given below (signoff extract,
+Magic, capacitance only).
+
+| Item                         | Value                       |
+|------------------------------|-----------------------------|
+| core                         | 99.1 um x 230.1 um, 22803 um2 |
+| storage cell                 | 43.2 um x 12.1 um           |
+| rbl wire                     | 44 fF                       |
+| wbl wire                     | 68 fF                       |
+| ref wire, besides the pad    | 110 fF                      |
+| rblt wire                    | 24 fF                       |
+| qb1, qb2, a, b wire (row 15) | 6.2, 8.8, 8.6, 15.6 fF      |
+| reference pad                | cap_cmim, 20 um x 20 um     |
+
+The cell is wide because p5 and n5 are 5 um long and every device has its
+own diffusion. The wire on the inner nets is several times their junction
+and gate load, which slows a write of 1 at ss_cold. The drawn read bitline
+is about twice the schematic's estimate, so the reference pad was raised
+from 11 um to 20 um square to keep ref near 16 bitlines
+(doc/notes/core_layout.rst).
+
+The ports of kearam_core are listed below. Every port is labelled on metal
+in the top cell, and so are the inner nets q, qb1, qb2, a and b of cell row
+15, which the extraction names xr15_q and so on.
+
+| Port              | Function                                           |
+|-------------------|----------------------------------------------------|
+| rwl0 to rwl15     | read wordlines of the data column                  |
+| wwl0 to wwl15     | write wordlines of the data column                 |
+| din, wde          | write data and write-driver enable                 |
+| pre_n             | precharge of rbl, rblt and ref, active low         |
+| sae               | sense enable                                       |
+| out1_n, out0_n    | amplifier outputs                                  |
+| rbl, wbl          | data column bitlines                               |
+| rwlr              | replica wordline                                   |
+| rblt              | timing bitline, to the replica inverter            |
+| ref               | reference track, to the other 15 amplifiers        |
+| vdda              | array cells                                        |
+| vdd               | precharge devices and write driver                 |
+| vddp              | sense amplifier                                    |
+| vss               | ground                                             |
+
+signoff/kearam_core.toml holds the core to its one row, core_function:
+the core bench (benches/core.sp) writes the row-parity pattern and its
+inverse into all 16 cells and reads them back at 100 MHz through the
+extracted netlist. Its wordlines come from the macro's decoder, header and
+write rail, its other controls from kit buffers, and ref carries 15 more
+amplifiers. The results are given below.
+
+| Row           | Limit    | Corner   | Figure          | Run                 |
+|---------------|----------|----------|-----------------|---------------------|
+| DRC           | 0 errors | (layout) | 0               | core sign-off run   |
+| LVS           | match    | (layout) | unique match    | core sign-off run   |
+| core_function | 0 errors | tt       | 0 of 32 reads   | core sign-off run   |
+| core_function | 0 errors | ss_cold  | 0 of 32 reads   | core sign-off run   |
+| core_function | 0 errors | ss_hot   | 0 of 32 reads   | core sign-off run   |
+| core_function | 0 errors | ff_hot   | 0 of 32 reads   | core sign-off run   |
+| core_function | 0 errors | sf_cold  | 0 of 32 reads   | core sign-off run   |
+
+"Core sign-off run" is `signoff run signoff/kearam_core.toml -j 2`, started
+at 08:48 on 2026-12-23, which ended with `SIGNOFF PASS` in 19.4 minutes. The
+figures are from the extracted core without mismatch. The bench fires sae
+at a fixed 2.5 ns after rd_en, so the replica's sense timing is not tested
+here, and the core is not yet in the macro benches of section 2.
+
+## 4. Build and test
 
 `make` synthesises the controller to sg13g2 cells with Yosys, writes its
 transistor-level netlist and runs the macro bench at the typical corner.
@@ -129,12 +220,13 @@ Two design benches outside the rows are make targets: `make write-bench`
 ff_hot, sf_cold and ss_cold) and `make decoder-bench` (one wordline per access
 over all 16 addresses). Their results are in doc/design_review.rst.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder        | Contents                                                     |
 |---------------|--------------------------------------------------------------|
 | ip/           | leaf blocks, one hand-written subcircuit a file              |
 | ip/levels/    | levels above the leaves, written by scripts/gen_levels.py    |
+| layout/       | the script that draws the core                               |
 | rtl/          | the controller in SystemVerilog                              |
 | flow/         | the controller's Yosys script                                |
 | benches/      | ngspice benches and their stimulus, from scripts/gen_stimulus.py |
