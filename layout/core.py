@@ -269,32 +269,44 @@ def row_gap(previous, item):
 
 
 def interdigitated(drawing, devices, inputs, vss):
-    """Input pair with dummies on one shared diffusion, or None."""
+    """Input pair on one shared diffusion between two dummies, or None.
+
+    Each pair device is split into units of two fingers around its drain,
+    placed in1, in0, in0, in1 and so on. The dummies are the schematic's
+    own where it has them (gate on vss, one side on the tail), or else
+    shorted devices on the tail, which LVS drops.
+    """
     pair = [d for d in devices if d["g"] in inputs]
     if len(pair) < 2 or len({(d["w"] / d["ng"], d["l"], d["s"]) for d in pair}) != 1:
         return None, []
-    tail = pair[0]["s"]
     if any(d["ng"] % 2 for d in pair):
         return None, []
-    sides = [[d for d in pair if d["g"] == net] for net in inputs]
-    if len(sides[0]) != len(sides[1]):
+    tail, finger, length = pair[0]["s"], pair[0]["w"] / pair[0]["ng"], pair[0]["l"]
+    sides = []
+    for net in inputs:
+        units = []
+        for d in (d for d in pair if d["g"] == net):
+            units += [dict(d, name=f"{d['name']}_{k}", w=2 * finger, ng=2) for k in range(d["ng"] // 2)]
+        sides.append(units)
+    if len(sides[0]) != len(sides[1]) or not sides[0]:
         return None, []
     units = []
     for i, (a, b) in enumerate(zip(*sides)):
         units += [a, b] if i % 2 == 0 else [b, a]
+
     dummies = [d for d in devices if d["g"] == vss and {d["d"], d["s"]} == {tail, vss}
-               and d["cell"] == "nmos" and d["l"] == pair[0]["l"]]
-    items = []
+               and d["cell"] == "nmos" and d["l"] == length and d["w"] / d["ng"] == finger]
     if len(dummies) >= 2:
-        left, right = dummies[0], dummies[1]
-        items.append(mos_item(drawing, dict(left, d=tail, s=vss)))
-        items += [mos_item(drawing, d) for d in units]
-        items.append(mos_item(drawing, dict(right, d=tail, s=vss), flip=True))
-        used = units + [left, right]
+        left, right, outer = dummies[0], dummies[1], vss
     else:
-        items = [mos_item(drawing, d) for d in units]
-        used = units
-    return items, used
+        shorted = dict(cell="nmos", g=vss, b=vss, w=finger, l=length, ng=1)
+        left = dict(shorted, name=f"{tail}_dummy_left")
+        right = dict(shorted, name=f"{tail}_dummy_right")
+        outer, dummies = tail, []
+    items = [mos_item(drawing, dict(left, d=tail, s=outer))]
+    items += [mos_item(drawing, d) for d in units]
+    items.append(mos_item(drawing, dict(right, d=tail, s=outer), flip=True))
+    return items, pair + dummies[:2]
 
 
 def build_row(drawing, devices, order=None, inputs=None):

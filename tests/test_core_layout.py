@@ -105,3 +105,21 @@ def test_unequal_pair_is_not_interdigitated(drawing):
     devices = amplifier(["in1_a", "in1_b", "in0_a", "dummy_l", "dummy_r"])
     items, used = core.interdigitated(drawing, devices, ["rbl", "ref"], "vss")
     assert items is None and used == []
+
+
+def test_shorted_dummies_without_schematic_ones(drawing):
+    devices = amplifier(["in1_a", "in1_b", "in0_a", "in0_b"])
+    items, used = core.interdigitated(drawing, devices, ["rbl", "ref"], "vss")
+    assert len(items) == 6 and len(used) == 4
+    for dummy in (items[0], items[-1]):
+        assert [strip[4] for strip in dummy["strips"]] == ["tail", "tail"]
+        assert dummy["gates"][0][2] == "vss"
+
+
+def test_wide_pair_is_split_into_units(drawing):
+    unit = dict(cell="nmos", w=4.0, l=0.26, ng=4, s="tail", b="vss")
+    devices = [dict(unit, name="in1", d="drain1", g="rbl"), dict(unit, name="in0", d="drain0", g="ref")]
+    items, used = core.interdigitated(drawing, devices, ["rbl", "ref"], "vss")
+    drains = [item["strips"][1][4] for item in items[1:-1]]
+    assert drains == ["drain1", "drain0", "drain0", "drain1"]
+    assert [item["strips"][0][4] for item in items[1:-1]] == ["tail"] * 4

@@ -134,7 +134,10 @@ sit at opposite ends, with the vdd and q diffusions of p3 and p4 and the
 long p5 between the two PMOS, as in section V of "A Low-Voltage
 Radiation-Hardened 13T SRAM Bitcell for Ultralow Power Space Applications".
 The amplifier's input pair is one shared diffusion, in1, in0, in0, in1,
-closed by a dummy at each end.
+closed by a dummy at each end. A pair device of more than two fingers is
+drawn as units of two, and an amplifier with no dummies of its own gets
+shorted ones on its tail, which LVS drops (checked once on an amplifier
+with one four-finger device a side).
 
 The sizes and the extracted wire loads are given below (signoff extract,
 Magic, capacitance only).
@@ -194,10 +197,14 @@ amplifiers. The results are given below.
 | core_function | 0 errors | ss_hot   | 0 of 32 reads   | core sign-off run   |
 | core_function | 0 errors | ff_hot   | 0 of 32 reads   | core sign-off run   |
 | core_function | 0 errors | sf_cold  | 0 of 32 reads   | core sign-off run   |
+| core_function | 0 errors | ff_hot at 1.08 V | 0 of 32 reads | signoff sim, crossing |
+| core_function | 0 errors | ss_hot at 1.32 V | 0 of 32 reads | signoff sim, crossing |
 
 "Core sign-off run" is `signoff run signoff/kearam_core.toml -j 2`, started
 at 08:48 on 2026-12-23, which ended with `SIGNOFF PASS` in 19.4 minutes. The
-figures are from the extracted core without mismatch. The bench fires sae
+figures are from the extracted core without mismatch. The two crossings
+were run once each with `signoff sim signoff/kearam_core.toml core --corner
+CORNER --at vdd=V` at 09:12 the same day. Cold at 1.32 V was not run. The bench fires sae
 at a fixed 2.5 ns after rd_en, so the replica's sense timing is not tested
 here, and the core is not yet in the macro benches of section 2.
 
