@@ -11,13 +11,13 @@ kearam readpath bench: read margin and sense offset of the critical column
 * 0 to 13 are idle hold loads, lumped a column, whose q on vss gives the worst
 * read-1 leakage. The other columns read the checkerboard of row 15.
 *
-* Reads come every 3 ns: row 15 (read 0), row 14 (read 1), then row 14 again
-* while a current drawn from rbl15 rises a step a read, in 0.5 uA steps from
-* 3.5 uA to 5.5 uA and coarsely outside, which covers the corners. A step
-* moves the input by about 22 mV at tt, which adds about 6 mV rms to the
-* offset spread. That staircase moves rbl15 less ref at sense enable down
-* through the amplifier's decision point, which gives its offset in this
-* mismatch sample. readpath_margin.py turns the waveforms into the margins.
+* Reads come every 10 ns, as at 100 MHz, so every read starts from a settled
+* precharge and a reset amplifier: row 15 (read 0), row 14 (read 1), then nine
+* search reads of row 14 while a current pulse draws on rbl15. The control
+* section halves the draw's range after each search read, from 0 to 12 uA,
+* which ends within 2 mV (ss_hot) of the amplifier's decision point in this
+* mismatch sample. readpath_margin.py turns the waveforms into the margins and
+* checks rbl15 and ref at the supply where each precharge ends.
 
 .include ip/levels/kearam_array_readpath.sp
 .include ip/levels/kearam_replica_column.sp
@@ -75,13 +75,15 @@ xi14  rsel14 rwl14 vddwl vss kearam_wl_inverter
 * ------------------------------------------------------------------------------
 * Controller outputs through kit buffers
 * ------------------------------------------------------------------------------
-vrd_s    rd_s    0 pwl(0 0 2.0n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 5.0n 0 5.1n {vdd} 6.2n {vdd} 6.3n 0
-+ 8.0n 0 8.1n {vdd} 9.2n {vdd} 9.3n 0 11.0n 0 11.1n {vdd} 12.2n {vdd} 12.3n 0 14.0n 0 14.1n {vdd}
-+ 15.2n {vdd} 15.3n 0 17.0n 0 17.1n {vdd} 18.2n {vdd} 18.3n 0 20.0n 0 20.1n {vdd} 21.2n {vdd} 21.3n
-+ 0 23.0n 0 23.1n {vdd} 24.2n {vdd} 24.3n 0 26.0n 0 26.1n {vdd} 27.2n {vdd} 27.3n 0 29.0n 0 29.1n
-+ {vdd} 30.2n {vdd} 30.3n 0 32.0n 0 32.1n {vdd} 33.2n {vdd} 33.3n 0)
-vsel15_s sel15_s 0 pwl(0 {vdd} 4.5n {vdd} 4.6n 0)
-vsel14_s sel14_s 0 pwl(0 0 4.5n 0 4.6n {vdd})
+vrd_s    rd_s    0 pwl(
++ 0n 0 2n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 12n 0 12.1n {vdd} 13.2n {vdd}
++ 13.3n 0 22n 0 22.1n {vdd} 23.2n {vdd} 23.3n 0 32n 0 32.1n {vdd} 33.2n {vdd}
++ 33.3n 0 42n 0 42.1n {vdd} 43.2n {vdd} 43.3n 0 52n 0 52.1n {vdd} 53.2n {vdd}
++ 53.3n 0 62n 0 62.1n {vdd} 63.2n {vdd} 63.3n 0 72n 0 72.1n {vdd} 73.2n {vdd}
++ 73.3n 0 82n 0 82.1n {vdd} 83.2n {vdd} 83.3n 0 92n 0 92.1n {vdd} 93.2n {vdd}
++ 93.3n 0 102n 0 102.1n {vdd} 103.2n {vdd} 103.3n 0)
+vsel15_s sel15_s 0 pwl(0 {vdd} 7.0n {vdd} 7.1n 0)
+vsel14_s sel14_s 0 pwl(0 0 7.0n 0 7.1n {vdd})
 vrst_s   rst_s   0 pwl(0 0 1n 0 1.1n {vdd})
 xbrd     rd_en   rd_s    vbench vss sg13g2_buf_2
 xbs15    sel15   sel15_s vbench vss sg13g2_buf_2
@@ -89,11 +91,11 @@ xbs14    sel14   sel14_s vbench vss sg13g2_buf_2
 xbrst    rst_n   rst_s   vbench vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Staircase draw on rbl15, stepped between reads
+* Search draw on rbl15, set between reads
 * ------------------------------------------------------------------------------
-istair   rbl15   vss     pwl(0 0 6.5n 0u 6.6n 1u 9.5n 1u 9.6n 2.5u 12.5n 2.5u 12.6n 3.5u 15.5n 3.5u
-+ 15.6n 4u 18.5n 4u 18.6n 4.5u 21.5n 4.5u 21.6n 5u 24.5n 5u 24.6n 5.5u 27.5n 5.5u 27.6n 6.5u 30.5n
-+ 6.5u 30.6n 9u)
+* The control section rewrites this pulse before every search read. It starts
+* after precharge has let go and ends after the slowest corner's sense enable.
+istair   rbl15   vss     pulse(0 0 1n 0.1n 0.1n 2n 1)
 
 * ------------------------------------------------------------------------------
 * Stored values
@@ -116,17 +118,47 @@ istair   rbl15   vss     pwl(0 0 6.5n 0u 6.6n 1u 9.5n 1u 9.6n 2.5u 12.5n 2.5u 12
 .ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd} v(xarr.xr15c13.a)=0 v(xarr.xr15c13.b)=0
 .ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0 v(xarr.xr15c14.a)={vdd} v(xarr.xr15c14.b)={vdd}
 
-.save v(vdd) v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n)
+.save v(vdd) v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n) v(pre_n) v(dout15)
 
 .control
-tran 0.2n 35n
+
+* Bisection stops, 1 ns before each search read
+let stop_time = 21n
+repeat 9
+  stop when time = $&stop_time
+  let stop_time = stop_time + 10n
+end
+
+tran 0.5n 112n
+let low = 0
+let high = 12u
+let draw = 6u
+let onset = 22.4n
+alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
+resume
+
+* dout15 holds the last search read, high for a 1, which asks for more draw
+repeat 8
+  let half = v(vdd)[0] / 2
+  let decision = v(dout15)[length(time) - 1]
+  if decision > half
+    let low = draw
+  else
+    let high = draw
+  end
+  let draw = (low + high) / 2
+  let onset = onset + 10n
+  alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
+  resume
+end
+
 meas tran supply find v(vdd) at=1n
 echo "vdd $&supply" > readpath.plan
 echo "read 0" >> readpath.plan
 echo "read 1" >> readpath.plan
 repeat 9
-  echo "stair" >> readpath.plan
+  echo "search" >> readpath.plan
 end
-wrdata readpath.dat v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n)
+wrdata readpath.dat v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n) v(pre_n)
 .endc
 .end

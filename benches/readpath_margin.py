@@ -11,9 +11,15 @@ import numpy as np
 
 DATA_NAME = "readpath.dat"
 PLAN_NAME = "readpath.plan"
-VECTORS = ("sae", "rbl", "ref", "out1_n", "out0_n")
+VECTORS = ("sae", "rbl", "ref", "out1_n", "out0_n", "pre_n")
 COLUMNS = 2 * len(VECTORS)
 HIGH_FRACTION = 0.9
+
+# Precharge ends when pre_n leaves ground by a tenth of the supply. Both lines
+# must sit within 10 mV of the supply there, about a tenth of the smallest
+# swing at sense enable, or the read does not start from a precharged state.
+RELEASE_FRACTION = 0.1
+PRECHARGE_TOLERANCE = 10e-3
 
 
 class ReadpathError(Exception):
@@ -47,8 +53,8 @@ def read_plan(path):
                 reads.append(0)
             elif words == ["read", "1"]:
                 reads.append(1)
-            elif words == ["stair"]:
-                reads.append("stair")
+            elif words == ["search"]:
+                reads.append("search")
             else:
                 raise ReadpathError(f"{path}:{number}: unknown plan line {line.strip()!r}")
     if vdd is None:
@@ -139,10 +145,34 @@ def decision_time(time, sae, vdd, rise):
 # Reads
 # ------------------------------------------------------------------------------
 
+def precharge_start(time, waves, vdd, rise, previous):
+    """rbl and ref where the precharge before this sense enable let go."""
+    releases = crossings(time, waves["pre_n"], RELEASE_FRACTION * vdd, rising=True)
+    releases = releases[(releases > previous) & (releases < rise)]
+    if not len(releases):
+        raise ReadpathError(f"no precharge release before the read at {rise * 1e9:.3f} ns")
+    moment = releases[-1]
+    rbl = value_at(time, waves["rbl"], moment)
+    ref = value_at(time, waves["ref"], moment)
+    for name, value in (("rbl", rbl), ("ref", ref)):
+        if abs(value - vdd) > PRECHARGE_TOLERANCE:
+            raise ReadpathError(
+                f"{name} at {value:.4f} V, not at the {vdd:.4f} V supply, when precharge ends at {moment * 1e9:.3f} ns"
+            )
+    return moment, rbl, ref
+
+
 def measure_reads(time, waves, vdd):
     half = vdd / 2
     reads = []
+    previous = -math.inf
     for rise in crossings(time, waves["sae"], half, rising=True):
+        release, rbl_start, ref_start = precharge_start(time, waves, vdd, rise, previous)
+        previous = rise
+        print(
+            f"read {len(reads) + 1}: precharge ends at {release * 1e9:.3f} ns, rbl {rbl_start:.4f} V, ref {ref_start:.4f} V",
+            file=sys.stderr,
+        )
         dv = value_at(time, waves["rbl"], rise) - value_at(time, waves["ref"], rise)
         moment = decision_time(time, waves["sae"], vdd, rise)
         out1 = value_at(time, waves["out1_n"], moment)
@@ -155,32 +185,23 @@ def measure_reads(time, waves, vdd):
             raise ReadpathError(
                 f"undecidable read at {rise * 1e9:.3f} ns: out1_n {out1:.3f} V, out0_n {out0:.3f} V"
             )
-        reads.append((rise, dv, decision))
+        reads.append((rise, dv, decision, rbl_start - vdd, ref_start - vdd))
     return reads
 
 
-def staircase_offset(steps):
-    """Input difference where the decision turns from 0 to 1, midway between steps."""
-    if len(steps) < 2:
-        raise ReadpathError(f"staircase has {len(steps)} steps, needs at least two")
-    dvs = np.array([dv for dv, _ in steps])
-    decisions = [decision for _, decision in steps]
-
-    rising = np.all(np.diff(dvs) > 0)
-    if not rising and not np.all(np.diff(dvs) < 0):
-        raise ReadpathError("staircase input difference is not monotonic")
-
-    flips = [index for index in range(len(steps) - 1) if decisions[index] != decisions[index + 1]]
-    if not flips:
-        raise ReadpathError(f"staircase never changes decision (all {decisions[0]})")
-    if len(flips) > 1:
-        raise ReadpathError(f"staircase decision changes {len(flips)} times")
-
-    index = flips[0]
-    low, high = (index, index + 1) if rising else (index + 1, index)
-    if decisions[low] != 0 or decisions[high] != 1:
-        raise ReadpathError("staircase decision falls from 1 to 0 as the input difference rises")
-    return 0.5 * (dvs[index] + dvs[index + 1])
+def search_offset(steps):
+    """Input difference midway between the closest reads decided 0 and 1."""
+    zeros = [dv for dv, decision in steps if decision == 0]
+    ones = [dv for dv, decision in steps if decision == 1]
+    if not zeros or not ones:
+        raise ReadpathError(f"search reads never change decision (all {steps[0][1] if steps else 'absent'})")
+    below = max(zeros)
+    above = min(ones)
+    if below >= above:
+        raise ReadpathError(
+            f"search decisions overlap: 0 at {1e3 * below:.1f} mV, 1 at {1e3 * above:.1f} mV"
+        )
+    return 0.5 * (below + above), above - below
 
 
 def evaluate(folder):
@@ -190,25 +211,30 @@ def evaluate(folder):
     if len(reads) != len(plan):
         raise ReadpathError(f"plan lists {len(plan)} reads, data holds {len(reads)} sense enables")
 
-    zeros = [dv for (_, dv, _), kind in zip(reads, plan) if kind == 0]
-    ones = [dv for (_, dv, _), kind in zip(reads, plan) if kind == 1]
-    steps = [(dv, decision) for (_, dv, decision), kind in zip(reads, plan) if kind == "stair"]
+    zeros = [dv for (_, dv, _, _, _), kind in zip(reads, plan) if kind == 0]
+    ones = [dv for (_, dv, _, _, _), kind in zip(reads, plan) if kind == 1]
+    steps = [(dv, decision) for (_, dv, decision, _, _), kind in zip(reads, plan) if kind == "search"]
     if not zeros or not ones:
         raise ReadpathError("plan needs at least one 'read 0' and one 'read 1'")
-    errors = sum(1 for (_, _, decision), kind in zip(reads, plan) if kind in (0, 1) and decision != kind)
+    errors = sum(1 for (_, _, decision, _, _), kind in zip(reads, plan) if kind in (0, 1) and decision != kind)
+    rbl_start = max((read[3] for read in reads), key=abs)
+    ref_start = max((read[4] for read in reads), key=abs)
 
-    offset = staircase_offset(steps)
+    offset, step = search_offset(steps)
 
     # The worst read of each kind sets its margin.
     dv0 = max(zeros)
     dv1 = min(ones)
     return {
         "offset_mv": 1e3 * offset,
+        "offset_step_mv": 1e3 * step,
         "margin_mv": 1e3 * (offset - dv0),
         "margin1_mv": 1e3 * (dv1 - offset),
         "swing0_mv": -1e3 * dv0,
         "swing1_mv": 1e3 * dv1,
         "errors": errors,
+        "rbl_start_mv": 1e3 * rbl_start,
+        "ref_start_mv": 1e3 * ref_start,
     }
 
 

@@ -18,7 +18,8 @@ SAE_DELAY = 0.5e-9
 SAE_EDGE = 50e-12
 SAE_WIDTH = 0.8e-9
 RESOLVE = 0.12e-9
-REF_START = VDD - 0.02
+RELEASE = 5e-12
+PRE_EDGE = 50e-12
 REF_SLOPE = 0.1 / 1e-9
 
 
@@ -30,14 +31,17 @@ def ramp(time, start, edge, low, high):
     return low + (high - low) * np.clip((time - start) / edge, 0.0, 1.0)
 
 
-def waves(reads, sae_width=SAE_WIDTH):
-    """Waveforms of one read per period; reads are (dv, outcome) with outcome 0, 1, 'none' or 'both'."""
+def waves(reads, sae_width=SAE_WIDTH, starts=None):
+    """Waveforms of one read per period; reads are (dv, outcome) with outcome 0, 1, 'none' or 'both'.
+    starts gives, for some reads, (rbl, ref) less the supply when precharge lets go."""
+    starts = starts or {}
     time = np.arange(0.0, len(reads) * PERIOD + STEP / 2, STEP)
     sae = np.zeros_like(time)
     rbl = np.full_like(time, VDD)
     ref = np.full_like(time, VDD)
     out1 = np.full_like(time, VDD)
     out0 = np.full_like(time, VDD)
+    pre_n = np.zeros_like(time)
     for index, (dv, outcome) in enumerate(reads):
         start = index * PERIOD
         rise = start + SAE_DELAY
@@ -46,23 +50,27 @@ def waves(reads, sae_width=SAE_WIDTH):
         local = time[cycle]
         sae[cycle] = ramp(local, rise, SAE_EDGE, 0.0, VDD) - ramp(local, fall, SAE_EDGE, 0.0, VDD)
 
+        # precharge lets go at the start of the cycle and returns after sae falls
+        pre_n[cycle] = ramp(local, start, PRE_EDGE, 0.0, VDD) - ramp(local, fall + SAE_EDGE, PRE_EDGE, 0.0, VDD)
+
         # both lines discharge; the difference reaches dv as sae crosses half supply
+        rbl_start, ref_start = starts.get(index, (0.0, 0.0))
         middle = rise + SAE_EDGE / 2
-        ref[cycle] = REF_START - REF_SLOPE * (local - start)
-        rbl[cycle] = ref[cycle] + dv * (local - start) / (middle - start)
+        ref[cycle] = VDD + ref_start - REF_SLOPE * (local - start)
+        rbl[cycle] = ref[cycle] + (rbl_start - ref_start) + (dv - rbl_start + ref_start) * (local - start) / (middle - start)
 
         falls = {1: (True, False), 0: (False, True), "both": (True, True), "none": (False, False)}[outcome]
         for signal, falling in zip((out1, out0), falls):
             if falling:
                 signal[cycle] = VDD - ramp(local, rise + RESOLVE, 40e-12, 0.0, VDD) + ramp(local, fall, 40e-12, 0.0, VDD)
-    return time, [sae, rbl, ref, out1, out0]
+    return time, [sae, rbl, ref, out1, out0, pre_n]
 
 
-def write_run(folder, reads, plan, vdd=VDD, header=False, sae_width=SAE_WIDTH):
-    time, columns = waves(reads, sae_width)
+def write_run(folder, reads, plan, vdd=VDD, header=False, sae_width=SAE_WIDTH, starts=None):
+    time, columns = waves(reads, sae_width, starts)
     with open(os.path.join(folder, "readpath.dat"), "w") as handle:
         if header:
-            names = ("v(sae)", "v(rbl)", "v(ref)", "v(out1_n)", "v(out0_n)")
+            names = ("v(sae)", "v(rbl)", "v(ref)", "v(out1_n)", "v(out0_n)", "v(pre_n)")
             handle.write(" " + " ".join(f"{'time':<15s} {name:<15s}" for name in names) + "\n")
         for row in range(len(time)):
             handle.write(" " + " ".join(f"{time[row]: .8e} {column[row]: .8e}" for column in columns) + " \n")
@@ -72,18 +80,26 @@ def write_run(folder, reads, plan, vdd=VDD, header=False, sae_width=SAE_WIDTH):
             handle.write(line + "\n")
 
 
-def staircase(offset_mv, low_mv, high_mv, falling=False):
-    """Steps on half-millivolt points so the midway threshold lands on an integer offset."""
-    values = np.arange(low_mv + 0.5, high_mv, 1.0)
-    if falling:
-        values = values[::-1]
-    return [(value * 1e-3, 1 if value > offset_mv else 0) for value in values]
+def search(offset_mv, low_mv, high_mv, count=9):
+    """Bisection as the deck runs it, on input difference; a read above the offset decides 1."""
+    steps = []
+    for _ in range(count):
+        value = 0.5 * (low_mv + high_mv)
+        decision = 1 if value > offset_mv else 0
+        steps.append((value * 1e-3, decision))
+        if decision:
+            high_mv = value
+        else:
+            low_mv = value
+    return steps
 
 
-def case(offset_mv, dv0_mv, dv1_mv, falling=False, outcome0=0, outcome1=1):
-    steps = staircase(offset_mv, offset_mv - 20, offset_mv + 20, falling)
+def case(offset_mv, dv0_mv, dv1_mv, outcome0=0, outcome1=1, reverse=False):
+    steps = search(offset_mv, -150, 150)
+    if reverse:
+        steps = steps[::-1]
     reads = [(dv0_mv * 1e-3, outcome0), (dv1_mv * 1e-3, outcome1)] + steps
-    plan = ["read 0", "read 1"] + ["stair"] * len(steps)
+    plan = ["read 0", "read 1"] + ["search"] * len(steps)
     return reads, plan
 
 
@@ -133,12 +149,33 @@ def test_negative_offset(tmp_path):
     assert values["margin1_mv"] == pytest.approx(105, abs=0.5)
 
 
-def test_falling_staircase(tmp_path):
-    write_run(tmp_path, *case(7, -60, 110, falling=True))
+def test_search_order(tmp_path):
+    write_run(tmp_path, *case(7, -60, 110, reverse=True))
     values = figures(run(tmp_path))
     assert values["offset_mv"] == pytest.approx(7, abs=0.5)
     assert values["margin_mv"] == pytest.approx(67, abs=0.5)
     assert values["margin1_mv"] == pytest.approx(103, abs=0.5)
+
+
+def test_search_step(tmp_path):
+    # 300 mV halved nine times
+    write_run(tmp_path, *case(7, -60, 110))
+    values = figures(run(tmp_path))
+    assert values["offset_step_mv"] == pytest.approx(300 / 2**9, abs=0.01)
+
+
+def test_precharge_start(tmp_path):
+    reads, plan = case(12, -80, 90)
+    write_run(tmp_path, reads, plan, starts={1: (6e-3, -2e-3), 4: (-3e-3, 4e-3)})
+    values = figures(run(tmp_path))
+    assert values["rbl_start_mv"] == pytest.approx(6, abs=0.5)
+    assert values["ref_start_mv"] == pytest.approx(4, abs=0.5)
+    assert values["margin_mv"] == pytest.approx(92, abs=0.5)
+
+    write_run(tmp_path, reads, plan, starts={1: (-3e-3, 4e-3), 4: (6e-3, -2e-3)})
+    values = figures(run(tmp_path))
+    assert values["rbl_start_mv"] == pytest.approx(6, abs=0.5)
+    assert values["ref_start_mv"] == pytest.approx(4, abs=0.5)
 
 
 def test_default_folder_and_header(tmp_path):
@@ -207,7 +244,7 @@ def test_short_data_line(tmp_path):
     write_run(tmp_path, *case(12, -80, 90))
     path = tmp_path / "readpath.dat"
     lines = path.read_text().splitlines()
-    lines[200] = " ".join(lines[200].split()[:7])
+    lines[200] = " ".join(lines[200].split()[:9])
     path.write_text("\n".join(lines) + "\n")
     assert_fails(run(tmp_path), "columns")
 
@@ -221,30 +258,48 @@ def test_garbled_plan_line(tmp_path):
 
 def test_plan_count_mismatch(tmp_path):
     reads, plan = case(12, -80, 90)
-    write_run(tmp_path, reads, plan + ["stair"])
+    write_run(tmp_path, reads, plan + ["search"])
     assert_fails(run(tmp_path), "plan lists")
 
 
-def test_two_flips(tmp_path):
+@pytest.mark.parametrize("start", [(20e-3, 0.0), (0.0, -20e-3), (11e-3, 0.0), (0.0, 11e-3)])
+def test_precharge_not_at_supply(tmp_path, start):
     reads, plan = case(12, -80, 90)
-    dv, decision = reads[-1]
-    reads[-1] = (dv, 1 - decision)
+    write_run(tmp_path, reads, plan, starts={3: start})
+    name = "rbl" if start[0] else "ref"
+    assert_fails(run(tmp_path), f"{name} at ")
+
+
+def test_missing_precharge_release(tmp_path):
+    reads, plan = case(12, -80, 90)
     write_run(tmp_path, reads, plan)
-    assert_fails(run(tmp_path), "changes 2 times")
+    path = tmp_path / "readpath.dat"
+    table = np.loadtxt(path)
+    table[:, 11] = 0.0
+    np.savetxt(path, table, fmt="% .8e")
+    assert_fails(run(tmp_path), "no precharge release")
+
+
+def test_overlapping_decisions(tmp_path):
+    reads, plan = case(12, -80, 90)
+    # the first search read, at 0 mV, decided 1 below reads decided 0
+    reads[2] = (reads[2][0], 1)
+    write_run(tmp_path, reads, plan)
+    assert_fails(run(tmp_path), "decisions overlap")
 
 
 def test_no_flip(tmp_path):
     reads, plan = case(12, -80, 90)
     reads = reads[:2] + [(dv, 0) for dv, _ in reads[2:]]
     write_run(tmp_path, reads, plan)
-    assert_fails(run(tmp_path), "never changes")
+    assert_fails(run(tmp_path), "never change")
 
 
-def test_inverted_flip(tmp_path):
+def test_inverted_decisions(tmp_path):
     reads, plan = case(12, -80, 90)
     reads = reads[:2] + [(dv, 1 - decision) for dv, decision in reads[2:]]
     write_run(tmp_path, reads, plan)
-    assert_fails(run(tmp_path), "falls from 1 to 0")
+    assert_fails(run(tmp_path), "decisions overlap")
 
 
 @pytest.mark.parametrize("outcome", ["none", "both"])
