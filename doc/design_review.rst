@@ -38,10 +38,8 @@ wire loads; none is from an extracted layout.
      - high
      - Reference padded with kit MIM (11 um square) and given 16 precharge
        devices, so that it carries 16 amplifiers' kick on about 16 bitlines'
-       capacitance; 8 reference cells. Each amplifier also cancels most of
-       its own kick with a gate capacitor on each input whose channel sits
-       at sae
-     - Readpath bench with all 16 amplifiers, 40 samples a corner (CI run): read-0 margin 82.2 mV or more at every corner (101.4 mV at tt); read-1 margin 103.5 mV or more at every corner but ss_hot, where it is 43.4 mV, short of 60 mV, because the offset sigma grows to 21.8 mV with a mean of +26.2 mV
+       capacitance; 8 reference cells
+     - Readpath bench with all 16 amplifiers, 40 samples a corner (``signoff sim``): read-0 margin 91.1 mV or more at every corner (119.5 mV at tt); read-1 margin 97.7 mV or more (137.7 mV at tt)
    * - R4
      - Wordline drivers of the wrong polarity
      - high
@@ -77,11 +75,25 @@ wire loads; none is from an extracted layout.
    * - R9
      - CI over its time budget
      - medium
-     - Readpath offset from one staircase transient a sample; decks save only
+     - Readpath offset from one search transient a sample; decks save only
        the nodes they measure; the readpath's idle rows lumped and its
        columns 0 to 14 without output latches; the macro deck integrates with
        the trapezoidal rule (doc/notes/ci_time.rst)
      - CI run: 31.7 minutes on 8 cores, about 220 CPU minutes, the longest run a macro corner at 15.7 minutes; the CPU minutes of each bench are in the README
+   * - R13
+     - The read-1 margin at ss_hot and the read energy miss their limits,
+       set by the amplifier's kickback devices and drain capacitors
+     - high
+     - A plain, balanced StrongARM whose offset is set by its input pair;
+       the replica timing is unchanged
+     - Readpath bench, 40 samples a corner (``signoff sim``): read-1 margin 97.7 mV at ss_hot, offset sigma 8.5 to 11.0 mV at every corner. Energy bench: 2.49 pJ at tt. Access bench: 3.03 ns at ss_hot (doc/notes/read_margin_one.rst, doc/notes/read_energy.rst)
+   * - R15
+     - The readpath bench reads from bitlines above the supply, because
+       precharge ends before the amplifier has reset
+     - high
+     - Reads every 10 ns; the margin script fails a sample whose rbl or ref
+       is more than 10 mV from the supply where precharge ends
+     - Readpath bench: rbl and ref start every read 2.7 to 4.1 mV above the supply at every corner (200 samples) (doc/notes/readpath_precharge.rst)
    * - C1
      - The ce-controlled header cuts the wordline supply during the last
        access before idle

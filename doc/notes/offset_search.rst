@@ -1,0 +1,40 @@
+Read-path offset search
+=======================
+
+Failure 1
+   With the margin script deciding each read 0.3 ns after sense enable, 3 of
+   12 samples stopped as undecided: a read near the amplifier's offset
+   resolves late.
+
+Fix 1
+   The script takes each read's decision just before sense enable falls,
+   when the output latch has taken whatever the amplifier gave.
+
+Failure 2
+   With a staircase of 2 uA steps the offsets of 12 samples fell into two
+   clusters about 86 mV apart, since every flip landed midway between the
+   same two steps.
+
+Fix 2
+   The staircase is finer where the flips fall (0.5 uA steps from 3.5 uA to
+   5.5 uA, about 22 mV of input a step at tt) and coarse outside, which
+   still covers the corners. The remaining step adds about 6 mV rms to the
+   offset spread, which makes the 3 sigma figure conservative.
+
+Failure 3
+   With the plain amplifier and reads every 10 ns the draw flows only during
+   a read, and 1 uA moved the input by 72 mV at ss_hot. All 8 samples of a
+   first run flipped between the same two steps, so the offsets spread over
+   4.2 to 7.8 mV (sigma 1.2 mV), which was the steps' spacing and not the
+   amplifier's mismatch.
+
+Fix 3
+   The staircase is replaced by a search. The deck's control section stops
+   the transient 1 ns before each of nine search reads, reads dout15 for the
+   last decision and halves the draw's range, which starts at 0 to 12 uA.
+   The last interval is 23 nA wide, which is 0.5 mV (ff_hot) to 1.7 mV
+   (ss_hot) of input on average and at most 3.3 mV over the 200 samples of
+   the five corners. The script takes the offset midway between the largest
+   input decided 0 and the smallest decided 1, prints that gap as
+   offset_step_mv, and fails the sample if a read decided 1 lies below one
+   decided 0. The same 8 samples at ss_hot then gave a sigma of 10.6 mV.

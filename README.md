@@ -59,7 +59,9 @@ is drawn or extracted yet. "CI run" is a clean-clone run of `.ci/run` on
 8 cores, started at 06:16 on 2026-12-23, which ended with `SIGNOFF OPEN` in
 31.7 minutes; a second such run at 06:52, after the benches were listed in
 another order, took 31.9 minutes and gave the same figures. The read margins
-are mean less three sigma of 40 mismatch samples at each corner.
+are mean less three sigma of 40 mismatch samples at each corner. Rows marked
+"sim" come from `signoff sim` of one bench at one corner after the sense
+amplifier and the readpath bench were redone, and stand until the next CI run.
 
 | Row                      | Limit          | Corner   | Figure                              | Run     |
 |--------------------------|----------------|----------|-------------------------------------|---------|
@@ -68,29 +70,30 @@ are mean less three sigma of 40 mismatch samples at each corner.
 | read_access              | at most 5 ns   | ss_cold  | 2.91 ns                             | CI run  |
 | read_access              | at most 5 ns   | ss_hot   | 3.03 ns                             | CI run  |
 | read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 2.91 ns, 3.03 ns             | CI run  |
-| read_margin (read 0)     | at least 60 mV | tt       | 101.4 mV                            | CI run  |
-| read_margin (read 0)     | at least 60 mV | ss_cold  | 82.2 mV                             | CI run  |
-| read_margin (read 0)     | at least 60 mV | ss_hot   | 84.8 mV                             | CI run  |
-| read_margin (read 0)     | at least 60 mV | ff_hot   | 85.4 mV                             | CI run  |
-| read_margin (read 0)     | at least 60 mV | sf_cold  | 83.0 mV                             | CI run  |
-| read_margin_one (read 1) | at least 60 mV | tt       | 127.1 mV                            | CI run  |
-| read_margin_one (read 1) | at least 60 mV | ss_cold  | 124.2 mV                            | CI run  |
-| read_margin_one (read 1) | at least 60 mV | ss_hot   | 43.4 mV (unmet)                     | CI run  |
-| read_margin_one (read 1) | at least 60 mV | ff_hot   | 103.5 mV                            | CI run  |
-| read_margin_one (read 1) | at least 60 mV | sf_cold  | 121.4 mV                            | CI run  |
+| read_margin (read 0)     | at least 60 mV | tt       | 119.5 mV                            | sim     |
+| read_margin (read 0)     | at least 60 mV | ss_cold  | 131.3 mV                            | sim     |
+| read_margin (read 0)     | at least 60 mV | ss_hot   | 113.7 mV                            | sim     |
+| read_margin (read 0)     | at least 60 mV | ff_hot   | 91.1 mV                             | sim     |
+| read_margin (read 0)     | at least 60 mV | sf_cold  | 106.1 mV                            | sim     |
+| read_margin_one (read 1) | at least 60 mV | tt       | 137.7 mV                            | sim     |
+| read_margin_one (read 1) | at least 60 mV | ss_cold  | 138.2 mV                            | sim     |
+| read_margin_one (read 1) | at least 60 mV | ss_hot   | 97.7 mV                             | sim     |
+| read_margin_one (read 1) | at least 60 mV | ff_hot   | 117.7 mV                            | sim     |
+| read_margin_one (read 1) | at least 60 mV | sf_cold  | 138.4 mV                            | sim     |
 | strike (200 fC)          | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each (unmet)    | CI run  |
 | strike (200 fC)          | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each (unmet)    | CI run  |
 | strike_stretch (500 fC)  | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each            | CI run  |
 | strike_stretch (500 fC)  | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each            | CI run  |
 | standby_leakage          | at most 10 nA  | ff_hot   | 101.5 nA (all 0), 39.4 nA (all 1), unmet | CI run |
-| read_energy              | at most 3 pJ   | tt       | 3.45 pJ (unmet)                     | CI run  |
+| read_energy              | at most 3 pJ   | tt       | 2.49 pJ                             | sim     |
 | model_access, logic and flow rows | see the specification | | not built yet         |         |
 
 The read margin is the bitline less the reference at sense enable, less the
-amplifier's signed offset found in the same mismatch sample. At ss_hot the
-offset has a mean of +26.2 mV and a sigma of 21.8 mV over the 40 samples of
-the CI run, against -8.5 mV and 10.5 mV at tt, which is what leaves the read
-of 1 short there. Unmet rows and unbuilt parts stand in signoff/pending.
+amplifier's signed offset found in the same mismatch sample. Each read starts
+from a settled precharge, with rbl and ref checked within 10 mV of the
+supply. The offset has a sigma of 8.5 to 11.0 mV over the corners, with a
+mean within 13 mV of zero (doc/notes/read_margin_one.rst). Unmet rows and
+unbuilt parts stand in signoff/pending.
 
 The run time of each bench in the CI run above, one ngspice thread a run
 with eight runs at once, is given below.
@@ -109,6 +112,9 @@ minutes on average, least at ss_hot and most at ff_hot. The macro deck
 integrates with the trapezoidal rule and the readpath deck gives its 15
 reference columns no output latch. Before that, run alone at tt, a macro run
 took 20.5 minutes and a readpath sample 0.83 minutes (doc/notes/ci_time.rst).
+The readpath deck has since been lengthened to 11 reads 10 ns apart. A
+sample took 0.45 minutes alone at ss_hot, and 0.43 to 0.54 minutes on
+average by corner with two samples at once beside other work.
 
 ## 3. Build and test
 
