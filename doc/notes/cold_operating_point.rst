@@ -18,3 +18,18 @@ Fix
    whose column-level circuit converges at ss_cold, keep the settled start.
    The decoder bench failed the same way at ss_cold until it too set every
    cell of the critical row and column; it now passes there.
+
+Failure 2
+   With the plain StrongARM amplifier the access bench again stops at
+   ss_cold with "Transient op failed, timestep too small" after gmin and
+   source stepping fail (``signoff sim access --corner ss_cold``). The same
+   deck's operating point converges in 34 s with the former amplifier in
+   place of the new one, and the readpath bench converges at ss_cold with
+   the new one. The former amplifier's 4 um tail alone did not restore
+   convergence. The macro bench was not run at ss_cold, and it may stop the
+   same way.
+
+Status
+   Open. The former amplifier's kickback and drain-node devices gave its
+   inputs and drain nodes gate-leakage paths that the plain amplifier lacks,
+   which may be what the solver missed, but no run has shown it.

@@ -67,9 +67,9 @@ amplifier and the readpath bench were redone, and stand until the next CI run.
 |--------------------------|----------------|----------|-------------------------------------|---------|
 | function_typical         | 0 errors       | tt       | 0 of 62 bits                        | CI run  |
 | checkerboard             | 0 errors       | all five | 0 of 62 bits at each                | CI run  |
-| read_access              | at most 5 ns   | ss_cold  | 2.91 ns                             | CI run  |
-| read_access              | at most 5 ns   | ss_hot   | 3.03 ns                             | CI run  |
-| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 2.91 ns, 3.03 ns             | CI run  |
+| read_access              | at most 5 ns   | ss_cold  | no operating point (open)           | sim     |
+| read_access              | at most 5 ns   | ss_hot   | 3.03 ns                             | sim     |
+| read_access_stretch      | at most 3.5 ns | ss_hot   | 3.03 ns (ss_cold as above)          | sim     |
 | read_margin (read 0)     | at least 60 mV | tt       | 119.5 mV                            | sim     |
 | read_margin (read 0)     | at least 60 mV | ss_cold  | 131.3 mV                            | sim     |
 | read_margin (read 0)     | at least 60 mV | ss_hot   | 113.7 mV                            | sim     |
