@@ -60,10 +60,17 @@ test: build unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, since the core's few runs would
+# otherwise leave most cores idle; each log is printed when all are done.
 signoff: build
-	@status=0; for config in $(CONFIGS); do \
-	    signoff run $$config -j $(JOBS) || status=1; \
-	done; exit $$status
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "Pending items (signoff/pending):"

@@ -111,9 +111,10 @@ cwwwl14 wwl14 vss 19.2f
 cwwwl15 wwl15 vss 19.2f
 
 * ------------------------------------------------------------------------------
-* Next stages: replica inverter on rblt, 15 amplifiers on ref, output latch
+* Sense timing from the replica: its inverter on rblt drives sae; next stages
+* 15 amplifiers on ref and the output latch
 * ------------------------------------------------------------------------------
-xrt   rblt rdone sae_replica vdd vss kearam_replica_timing
+xrt   rblt rdone sae vdd vss kearam_replica_timing
 xref1  sae vddp ref ref_out1_1 ref_out0_1 vddp vss kearam_sense_amp
 xref2  sae vddp ref ref_out1_2 ref_out0_2 vddp vss kearam_sense_amp
 xref3  sae vddp ref ref_out1_3 ref_out0_3 vddp vss kearam_sense_amp
@@ -152,7 +153,6 @@ vwde_s   wde_s   0 pwl(0.0n 0 5.3n 0 5.4n {vdd} 10.5n {vdd} 10.6n 0 15.3n 0 15.4
 vwr_s    wr_s    0 pwl(0.0n 0 5.5n 0 5.6n {vdd} 10.0n {vdd} 10.1n 0 15.5n 0 15.6n {vdd} 20.0n {vdd} 20.1n 0 25.5n 0 25.6n {vdd} 30.0n {vdd} 30.1n 0 35.5n 0 35.6n {vdd} 40.0n {vdd} 40.1n 0 45.5n 0 45.6n {vdd} 50.0n {vdd} 50.1n 0 55.5n 0 55.6n {vdd} 60.0n {vdd} 60.1n 0 65.5n 0 65.6n {vdd} 70.0n {vdd} 70.1n 0 75.5n 0 75.6n {vdd} 80.0n {vdd} 80.1n 0 85.5n 0 85.6n {vdd} 90.0n {vdd} 90.1n 0 95.5n 0 95.6n {vdd} 100.0n {vdd} 100.1n 0 105.5n 0 105.6n {vdd} 110.0n {vdd} 110.1n 0 115.5n 0 115.6n {vdd} 120.0n {vdd} 120.1n 0 125.5n 0 125.6n {vdd} 130.0n {vdd} 130.1n 0 135.5n 0 135.6n {vdd} 140.0n {vdd} 140.1n 0 145.5n 0 145.6n {vdd} 150.0n {vdd} 150.1n 0 155.5n 0 155.6n {vdd} 160.0n {vdd} 160.1n 0 325.5n 0 325.6n {vdd} 330.0n {vdd} 330.1n 0 335.5n 0 335.6n {vdd} 340.0n {vdd} 340.1n 0 345.5n 0 345.6n {vdd} 350.0n {vdd} 350.1n 0 355.5n 0 355.6n {vdd} 360.0n {vdd} 360.1n 0 365.5n 0 365.6n {vdd} 370.0n {vdd} 370.1n 0 375.5n 0 375.6n {vdd} 380.0n {vdd} 380.1n 0 385.5n 0 385.6n {vdd} 390.0n {vdd} 390.1n 0 395.5n 0 395.6n {vdd} 400.0n {vdd} 400.1n 0 405.5n 0 405.6n {vdd} 410.0n {vdd} 410.1n 0 415.5n 0 415.6n {vdd} 420.0n {vdd} 420.1n 0 425.5n 0 425.6n {vdd} 430.0n {vdd} 430.1n 0 435.5n 0 435.6n {vdd} 440.0n {vdd} 440.1n 0 445.5n 0 445.6n {vdd} 450.0n {vdd} 450.1n 0 455.5n 0 455.6n {vdd} 460.0n {vdd} 460.1n 0 465.5n 0 465.6n {vdd} 470.0n {vdd} 470.1n 0 475.5n 0 475.6n {vdd} 480.0n {vdd} 480.1n 0)
 vrd_s    rd_s    0 pwl(0.0n 0 165.5n 0 165.6n {vdd} 168.5n {vdd} 168.6n 0 175.5n 0 175.6n {vdd} 178.5n {vdd} 178.6n 0 185.5n 0 185.6n {vdd} 188.5n {vdd} 188.6n 0 195.5n 0 195.6n {vdd} 198.5n {vdd} 198.6n 0 205.5n 0 205.6n {vdd} 208.5n {vdd} 208.6n 0 215.5n 0 215.6n {vdd} 218.5n {vdd} 218.6n 0 225.5n 0 225.6n {vdd} 228.5n {vdd} 228.6n 0 235.5n 0 235.6n {vdd} 238.5n {vdd} 238.6n 0 245.5n 0 245.6n {vdd} 248.5n {vdd} 248.6n 0 255.5n 0 255.6n {vdd} 258.5n {vdd} 258.6n 0 265.5n 0 265.6n {vdd} 268.5n {vdd} 268.6n 0 275.5n 0 275.6n {vdd} 278.5n {vdd} 278.6n 0 285.5n 0 285.6n {vdd} 288.5n {vdd} 288.6n 0 295.5n 0 295.6n {vdd} 298.5n {vdd} 298.6n 0 305.5n 0 305.6n {vdd} 308.5n {vdd} 308.6n 0 315.5n 0 315.6n {vdd} 318.5n {vdd} 318.6n 0 485.5n 0 485.6n {vdd} 488.5n {vdd} 488.6n 0 495.5n 0 495.6n {vdd} 498.5n {vdd} 498.6n 0 505.5n 0 505.6n {vdd} 508.5n {vdd} 508.6n 0 515.5n 0 515.6n {vdd} 518.5n {vdd} 518.6n 0 525.5n 0 525.6n {vdd} 528.5n {vdd} 528.6n 0 535.5n 0 535.6n {vdd} 538.5n {vdd} 538.6n 0 545.5n 0 545.6n {vdd} 548.5n {vdd} 548.6n 0 555.5n 0 555.6n {vdd} 558.5n {vdd} 558.6n 0 565.5n 0 565.6n {vdd} 568.5n {vdd} 568.6n 0 575.5n 0 575.6n {vdd} 578.5n {vdd} 578.6n 0 585.5n 0 585.6n {vdd} 588.5n {vdd} 588.6n 0 595.5n 0 595.6n {vdd} 598.5n {vdd} 598.6n 0 605.5n 0 605.6n {vdd} 608.5n {vdd} 608.6n 0 615.5n 0 615.6n {vdd} 618.5n {vdd} 618.6n 0 625.5n 0 625.6n {vdd} 628.5n {vdd} 628.6n 0 635.5n 0 635.6n {vdd} 638.5n {vdd} 638.6n 0)
 vpre_s   pre_s   0 pwl(0.0n 0 165.3n 0 165.4n {vdd} 169.5n {vdd} 169.6n 0 175.3n 0 175.4n {vdd} 179.5n {vdd} 179.6n 0 185.3n 0 185.4n {vdd} 189.5n {vdd} 189.6n 0 195.3n 0 195.4n {vdd} 199.5n {vdd} 199.6n 0 205.3n 0 205.4n {vdd} 209.5n {vdd} 209.6n 0 215.3n 0 215.4n {vdd} 219.5n {vdd} 219.6n 0 225.3n 0 225.4n {vdd} 229.5n {vdd} 229.6n 0 235.3n 0 235.4n {vdd} 239.5n {vdd} 239.6n 0 245.3n 0 245.4n {vdd} 249.5n {vdd} 249.6n 0 255.3n 0 255.4n {vdd} 259.5n {vdd} 259.6n 0 265.3n 0 265.4n {vdd} 269.5n {vdd} 269.6n 0 275.3n 0 275.4n {vdd} 279.5n {vdd} 279.6n 0 285.3n 0 285.4n {vdd} 289.5n {vdd} 289.6n 0 295.3n 0 295.4n {vdd} 299.5n {vdd} 299.6n 0 305.3n 0 305.4n {vdd} 309.5n {vdd} 309.6n 0 315.3n 0 315.4n {vdd} 319.5n {vdd} 319.6n 0 485.3n 0 485.4n {vdd} 489.5n {vdd} 489.6n 0 495.3n 0 495.4n {vdd} 499.5n {vdd} 499.6n 0 505.3n 0 505.4n {vdd} 509.5n {vdd} 509.6n 0 515.3n 0 515.4n {vdd} 519.5n {vdd} 519.6n 0 525.3n 0 525.4n {vdd} 529.5n {vdd} 529.6n 0 535.3n 0 535.4n {vdd} 539.5n {vdd} 539.6n 0 545.3n 0 545.4n {vdd} 549.5n {vdd} 549.6n 0 555.3n 0 555.4n {vdd} 559.5n {vdd} 559.6n 0 565.3n 0 565.4n {vdd} 569.5n {vdd} 569.6n 0 575.3n 0 575.4n {vdd} 579.5n {vdd} 579.6n 0 585.3n 0 585.4n {vdd} 589.5n {vdd} 589.6n 0 595.3n 0 595.4n {vdd} 599.5n {vdd} 599.6n 0 605.3n 0 605.4n {vdd} 609.5n {vdd} 609.6n 0 615.3n 0 615.4n {vdd} 619.5n {vdd} 619.6n 0 625.3n 0 625.4n {vdd} 629.5n {vdd} 629.6n 0 635.3n 0 635.4n {vdd} 639.5n {vdd} 639.6n 0)
-vsae_s   sae_s   0 pwl(0.0n 0 168.0n 0 168.1n {vdd} 171.5n {vdd} 171.6n 0 178.0n 0 178.1n {vdd} 181.5n {vdd} 181.6n 0 188.0n 0 188.1n {vdd} 191.5n {vdd} 191.6n 0 198.0n 0 198.1n {vdd} 201.5n {vdd} 201.6n 0 208.0n 0 208.1n {vdd} 211.5n {vdd} 211.6n 0 218.0n 0 218.1n {vdd} 221.5n {vdd} 221.6n 0 228.0n 0 228.1n {vdd} 231.5n {vdd} 231.6n 0 238.0n 0 238.1n {vdd} 241.5n {vdd} 241.6n 0 248.0n 0 248.1n {vdd} 251.5n {vdd} 251.6n 0 258.0n 0 258.1n {vdd} 261.5n {vdd} 261.6n 0 268.0n 0 268.1n {vdd} 271.5n {vdd} 271.6n 0 278.0n 0 278.1n {vdd} 281.5n {vdd} 281.6n 0 288.0n 0 288.1n {vdd} 291.5n {vdd} 291.6n 0 298.0n 0 298.1n {vdd} 301.5n {vdd} 301.6n 0 308.0n 0 308.1n {vdd} 311.5n {vdd} 311.6n 0 318.0n 0 318.1n {vdd} 321.5n {vdd} 321.6n 0 488.0n 0 488.1n {vdd} 491.5n {vdd} 491.6n 0 498.0n 0 498.1n {vdd} 501.5n {vdd} 501.6n 0 508.0n 0 508.1n {vdd} 511.5n {vdd} 511.6n 0 518.0n 0 518.1n {vdd} 521.5n {vdd} 521.6n 0 528.0n 0 528.1n {vdd} 531.5n {vdd} 531.6n 0 538.0n 0 538.1n {vdd} 541.5n {vdd} 541.6n 0 548.0n 0 548.1n {vdd} 551.5n {vdd} 551.6n 0 558.0n 0 558.1n {vdd} 561.5n {vdd} 561.6n 0 568.0n 0 568.1n {vdd} 571.5n {vdd} 571.6n 0 578.0n 0 578.1n {vdd} 581.5n {vdd} 581.6n 0 588.0n 0 588.1n {vdd} 591.5n {vdd} 591.6n 0 598.0n 0 598.1n {vdd} 601.5n {vdd} 601.6n 0 608.0n 0 608.1n {vdd} 611.5n {vdd} 611.6n 0 618.0n 0 618.1n {vdd} 621.5n {vdd} 621.6n 0 628.0n 0 628.1n {vdd} 631.5n {vdd} 631.6n 0 638.0n 0 638.1n {vdd} 641.5n {vdd} 641.6n 0)
 
 xbce     ce      ce_s     vbench vss sg13g2_buf_2
 xbrst    rst_n   rst_s    vbench vss sg13g2_buf_2
@@ -165,7 +165,6 @@ xbwde    wde     wde_s    vbench vss sg13g2_buf_4
 xbwr     wr_en   wr_s     vbench vss sg13g2_buf_2
 xbrd     rd_en   rd_s     vbench vss sg13g2_buf_2
 xbpre    pre_n   pre_s    vbench vss sg13g2_buf_8
-xbsae    sae     sae_s    vbench vss sg13g2_buf_16
 
 * ------------------------------------------------------------------------------
 * Every data cell starts at 0
