@@ -75,6 +75,22 @@ BITCELL_ORDER = ["xmn8", "xmn6", "xmn7", "xmn1", "xmn3",
                  "xmp1", "xmp3", "xmp2", "xmp4", "xmp5",
                  "xmn5", "xmn4", "xmn2"]
 
+# Sense amplifier row: the out1_n side mirrors the out0_n side about the
+# input pair, and each output's track lies next to its own side's nets, so
+# that both outputs see the same coupling.
+SENSE_AMP_ORDER = ["xreset_o1", "xreset_d1", "xlatch_p1", "xlatch_n1",
+                   "xdummy_l", "xin1_a", "xin0_a", "xin0_b", "xin1_b", "xdummy_r", "xtail",
+                   "xlatch_n0", "xlatch_p0", "xreset_d0", "xreset_o0"]
+
+
+def amp_tracks(instance, net):
+    inner = lambda name: f"{instance}_{name}"
+    high = [inner("drain1"), net["out1_n"], net["vdd"], inner("tail"), net["vss"],
+            net["out0_n"], inner("drain0")]
+    low = [net["inp"], net["out1_n"], net["sae"], net["vss"], net["out0_n"], net["inn"]]
+    return high, low
+
+
 # Inner nets of the critical cell, labelled for the strike bench
 CRITICAL_INSTANCE = "xr15"
 CRITICAL_NETS = ["q", "qb1", "qb2", "a", "b"]
@@ -389,7 +405,8 @@ def terminal_points(placed):
     return points
 
 
-def place_block(drawing, devices, start_x, order=None, inputs=None, row_nets=(), upper_first=()):
+def place_block(drawing, devices, start_x, order=None, inputs=None, row_nets=(), upper_first=(),
+                lower_first=()):
     """Places one row and its tracks; wire_block draws it."""
     row = build_row(drawing, devices, order, inputs)
     placed, _ = place_row(row, start_x)
@@ -420,6 +437,7 @@ def place_block(drawing, devices, start_x, order=None, inputs=None, row_nets=(),
     # one track a net in each channel, row nets lowest
     upper = [net for net in upper_first if ("high", net) in points]
     lower = [net for net in row_nets if ("low", net) in points]
+    lower += [net for net in lower_first if ("low", net) in points and net not in lower]
     for channel, net in sorted(points, key=lambda key: min(points[key])):
         target = upper if channel == "high" else lower
         if net not in target:
@@ -586,11 +604,17 @@ def draw_core(output):
     periphery_plans = []
     for name, nodes, model in data_periphery:
         inputs = None
+        devices = instance_devices(name, nodes, model)
         if model == "kearam_sense_amp":
             amp_pins, _ = leaf_devices(model)
-            inputs = [dict(zip(amp_pins, nodes))[pin] for pin in ("inp", "inn")]
-        devices = instance_devices(name, nodes, model)
-        periphery_plans.append((name, place_block(drawing, devices, 0.6, inputs=inputs)))
+            net = dict(zip(amp_pins, nodes))
+            inputs = [net[pin] for pin in ("inp", "inn")]
+            high, low = amp_tracks(name, net)
+            plan = place_block(drawing, devices, 0.6, order=SENSE_AMP_ORDER, inputs=inputs,
+                               upper_first=high, lower_first=low)
+        else:
+            plan = place_block(drawing, devices, 0.6)
+        periphery_plans.append((name, plan))
     precharge_plan = place_block(drawing, replica_precharge, 0.6)
 
     # ------------------------------------------------------------------
