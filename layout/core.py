@@ -5,11 +5,13 @@
 # ==============================================================================
 """Draws ip/kearam_core.sp into build/gds/kearam_core.gds.
 
-Every device is one kit PCell in a single row per block. Source and drain
-contacts rise on Metal2 to Metal3 tracks above the row and gates drop to
-tracks below it, one track a net. Column nets run down on Metal4, the two
-columns' shared rails meet on Metal5, and the reference pad is a kit MIM.
-Device sizes come from the subcircuit files at run time.
+The storage cell is drawn by hand in two rows with shared diffusions and
+tiled in both columns. Every periphery device is one kit PCell in a single
+row per block, whose sources and drains rise on Metal2 to Metal3 tracks
+above the row while gates drop to tracks below it, one track a net. Column
+nets run down on Metal4, the two columns' shared rails meet on Metal5, and
+the reference pad is a kit MIM. Device sizes come from the subcircuit files
+at run time.
 
     python3 layout/core.py [OUTPUT.gds] [--png PICTURE.png]
 """
@@ -65,15 +67,6 @@ BLOCK_GAP = 1.0
 
 MOS_CELLS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 SCALE = {"f": 1e-9, "p": 1e-6, "n": 1e-3, "u": 1.0, "m": 1e3}
-
-# Bitcell row: qb1's devices (n1, p1, n3, p3) sit together at one end and
-# qb2's (p2, p4, p5, n5, n4, n2) toward the other, so that the weak inner
-# nets stay short. p3's unbiased vdd and q diffusions sit between the two
-# sensitive PMOS drains, and n1 and n2 are 34 um apart, as in the cited
-# paper's section V.
-BITCELL_ORDER = ["xmn8", "xmn6", "xmn7", "xmn1", "xmn3",
-                 "xmp1", "xmp3", "xmp2", "xmp4", "xmp5",
-                 "xmn5", "xmn4", "xmn2"]
 
 # Sense amplifier row: the out1_n side mirrors the out0_n side about the
 # input pair, and each output's track lies next to its own side's nets, so
@@ -405,8 +398,7 @@ def terminal_points(placed):
     return points
 
 
-def place_block(drawing, devices, start_x, order=None, inputs=None, row_nets=(), upper_first=(),
-                lower_first=()):
+def place_block(drawing, devices, start_x, order=None, inputs=None, upper_first=(), lower_first=()):
     """Places one row and its tracks; wire_block draws it."""
     row = build_row(drawing, devices, order, inputs)
     placed, _ = place_row(row, start_x)
@@ -434,18 +426,14 @@ def place_block(drawing, devices, start_x, order=None, inputs=None, row_nets=(),
     placed, row_end = place_row(risen, start_x)
     points = terminal_points(placed)
 
-    # one track a net in each channel, row nets lowest
+    # one track a net in each channel, listed nets first
     upper = [net for net in upper_first if ("high", net) in points]
-    lower = [net for net in row_nets if ("low", net) in points]
-    lower += [net for net in lower_first if ("low", net) in points and net not in lower]
+    lower = [net for net in lower_first if ("low", net) in points]
     for channel, net in sorted(points, key=lambda key: min(points[key])):
         target = upper if channel == "high" else lower
         if net not in target:
             target.append(net)
-    # one empty track between the wordlines and the cell's own nets
-    skip = 1 if row_nets and len(lower) > len(row_nets) else 0
-    low_y = {net: 0.40 + TRACK_PITCH * (i + (skip if i >= len(row_nets) else 0))
-             for i, net in enumerate(lower)}
+    low_y = {net: 0.40 + TRACK_PITCH * i for i, net in enumerate(lower)}
     base = max(low_y.values(), default=0.40) + 1.0
     height = max(max(item["top"] for item in placed) + 0.18, 1.02)
     high_y = {net: base + height + 0.70 + TRACK_PITCH * i for i, net in enumerate(upper)}
@@ -556,6 +544,243 @@ def median(values):
 
 
 # ==============================================================================
+# Compact storage cell
+# ==============================================================================
+
+def device_shape(drawing, device):
+    """A device's PCell and the geometry the cell drawing needs, in its own um."""
+    params = {"w": f"{device['w']:.3f}u", "l": f"{device['l']:.3f}u", "ng": str(device["ng"])}
+    cell = drawing.pcell(device["cell"], params)
+    active = drawing.shapes_of(cell, "activ")
+    poly = drawing.shapes_of(cell, "gatpoly")
+    return dict(cell=cell, right=max(b.right for b in active) / 1000,
+                top=max(b.top for b in active) / 1000,
+                gate=((poly[0].left + poly[0].right) / 2000),
+                gate_left=poly[0].left / 1000, gate_right=poly[0].right / 1000,
+                poly_bottom=min(b.bottom for b in poly) / 1000,
+                poly_top=max(b.top for b in poly) / 1000)
+
+
+def draw_bitcell(drawing, devices):
+    """The storage cell in two rows, NMOS below PMOS, with M3 wordlines.
+
+    Left block: p1 p3 p4 p2 over n1 n3 n4 n2, each row one diffusion with
+    qb1 and qb2 at its ends and the unbiased vdd, q, vdd (vss, q, vss)
+    diffusions between them. p3/n3 and p4/n4 share a gate. Right block:
+    p5 over n5 on one gate, in the chain rbl n8 q n5 b n7 wbl n6 a.
+    """
+    by_name = {d["name"]: d for d in devices}
+    shape = {name: device_shape(drawing, d) for name, d in by_name.items()}
+    cell = drawing.layout.create_cell("kearam_bitcell")
+    rect = lambda layer, *c: drawing.rect(cell, layer, *c)
+
+    # rows and levels
+    wwl_y, rwl_y = 0.19, 0.69
+    gate_y = 1.15                     # gate contacts below the NMOS row, b on Metal2
+    nmos_y = 1.60
+    qb_y = nmos_y + 0.95              # shared gates' contacts, qb links, rbl stub
+    upper_y = nmos_y + 1.45           # q link, wbl stub
+    pmos_y = nmos_y + 1.70
+    a_y = pmos_y + 0.60               # a contacts and the a line
+    vdd_y = a_y + 0.50
+    height = vdd_y + 0.35
+    x0 = 1.60
+    strip = 0.15
+
+    # ------------------------------------------------------------------
+    # Devices
+    # ------------------------------------------------------------------
+    origin = {}
+
+    def chain(names, start):
+        x = start
+        for name in names:
+            origin[name] = x
+            x += shape[name]["right"] - 0.30
+        return x + 0.30
+
+    chain(["xmp1", "xmp3", "xmp4", "xmp2"], x0)
+    # NMOS gates under their PMOS partners; n3 and n4 then share a bridged q diffusion
+    origin["xmn3"] = origin["xmp3"] + shape["xmp3"]["gate"] - shape["xmn3"]["gate"]
+    origin["xmn4"] = origin["xmp4"] + shape["xmp4"]["gate"] - shape["xmn4"]["gate"]
+    origin["xmn1"] = origin["xmn3"] - shape["xmn1"]["right"] + 0.30
+    origin["xmn2"] = origin["xmn4"] + shape["xmn4"]["right"] - 0.30
+    left_end = max(origin["xmn2"] + shape["xmn2"]["right"], origin["xmp2"] + shape["xmp2"]["right"])
+    right_end = chain(["xmn8", "xmn5", "xmn7", "xmn6"], origin["xmn2"] + shape["xmn2"]["right"] + 0.90)
+    origin["xmp5"] = origin["xmn5"]
+    width = right_end + 0.35
+
+    # Wider NMOS sit lower so that every contact of a shared diffusion is at
+    # one height, or abutted contacts merge into a bar (CntB.a1).
+    contact_y = {name: min(b.bottom for b in drawing.shapes_of(shape[name]["cell"], "cont")) / 1000
+                 for name in origin}
+    lowest = min(contact_y.values())
+    shift = {name: lowest - contact_y[name] for name in origin}
+    for name, x in origin.items():
+        y = (pmos_y if by_name[name]["cell"] == "pmos" else nmos_y) + shift[name]
+        cell.insert(pya.CellInstArray(shape[name]["cell"].cell_index(), pya.Trans(um(x), um(y))))
+
+    left = lambda name: origin[name] + strip
+    right = lambda name: origin[name] + shape[name]["right"] - strip
+    gate = lambda name: origin[name] + shape[name]["gate"]
+
+    # q diffusion of n3 and n4 as one
+    bottom = nmos_y + shift["xmn3"]
+    rect("activ", right("xmn3") - strip, bottom, left("xmn4") + strip, bottom + shape["xmn3"]["top"])
+    rect("metal1", right("xmn3") - 0.08, bottom, left("xmn4") + 0.08, bottom + shape["xmn3"]["top"])
+
+    # taps and the well
+    ptap = drawing.pcell("ptap1", {"w": "0.78u", "l": "0.78u"})
+    cell.insert(pya.CellInstArray(ptap.cell_index(), pya.Trans(um(0.20), um(nmos_y - 0.14))))
+    ntap = drawing.well_tap()
+    cell.insert(pya.CellInstArray(ntap.cell_index(), pya.Trans(um(0.30), um(pmos_y - 0.24))))
+    rect("nwell", 0.06, pmos_y - 0.48, right("xmp5") + strip + 0.31, pmos_y + 0.78)
+
+    # ------------------------------------------------------------------
+    # Poly: shared gates, their contacts and the gate drops
+    # ------------------------------------------------------------------
+    def contact(x, y):
+        rect("gatpoly", x - POLY_PAD / 2, y - POLY_PAD / 2, x + POLY_PAD / 2, y + POLY_PAD / 2)
+        rect("cont", x - CONT / 2, y - CONT / 2, x + CONT / 2, y + CONT / 2)
+        rect("metal1", x - GATE_PAD / 2, y - GATE_PAD / 2, x + GATE_PAD / 2, y + GATE_PAD / 2)
+
+    for nmos, pmos in (("xmn3", "xmp3"), ("xmn4", "xmp4")):
+        x = gate(nmos)
+        rect("gatpoly", x - 0.065, nmos_y + shift[nmos] + shape[nmos]["poly_top"] - 0.01,
+             x + 0.065, pmos_y + shape[pmos]["poly_bottom"] + 0.01)
+        contact(x, qb_y)
+    x = gate("xmn5")
+    rect("gatpoly", x - 0.25, nmos_y + shape["xmn5"]["poly_top"] - 0.01,
+         x + 0.25, pmos_y + shape["xmp5"]["poly_bottom"] + 0.01)
+    rect("gatpoly", gate("xmn4"), qb_y - 0.08, x, qb_y + 0.08)        # qb2 to p5 and n5
+
+    def drop(name, to_x):
+        """Gate poly down from the NMOS row to a contact at gate_y."""
+        x = gate(name)
+        rect("gatpoly", x - 0.065, gate_y, x + 0.065, nmos_y + shift[name] + shape[name]["poly_bottom"] + 0.01)
+        rect("gatpoly", min(x - 0.065, to_x), gate_y - POLY_PAD / 2,
+             max(x + 0.065, to_x), gate_y + POLY_PAD / 2)
+
+    b_left = left("xmn1") - 0.02
+    b_right = gate("xmn2") + 0.20
+    drop("xmn1", b_left)
+    contact(b_left, gate_y)
+    drop("xmn2", b_right)
+    contact(b_right, gate_y)
+    drop("xmn8", gate("xmn8"))
+    contact(gate("xmn8"), gate_y)
+    wwl_x = (gate("xmn7") + gate("xmn6")) / 2
+    drop("xmn7", wwl_x)
+    drop("xmn6", wwl_x)
+    contact(wwl_x, gate_y)
+
+    for name in ("xmp1", "xmp2"):
+        x = gate(name)
+        rect("gatpoly", shape[name]["gate_left"] + origin[name], pmos_y + 0.2,
+             shape[name]["gate_right"] + origin[name], a_y)
+        contact(x, a_y)
+
+    # ------------------------------------------------------------------
+    # Metal1 and Metal2
+    # ------------------------------------------------------------------
+    def m1(x1, y1, x2, y2):
+        rect("metal1", min(x1, x2) - 0.08, min(y1, y2) - 0.08, max(x1, x2) + 0.08, max(y1, y2) + 0.08)
+
+    def m2(x1, y1, x2, y2):
+        rect("metal2", min(x1, x2) - WIRE / 2, min(y1, y2) - WIRE / 2,
+             max(x1, x2) + WIRE / 2, max(y1, y2) + WIRE / 2)
+
+    def stack(x, y, top):
+        for level in range(1, top):
+            drawing.via(cell, level, x, y)
+        rect("metal2", x - 0.25, y - PAD / 2, x + 0.25, y + PAD / 2)       # M2.d
+
+    nmid = nmos_y + 0.15
+    pmid = pmos_y + 0.15
+
+    # qb1 and qb2
+    m1(left("xmp1"), pmid, left("xmp1"), qb_y)
+    m1(left("xmp1"), qb_y, gate("xmn3"), qb_y)
+    m1(left("xmn1"), nmid, left("xmn1"), qb_y)
+    m1(right("xmp2"), pmid, right("xmp2"), qb_y)
+    m1(gate("xmn4"), qb_y, right("xmp2"), qb_y)
+    m1(right("xmn2"), nmid, right("xmn2"), qb_y)
+
+    # q
+    q_left = (right("xmp3") + left("xmp4")) / 2
+    m1(q_left, nmid, q_left, pmid)
+    m1(left("xmp5"), nmid, left("xmp5"), pmid)
+    for x in (q_left, left("xmp5")):
+        stack(x, upper_y, 3)
+    rect("metal3", 0.59 - PAD / 2, upper_y - PAD / 2, left("xmp5") + PAD / 2, upper_y + PAD / 2)
+
+    # rails
+    vss_strips = [right("xmn1"), right("xmn4")]
+    for x in vss_strips + [0.59]:
+        m1(x, wwl_y, x, nmid)
+    m1(0.59, wwl_y, vss_strips[-1], wwl_y)
+    rect("metal1", 0.59 - 0.15, wwl_y - 0.15, vss_strips[-1] + 0.15, wwl_y + 0.15)
+    vdd_strips = [right("xmp1"), right("xmp4")]
+    for x in vdd_strips + [0.80]:
+        m1(x, pmid, x, vdd_y)
+    rect("metal1", 0.80 - 0.15, vdd_y - 0.15, vdd_strips[-1] + 0.15, vdd_y + 0.15)
+
+    # b: n1 and n2 gates, n5 and n7 drains, on Metal2 below the NMOS row
+    b_x = right("xmn5")
+    drawing.via(cell, 1, b_x, nmid)
+    m2(b_x, nmid, b_x, gate_y)
+    m2(b_left, gate_y, b_x, gate_y)
+    for x in (b_left, b_right):
+        drawing.via(cell, 1, x, gate_y)
+
+    # a: p1 and p2 gates, p5 and n6 drains, on Metal2 above the PMOS row
+    a_x = right("xmn6")
+    m1(right("xmp5"), pmid, right("xmp5"), a_y)
+    m1(a_x, nmid, a_x, a_y)
+    for x in (gate("xmp1"), gate("xmp2"), right("xmp5"), a_x):
+        drawing.via(cell, 1, x, a_y)
+    m2(gate("xmp1"), a_y, a_x, a_y)
+
+    # wordlines
+    rwl_x = gate("xmn8")
+    rect("metal1", rwl_x - GATE_PAD / 2, rwl_y, rwl_x + GATE_PAD / 2, gate_y)       # no notch
+    stack(rwl_x, rwl_y, 3)
+    drawing.via(cell, 1, wwl_x, gate_y)
+    m2(wwl_x, gate_y, wwl_x, wwl_y)
+    drawing.via(cell, 2, wwl_x, wwl_y)
+    for y in (wwl_y, rwl_y):
+        rect("metal3", 0.0, y - PAD / 2, width, y + PAD / 2)
+
+    # bitlines up to their stubs
+    rbl_x, wbl_x = left("xmn8"), right("xmn7")
+    drawing.via(cell, 1, rbl_x, nmid)
+    m2(rbl_x, nmid, rbl_x, qb_y)
+    drawing.via(cell, 2, rbl_x, qb_y)
+    drawing.via(cell, 1, wbl_x, nmid)
+    m2(wbl_x, nmid, wbl_x, upper_y)
+    drawing.via(cell, 2, wbl_x, upper_y)
+
+    # ------------------------------------------------------------------
+    # Column line stubs on Metal3
+    # ------------------------------------------------------------------
+    lines = {"vss": 0.59, "vdd": 2.60, "rbl": rbl_x, "rwlr": round((rbl_x + wbl_x) / 2, 3), "wbl": wbl_x}
+    vss_y = nmos_y + 0.25
+    stack(lines["vss"], vss_y, 3)
+    rect("metal3", lines["vss"] - MIN_LENGTH / 2, vss_y - PAD / 2, lines["vss"] + MIN_LENGTH / 2, vss_y + PAD / 2)
+    stack(lines["vdd"], vdd_y, 3)
+    rect("metal3", lines["vdd"] - MIN_LENGTH / 2, vdd_y - PAD / 2, lines["vdd"] + MIN_LENGTH / 2, vdd_y + PAD / 2)
+    rect("metal3", rbl_x - PAD / 2, qb_y - PAD / 2, wbl_x + PAD / 2, qb_y + PAD / 2)
+    rect("metal3", wbl_x - MIN_LENGTH / 2, upper_y - PAD / 2, wbl_x + MIN_LENGTH / 2, upper_y + PAD / 2)
+
+    tracks = {"vss": vss_y, "vdd": vdd_y, "rbl": qb_y, "wbl": upper_y, "q": upper_y,
+              "rwl": rwl_y, "wwl": wwl_y}
+    labels = {"q": ("metal3", q_left, upper_y), "qb1": ("metal1", gate("xmn3") - 0.4, qb_y),
+              "qb2": ("metal1", gate("xmn4") + 0.4, qb_y), "a": ("metal2", gate("xmp2") + 1.0, a_y),
+              "b": ("metal2", b_x - 1.0, gate_y)}
+    return dict(cell=cell, tracks=tracks, width=width, height=height, lines=lines, labels=labels)
+
+
+# ==============================================================================
 # Core
 # ==============================================================================
 
@@ -595,9 +820,7 @@ def draw_core(output):
     tile_pins, tile_devices = leaf_devices("kearam_bitcell")
     replica_pins, _ = leaf_devices("kearam_cell_replica")
     check_replica_matches(tile_devices)
-    # vss runs between the two bitlines' tracks as a shield
-    tile_plan = place_block(drawing, tile_devices, 0.6, order=BITCELL_ORDER,
-                            row_nets=("wwl", "rwl"), upper_first=("rbl", "vss", "wbl"))
+    tile = draw_bitcell(drawing, tile_devices)
 
     rank = {"kearam_sense_amp": 0, "kearam_write_driver": 1, "kearam_precharge": 2}
     data_periphery.sort(key=lambda item: rank.get(item[2], len(rank)))
@@ -624,14 +847,13 @@ def draw_core(output):
         channel, _ = line_track(plan, net)
         return median(plan["points"][(channel, net)])
 
-    taken = []
-    data_x = choose_lines([("rbl", prefer(tile_plan, "rbl")), ("wbl", prefer(tile_plan, "wbl")),
-                           ("vdda", prefer(tile_plan, "vdd")), ("vss", prefer(tile_plan, "vss"))],
-                          taken)
-    replica_x = {"rblt": data_x["rbl"], "ref": data_x["wbl"], "vdda": data_x["vdda"],
-                 "vss": data_x["vss"]}
-    replica_taken = list(taken)
-    replica_x.update(choose_lines([("rwlr", prefer(tile_plan, "rwl"))], replica_taken))
+    cell_lines = tile["lines"]
+    data_x = {"rbl": cell_lines["rbl"], "wbl": cell_lines["wbl"], "vdda": cell_lines["vdd"],
+              "vss": cell_lines["vss"]}
+    replica_x = {"rblt": cell_lines["rbl"], "ref": cell_lines["wbl"], "vdda": cell_lines["vdd"],
+                 "vss": cell_lines["vss"], "rwlr": cell_lines["rwlr"]}
+    taken = list(data_x.values())
+    replica_taken = list(replica_x.values())
 
     wanted = []
     for name, plan in periphery_plans:
@@ -642,11 +864,6 @@ def draw_core(output):
     wanted = [(net, prefer(precharge_plan, net)) for net in ("pre_n", "vdd")]
     replica_x.update(choose_lines(wanted, replica_taken))
 
-    tile_lines = {"rbl": [data_x["rbl"], replica_x["rblt"], replica_x["ref"]],
-                  "wbl": [data_x["wbl"], replica_x["ref"]], "vdd": [data_x["vdda"]],
-                  "vss": [data_x["vss"]], "q": [replica_x["vss"]],
-                  "rwl": [replica_x["rwlr"], replica_x["vss"]], "wwl": [replica_x["vss"]]}
-    tile = wire_block(drawing, "kearam_bitcell", tile_plan, tile_lines, full=("rwl", "wwl"))
     stack = []
     for name, plan in periphery_plans:
         lines = {net: [x] for net, x in data_x.items()}
@@ -694,12 +911,11 @@ def draw_core(output):
         y0 = array_base + pitch * row
         put(tile, 0.0, y0, data_x, "data", mapping)
         for pin in ("rwl", "wwl"):
-            drawing.label(top, "metal3", mapping[pin], 0.15, y0 + tile_plan["low_y"][pin])
+            drawing.label(top, "metal3", mapping[pin], 0.15, y0 + tile["tracks"][pin])
         if name == CRITICAL_INSTANCE:
             for net in CRITICAL_NETS:
-                channel, yy = line_track(tile_plan, net)
-                xs = tile_plan["points"][(channel, net)]
-                drawing.label(top, "metal3", f"{name}_{net}", max(xs), y0 + yy)
+                metal, x, y = tile["labels"][net]
+                drawing.label(top, metal, f"{name}_{net}", x, y0 + y, size=0.1)
     for row, (name, nodes) in enumerate(replica_cells):
         mapping = dict(zip(replica_pins, nodes))
         mapping.update(q="vss", wwl="vss")       # the replica's metal ties
