@@ -987,7 +987,7 @@ def write_png(gds, path):
     view.max_hier()
     view.zoom_fit()
     path.parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(str(path), 500, 1100)
+    view.save_image(str(path), 700, 1000)
     print(f"picture -> {path}")
 
 

@@ -71,3 +71,46 @@ Note that the macro's schematic benches still use the 11 um pad and the
 schematic bitline. Once the drawn core replaces them, the replica's timing
 bitline carries 24 fF of drawn wire against the data bitline's 44 fF, which
 moves the sense point of the replica loop.
+
+Failure 5
+   The one-row cell was 36.4 um by 12.0 um, more than ten times what its
+   13 devices need, because every device had its own diffusion and every
+   net its own Metal3 track. Its inner nets carried several fF of wire
+   each, and a write of 1 at ss_cold barely completed.
+
+Fix
+   The cell is now drawn by hand in two rows, 11.5 um by 4.75 um. p1, p3,
+   p4, p2 and n1, n3, n4, n2 are each one diffusion with qb1 and qb2 at
+   the ends, p3/n3 and p4/n4 share a gate, and n8, n5, n7, n6 are one
+   diffusion with p5 above n5 on the same gate. The wire load of row 15
+   fell to 1.6, 0.8, 2.3, 1.9 and 1.8 fF on q, qb1, qb2, a and b, and to
+   26 fF on rbl and 22 fF on wbl.
+
+Failure 6
+   The first two-row drawing failed DRC in seven rule groups. Abutting
+   PCells of unequal width (n5 at 0.15 um, n7 at 0.5 um) put their
+   contacts at different heights, which merged into a contact bar (CntB.a1,
+   CntB.h1). A gate dropped to a side contact left a 0.065 um sliver and a
+   0.06 um notch of poly (Gat.a, Gat.b). A via stack with only its 0.29 um
+   pad on Metal2 was under 0.144 um2 (M2.d). Gate pads 0.145 um below a
+   diffusion's Metal1, and two pads joined by a 0.16 um line, left M1.b
+   notches, and a 0.2 um label pin stuck out of a 0.16 um line (Pin.e).
+
+Fix
+   Wider NMOS are placed lower so that all contacts of a diffusion share
+   one height. Each dropped gate joins its contact through a bar as tall as
+   the pad. Stacked vias get a 0.5 um Metal2 pad. The gate contacts sit
+   0.45 um below the NMOS row and the rwl drop is a full pad wide. Inner
+   net labels use a 0.1 um pin. DRC then found no error and LVS matched.
+
+Failure 7
+   The sense amplifier's row was not mirrored. out1_n coupled 2.3 fF to
+   drain0 while out0_n coupled 0.13 fF to drain1, which gave the drawn
+   amplifier an offset toward a read of 1.
+
+Fix
+   The row now runs reset, latch PMOS and latch NMOS of the out1_n side,
+   the input pair and tail, then the out0_n side in reverse. Each output's
+   Metal3 track lies next to its own side's drain. The cross coupling is
+   now 0.19 fF from out1_n to drain0 and 0.11 fF from out0_n to drain1,
+   and each output couples 2.1 to 2.7 fF to its own drain.
