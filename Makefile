@@ -12,7 +12,7 @@ JOBS    ?= $(shell nproc)
 CTRL_NETLIST := build/ctrl/kearam_ctrl.sp
 
 .PHONY: all build ctrl levels-check test unit signoff pending \
-        write-bench decoder-bench clean
+        write-bench decoder-bench standby-strike-bench clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -61,6 +61,7 @@ pending:
 # Each corner's output is kept in runs/, failures too.
 WRITE_CORNERS   := tt ff_hot sf_cold ss_cold
 DECODER_CORNERS := tt ss_cold ff_hot
+STANDBY_CORNERS := tt ff_hot ss_cold sf_cold
 
 # $(call design_bench,BENCH,CORNERS,RECORD)
 define design_bench
@@ -75,6 +76,9 @@ write-bench: build
 
 decoder-bench: build
 	$(call design_bench,decoder,$(DECODER_CORNERS),decoder_bench)
+
+standby-strike-bench: build
+	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
 
 clean:
 	rm -rf build

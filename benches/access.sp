@@ -11,8 +11,8 @@ kearam access bench: clock to last output over six cycles
 .include ip/levels/kearam_critical.sp
 .include ip/levels/kearam_array_critical.sp
 .include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_column.sp
-.include ip/levels/kearam_column_periphery.sp
+.include ip/levels/kearam_replica_headed.sp
+.include ip/levels/kearam_column_headed.sp
 .include build/ctrl/kearam_ctrl.sp
 
 * ------------------------------------------------------------------------------

@@ -10,8 +10,8 @@ kearam macro bench: checkerboard and inverse over 16 words at 100 MHz
 .include ip/levels/kearam_critical.sp
 .include ip/levels/kearam_array_critical.sp
 .include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_column.sp
-.include ip/levels/kearam_column_periphery.sp
+.include ip/levels/kearam_replica_headed.sp
+.include ip/levels/kearam_column_headed.sp
 .include build/ctrl/kearam_ctrl.sp
 
 * ------------------------------------------------------------------------------

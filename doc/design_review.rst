@@ -86,11 +86,12 @@ wire loads; none is from an extracted layout.
      - The ce-controlled header cuts the wordline supply during the last
        access before idle
      - high
-     - The header stays on while the ce pin, the registered ce or either
-       wordline enable is high
+     - The headers turn off only at a rising edge that finds ce low, when
+       the last access has ended; the standby flop sits on the unheaded
+       supply
      - The macro bench takes ce low 0.5 ns after the last write's edge and
-       after the last read's edge, with idle cycles between the phases
-       (0 errors of 62 at all five corners, CI run)
+       after the last read's edge, with idle cycles between the phases, and
+       raises it 3 ns before the next edge (see R17)
    * - C2
      - Sustained zero writes drain b through n7, and a strike then flips a
        stored 1
@@ -121,6 +122,42 @@ wire loads; none is from an extracted layout.
        row) and the read-1 margin (margin1_mv, the project's row
        read_margin_one), each less the signed offset of the same sample
      - Readpath bench: the read-0 and read-1 margins are held apart, 101.4 mV and 127.1 mV at tt (40 samples, CI run)
+   * - R12
+     - Standby leakage ten times over the limit, mostly outside the cells
+     - high
+     - Standby state: headers on the controller, the column periphery, the
+       decoder and replica timing, and the wordline drivers; clamps on the
+       wordlines, precharge enable and write data enable; output latches
+       and standby control of long PMOS and narrow NMOS
+     - Leakage bench at ff_hot (schematic): 73.8 nA a bit with every cell
+       at 0 and 11.2 nA at 1; the controller part fell from about 3 uA to
+       37 nA. Still open, since the cells and their bitline leakage draw
+       about 17.8 uA with every cell at 0 (doc/notes/leakage.rst)
+   * - R17
+     - dout lost on entering standby; the latches are set at random on wake
+     - high
+     - Isolating NOR stages at the latch inputs, held by iso from standby
+       until a delay after wake; the bitlines stay at vdd, so sense enable
+       stays low while the amplifiers power up; the controller is cleared
+       by iso_n, apart from rst_n
+     - Macro bench: dout checked against the last word read in the middle
+       of each standby and just before the edge that ends it, 64 bits more
+       than before (section 3)
+   * - R18
+     - A strike on a floating write bitline flips a column
+     - high
+     - The write drivers' pull-ups stay on the unheaded supply with wde
+       clamped low, so the bitline is held at vdd
+     - Standby strike bench (section 3): wbl falls to 0.98 V at ff_hot and
+       no cell of the column changes
+   * - R19
+     - The always-on parts leak more than the budget at 0.13 um
+     - high
+     - Output latches, their buffers, the standby control and the headers
+       use PMOS at 0.25 um to 0.5 um and NMOS at 0.13 um and narrow
+     - Leakage bench at ff_hot: the periphery part with every cell at 1 is
+       1.11 uA, which includes the headers, the latches and the cells'
+       bitline leakage
 
 2. Design benches
 =================

@@ -6,6 +6,7 @@
 module kearam_ctrl (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        iso_n,
   input  logic        ce,
   input  logic        we,
   input  logic [3:0]  addr,
@@ -14,9 +15,18 @@ module kearam_ctrl (
   output logic [3:0]  addr_q,
   output logic [15:0] din_q,
   output logic        rd_en,
-  output logic        wr_en,
-  output logic        ce_q
+  output logic        wr_en
 );
+
+  // ---------------------------------------------------------------------------
+  // Reset
+  // ---------------------------------------------------------------------------
+
+  // iso_n is low from standby until the headed rail is back, so every flop
+  // leaves standby cleared without touching rst_n, which also clears dout.
+  logic clear_n;
+
+  assign clear_n = rst_n & iso_n;
 
   // ---------------------------------------------------------------------------
   // Input registers
@@ -24,19 +34,14 @@ module kearam_ctrl (
 
   // Hold address and data in idle cycles so the decoder and the write
   // bitlines do not toggle.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       addr_q <= '0;
       din_q  <= '0;
     end else if (ce) begin
       addr_q <= addr;
       din_q  <= din;
     end
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ce_q <= 1'b0;
-    else        ce_q <= ce;
   end
 
   // ---------------------------------------------------------------------------
@@ -47,7 +52,7 @@ module kearam_ctrl (
   // rd_en falls as soon as rdone rises, without waiting for a clock edge.
   logic rd_clear_n;
 
-  assign rd_clear_n = rst_n & ~rdone;
+  assign rd_clear_n = clear_n & ~rdone;
 
   always_ff @(posedge clk or negedge rd_clear_n) begin
     if (!rd_clear_n) rd_en <= 1'b0;
@@ -64,13 +69,13 @@ module kearam_ctrl (
   logic t_pos;
   logic t_neg;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) t_pos <= 1'b0;
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) t_pos <= 1'b0;
     else        t_pos <= t_pos ^ (ce & we);
   end
 
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n) t_neg <= 1'b0;
+  always_ff @(negedge clk or negedge clear_n) begin
+    if (!clear_n) t_neg <= 1'b0;
     else        t_neg <= t_pos;
   end
 

@@ -28,6 +28,10 @@ REFERENCE_CELLS = 8
 REF_PRECHARGES = 16
 REF_PAD_UM = 11.0
 
+# Standby: 8 um header units a headed rail. The rails carry no decoupling
+# beyond their own load (doc/notes/standby_wake.rst).
+HEADERS = {"vddp": 6, "vddwl": 2, "vddch": 3}
+
 HEADER = """\
 * ==============================================================================
 * {name}.sp
@@ -145,27 +149,42 @@ def row_decoder():
 # Column periphery and replica column
 # ------------------------------------------------------------------------------
 
-def column_periphery(latch=True):
+def column_periphery(kind="headed"):
     """A column's precharge, amplifier and write driver, with its output latch.
-    Without the latch it is the read-path bench's reference load, since that
-    bench takes its margin on the critical column alone."""
-    ports = "din wde pre_n sae rst_n rbl wbl ref dout vdd vss" if latch else "din wde pre_n sae rbl wbl ref vdd vss"
+
+    "headed" is the macro's column, with its amplifier and write logic on
+    vddp and the latch isolated by iso. "single" keeps the older ports on one
+    supply with the latch never isolated, for the column benches. "sense" has
+    no latch and is the read-path bench's reference load, since that bench
+    takes its margin on the critical column alone."""
+    if kind == "headed":
+        ports, supply, iso = "din wde pre_n sae rst_n iso rbl wbl ref dout vddp vdd vss", "vddp", "iso"
+    elif kind == "single":
+        ports, supply, iso = "din wde pre_n sae rst_n rbl wbl ref dout vdd vss", "vdd", "vss"
+    else:
+        ports, supply, iso = "din wde pre_n sae rbl wbl ref vdd vss", "vdd", None
     body = section("Read")
     body.append("xpre   rbl pre_n vdd kearam_precharge")
-    body.append("xsa    sae rbl ref out1_n out0_n vdd vss kearam_sense_amp")
-    if latch:
-        body.append("xlat   out1_n out0_n rst_n dout vdd vss kearam_out_latch")
+    body.append(f"xsa    sae rbl ref out1_n out0_n {supply} vss kearam_sense_amp")
+    if iso:
+        body.append(f"xlat   out1_n out0_n rst_n {iso} dout vdd vss kearam_out_latch")
     body += section("Write")
-    body.append("xwd    din wde wbl vdd vss kearam_write_driver")
-    if latch:
-        return level("kearam_column_periphery", "Precharge, write driver, sense amplifier and output latch", ports, body)
-    return level("kearam_column_sense", "Precharge, write driver and sense amplifier", ports, body)
+    body.append(f"xwd    din wde wbl {supply} vdd vss kearam_write_driver")
+    names = {
+        "headed": ("kearam_column_headed", "Column periphery on the headed rail, latch always on"),
+        "single": ("kearam_column_periphery", "Precharge, write driver, sense amplifier and output latch"),
+        "sense": ("kearam_column_sense", "Precharge, write driver and sense amplifier"),
+    }
+    return level(*names[kind], ports, body)
 
 
-def replica_column():
-    ports = "rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss"
+def replica_column(headed=True):
+    """The replica column. Headed, its row driver, cells and timing run from
+    vddp and only the precharge devices stay on vdd."""
+    supply = "vddp" if headed else "vdd"
+    ports = f"rd_en_d pre_n ref rdone sae rwlr vddwl {'vddp ' if headed else ''}vdd vss"
     body = section("Dummy row driver")
-    body.append("xdn    vdd vdd rd_en_d rsel vdd vss kearam_row_nand3")
+    body.append(f"xdn    {supply} {supply} rd_en_d rsel {supply} vss kearam_row_nand3")
     body.append("xdi    rsel rwlr vddwl vss kearam_wl_inverter")
     body += section("Replica cells")
     for index in range(ROWS):
@@ -175,7 +194,7 @@ def replica_column():
             role, line = "reference", f"ref ref rwlr"
         else:
             role, line = "load", f"rblt ref vss"
-        body.append(f"xrc{index:<4} {line:<14} vdd vss kearam_cell_replica   $ {role}")
+        body.append(f"xrc{index:<4} {line:<14} {supply} vss kearam_cell_replica   $ {role}")
     body += section("Precharge")
     body.append("xpt    rblt pre_n vdd kearam_precharge")
     for index in range(REF_PRECHARGES):
@@ -183,11 +202,13 @@ def replica_column():
     body += section("Reference padding")
     body.append(f"xcpad  ref vss cap_cmim w={REF_PAD_UM:.2f}u l={REF_PAD_UM:.2f}u")
     body += section("Timing")
-    body.append("xrt    rblt rdone sae vdd vss kearam_replica_timing")
+    body.append(f"xrt    rblt rdone sae {supply} vss kearam_replica_timing")
     body += section("Wire estimates")
     body.append(wire("cwrblt", "rblt", COLUMN_WIRE_FF))
     body.append(wire("cwref", "ref", COLUMN_WIRE_FF))
     body.append(wire("cwrwlr", "rwlr", ROW_WIRE_FF))
+    if headed:
+        return level("kearam_replica_headed", "Replica column on the headed rail", ports, body)
     return level("kearam_replica_column", "Replica column, reference track and sense timing", ports, body)
 
 
@@ -199,25 +220,38 @@ def core():
     """Everything but the array. It is written into each macro level rather than
     kept as a subcircuit of its own: with its 107 ports, ngspice's parameter
     pass replaced the port vdd by the deck's parameter vdd and left it open."""
-    body = section("Controller")
-    body += wrap("xctrl", f"clk rst_n ce we {bus('addr', 4)} {bus('din', BITS)} rdone "
-                          f"{bus('addr_q', 4)} {bus('din_q', BITS)} rd_en wr_en ce_q vddc vss kearam_ctrl")
-    body += section("Wordline supplies")
-    body.append("xhdr   ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header")
-    body.append("xrail  wr_en_d vwr vddwl vdd vss kearam_write_rail")
+    body = section("Standby control and headers")
+    body.append("xsby   clk ce rst_n header_off iso iso_n vdd vss kearam_standby_control")
+    for rail, count in HEADERS.items():
+        supply = "vddc" if rail == "vddch" else "vdd"
+        for index in range(count):
+            body.append(f"{'xh' + rail[3:] + str(index):<7} {rail:<6} header_off {supply} kearam_header")
+    body += section("Controller")
+    body += wrap("xctrl", f"clk rst_n iso_n ce we {bus('addr', 4)} {bus('din', BITS)} rdone "
+                          f"{bus('addr_q', 4)} {bus('din_q', BITS)} rd_en wr_en vddch vss kearam_ctrl")
+    body += section("Write rail")
+    body.append("xrail  wr_en_d vwr vddwl vddp vss kearam_write_rail")
     body += section("Row decoder")
     body += wrap("xdec", f"{bus('addr_q', 4)} rd_en wr_en {bus('rwl', ROWS)} "
-                         f"{bus('wwl', ROWS)} rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder")
+                         f"{bus('wwl', ROWS)} rd_en_d wr_en_d vddwl vwr vddp vss kearam_row_decoder")
     body += section("Replica column and bitline control")
-    body.append("xrep   rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss kearam_replica_column")
-    body.append("xblc   rd_en rwlr wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control")
+    body.append("xrep   rd_en_d pre_n ref rdone sae rwlr vddwl vddp vdd vss kearam_replica_headed")
+    body.append("xblc   rd_en rwlr wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control")
+    body += section("Standby clamps")
+    for row in range(ROWS):
+        body.append(f"xcr{row:<4} rwl{row:<6} iso vss kearam_clamp")
+        body.append(f"xcw{row:<4} wwl{row:<6} iso vss kearam_clamp")
+    for node in ("rwlr", "pre_n", "wde"):
+        body.append(f"xc{node.replace('_', ''):<5} {node:<9} iso vss kearam_clamp")
     body += section("Columns")
     for bit in range(BITS):
-        body.append(f"xcol{bit:<3} din_q{bit} wde pre_n sae rst_n rbl{bit} wbl{bit} ref dout{bit} vdd vss kearam_column_periphery")
+        body.append(f"xcol{bit:<3} din_q{bit} wde pre_n sae rst_n iso rbl{bit} wbl{bit} ref dout{bit} "
+                    f"vddp vdd vss kearam_column_headed")
     body += section("Wire estimates")
     across = FF_PER_UM * CELL_WIDTH_UM * (BITS + 1)
     for node in ("sae", "pre_n", "wde", "ref"):
         body.append(wire(f"cw{node.replace('_', '')}", node, across))
+    body.append(wire("cwiso", "iso", across + FF_PER_UM * CELL_HEIGHT_UM * ROWS))
     for bit in range(BITS):
         body.append(wire(f"cwdin{bit}", f"din_q{bit}", across / 2))
     return body
@@ -251,9 +285,11 @@ def levels():
         "kearam_array_readpath": readpath_array(),
         "kearam_column": column(),
         "kearam_row_decoder": row_decoder(),
-        "kearam_column_periphery": column_periphery(),
-        "kearam_column_sense": column_periphery(latch=False),
-        "kearam_replica_column": replica_column(),
+        "kearam_column_headed": column_periphery("headed"),
+        "kearam_column_periphery": column_periphery("single"),
+        "kearam_column_sense": column_periphery("sense"),
+        "kearam_replica_headed": replica_column(headed=True),
+        "kearam_replica_column": replica_column(headed=False),
         "kearam": macro("kearam", "The kearam macro", "kearam_array"),
         "kearam_critical": macro("kearam_critical", "The macro with hold loads off the critical row and column", "kearam_array_critical"),
     }

@@ -21,6 +21,7 @@ PERIOD_NS = 10.0
 FIRST_EDGE_NS = 5.0
 EDGE_NS = 0.1
 INPUT_DELAY_NS = 0.5
+CE_SETUP_NS = 3.0
 RESET_END_NS = 2.0
 SAMPLE_BEFORE_NS = 0.2
 DOUT_LOAD_FF = 10
@@ -79,7 +80,10 @@ def pwl(points):
 
 
 def pin_source(pin, values):
-    """Inputs change INPUT_DELAY_NS after an edge, as a processor's flop would drive them."""
+    """Inputs change INPUT_DELAY_NS after an edge, as a processor's flop would drive them.
+
+    ce rises only CE_SETUP_NS before the edge of the access that ends a
+    standby, so that every wake runs on the stated setup time."""
     level = {0: "0", 1: "{vdd}", STATE: "{state*vdd}"}
     points, now = [(0.0, level[0])], 0
     # The first cycle's value is set up before the first edge.
@@ -90,6 +94,8 @@ def pin_source(pin, values):
     for index, value in enumerate(values[1:], start=1):
         if value != now:
             at = edge_ns(index - 1) + INPUT_DELAY_NS
+            if pin == "ce" and value == 1:
+                at = edge_ns(index) - CE_SETUP_NS - EDGE_NS / 2
             points += [(at, level[now]), (at + EDGE_NS, level[value])]
             now = value
     return f"v{pin}_s {pin}_s 0 {pwl(points)}"
@@ -143,17 +149,32 @@ def read_checks(cycles):
             continue
         bits = range(BITS) if cycle.address == CRITICAL_ROW else [CRITICAL_BIT]
         for bit in bits:
-            checks.append((index, bit, (cycle.data >> bit) & 1))
+            checks.append((f"d{index}b{bit}", edge_ns(index + 1) - SAMPLE_BEFORE_NS, bit, (cycle.data >> bit) & 1))
+    return checks
+
+
+def standby_checks(cycles):
+    """dout through each idle cycle after the first: in the middle of the
+    standby and just before the edge that ends it, both against the last
+    word read (all 0 after reset). Only bits read from storage cells count."""
+    checks, word, bits = [], 0, range(BITS)
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "read":
+            word = cycle.data
+            bits = range(BITS) if cycle.address == CRITICAL_ROW else [CRITICAL_BIT]
+        if cycle.kind != "idle" or index == 0:
+            continue
+        for prefix, at in (("s", edge_ns(index) + PERIOD_NS / 2), ("w", edge_ns(index + 1) - SAMPLE_BEFORE_NS)):
+            for bit in bits:
+                checks.append((f"{prefix}{index}b{bit}", at, bit, (word >> bit) & 1))
     return checks
 
 
 def error_measures(cycles):
-    checks = read_checks(cycles)
-    lines = section(f"Checks: {len(checks)} bits of the critical row and column")
+    checks = read_checks(cycles) + standby_checks(cycles)
+    lines = section(f"Checks: {len(checks)} bits of the critical row and column, reads and standby")
     terms = []
-    for index, bit, expected in checks:
-        name = f"d{index}b{bit}"
-        at = edge_ns(index + 1) - SAMPLE_BEFORE_NS
+    for name, at, bit, expected in checks:
         lines.append(f".meas tran {name} find v(dout{bit}) at={at:.3f}n")
         wrong = f"({name} < vdd/2 ? 1 : 0)" if expected else f"({name} > vdd/2 ? 1 : 0)"
         terms.append(wrong)

@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 vclk_s clk_s 0 pulse(0 {vdd} 4.950n 0.1n 0.1n 4.900n 10.0n 67)
 vrst_n_s rst_n_s 0 pwl(0.000n 0 2.000n 0 2.100n {vdd})
-vce_s ce_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 165.500n {vdd} 165.600n 0 175.500n 0 175.600n {vdd} 495.500n {vdd} 495.600n 0 505.500n 0 505.600n {vdd})
+vce_s ce_s 0 pwl(0.000n 0 11.950n 0 12.050n {vdd} 165.500n {vdd} 165.600n 0 181.950n 0 182.050n {vdd} 495.500n {vdd} 495.600n 0 511.950n 0 512.050n {vdd})
 vwe_s we_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 165.500n {vdd} 165.600n 0 335.500n 0 335.600n {vdd} 495.500n {vdd} 495.600n 0)
 vaddr0_s addr0_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0 35.500n 0 35.600n {vdd} 45.500n {vdd} 45.600n 0 55.500n 0 55.600n {vdd} 65.500n {vdd} 65.600n 0 75.500n 0 75.600n {vdd} 85.500n {vdd} 85.600n 0 95.500n 0 95.600n {vdd} 105.500n {vdd} 105.600n 0 115.500n 0 115.600n {vdd} 125.500n {vdd} 125.600n 0 135.500n 0 135.600n {vdd} 145.500n {vdd} 145.600n 0 155.500n 0 155.600n {vdd} 165.500n {vdd} 165.600n 0 185.500n 0 185.600n {vdd} 195.500n {vdd} 195.600n 0 205.500n 0 205.600n {vdd} 215.500n {vdd} 215.600n 0 225.500n 0 225.600n {vdd} 235.500n {vdd} 235.600n 0 245.500n 0 245.600n {vdd} 255.500n {vdd} 255.600n 0 265.500n 0 265.600n {vdd} 275.500n {vdd} 275.600n 0 285.500n 0 285.600n {vdd} 295.500n {vdd} 295.600n 0 305.500n 0 305.600n {vdd} 315.500n {vdd} 315.600n 0 325.500n 0 325.600n {vdd} 335.500n {vdd} 335.600n 0 345.500n 0 345.600n {vdd} 355.500n {vdd} 355.600n 0 365.500n 0 365.600n {vdd} 375.500n {vdd} 375.600n 0 385.500n 0 385.600n {vdd} 395.500n {vdd} 395.600n 0 405.500n 0 405.600n {vdd} 415.500n {vdd} 415.600n 0 425.500n 0 425.600n {vdd} 435.500n {vdd} 435.600n 0 445.500n 0 445.600n {vdd} 455.500n {vdd} 455.600n 0 465.500n 0 465.600n {vdd} 475.500n {vdd} 475.600n 0 485.500n 0 485.600n {vdd} 495.500n {vdd} 495.600n 0 515.500n 0 515.600n {vdd} 525.500n {vdd} 525.600n 0 535.500n 0 535.600n {vdd} 545.500n {vdd} 545.600n 0 555.500n 0 555.600n {vdd} 565.500n {vdd} 565.600n 0 575.500n 0 575.600n {vdd} 585.500n {vdd} 585.600n 0 595.500n 0 595.600n {vdd} 605.500n {vdd} 605.600n 0 615.500n 0 615.600n {vdd} 625.500n {vdd} 625.600n 0 635.500n 0 635.600n {vdd} 645.500n {vdd} 645.600n 0 655.500n 0 655.600n {vdd})
 vaddr1_s addr1_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 45.500n {vdd} 45.600n 0 65.500n 0 65.600n {vdd} 85.500n {vdd} 85.600n 0 105.500n 0 105.600n {vdd} 125.500n {vdd} 125.600n 0 145.500n 0 145.600n {vdd} 165.500n {vdd} 165.600n 0 195.500n 0 195.600n {vdd} 215.500n {vdd} 215.600n 0 235.500n 0 235.600n {vdd} 255.500n {vdd} 255.600n 0 275.500n 0 275.600n {vdd} 295.500n {vdd} 295.600n 0 315.500n 0 315.600n {vdd} 335.500n {vdd} 335.600n 0 355.500n 0 355.600n {vdd} 375.500n {vdd} 375.600n 0 395.500n 0 395.600n {vdd} 415.500n {vdd} 415.600n 0 435.500n 0 435.600n {vdd} 455.500n {vdd} 455.600n 0 475.500n 0 475.600n {vdd} 495.500n {vdd} 495.600n 0 525.500n 0 525.600n {vdd} 545.500n {vdd} 545.600n 0 565.500n 0 565.600n {vdd} 585.500n {vdd} 585.600n 0 605.500n 0 605.600n {vdd} 625.500n {vdd} 625.600n 0 645.500n 0 645.600n {vdd})
@@ -99,7 +99,7 @@ xld15   ldq15 ldqn15 clk dout15 rst_n vbench vss sg13g2_dfrbp_1
 cwdout15  dout15 vss 10f
 
 * ------------------------------------------------------------------------------
-* Checks: 62 bits of the critical row and column
+* Checks: 126 bits of the critical row and column, reads and standby
 * ------------------------------------------------------------------------------
 .meas tran d18b15 find v(dout15) at=194.800n
 .meas tran d19b15 find v(dout15) at=204.800n
@@ -163,12 +163,80 @@ cwdout15  dout15 vss 10f
 .meas tran d66b13 find v(dout13) at=674.800n
 .meas tran d66b14 find v(dout14) at=674.800n
 .meas tran d66b15 find v(dout15) at=674.800n
+.meas tran s17b0 find v(dout0) at=180.000n
+.meas tran s17b1 find v(dout1) at=180.000n
+.meas tran s17b2 find v(dout2) at=180.000n
+.meas tran s17b3 find v(dout3) at=180.000n
+.meas tran s17b4 find v(dout4) at=180.000n
+.meas tran s17b5 find v(dout5) at=180.000n
+.meas tran s17b6 find v(dout6) at=180.000n
+.meas tran s17b7 find v(dout7) at=180.000n
+.meas tran s17b8 find v(dout8) at=180.000n
+.meas tran s17b9 find v(dout9) at=180.000n
+.meas tran s17b10 find v(dout10) at=180.000n
+.meas tran s17b11 find v(dout11) at=180.000n
+.meas tran s17b12 find v(dout12) at=180.000n
+.meas tran s17b13 find v(dout13) at=180.000n
+.meas tran s17b14 find v(dout14) at=180.000n
+.meas tran s17b15 find v(dout15) at=180.000n
+.meas tran w17b0 find v(dout0) at=184.800n
+.meas tran w17b1 find v(dout1) at=184.800n
+.meas tran w17b2 find v(dout2) at=184.800n
+.meas tran w17b3 find v(dout3) at=184.800n
+.meas tran w17b4 find v(dout4) at=184.800n
+.meas tran w17b5 find v(dout5) at=184.800n
+.meas tran w17b6 find v(dout6) at=184.800n
+.meas tran w17b7 find v(dout7) at=184.800n
+.meas tran w17b8 find v(dout8) at=184.800n
+.meas tran w17b9 find v(dout9) at=184.800n
+.meas tran w17b10 find v(dout10) at=184.800n
+.meas tran w17b11 find v(dout11) at=184.800n
+.meas tran w17b12 find v(dout12) at=184.800n
+.meas tran w17b13 find v(dout13) at=184.800n
+.meas tran w17b14 find v(dout14) at=184.800n
+.meas tran w17b15 find v(dout15) at=184.800n
+.meas tran s50b0 find v(dout0) at=510.000n
+.meas tran s50b1 find v(dout1) at=510.000n
+.meas tran s50b2 find v(dout2) at=510.000n
+.meas tran s50b3 find v(dout3) at=510.000n
+.meas tran s50b4 find v(dout4) at=510.000n
+.meas tran s50b5 find v(dout5) at=510.000n
+.meas tran s50b6 find v(dout6) at=510.000n
+.meas tran s50b7 find v(dout7) at=510.000n
+.meas tran s50b8 find v(dout8) at=510.000n
+.meas tran s50b9 find v(dout9) at=510.000n
+.meas tran s50b10 find v(dout10) at=510.000n
+.meas tran s50b11 find v(dout11) at=510.000n
+.meas tran s50b12 find v(dout12) at=510.000n
+.meas tran s50b13 find v(dout13) at=510.000n
+.meas tran s50b14 find v(dout14) at=510.000n
+.meas tran s50b15 find v(dout15) at=510.000n
+.meas tran w50b0 find v(dout0) at=514.800n
+.meas tran w50b1 find v(dout1) at=514.800n
+.meas tran w50b2 find v(dout2) at=514.800n
+.meas tran w50b3 find v(dout3) at=514.800n
+.meas tran w50b4 find v(dout4) at=514.800n
+.meas tran w50b5 find v(dout5) at=514.800n
+.meas tran w50b6 find v(dout6) at=514.800n
+.meas tran w50b7 find v(dout7) at=514.800n
+.meas tran w50b8 find v(dout8) at=514.800n
+.meas tran w50b9 find v(dout9) at=514.800n
+.meas tran w50b10 find v(dout10) at=514.800n
+.meas tran w50b11 find v(dout11) at=514.800n
+.meas tran w50b12 find v(dout12) at=514.800n
+.meas tran w50b13 find v(dout13) at=514.800n
+.meas tran w50b14 find v(dout14) at=514.800n
+.meas tran w50b15 find v(dout15) at=514.800n
 .meas tran wrong0 param='(d18b15 < vdd/2 ? 1 : 0) + (d19b15 > vdd/2 ? 1 : 0) + (d20b15 < vdd/2 ? 1 : 0) + (d21b15 > vdd/2 ? 1 : 0) + (d22b15 < vdd/2 ? 1 : 0) + (d23b15 > vdd/2 ? 1 : 0) + (d24b15 < vdd/2 ? 1 : 0) + (d25b15 > vdd/2 ? 1 : 0) + (d26b15 < vdd/2 ? 1 : 0) + (d27b15 > vdd/2 ? 1 : 0) + (d28b15 < vdd/2 ? 1 : 0) + (d29b15 > vdd/2 ? 1 : 0) + (d30b15 < vdd/2 ? 1 : 0) + (d31b15 > vdd/2 ? 1 : 0) + (d32b15 < vdd/2 ? 1 : 0) + (d33b0 < vdd/2 ? 1 : 0)'
 .meas tran wrong1 param='(d33b1 > vdd/2 ? 1 : 0) + (d33b2 < vdd/2 ? 1 : 0) + (d33b3 > vdd/2 ? 1 : 0) + (d33b4 < vdd/2 ? 1 : 0) + (d33b5 > vdd/2 ? 1 : 0) + (d33b6 < vdd/2 ? 1 : 0) + (d33b7 > vdd/2 ? 1 : 0) + (d33b8 < vdd/2 ? 1 : 0) + (d33b9 > vdd/2 ? 1 : 0) + (d33b10 < vdd/2 ? 1 : 0) + (d33b11 > vdd/2 ? 1 : 0) + (d33b12 < vdd/2 ? 1 : 0) + (d33b13 > vdd/2 ? 1 : 0) + (d33b14 < vdd/2 ? 1 : 0) + (d33b15 > vdd/2 ? 1 : 0) + (d51b15 > vdd/2 ? 1 : 0)'
 .meas tran wrong2 param='(d52b15 < vdd/2 ? 1 : 0) + (d53b15 > vdd/2 ? 1 : 0) + (d54b15 < vdd/2 ? 1 : 0) + (d55b15 > vdd/2 ? 1 : 0) + (d56b15 < vdd/2 ? 1 : 0) + (d57b15 > vdd/2 ? 1 : 0) + (d58b15 < vdd/2 ? 1 : 0) + (d59b15 > vdd/2 ? 1 : 0) + (d60b15 < vdd/2 ? 1 : 0) + (d61b15 > vdd/2 ? 1 : 0) + (d62b15 < vdd/2 ? 1 : 0) + (d63b15 > vdd/2 ? 1 : 0) + (d64b15 < vdd/2 ? 1 : 0) + (d65b15 > vdd/2 ? 1 : 0) + (d66b0 > vdd/2 ? 1 : 0) + (d66b1 < vdd/2 ? 1 : 0)'
-.meas tran wrong3 param='(d66b2 > vdd/2 ? 1 : 0) + (d66b3 < vdd/2 ? 1 : 0) + (d66b4 > vdd/2 ? 1 : 0) + (d66b5 < vdd/2 ? 1 : 0) + (d66b6 > vdd/2 ? 1 : 0) + (d66b7 < vdd/2 ? 1 : 0) + (d66b8 > vdd/2 ? 1 : 0) + (d66b9 < vdd/2 ? 1 : 0) + (d66b10 > vdd/2 ? 1 : 0) + (d66b11 < vdd/2 ? 1 : 0) + (d66b12 > vdd/2 ? 1 : 0) + (d66b13 < vdd/2 ? 1 : 0) + (d66b14 > vdd/2 ? 1 : 0) + (d66b15 < vdd/2 ? 1 : 0)'
-.meas tran errors param='wrong0 + wrong1 + wrong2 + wrong3'
-.meas tran checked param='62'
+.meas tran wrong3 param='(d66b2 > vdd/2 ? 1 : 0) + (d66b3 < vdd/2 ? 1 : 0) + (d66b4 > vdd/2 ? 1 : 0) + (d66b5 < vdd/2 ? 1 : 0) + (d66b6 > vdd/2 ? 1 : 0) + (d66b7 < vdd/2 ? 1 : 0) + (d66b8 > vdd/2 ? 1 : 0) + (d66b9 < vdd/2 ? 1 : 0) + (d66b10 > vdd/2 ? 1 : 0) + (d66b11 < vdd/2 ? 1 : 0) + (d66b12 > vdd/2 ? 1 : 0) + (d66b13 < vdd/2 ? 1 : 0) + (d66b14 > vdd/2 ? 1 : 0) + (d66b15 < vdd/2 ? 1 : 0) + (s17b0 > vdd/2 ? 1 : 0) + (s17b1 > vdd/2 ? 1 : 0)'
+.meas tran wrong4 param='(s17b2 > vdd/2 ? 1 : 0) + (s17b3 > vdd/2 ? 1 : 0) + (s17b4 > vdd/2 ? 1 : 0) + (s17b5 > vdd/2 ? 1 : 0) + (s17b6 > vdd/2 ? 1 : 0) + (s17b7 > vdd/2 ? 1 : 0) + (s17b8 > vdd/2 ? 1 : 0) + (s17b9 > vdd/2 ? 1 : 0) + (s17b10 > vdd/2 ? 1 : 0) + (s17b11 > vdd/2 ? 1 : 0) + (s17b12 > vdd/2 ? 1 : 0) + (s17b13 > vdd/2 ? 1 : 0) + (s17b14 > vdd/2 ? 1 : 0) + (s17b15 > vdd/2 ? 1 : 0) + (w17b0 > vdd/2 ? 1 : 0) + (w17b1 > vdd/2 ? 1 : 0)'
+.meas tran wrong5 param='(w17b2 > vdd/2 ? 1 : 0) + (w17b3 > vdd/2 ? 1 : 0) + (w17b4 > vdd/2 ? 1 : 0) + (w17b5 > vdd/2 ? 1 : 0) + (w17b6 > vdd/2 ? 1 : 0) + (w17b7 > vdd/2 ? 1 : 0) + (w17b8 > vdd/2 ? 1 : 0) + (w17b9 > vdd/2 ? 1 : 0) + (w17b10 > vdd/2 ? 1 : 0) + (w17b11 > vdd/2 ? 1 : 0) + (w17b12 > vdd/2 ? 1 : 0) + (w17b13 > vdd/2 ? 1 : 0) + (w17b14 > vdd/2 ? 1 : 0) + (w17b15 > vdd/2 ? 1 : 0) + (s50b0 < vdd/2 ? 1 : 0) + (s50b1 > vdd/2 ? 1 : 0)'
+.meas tran wrong6 param='(s50b2 < vdd/2 ? 1 : 0) + (s50b3 > vdd/2 ? 1 : 0) + (s50b4 < vdd/2 ? 1 : 0) + (s50b5 > vdd/2 ? 1 : 0) + (s50b6 < vdd/2 ? 1 : 0) + (s50b7 > vdd/2 ? 1 : 0) + (s50b8 < vdd/2 ? 1 : 0) + (s50b9 > vdd/2 ? 1 : 0) + (s50b10 < vdd/2 ? 1 : 0) + (s50b11 > vdd/2 ? 1 : 0) + (s50b12 < vdd/2 ? 1 : 0) + (s50b13 > vdd/2 ? 1 : 0) + (s50b14 < vdd/2 ? 1 : 0) + (s50b15 > vdd/2 ? 1 : 0) + (w50b0 < vdd/2 ? 1 : 0) + (w50b1 > vdd/2 ? 1 : 0)'
+.meas tran wrong7 param='(w50b2 < vdd/2 ? 1 : 0) + (w50b3 > vdd/2 ? 1 : 0) + (w50b4 < vdd/2 ? 1 : 0) + (w50b5 > vdd/2 ? 1 : 0) + (w50b6 < vdd/2 ? 1 : 0) + (w50b7 > vdd/2 ? 1 : 0) + (w50b8 < vdd/2 ? 1 : 0) + (w50b9 > vdd/2 ? 1 : 0) + (w50b10 < vdd/2 ? 1 : 0) + (w50b11 > vdd/2 ? 1 : 0) + (w50b12 < vdd/2 ? 1 : 0) + (w50b13 > vdd/2 ? 1 : 0) + (w50b14 < vdd/2 ? 1 : 0) + (w50b15 > vdd/2 ? 1 : 0)'
+.meas tran errors param='wrong0 + wrong1 + wrong2 + wrong3 + wrong4 + wrong5 + wrong6 + wrong7'
+.meas tran checked param='126'
 
 * ------------------------------------------------------------------------------
 * Initial state: every storage cell holds 0

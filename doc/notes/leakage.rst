@@ -15,9 +15,53 @@ Cause
    and the read device n8, and n7 and n8 draw their share from the
    bitlines, which the periphery holds at vdd.
 
-Fix so far
+Attempt 1: cell devices
    n6 and n7 are at 0.13 um, p3 and p4 at 0.5 um. n1 and n2 stay at
    0.25 um, because at 0.13 um the write of 1 fails at -40 C (their higher
    threshold leaves them off with b at 0.5 V). A cell holding 0 now leaks
-   about 65 nA at ff_hot, from 88 nA. The row stands in the pending list with
-   its figure; this is the first recorded attempt.
+   about 65 nA at ff_hot, from 88 nA. The CI run of 2026-12-23 06:16 gave
+   101.5 nA a bit with every cell at 0 and 39.4 nA at 1. Of this, the
+   controller drew 2.7 to 3.2 uA, the periphery supply 5.2 to 11.2 uA and
+   the array supply 1.7 to 12.1 uA.
+
+Attempt 2: standby state
+   A rising edge that finds ce low now enters standby. Headers cut the
+   supply of the controller, the column periphery, the decoder, the replica
+   timing and the wordline drivers. Clamps on the unheaded supply hold the
+   wordlines, the precharge enable and the write data enable low, so the
+   precharge devices and the write drivers' pull-ups hold every bitline at
+   vdd. The output latches stay on, built of long PMOS and narrow NMOS at
+   0.13 um. The headed rails settle within 2 us at ff_hot (vddp at 21 mV,
+   the wordline rail at 7 mV, the controller rail at 6 mV), so the bench
+   now runs for 3 us and averages the last 0.5 us.
+
+   The schematic gave the figures below at ff_hot (``signoff sim
+   signoff/kearam.toml leakage --corner ff_hot``). The array part is the
+   cells' own supply. The periphery part holds the always-on parts, the
+   headers' leakage and the current that the bitlines feed into the cells
+   through n7 and n8, which is about 5.7 uA of the difference between the
+   two states.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cells hold
+        - Array (uA)
+        - Periphery (uA)
+        - Controller (uA)
+        - Per bit (nA)
+      * - 0
+        - 12.08
+        - 6.78
+        - 0.037
+        - 73.8
+      * - 1
+        - 1.70
+        - 1.11
+        - 0.037
+        - 11.2
+
+   The controller fell from about 3 uA to 37 nA. With every cell at 1 the
+   macro draws 2.85 uA against the 2.56 uA allowed. With every cell at 0
+   the cells' own leakage and their bitline leakage, about 17.8 uA, hold
+   the row far over its limit, so the row depends on the cell sizing.

@@ -13,11 +13,11 @@
 * ------------------------------------------------------------------------------
 xpre   rbl pre_n vdd kearam_precharge
 xsa    sae rbl ref out1_n out0_n vdd vss kearam_sense_amp
-xlat   out1_n out0_n rst_n dout vdd vss kearam_out_latch
+xlat   out1_n out0_n rst_n vss dout vdd vss kearam_out_latch
 
 * ------------------------------------------------------------------------------
 * Write
 * ------------------------------------------------------------------------------
-xwd    din wde wbl vdd vss kearam_write_driver
+xwd    din wde wbl vdd vdd vss kearam_write_driver
 
 .ends kearam_column_periphery

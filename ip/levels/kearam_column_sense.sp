@@ -17,6 +17,6 @@ xsa    sae rbl ref out1_n out0_n vdd vss kearam_sense_amp
 * ------------------------------------------------------------------------------
 * Write
 * ------------------------------------------------------------------------------
-xwd    din wde wbl vdd vss kearam_write_driver
+xwd    din wde wbl vdd vdd vss kearam_write_driver
 
 .ends kearam_column_sense

@@ -1,0 +1,64 @@
+Standby entry and wake
+======================
+
+The standby flop, the isolation delay and the header drive sit on the
+unheaded supply (kearam_standby_control). A rising edge that finds ce low
+sets sleep, which turns the headers off, and iso follows through a chain
+of four slow inverters. ce rising clears sleep at once, so the headers turn
+back on without a clock edge, and iso falls after the chain's delay, which
+releases the clamps, the output latch inputs and the controller's reset.
+
+Failure 1: wake too slow for the first edge
+   In the first access run at tt, with ce rising 3 ns before the edge,
+   iso fell 3.3 ns after ce. The controller was still held in reset at the
+   edge, and the write of that cycle was lost.
+
+Cause
+   Every device of the wake path was a long PMOS or a narrow NMOS, chosen
+   for standby leakage, and iso came from a NOR of sleep and its delayed
+   copy with a weak series pull-up driving 35 clamps and 32 latch inputs.
+
+Fix
+   Devices that are on in standby carry no drain bias there, so the ones
+   that set sleep are now wide at minimum length. The devices that turn on
+   at wake are moderately wider or at 0.25 um. iso is the delay chain's
+   output through a two-stage buffer. The standby strike bench measured
+   iso falling 1.49 ns after ce at ff_hot from a settled standby.
+
+Failure 2: timestep too small
+   The access bench at tt, the leakage bench at ff_hot and tt and the macro
+   bench at tt stopped with "timestep too small" while iso was rising or
+   falling (16.3 ns, 8.6 ns, 27.3 ns and 177.6 ns). ngspice named the first
+   inner node of the standby control each time, which is the node it names
+   when every node fails. With the MIM loads replaced by gate loads, the
+   macro bench at tt passed every standby entry but stopped at sense enable
+   in a read (266.5 ns, then 226.7 ns with more decoupling), and with
+   ngspice's trapezoidal damping (xmu=0.45) at 206.7 ns.
+
+Cause
+   Not isolated. Each failure came with a capacitor on a node of the
+   standby domain under a fast swing. The delay chain and the rails first
+   carried kit MIM capacitors, whose model puts a 55 mOhm resistor in
+   series, and a rerun that saved the standby control's nodes showed them
+   ringing by up to 40 mV from step to step under trapezoidal integration.
+   Gate decouplers (NMOS of 8 um by 1 um with source, drain and body on
+   vss) then replaced the MIM. On vddp they stopped the macro bench at the
+   amplifiers' regeneration, and on the wordline and controller rails they
+   stopped the leakage bench at ff_hot at the standby entry (26.8 ns), with
+   gear integration. The macro deck without decouplers on vddp ran through
+   270 ns, and the leakage deck without any decoupler ran through the entry.
+
+Fix
+   The delay loads are NMOS gates of 1 um by 1 um. The headed rails carry
+   no decoupling beyond their own load. With six header units, vddp droops
+   134 mV at sense enable at tt.
+
+Failure 3: controller rail droop
+   With one 8 um header unit and 0.5 pF of MIM on the controller's rail,
+   the rail fell 160 mV at each rising clock edge at tt, and 120 mV with
+   two units and 1.2 pF of gate decoupling.
+
+Fix
+   Three header units and no decoupler, since the decouplers stop the
+   simulation (failure 2). The droop of this version was not measured; the
+   access and macro benches hold it in their figures.

@@ -1,0 +1,64 @@
+# =============================================================================
+# test_stimulus.py
+# Checks of the standby checks and ce timing in the stimulus writer
+# =============================================================================
+
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_stimulus as stimulus  # noqa: E402
+from gen_stimulus import Cycle  # noqa: E402
+
+
+# -----------------------------------------------------------------------------
+# dout through standby
+# -----------------------------------------------------------------------------
+
+def test_standby_checks_follow_the_last_word_read():
+    cycles = [Cycle("idle"), Cycle("write", 15, 0x1234), Cycle("read", 15, 0x1234), Cycle("idle"),
+              Cycle("read", 3, 0x8000), Cycle("idle")]
+    checks = stimulus.standby_checks(cycles)
+    after_row = [check for check in checks if check[0].startswith(("s3", "w3"))]
+    assert len(after_row) == 32
+    assert {(name, bit, value) for name, _, bit, value in after_row if name.startswith("s3")} == {
+        (f"s3b{bit}", bit, (0x1234 >> bit) & 1) for bit in range(16)}
+    after_column = [check for check in checks if check[0].startswith(("s5", "w5"))]
+    assert [(bit, value) for _, _, bit, value in after_column] == [(15, 1), (15, 1)]
+
+
+def test_standby_checks_sample_mid_standby_and_before_the_wake_edge():
+    cycles = [Cycle("idle"), Cycle("read", 15, 0xFFFF), Cycle("idle"), Cycle("read", 15, 0)]
+    times = sorted({at for _, at, _, _ in stimulus.standby_checks(cycles)})
+    assert times == [stimulus.edge_ns(2) + 5.0, stimulus.edge_ns(3) - stimulus.SAMPLE_BEFORE_NS]
+
+
+def test_reset_counts_as_a_read_of_zero_and_the_first_idle_is_skipped():
+    cycles = [Cycle("idle"), Cycle("write", 1, 0xFFFF), Cycle("idle"), Cycle("read", 1, 0xFFFF)]
+    checks = stimulus.standby_checks(cycles)
+    assert len(checks) == 32
+    assert all(value == 0 for _, _, _, value in checks)
+    assert not [check for check in checks if check[0].startswith(("s0", "w0"))]
+
+
+# -----------------------------------------------------------------------------
+# ce setup on wake
+# -----------------------------------------------------------------------------
+
+def test_ce_rises_setup_before_the_wake_edge_and_falls_after_the_edge():
+    source = stimulus.pin_source("ce", [0, 1, 0, 1])
+    points = source.split("pwl(")[1].rstrip(")").split()
+    pairs = list(zip(points[0::2], points[1::2]))
+    rise = stimulus.edge_ns(1) - stimulus.CE_SETUP_NS - stimulus.EDGE_NS / 2
+    fall = stimulus.edge_ns(1) + stimulus.INPUT_DELAY_NS
+    second_rise = stimulus.edge_ns(3) - stimulus.CE_SETUP_NS - stimulus.EDGE_NS / 2
+    assert (f"{rise:.3f}n", "0") in pairs
+    assert (f"{fall:.3f}n", "{vdd}") in pairs
+    assert (f"{second_rise:.3f}n", "0") in pairs
+
+
+def test_other_pins_change_after_the_edge():
+    source = stimulus.pin_source("we", [0, 1, 0])
+    assert f"{stimulus.edge_ns(0) + stimulus.INPUT_DELAY_NS:.3f}n 0" in source

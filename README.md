@@ -31,9 +31,17 @@ voltage and temperature.
 
 The ports are listed below. Inputs are captured at the rising clock edge and
 must be held for 0.5 ns after it, since the controller's clock passes one
-buffer before its flops. ce must rise at least 1 ns before the first edge of
-an access, so that the wordline drivers' supply header is on; the header then
-stays on while ce, the registered ce or either wordline enable is high.
+buffer before its flops.
+
+A rising edge that finds ce low puts the macro in standby. Headers then cut
+the supply of the controller, the decoder, the wordline drivers and the
+column periphery, while the bitlines stay at vdd, the wordlines are clamped
+low and dout keeps the last word read. Standby ends as soon as ce rises,
+with no clock edge needed. ce must rise at least 3 ns before the first edge
+of an access (ce setup), so that the headed rails are back and the
+controller, which is cleared on wake apart from rst_n, has left its reset.
+An idle cycle with ce low costs one standby entry and one wake, and the
+macro bench runs every idle cycle that way.
 
 | Port      | Dir    | Width | Function                                        |
 |-----------|--------|-------|-------------------------------------------------|
@@ -44,9 +52,9 @@ stays on while ce, the registered ce or either wordline enable is high.
 | addr      | in     | 4     | word address                                    |
 | din       | in     | 16    | write data                                      |
 | dout      | out    | 16    | read data, held until the next read             |
-| vdd       | supply | 1     | periphery                                       |
+| vdd       | supply | 1     | periphery, always on, and its headed rails      |
 | vdda      | supply | 1     | array                                           |
-| vddc      | supply | 1     | controller                                      |
+| vddc      | supply | 1     | controller, through its header                  |
 | vss       | supply | 1     | ground                                          |
 
 vdd, vdda and vddc are one supply, brought out apart so that the benches can
@@ -58,8 +66,10 @@ Every figure below is from the schematic with estimated wire loads; no part
 is drawn or extracted yet. "CI run" is a clean-clone run of `.ci/run` on
 8 cores, started at 06:16 on 2026-12-23, which ended with `SIGNOFF OPEN` in
 31.7 minutes; a second such run at 06:52, after the benches were listed in
-another order, took 31.9 minutes and gave the same figures. The read margins
-are mean less three sigma of 40 mismatch samples at each corner.
+another order, took 31.9 minutes and gave the same figures. "sim" is a
+`signoff sim` run of one bench at one corner, made after the standby state
+was added and not yet repeated in CI. The read margins are mean less three
+sigma of 40 mismatch samples at each corner.
 
 | Row                      | Limit          | Corner   | Figure                              | Run     |
 |--------------------------|----------------|----------|-------------------------------------|---------|
@@ -82,7 +92,7 @@ are mean less three sigma of 40 mismatch samples at each corner.
 | strike (200 fC)          | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each (unmet)    | CI run  |
 | strike_stretch (500 fC)  | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each            | CI run  |
 | strike_stretch (500 fC)  | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each            | CI run  |
-| standby_leakage          | at most 10 nA  | ff_hot   | 101.5 nA (all 0), 39.4 nA (all 1), unmet | CI run |
+| standby_leakage          | at most 10 nA  | ff_hot   | 73.8 nA (all 0), 11.2 nA (all 1), unmet | sim     |
 | read_energy              | at most 3 pJ   | tt       | 3.45 pJ (unmet)                     | CI run  |
 | model_access, logic and flow rows | see the specification | | not built yet         |         |
 
@@ -124,10 +134,12 @@ Only a last line of `SIGNOFF PASS` is signed off. Until every part of the
 specification is built, the run ends in `SIGNOFF OPEN`, and every open item
 stands in signoff/pending with its reason.
 
-Two design benches outside the rows are make targets: `make write-bench`
+Three design benches outside the rows are make targets: `make write-bench`
 (write 1 over 0 and 0 over 1 through the real driver and write rail, at tt,
-ff_hot, sf_cold and ss_cold) and `make decoder-bench` (one wordline per access
-over all 16 addresses). Their results are in doc/design_review.rst.
+ff_hot, sf_cold and ss_cold), `make decoder-bench` (one wordline per access
+over all 16 addresses) and `make standby-strike-bench` (200 fC on the write
+bitline of the critical column from settled standby, then a wake, at tt,
+ff_hot, ss_cold and sf_cold). Their results are in doc/design_review.rst.
 
 ## 4. Layout of the repository
 
