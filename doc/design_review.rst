@@ -7,9 +7,10 @@ kearam design review
 
 The plan was broken by reviewers who worked concrete cases through it by hand
 (findings R1 to R9), and then by a second reading of the plan and the
-specification (cases C1 to C5). The table below gives each finding's failing
-case, its severity, the fix or the reason for none, and the run that covers it
-with what that run showed. Every figure is from the schematic with estimated
+specification (cases C1 to C5). Findings R12 and R17 to R19 of the later
+reviews, on standby, are covered here too. The table below gives each
+finding's failing case, its severity, the fix or the reason for none, and the
+run that covers it with what that run showed. Every figure is from the schematic with estimated
 wire loads; none is from an extracted layout.
 
 .. list-table::
@@ -129,9 +130,9 @@ wire loads; none is from an extracted layout.
        decoder and replica timing, and the wordline drivers; clamps on the
        wordlines, precharge enable and write data enable; output latches
        and standby control of long PMOS and narrow NMOS
-     - Leakage bench at ff_hot (schematic): 73.8 nA a bit with every cell
-       at 0 and 11.2 nA at 1; the controller part fell from about 3 uA to
-       37 nA. Still open, since the cells and their bitline leakage draw
+     - Leakage bench at ff_hot (schematic): 74.1 nA a bit with every cell
+       at 0 and 11.4 nA at 1; the controller part fell from about 3 uA to
+       55 nA. Still open, since the cells and their bitline leakage draw
        about 17.8 uA with every cell at 0 (doc/notes/leakage.rst)
    * - R17
      - dout lost on entering standby; the latches are set at random on wake
@@ -140,23 +141,25 @@ wire loads; none is from an extracted layout.
        until a delay after wake; the bitlines stay at vdd, so sense enable
        stays low while the amplifiers power up; the controller is cleared
        by iso_n, apart from rst_n
-     - Macro bench: dout checked against the last word read in the middle
-       of each standby and just before the edge that ends it, 64 bits more
-       than before (section 3)
+     - Macro bench at tt (schematic, signoff sim): 0 errors of 126 bits,
+       of which 64 check dout against the last word read in the middle of
+       each standby and just before the edge that ends it, with ce rising
+       3 ns before that edge
    * - R18
      - A strike on a floating write bitline flips a column
      - high
      - The write drivers' pull-ups stay on the unheaded supply with wde
        clamped low, so the bitline is held at vdd
-     - Standby strike bench (section 3): wbl falls to 0.98 V at ff_hot and
-       no cell of the column changes
+     - Standby strike bench (section 2): wbl falls no lower than 0.19 V
+       (ss_cold) and no cell of the column changes at tt, ff_hot, ss_cold
+       or sf_cold
    * - R19
      - The always-on parts leak more than the budget at 0.13 um
      - high
      - Output latches, their buffers, the standby control and the headers
        use PMOS at 0.25 um to 0.5 um and NMOS at 0.13 um and narrow
      - Leakage bench at ff_hot: the periphery part with every cell at 1 is
-       1.11 uA, which includes the headers, the latches and the cells'
+       1.16 uA, which includes the headers, the latches and the cells'
        bitline leakage
 
 2. Design benches
@@ -213,3 +216,43 @@ run failed to converge at the operating point (timestep too small), since it
 started the critical array's cells from no set state and their a and b nodes
 carry femtoamps at -40 C. The bench now sets every cell of the critical row
 and column to 0 at the start, as the macro benches do.
+
+The standby strike bench holds the critical column with its periphery, the
+replica column, the decoder, the standby control with one header unit on
+each headed rail, and the clamps, and starts in standby with the headed
+rails at 0 V and every cell holding one value, a and b at their leakage
+levels. It strikes wbl with 200 fC at 2 ns, raises ce at 6 ns, and counts
+the cells whose q has changed before the wake and 5.8 ns after it, for
+both stored values (``make standby-strike-bench``,
+runs/standby_strike_bench.txt). Its results are below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Lowest wbl (V)
+     - Cells changed
+     - ce to iso low (ns)
+   * - tt
+     - 0.72
+     - 0 of 32
+     - 1.60
+   * - ff_hot
+     - 0.98
+     - 0 of 32
+     - 1.37
+   * - ss_cold
+     - 0.19
+     - 0 of 32
+     - 2.11
+   * - sf_cold
+     - 0.55
+     - 0 of 32
+     - 1.78
+
+The write drivers' pull-ups keep wbl above ground at every corner, so n6
+stays off in every cell. The wake times are from rails at 0 V with one
+header unit on a column's load, and lie within the 5 ns ce setup. Its first
+ss_cold run failed at the operating point when the headed rails were left
+to settle there (their nodes carry femtoamps at -40 C), so the deck now
+starts them at 0 V.

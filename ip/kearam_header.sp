@@ -3,8 +3,8 @@
 * Unit PMOS supply header for a switched rail
 * ==============================================================================
 * Headers are sized by repeating this unit. At 0.25 um the kit's PMOS passes
-* about the same on-current per nA of leakage as at 0.5 um, with a quarter of
-* the gate area to swing on wake.
+* about the same on-current per nA of leakage as at 0.5 um, with under a third
+* of the gate area to swing on wake.
 
 .subckt kearam_header rail off supply
 

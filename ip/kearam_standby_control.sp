@@ -6,8 +6,8 @@
 * off. ce high or rst_n low clears it at once, so the rails start up as soon
 * as ce rises. iso is sleep through a slow inverter chain. It holds the
 * clamps, the output latch isolation and the controller's reset until the
-* headed rails are back, and a sleep pulse cut short by ce swallows itself
-* in the chain rather than reaching the controller's resets as a runt.
+* headed rails are back. A sleep pulse shorter than the chain's delay does
+* not reach iso.
 * Devices that are off in standby are long PMOS or narrow NMOS at 0.13 um.
 * Devices that are on in standby carry no drain bias there, so the ones
 * that set sleep are wide.
@@ -86,9 +86,9 @@ xmn19  header_off header_n vss    vss  sg13_lv_nmos  w=1.00u l=0.13u as=0.340p a
 * Isolation delay
 * ------------------------------------------------------------------------------
 * Each gate load (xmd1, xmd3) slows one rise through a long PMOS, so that
-* iso falls about 1.5 ns after sleep at 1.2 V and the delay follows the
-* headers over corners. The loads are gates, not MIM, for the reason given in
-* kearam_decap.sp.
+* iso falls about 1.6 ns after ce at tt and the delay follows the headers
+* over corners. MIM loads here stopped the macro bench's trapezoidal steps
+* (doc/notes/standby_wake.rst).
 xmp20  d1       sleep    vdd      vdd  sg13_lv_pmos  w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmn20  d1       sleep    vss      vss  sg13_lv_nmos  w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmd1   vss      d1       vss      vss  sg13_lv_nmos  w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u

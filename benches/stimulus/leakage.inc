@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 vclk_s clk_s 0 pulse(0 {vdd} 4.950n 0.1n 0.1n 4.900n 10.0n 3)
 vrst_n_s rst_n_s 0 pwl(0.000n 0 2.000n 0 2.100n {vdd})
-vce_s ce_s 0 pwl(0.000n 0 11.950n 0 12.050n {vdd} 15.500n {vdd} 15.600n 0)
+vce_s ce_s 0 pwl(0.000n 0 9.950n 0 10.050n {vdd} 15.500n {vdd} 15.600n 0)
 vwe_s we_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vaddr0_s addr0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vaddr1_s addr1_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)

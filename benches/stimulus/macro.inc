@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 vclk_s clk_s 0 pulse(0 {vdd} 4.950n 0.1n 0.1n 4.900n 10.0n 67)
 vrst_n_s rst_n_s 0 pwl(0.000n 0 2.000n 0 2.100n {vdd})
-vce_s ce_s 0 pwl(0.000n 0 11.950n 0 12.050n {vdd} 165.500n {vdd} 165.600n 0 181.950n 0 182.050n {vdd} 495.500n {vdd} 495.600n 0 511.950n 0 512.050n {vdd})
+vce_s ce_s 0 pwl(0.000n 0 9.950n 0 10.050n {vdd} 165.500n {vdd} 165.600n 0 179.950n 0 180.050n {vdd} 495.500n {vdd} 495.600n 0 509.950n 0 510.050n {vdd})
 vwe_s we_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 165.500n {vdd} 165.600n 0 335.500n 0 335.600n {vdd} 495.500n {vdd} 495.600n 0)
 vaddr0_s addr0_s 0 pwl(0.000n 0 15.500n 0 15.600n {vdd} 25.500n {vdd} 25.600n 0 35.500n 0 35.600n {vdd} 45.500n {vdd} 45.600n 0 55.500n 0 55.600n {vdd} 65.500n {vdd} 65.600n 0 75.500n 0 75.600n {vdd} 85.500n {vdd} 85.600n 0 95.500n 0 95.600n {vdd} 105.500n {vdd} 105.600n 0 115.500n 0 115.600n {vdd} 125.500n {vdd} 125.600n 0 135.500n 0 135.600n {vdd} 145.500n {vdd} 145.600n 0 155.500n 0 155.600n {vdd} 165.500n {vdd} 165.600n 0 185.500n 0 185.600n {vdd} 195.500n {vdd} 195.600n 0 205.500n 0 205.600n {vdd} 215.500n {vdd} 215.600n 0 225.500n 0 225.600n {vdd} 235.500n {vdd} 235.600n 0 245.500n 0 245.600n {vdd} 255.500n {vdd} 255.600n 0 265.500n 0 265.600n {vdd} 275.500n {vdd} 275.600n 0 285.500n 0 285.600n {vdd} 295.500n {vdd} 295.600n 0 305.500n 0 305.600n {vdd} 315.500n {vdd} 315.600n 0 325.500n 0 325.600n {vdd} 335.500n {vdd} 335.600n 0 345.500n 0 345.600n {vdd} 355.500n {vdd} 355.600n 0 365.500n 0 365.600n {vdd} 375.500n {vdd} 375.600n 0 385.500n 0 385.600n {vdd} 395.500n {vdd} 395.600n 0 405.500n 0 405.600n {vdd} 415.500n {vdd} 415.600n 0 425.500n 0 425.600n {vdd} 435.500n {vdd} 435.600n 0 445.500n 0 445.600n {vdd} 455.500n {vdd} 455.600n 0 465.500n 0 465.600n {vdd} 475.500n {vdd} 475.600n 0 485.500n 0 485.600n {vdd} 495.500n {vdd} 495.600n 0 515.500n 0 515.600n {vdd} 525.500n {vdd} 525.600n 0 535.500n 0 535.600n {vdd} 545.500n {vdd} 545.600n 0 555.500n 0 555.600n {vdd} 565.500n {vdd} 565.600n 0 575.500n 0 575.600n {vdd} 585.500n {vdd} 585.600n 0 595.500n 0 595.600n {vdd} 605.500n {vdd} 605.600n 0 615.500n 0 615.600n {vdd} 625.500n {vdd} 625.600n 0 635.500n 0 635.600n {vdd} 645.500n {vdd} 645.600n 0 655.500n 0 655.600n {vdd})
 vaddr1_s addr1_s 0 pwl(0.000n 0 25.500n 0 25.600n {vdd} 45.500n {vdd} 45.600n 0 65.500n 0 65.600n {vdd} 85.500n {vdd} 85.600n 0 105.500n 0 105.600n {vdd} 125.500n {vdd} 125.600n 0 145.500n 0 145.600n {vdd} 165.500n {vdd} 165.600n 0 195.500n 0 195.600n {vdd} 215.500n {vdd} 215.600n 0 235.500n 0 235.600n {vdd} 255.500n {vdd} 255.600n 0 275.500n 0 275.600n {vdd} 295.500n {vdd} 295.600n 0 315.500n 0 315.600n {vdd} 335.500n {vdd} 335.600n 0 355.500n 0 355.600n {vdd} 375.500n {vdd} 375.600n 0 395.500n 0 395.600n {vdd} 415.500n {vdd} 415.600n 0 435.500n 0 435.600n {vdd} 455.500n {vdd} 455.600n 0 475.500n 0 475.600n {vdd} 495.500n {vdd} 495.600n 0 525.500n 0 525.600n {vdd} 545.500n {vdd} 545.600n 0 565.500n 0 565.600n {vdd} 585.500n {vdd} 585.600n 0 605.500n 0 605.600n {vdd} 625.500n {vdd} 625.600n 0 645.500n 0 645.600n {vdd})

@@ -30,10 +30,11 @@ Attempt 2: standby state
    timing and the wordline drivers. Clamps on the unheaded supply hold the
    wordlines, the precharge enable and the write data enable low, so the
    precharge devices and the write drivers' pull-ups hold every bitline at
-   vdd. The output latches stay on, built of long PMOS and narrow NMOS at
-   0.13 um. The headed rails settle within 2 us at ff_hot (vddp at 21 mV,
-   the wordline rail at 7 mV, the controller rail at 6 mV), so the bench
-   now runs for 3 us and averages the last 0.5 us.
+   vdd. The output latches stay on, built of long PMOS and NMOS at
+   0.13 um. The headed rails settle within 2 us at ff_hot (vddp at 25 mV,
+   the wordline rail at 7 mV, the controller rail at 8 mV), so the bench
+   now runs for 3 us and averages the last 0.5 us, where no rail moves by
+   more than a microvolt.
 
    The schematic gave the figures below at ff_hot (``signoff sim
    signoff/kearam.toml leakage --corner ff_hot``). The array part is the
@@ -52,16 +53,22 @@ Attempt 2: standby state
         - Per bit (nA)
       * - 0
         - 12.08
-        - 6.78
-        - 0.037
-        - 73.8
+        - 6.83
+        - 0.055
+        - 74.1
       * - 1
         - 1.70
-        - 1.11
-        - 0.037
-        - 11.2
+        - 1.16
+        - 0.055
+        - 11.4
 
-   The controller fell from about 3 uA to 37 nA. With every cell at 1 the
-   macro draws 2.85 uA against the 2.56 uA allowed. With every cell at 0
-   the cells' own leakage and their bitline leakage, about 17.8 uA, hold
-   the row far over its limit, so the row depends on the cell sizing.
+   The controller fell from about 3 uA to 55 nA, the leakage of its three
+   header units. With every cell at 1 the macro draws 2.92 uA against the
+   2.56 uA allowed. With every cell at 0 the cells' own leakage and their
+   bitline leakage, about 17.8 uA, hold the row far over its limit, so the
+   row depends on the cell sizing.
+
+   At tt the headed rails fall only about 0.1 V in 3 us, so the headers
+   still pass less than their settled current and the bench prints a
+   lower bound there: 0.98 nA a bit with every cell at 0 and 0.16 nA at 1
+   (an earlier version of the headers and of the deck).

@@ -22,8 +22,10 @@ Fix
    Devices that are on in standby carry no drain bias there, so the ones
    that set sleep are now wide at minimum length. The devices that turn on
    at wake are moderately wider or at 0.25 um. iso is the delay chain's
-   output through a two-stage buffer. The standby strike bench measured
-   iso falling 1.49 ns after ce at ff_hot from a settled standby.
+   output through a two-stage buffer. The standby strike bench measures
+   iso falling 1.37 ns (ff_hot) to 2.11 ns (ss_cold) after ce, from rails
+   at 0 V, and the macro bench at tt passed with ce rising 3 ns before the
+   edge.
 
 Failure 2: timestep too small
    The access bench at tt, the leakage bench at ff_hot and tt and the macro
@@ -62,3 +64,22 @@ Fix
    Three header units and no decoupler, since the decouplers stop the
    simulation (failure 2). The droop of this version was not measured; the
    access and macro benches hold it in their figures.
+
+Failure 4: first write lost at ss_cold
+   With ce rising 3 ns before the edge, the access bench at ss_cold lost
+   the write of the first cycle after the wake, so the first read returned
+   the cells' initial 0 on the bits written with 1. The wake itself takes
+   2.1 ns from ce to iso low at ss_cold in the standby strike bench, which
+   left the controller's flops about 0.5 ns between leaving reset and the
+   clock edge, with their rail still recovering.
+
+Fix
+   The ce setup is 5 ns. The benches raise ce 5 ns before the edge that
+   ends a standby.
+
+Cost in read access
+   The access bench at ss_cold gives 3.89 ns with the standby state, from
+   2.91 ns in the CI run before it, so the read_access row still holds and
+   the 3.5 ns stretch row no longer does. The headed rails droop during an
+   access (vddp by 134 mV at sense enable at tt), and the output latch's
+   pull-ups are now 0.5 um long. The share of each was not separated.

@@ -37,11 +37,13 @@ A rising edge that finds ce low puts the macro in standby. Headers then cut
 the supply of the controller, the decoder, the wordline drivers and the
 column periphery, while the bitlines stay at vdd, the wordlines are clamped
 low and dout keeps the last word read. Standby ends as soon as ce rises,
-with no clock edge needed. ce must rise at least 3 ns before the first edge
+with no clock edge needed. ce must rise at least 5 ns before the first edge
 of an access (ce setup), so that the headed rails are back and the
 controller, which is cleared on wake apart from rst_n, has left its reset.
 An idle cycle with ce low costs one standby entry and one wake, and the
-macro bench runs every idle cycle that way.
+macro bench runs every idle cycle that way, with ce rising 5 ns after the
+edge that starts standby. A rise of ce sooner after that edge can cut the
+isolation pulse short and was not simulated.
 
 | Port      | Dir    | Width | Function                                        |
 |-----------|--------|-------|-------------------------------------------------|
@@ -92,7 +94,7 @@ sigma of 40 mismatch samples at each corner.
 | strike (200 fC)          | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each (unmet)    | CI run  |
 | strike_stretch (500 fC)  | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each            | CI run  |
 | strike_stretch (500 fC)  | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each            | CI run  |
-| standby_leakage          | at most 10 nA  | ff_hot   | 73.8 nA (all 0), 11.2 nA (all 1), unmet | sim     |
+| standby_leakage          | at most 10 nA  | ff_hot   | 74.1 nA (all 0), 11.4 nA (all 1), unmet | sim     |
 | read_energy              | at most 3 pJ   | tt       | 3.45 pJ (unmet)                     | CI run  |
 | model_access, logic and flow rows | see the specification | | not built yet         |         |
 
