@@ -92,7 +92,7 @@ wire loads; none is from an extracted layout.
        supply
      - The macro bench takes ce low 0.5 ns after the last write's edge and
        after the last read's edge, with idle cycles between the phases, and
-       raises it 3 ns before the next edge (see R17)
+       raises it 5 ns before the next edge (see R17)
    * - C2
      - Sustained zero writes drain b through n7, and a strike then flips a
        stored 1
@@ -144,7 +144,8 @@ wire loads; none is from an extracted layout.
      - Macro bench at tt (schematic, signoff sim): 0 errors of 126 bits,
        of which 64 check dout against the last word read in the middle of
        each standby and just before the edge that ends it, with ce rising
-       3 ns before that edge
+       5 ns before that edge (also 0 of 126 with 3 ns). At ss_cold the bench
+       stops at the first wake (doc/notes/standby_wake.rst). Open
    * - R18
      - A strike on a floating write bitline flips a column
      - high

@@ -24,8 +24,8 @@ Fix
    at wake are moderately wider or at 0.25 um. iso is the delay chain's
    output through a two-stage buffer. The standby strike bench measures
    iso falling 1.37 ns (ff_hot) to 2.11 ns (ss_cold) after ce, from rails
-   at 0 V, and the macro bench at tt passed with ce rising 3 ns before the
-   edge.
+   at 0 V, and the macro bench at tt passed with ce rising 3 ns and 5 ns
+   before the edge.
 
 Failure 2: timestep too small
    The access bench at tt, the leakage bench at ff_hot and tt and the macro
@@ -68,10 +68,13 @@ Fix
 Failure 4: first write lost at ss_cold
    With ce rising 3 ns before the edge, the access bench at ss_cold lost
    the write of the first cycle after the wake, so the first read returned
-   the cells' initial 0 on the bits written with 1. The wake itself takes
-   2.1 ns from ce to iso low at ss_cold in the standby strike bench, which
-   left the controller's flops about 0.5 ns between leaving reset and the
-   clock edge, with their rail still recovering.
+   the cells' initial 0 on the bits written with 1.
+
+Cause
+   Inferred, since the bench saves only the outputs. The wake takes 2.1 ns
+   from ce to iso low at ss_cold in the standby strike bench, which leaves
+   the controller's flops well under 1 ns between leaving reset and the
+   clock edge.
 
 Fix
    The ce setup is 5 ns. The benches raise ce 5 ns before the edge that
@@ -83,3 +86,15 @@ Cost in read access
    the 3.5 ns stretch row no longer does. The headed rails droop during an
    access (vddp by 134 mV at sense enable at tt), and the output latch's
    pull-ups are now 0.5 um long. The share of each was not separated.
+
+Failure 5: macro bench at ss_cold stops at the first wake
+   With the 5 ns ce setup, the macro bench at ss_cold stopped with
+   "timestep too small" at 13.9 ns, during the first wake, and a copy of
+   the deck with gear integration stopped the same way at 14.2 ns. The
+   access bench at ss_cold, with the same macro level and the same wake at
+   10 ns, ran through (3.89 ns access).
+
+Cause
+   Not isolated; it is the failure 2 kind, with ngspice naming the first
+   inner node of the standby control. Open: the checkerboard row at ss_cold
+   stands in the pending list.

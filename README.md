@@ -104,6 +104,12 @@ offset has a mean of +26.2 mV and a sigma of 21.8 mV over the 40 samples of
 the CI run, against -8.5 mV and 10.5 mV at tt, which is what leaves the read
 of 1 short there. Unmet rows and unbuilt parts stand in signoff/pending.
 
+The CI-run figures above predate the standby state and have not been
+repeated since it was added. In sim runs the macro bench gave 0 errors of
+126 bits at tt (62 read bits and 64 bits checking dout through each
+standby), and the access bench gave 3.89 ns at ss_cold, which meets
+read_access but no longer the 3.5 ns stretch (doc/notes/standby_wake.rst).
+
 The run time of each bench in the CI run above, one ngspice thread a run
 with eight runs at once, is given below.
 
