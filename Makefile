@@ -18,7 +18,8 @@ CORE_SOURCES := layout/core.py ip/kearam_core.sp ip/kearam_bitcell.sp \
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
-        write-bench decoder-bench hardened-bench write-mismatch crossings clean
+        write-bench decoder-bench hardened-bench standby-strike-bench \
+        write-mismatch crossings clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -84,6 +85,7 @@ pending:
 WRITE_CORNERS    := tt ff_hot sf_cold ss_cold
 DECODER_CORNERS  := tt ss_cold ff_hot
 HARDENED_CORNERS := tt ff_hot
+STANDBY_CORNERS  := tt ff_hot ss_cold sf_cold
 
 # $(call design_bench,BENCH,CORNERS,RECORD)
 define design_bench
@@ -126,6 +128,9 @@ write-mismatch: build
 	    echo "== writecell $$corner, 40 samples"; \
 	    signoff sim signoff/kearam.toml writecell --corner $$corner --samples 40 -j $(JOBS); \
 	done 2>&1 | tee runs/write_mismatch.txt
+
+standby-strike-bench: build
+	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
 
 clean:
 	rm -rf build

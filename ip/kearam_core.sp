@@ -3,7 +3,7 @@
 * Drawn core: data column, replica column and periphery
 * ==============================================================================
 * Rails: vdda feeds the cells, vdd the precharge devices and write-driver
-* pull-ups, vddp the headed periphery (sense amplifier). Cell rows count from
+* pull-ups, vddp the headed periphery (sense amplifier, write data inverter). Cell rows count from
 * the periphery, so row 15 and replica cell 15 are farthest from it.
 
 .subckt kearam_core rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
@@ -34,7 +34,7 @@ xr15  rbl wbl rwl15 wwl15 vdda vss kearam_bitcell
 * Data column periphery
 * ------------------------------------------------------------------------------
 xpre  rbl pre_n vdd kearam_precharge
-xwd   din wde wbl vdd vss kearam_write_driver
+xwd   din wde wbl vddp vdd vss kearam_write_driver
 xsa   sae rbl ref out1_n out0_n vddp vss kearam_sense_amp
 
 * ------------------------------------------------------------------------------

@@ -15,14 +15,65 @@ Cause
    and the read device n8, and n7 and n8 draw their share from the
    bitlines, which the periphery holds at vdd.
 
-Fix so far
+Attempt 1: cell devices
    n6 and n7 are at 0.13 um, p3 and p4 at 0.5 um. n1 and n2 stay at
    0.25 um, because at 0.13 um the write of 1 fails at -40 C (their higher
    threshold leaves them off with b at 0.5 V). A cell holding 0 now leaks
-   about 65 nA at ff_hot, from 88 nA. The row stands in the pending list with
-   its figure; this is the first recorded attempt.
+   about 65 nA at ff_hot, from 88 nA. The CI run of 2026-12-23 06:16 gave
+   101.5 nA a bit with every cell at 0 and 39.4 nA at 1. Of this, the
+   controller drew 2.7 to 3.2 uA, the periphery supply 5.2 to 11.2 uA and
+   the array supply 1.7 to 12.1 uA.
 
-Second attempt, the cell
+Attempt 2: standby state
+   A rising edge that finds ce low now enters standby. Headers cut the
+   supply of the controller, the column periphery, the decoder, the replica
+   timing and the wordline drivers. Clamps on the unheaded supply hold the
+   wordlines, the precharge enable and the write data enable low, so the
+   precharge devices and the write drivers' pull-ups hold every bitline at
+   vdd. The output latches stay on, built of long PMOS and NMOS at
+   0.13 um. The headed rails settle within 2 us at ff_hot (vddp at 25 mV,
+   the wordline rail at 7 mV, the controller rail at 8 mV), so the bench
+   now runs for 3 us and averages the last 0.5 us, where no rail moves by
+   more than a microvolt.
+
+   The schematic gave the figures below at ff_hot (``signoff sim
+   signoff/kearam.toml leakage --corner ff_hot``). The array part is the
+   cells' own supply. The periphery part holds the always-on parts, the
+   headers' leakage and the current that the bitlines feed into the cells
+   through n7 and n8, which is about 5.7 uA of the difference between the
+   two states.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cells hold
+        - Array (uA)
+        - Periphery (uA)
+        - Controller (uA)
+        - Per bit (nA)
+      * - 0
+        - 12.08
+        - 6.83
+        - 0.055
+        - 74.1
+      * - 1
+        - 1.70
+        - 1.16
+        - 0.055
+        - 11.4
+
+   The controller fell from about 3 uA to 55 nA, the leakage of its three
+   header units. With every cell at 1 the macro draws 2.92 uA against the
+   2.56 uA allowed. With every cell at 0 the cells' own leakage and their
+   bitline leakage, about 17.8 uA, hold the row far over its limit, so the
+   row depends on the cell sizing.
+
+   At tt the headed rails fall only about 0.1 V in 3 us, so the headers
+   still pass less than their settled current and the bench prints a
+   lower bound there: 0.98 nA a bit with every cell at 0 and 0.16 nA at 1
+   (an earlier version of the headers and of the deck).
+
+Attempt 3: the cell
    A single-cell deck at ff_hot with the bitlines held at vdd split the
    hold-0 leakage by device: n1 and n2 at 0.25 um took 36 nA, the read
    device n8 at 0.15/1.5 um 15 nA from the read bitline (this kit's NMOS

@@ -1,0 +1,100 @@
+Standby entry and wake
+======================
+
+The standby flop, the isolation delay and the header drive sit on the
+unheaded supply (kearam_standby_control). A rising edge that finds ce low
+sets sleep, which turns the headers off, and iso follows through a chain
+of four slow inverters. ce rising clears sleep at once, so the headers turn
+back on without a clock edge, and iso falls after the chain's delay, which
+releases the clamps, the output latch inputs and the controller's reset.
+
+Failure 1: wake too slow for the first edge
+   In the first access run at tt, with ce rising 3 ns before the edge,
+   iso fell 3.3 ns after ce. The controller was still held in reset at the
+   edge, and the write of that cycle was lost.
+
+Cause
+   Every device of the wake path was a long PMOS or a narrow NMOS, chosen
+   for standby leakage, and iso came from a NOR of sleep and its delayed
+   copy with a weak series pull-up driving 35 clamps and 32 latch inputs.
+
+Fix
+   Devices that are on in standby carry no drain bias there, so the ones
+   that set sleep are now wide at minimum length. The devices that turn on
+   at wake are moderately wider or at 0.25 um. iso is the delay chain's
+   output through a two-stage buffer. The standby strike bench measures
+   iso falling 1.37 ns (ff_hot) to 2.11 ns (ss_cold) after ce, from rails
+   at 0 V, and the macro bench at tt passed with ce rising 3 ns and 5 ns
+   before the edge.
+
+Failure 2: timestep too small
+   The access bench at tt, the leakage bench at ff_hot and tt and the macro
+   bench at tt stopped with "timestep too small" while iso was rising or
+   falling (16.3 ns, 8.6 ns, 27.3 ns and 177.6 ns). ngspice named the first
+   inner node of the standby control each time, which is the node it names
+   when every node fails. With the MIM loads replaced by gate loads, the
+   macro bench at tt passed every standby entry but stopped at sense enable
+   in a read (266.5 ns, then 226.7 ns with more decoupling), and with
+   ngspice's trapezoidal damping (xmu=0.45) at 206.7 ns.
+
+Cause
+   Not isolated. Each failure came with a capacitor on a node of the
+   standby domain under a fast swing. The delay chain and the rails first
+   carried kit MIM capacitors, whose model puts a 55 mOhm resistor in
+   series, and a rerun that saved the standby control's nodes showed them
+   ringing by up to 40 mV from step to step under trapezoidal integration.
+   Gate decouplers (NMOS of 8 um by 1 um with source, drain and body on
+   vss) then replaced the MIM. On vddp they stopped the macro bench at the
+   amplifiers' regeneration, and on the wordline and controller rails they
+   stopped the leakage bench at ff_hot at the standby entry (26.8 ns), with
+   gear integration. The macro deck without decouplers on vddp ran through
+   270 ns, and the leakage deck without any decoupler ran through the entry.
+
+Fix
+   The delay loads are NMOS gates of 1 um by 1 um. The headed rails carry
+   no decoupling beyond their own load. With six header units, vddp droops
+   134 mV at sense enable at tt.
+
+Failure 3: controller rail droop
+   With one 8 um header unit and 0.5 pF of MIM on the controller's rail,
+   the rail fell 160 mV at each rising clock edge at tt, and 120 mV with
+   two units and 1.2 pF of gate decoupling.
+
+Fix
+   Three header units and no decoupler, since the decouplers stop the
+   simulation (failure 2). The droop of this version was not measured; the
+   access and macro benches hold it in their figures.
+
+Failure 4: first write lost at ss_cold
+   With ce rising 3 ns before the edge, the access bench at ss_cold lost
+   the write of the first cycle after the wake, so the first read returned
+   the cells' initial 0 on the bits written with 1.
+
+Cause
+   Inferred, since the bench saves only the outputs. The wake takes 2.1 ns
+   from ce to iso low at ss_cold in the standby strike bench, which leaves
+   the controller's flops well under 1 ns between leaving reset and the
+   clock edge.
+
+Fix
+   The ce setup is 5 ns. The benches raise ce 5 ns before the edge that
+   ends a standby.
+
+Cost in read access
+   The access bench at ss_cold gives 3.89 ns with the standby state, from
+   2.91 ns in the CI run before it, so the read_access row still holds and
+   the 3.5 ns stretch row no longer does. The headed rails droop during an
+   access (vddp by 134 mV at sense enable at tt), and the output latch's
+   pull-ups are now 0.5 um long. The share of each was not separated.
+
+Failure 5: macro bench at ss_cold stops at the first wake
+   With the 5 ns ce setup, the macro bench at ss_cold stopped with
+   "timestep too small" at 13.9 ns, during the first wake, and a copy of
+   the deck with gear integration stopped the same way at 14.2 ns. The
+   access bench at ss_cold, with the same macro level and the same wake at
+   10 ns, ran through (3.89 ns access).
+
+Cause
+   Not isolated; it is the failure 2 kind, with ngspice naming the first
+   inner node of the standby control. Open: the checkerboard row at ss_cold
+   stands in the pending list.
