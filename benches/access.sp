@@ -9,9 +9,9 @@ kearam access bench: clock to last output over six cycles
 * of 1.
 
 .include ip/levels/kearam_critical.sp
-.include ip/levels/kearam_array_critical.sp
+.include ip/levels/kearam_array_critical_outer.sp
 .include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_headed.sp
+.include ip/levels/kearam_replica_drive.sp
 .include ip/levels/kearam_column_headed.sp
 .include build/ctrl/kearam_ctrl.sp
 

@@ -130,7 +130,7 @@ xref12 sae vddp ref ref_out1_12 ref_out0_12 vddp vss kearam_sense_amp
 xref13 sae vddp ref ref_out1_13 ref_out0_13 vddp vss kearam_sense_amp
 xref14 sae vddp ref ref_out1_14 ref_out0_14 vddp vss kearam_sense_amp
 xref15 sae vddp ref ref_out1_15 ref_out0_15 vddp vss kearam_sense_amp
-xlat  out1_n out0_n rst_n dout vddp vss kearam_out_latch
+xlat  out1_n out0_n rst_n vss dout vdd vss kearam_out_latch   $ never isolated here
 xld   ldq ldqn vss dout rst_n vbench vss sg13g2_dfrbp_1
 cwd   dout vss 10f
 

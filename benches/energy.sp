@@ -9,9 +9,9 @@ kearam energy bench: one 16-bit read at 100 MHz
 * controller's share is kept apart.
 
 .include ip/levels/kearam_critical.sp
-.include ip/levels/kearam_array_critical.sp
+.include ip/levels/kearam_array_critical_outer.sp
 .include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_headed.sp
+.include ip/levels/kearam_replica_drive.sp
 .include ip/levels/kearam_column_headed.sp
 .include build/ctrl/kearam_ctrl.sp
 

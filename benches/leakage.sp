@@ -16,9 +16,9 @@ kearam leakage bench: standby current with every cell at 0 and at 1
 .param state=0
 
 .include ip/levels/kearam.sp
-.include ip/levels/kearam_array.sp
+.include ip/levels/kearam_array_outer.sp
 .include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_headed.sp
+.include ip/levels/kearam_replica_drive.sp
 .include ip/levels/kearam_column_headed.sp
 .include build/ctrl/kearam_ctrl.sp
 
@@ -41,7 +41,7 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 
 .include benches/stimulus/leakage.inc
 
-.save i(vvdd) i(vvdda) i(vvddc) v(xdut.xarr.xr15c15.q) v(xdut.xarr.xr0c0.q)
+.save i(vvdd) i(vvdda) i(vvddc) v(xdut.xcore.xr15_q) v(xdut.xarr.xr0c0.q)
 +     v(xdut.vddp) v(xdut.vddwl) v(xdut.vddch) v(xdut.iso)
 
 * ------------------------------------------------------------------------------
@@ -55,7 +55,7 @@ foreach value 0 1
   meas tran periphery avg i(vvdd)  from=2.5u to=3u
   meas tran array     avg i(vvdda) from=2.5u to=3u
   meas tran control   avg i(vvddc) from=2.5u to=3u
-  meas tran cell_last find v(xdut.xarr.xr15c15.q) at=3u
+  meas tran cell_last find v(xdut.xcore.xr15_q) at=3u
   meas tran cell_first find v(xdut.xarr.xr0c0.q) at=3u
   meas tran iso_end     find v(xdut.iso)   at=3u
   meas tran vddp_start  find v(xdut.vddp)  at=2.5u

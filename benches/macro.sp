@@ -8,9 +8,9 @@ kearam macro bench: checkerboard and inverse over 16 words at 100 MHz
 * critical row and column only, since the other bits read hold loads.
 
 .include ip/levels/kearam_critical.sp
-.include ip/levels/kearam_array_critical.sp
+.include ip/levels/kearam_array_critical_outer.sp
 .include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_headed.sp
+.include ip/levels/kearam_replica_drive.sp
 .include ip/levels/kearam_column_headed.sp
 .include build/ctrl/kearam_ctrl.sp
 

@@ -4,12 +4,14 @@ kearam readpath bench: read margin and sense offset of the critical column
 * Read margin against the replica-timed reference, sense offset included
 * ==============================================================================
 * All 16 sense amplifiers on full-size read bitlines and the padded
-* reference, fired by the replica column. The margin is taken on column 15
-* alone, so columns 0 to 14 carry no output latch: their amplifiers load and
-* kick the reference as in the macro, and their outputs miss only the latch's
-* 1.5 fF inputs. The critical column holds 0 in row 15 and 1 in row 14; rows
-* 0 to 13 are idle hold loads, lumped a column, whose q on vss gives the worst
-* read-1 leakage. The other columns read the checkerboard of row 15.
+* reference, fired by the replica column. Column 15, its periphery and the
+* replica column are the drawn core's extraction. The margin is taken on
+* column 15 alone, so columns 0 to 14 carry no output latch: their
+* amplifiers load and kick the reference as in the macro, and their outputs
+* miss only the latch's 1.5 fF inputs. The critical column holds 0 in row 15
+* and 1 in row 14, and its rows 0 to 13 hold 0, which gives the worst read-1
+* leakage; in columns 0 to 14 rows 0 to 13 are idle hold loads, lumped a
+* column. The other columns read the checkerboard of row 15.
 *
 * Reads come every 10 ns, as at 100 MHz, so every read starts from a settled
 * precharge and a reset amplifier: row 15 (read 0), row 14 (read 1), then nine
@@ -20,8 +22,7 @@ kearam readpath bench: read margin and sense offset of the critical column
 * checks rbl15 and ref at the supply where each precharge ends.
 
 .include ip/levels/kearam_array_readpath.sp
-.include ip/levels/kearam_replica_column.sp
-.include ip/levels/kearam_column_periphery.sp
+.include ip/levels/kearam_replica_drive.sp
 .include ip/levels/kearam_column_sense.sp
 
 * ------------------------------------------------------------------------------
@@ -32,15 +33,23 @@ vvbench vbench 0 {vdd}
 vvss    vss    0 0
 
 * ------------------------------------------------------------------------------
-* Array: rows 14 and 15, rows 0 to 13 idle and lumped
+* Array beside the core: rows 14 and 15, rows 0 to 13 idle and lumped
 * ------------------------------------------------------------------------------
 xarr  rwl14 rwl15
-+     rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
-+     wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15
++     rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14
++     wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
 +     vdd vss kearam_array_readpath
 
 * ------------------------------------------------------------------------------
-* Column periphery: 15 reference loads and the critical column
+* Drawn core: column 15, its periphery and the replica column
+* ------------------------------------------------------------------------------
+* Rows 0 to 13 and every write wordline stay low; no write in this bench.
+xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl14 rwl15
++     vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++     vss wde pre_n sae out1_n15 out0_n15 rbl15 wbl15 rwlr rblt ref vdd vdd vdd vss kearam_core
+
+* ------------------------------------------------------------------------------
+* Column periphery: 15 reference loads and the critical column's latch
 * ------------------------------------------------------------------------------
 xcol0   vss wde pre_n sae rbl0 wbl0 ref vdd vss kearam_column_sense
 xcol1   vss wde pre_n sae rbl1 wbl1 ref vdd vss kearam_column_sense
@@ -57,13 +66,13 @@ xcol11  vss wde pre_n sae rbl11 wbl11 ref vdd vss kearam_column_sense
 xcol12  vss wde pre_n sae rbl12 wbl12 ref vdd vss kearam_column_sense
 xcol13  vss wde pre_n sae rbl13 wbl13 ref vdd vss kearam_column_sense
 xcol14  vss wde pre_n sae rbl14 wbl14 ref vdd vss kearam_column_sense
-xcol15  vss wde pre_n sae rst_n rbl15 wbl15 ref dout15 vdd vss kearam_column_periphery
+xlat15  out1_n15 out0_n15 rst_n vss dout15 vdd vss kearam_out_latch
 cwdout15  dout15 vss 10f
 
 * ------------------------------------------------------------------------------
 * Replica column, bitline control, wordline drivers
 * ------------------------------------------------------------------------------
-xrep  rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss kearam_replica_column
+xrepd rd_en_d rblt rdone sae rwlr vddwl vdd vss kearam_replica_drive
 xblc  rd_en rwlr vss vss pre_n wde vdd vss kearam_bitline_control
 xhdr  vdd vdd rd_en vss vddwl vdd vss kearam_wl_header
 xend  rd_en rd_en_d vdd vss kearam_enable_delay
@@ -100,8 +109,22 @@ istair   rbl15   vss     pulse(0 0 1n 0.1n 0.1n 2n 1)
 * ------------------------------------------------------------------------------
 * Stored values
 * ------------------------------------------------------------------------------
-.ic v(xarr.xr14c15.q)={vdd} v(xarr.xr14c15.qb1)=0 v(xarr.xr14c15.qb2)=0 v(xarr.xr14c15.a)={vdd} v(xarr.xr14c15.b)={vdd}
-.ic v(xarr.xr15c15.q)=0 v(xarr.xr15c15.qb1)={vdd} v(xarr.xr15c15.qb2)={vdd} v(xarr.xr15c15.a)=0 v(xarr.xr15c15.b)=0
+.ic v(xcore.xr14_q)={vdd} v(xcore.xr14_qb1)=0 v(xcore.xr14_qb2)=0 v(xcore.xr14_a)={vdd} v(xcore.xr14_b)={vdd}
+.ic v(xcore.xr15_q)=0 v(xcore.xr15_qb1)={vdd} v(xcore.xr15_qb2)={vdd} v(xcore.xr15_a)=0 v(xcore.xr15_b)=0
+.ic v(xcore.xr0_q)=0 v(xcore.xr0_qb1)={vdd} v(xcore.xr0_qb2)={vdd} v(xcore.xr0_a)=0 v(xcore.xr0_b)=0
+.ic v(xcore.xr1_q)=0 v(xcore.xr1_qb1)={vdd} v(xcore.xr1_qb2)={vdd} v(xcore.xr1_a)=0 v(xcore.xr1_b)=0
+.ic v(xcore.xr2_q)=0 v(xcore.xr2_qb1)={vdd} v(xcore.xr2_qb2)={vdd} v(xcore.xr2_a)=0 v(xcore.xr2_b)=0
+.ic v(xcore.xr3_q)=0 v(xcore.xr3_qb1)={vdd} v(xcore.xr3_qb2)={vdd} v(xcore.xr3_a)=0 v(xcore.xr3_b)=0
+.ic v(xcore.xr4_q)=0 v(xcore.xr4_qb1)={vdd} v(xcore.xr4_qb2)={vdd} v(xcore.xr4_a)=0 v(xcore.xr4_b)=0
+.ic v(xcore.xr5_q)=0 v(xcore.xr5_qb1)={vdd} v(xcore.xr5_qb2)={vdd} v(xcore.xr5_a)=0 v(xcore.xr5_b)=0
+.ic v(xcore.xr6_q)=0 v(xcore.xr6_qb1)={vdd} v(xcore.xr6_qb2)={vdd} v(xcore.xr6_a)=0 v(xcore.xr6_b)=0
+.ic v(xcore.xr7_q)=0 v(xcore.xr7_qb1)={vdd} v(xcore.xr7_qb2)={vdd} v(xcore.xr7_a)=0 v(xcore.xr7_b)=0
+.ic v(xcore.xr8_q)=0 v(xcore.xr8_qb1)={vdd} v(xcore.xr8_qb2)={vdd} v(xcore.xr8_a)=0 v(xcore.xr8_b)=0
+.ic v(xcore.xr9_q)=0 v(xcore.xr9_qb1)={vdd} v(xcore.xr9_qb2)={vdd} v(xcore.xr9_a)=0 v(xcore.xr9_b)=0
+.ic v(xcore.xr10_q)=0 v(xcore.xr10_qb1)={vdd} v(xcore.xr10_qb2)={vdd} v(xcore.xr10_a)=0 v(xcore.xr10_b)=0
+.ic v(xcore.xr11_q)=0 v(xcore.xr11_qb1)={vdd} v(xcore.xr11_qb2)={vdd} v(xcore.xr11_a)=0 v(xcore.xr11_b)=0
+.ic v(xcore.xr12_q)=0 v(xcore.xr12_qb1)={vdd} v(xcore.xr12_qb2)={vdd} v(xcore.xr12_a)=0 v(xcore.xr12_b)=0
+.ic v(xcore.xr13_q)=0 v(xcore.xr13_qb1)={vdd} v(xcore.xr13_qb2)={vdd} v(xcore.xr13_a)=0 v(xcore.xr13_b)=0
 .ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.qb1)=0 v(xarr.xr15c0.qb2)=0 v(xarr.xr15c0.a)={vdd} v(xarr.xr15c0.b)={vdd}
 .ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd} v(xarr.xr15c1.a)=0 v(xarr.xr15c1.b)=0
 .ic v(xarr.xr15c2.q)={vdd} v(xarr.xr15c2.qb1)=0 v(xarr.xr15c2.qb2)=0 v(xarr.xr15c2.a)={vdd} v(xarr.xr15c2.b)={vdd}
@@ -118,7 +141,7 @@ istair   rbl15   vss     pulse(0 0 1n 0.1n 0.1n 2n 1)
 .ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd} v(xarr.xr15c13.a)=0 v(xarr.xr15c13.b)=0
 .ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0 v(xarr.xr15c14.a)={vdd} v(xarr.xr15c14.b)={vdd}
 
-.save v(vdd) v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n) v(pre_n) v(dout15)
+.save v(vdd) v(sae) v(rbl15) v(ref) v(out1_n15) v(out0_n15) v(pre_n) v(dout15)
 
 .control
 
@@ -159,6 +182,6 @@ echo "read 1" >> readpath.plan
 repeat 9
   echo "search" >> readpath.plan
 end
-wrdata readpath.dat v(sae) v(rbl15) v(ref) v(xcol15.out1_n) v(xcol15.out0_n) v(pre_n)
+wrdata readpath.dat v(sae) v(rbl15) v(ref) v(out1_n15) v(out0_n15) v(pre_n)
 .endc
 .end

@@ -3,8 +3,9 @@ kearam strike bench: double-exponential strikes on each sensitive node of cell (
 * strike.sp
 * Single-event strikes on a critical-column cell in hold
 * ==============================================================================
-* The critical column's 16 cells, its periphery, the replica column, the row
-* decoder and the wordline supplies, with the controller's outputs driven
+* The drawn core's extraction (the critical column's 16 cells, its
+* periphery and the replica column), the row decoder and the wordline
+* supplies, with the controller's outputs driven
 * through kit buffers. Each case starts from the operating point with the
 * cell's stored value, so a and b sit at their leakage levels.
 * The strike comes at 5 ns, in the middle of the idle cycle, and row 15 is
@@ -36,10 +37,8 @@ kearam strike bench: double-exponential strikes on each sensitive node of cell (
 .param sa={case == 3 ? -1 : case == 8 ? 1 : 0}
 .param sb={case == 4 ? -1 : 0}
 
-.include ip/levels/kearam_column.sp
 .include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_column.sp
-.include ip/levels/kearam_column_periphery.sp
+.include ip/levels/kearam_replica_drive.sp
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -49,19 +48,19 @@ vvbench vbench 0 {vdd}
 vvss    vss    0 0
 
 * ------------------------------------------------------------------------------
-* Critical column and its periphery
+* Drawn core: critical column, its periphery and the replica column
 * ------------------------------------------------------------------------------
-xcol  rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
+xcore rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+     rbl wbl vdd vss kearam_column
-xper  din_q wde pre_n sae rst_n rbl wbl ref dout vdd vss kearam_column_periphery
++     din_q wde pre_n sae out1_n out0_n rbl wbl rwlr rblt ref vdd vdd vdd vss kearam_core
+xlat  out1_n out0_n rst_n vss dout vdd vss kearam_out_latch
 xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 +     rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder
 xhdr  ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header
 xrail wr_en_d vwr vddwl vdd vss kearam_write_rail
-xrep  rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss kearam_replica_column
+xrepd rd_en_d rblt rdone sae rwlr vddwl vdd vss kearam_replica_drive
 xblc  rd_en rwlr wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control
 
 * ------------------------------------------------------------------------------
@@ -92,11 +91,11 @@ cwd   dout vss 10f
 * ------------------------------------------------------------------------------
 * Strike sources: 10 ps rise, 200 ps fall, from 5 ns
 * ------------------------------------------------------------------------------
-istq   0 xcol.xr15.q   exp(0 {sq*peak}   5n {rise} 5n {fall})
-istqb1 0 xcol.xr15.qb1 exp(0 {sqb1*peak} 5n {rise} 5n {fall})
-istqb2 0 xcol.xr15.qb2 exp(0 {sqb2*peak} 5n {rise} 5n {fall})
-ista   0 xcol.xr15.a   exp(0 {sa*peak}   5n {rise} 5n {fall})
-istb   0 xcol.xr15.b   exp(0 {sb*peak}   5n {rise} 5n {fall})
+istq   0 xcore.xr15_q   exp(0 {sq*peak}   5n {rise} 5n {fall})
+istqb1 0 xcore.xr15_qb1 exp(0 {sqb1*peak} 5n {rise} 5n {fall})
+istqb2 0 xcore.xr15_qb2 exp(0 {sqb2*peak} 5n {rise} 5n {fall})
+ista   0 xcore.xr15_a   exp(0 {sa*peak}   5n {rise} 5n {fall})
+istb   0 xcore.xr15_b   exp(0 {sb*peak}   5n {rise} 5n {fall})
 
 * ------------------------------------------------------------------------------
 * Time points through the strike
@@ -121,25 +120,25 @@ rstep   step   0 1meg
 * ------------------------------------------------------------------------------
 * Only q, qb1 and qb2 are set, so the operating point leaves a and b at the
 * levels that leakage gives them in hold.
-.ic v(xcol.xr15.q)={state*vdd} v(xcol.xr15.qb1)={vdd-state*vdd} v(xcol.xr15.qb2)={vdd-state*vdd}
-.ic v(xcol.xr0.q)=0 v(xcol.xr0.qb1)={vdd} v(xcol.xr0.qb2)={vdd}
-.ic v(xcol.xr1.q)=0 v(xcol.xr1.qb1)={vdd} v(xcol.xr1.qb2)={vdd}
-.ic v(xcol.xr2.q)=0 v(xcol.xr2.qb1)={vdd} v(xcol.xr2.qb2)={vdd}
-.ic v(xcol.xr3.q)=0 v(xcol.xr3.qb1)={vdd} v(xcol.xr3.qb2)={vdd}
-.ic v(xcol.xr4.q)=0 v(xcol.xr4.qb1)={vdd} v(xcol.xr4.qb2)={vdd}
-.ic v(xcol.xr5.q)=0 v(xcol.xr5.qb1)={vdd} v(xcol.xr5.qb2)={vdd}
-.ic v(xcol.xr6.q)=0 v(xcol.xr6.qb1)={vdd} v(xcol.xr6.qb2)={vdd}
-.ic v(xcol.xr7.q)=0 v(xcol.xr7.qb1)={vdd} v(xcol.xr7.qb2)={vdd}
-.ic v(xcol.xr8.q)=0 v(xcol.xr8.qb1)={vdd} v(xcol.xr8.qb2)={vdd}
-.ic v(xcol.xr9.q)=0 v(xcol.xr9.qb1)={vdd} v(xcol.xr9.qb2)={vdd}
-.ic v(xcol.xr10.q)=0 v(xcol.xr10.qb1)={vdd} v(xcol.xr10.qb2)={vdd}
-.ic v(xcol.xr11.q)=0 v(xcol.xr11.qb1)={vdd} v(xcol.xr11.qb2)={vdd}
-.ic v(xcol.xr12.q)=0 v(xcol.xr12.qb1)={vdd} v(xcol.xr12.qb2)={vdd}
-.ic v(xcol.xr13.q)=0 v(xcol.xr13.qb1)={vdd} v(xcol.xr13.qb2)={vdd}
-.ic v(xcol.xr14.q)=0 v(xcol.xr14.qb1)={vdd} v(xcol.xr14.qb2)={vdd}
+.ic v(xcore.xr15_q)={state*vdd} v(xcore.xr15_qb1)={vdd-state*vdd} v(xcore.xr15_qb2)={vdd-state*vdd}
+.ic v(xcore.xr0_q)=0 v(xcore.xr0_qb1)={vdd} v(xcore.xr0_qb2)={vdd}
+.ic v(xcore.xr1_q)=0 v(xcore.xr1_qb1)={vdd} v(xcore.xr1_qb2)={vdd}
+.ic v(xcore.xr2_q)=0 v(xcore.xr2_qb1)={vdd} v(xcore.xr2_qb2)={vdd}
+.ic v(xcore.xr3_q)=0 v(xcore.xr3_qb1)={vdd} v(xcore.xr3_qb2)={vdd}
+.ic v(xcore.xr4_q)=0 v(xcore.xr4_qb1)={vdd} v(xcore.xr4_qb2)={vdd}
+.ic v(xcore.xr5_q)=0 v(xcore.xr5_qb1)={vdd} v(xcore.xr5_qb2)={vdd}
+.ic v(xcore.xr6_q)=0 v(xcore.xr6_qb1)={vdd} v(xcore.xr6_qb2)={vdd}
+.ic v(xcore.xr7_q)=0 v(xcore.xr7_qb1)={vdd} v(xcore.xr7_qb2)={vdd}
+.ic v(xcore.xr8_q)=0 v(xcore.xr8_qb1)={vdd} v(xcore.xr8_qb2)={vdd}
+.ic v(xcore.xr9_q)=0 v(xcore.xr9_qb1)={vdd} v(xcore.xr9_qb2)={vdd}
+.ic v(xcore.xr10_q)=0 v(xcore.xr10_qb1)={vdd} v(xcore.xr10_qb2)={vdd}
+.ic v(xcore.xr11_q)=0 v(xcore.xr11_qb1)={vdd} v(xcore.xr11_qb2)={vdd}
+.ic v(xcore.xr12_q)=0 v(xcore.xr12_qb1)={vdd} v(xcore.xr12_qb2)={vdd}
+.ic v(xcore.xr13_q)=0 v(xcore.xr13_qb1)={vdd} v(xcore.xr13_qb2)={vdd}
+.ic v(xcore.xr14_q)=0 v(xcore.xr14_qb1)={vdd} v(xcore.xr14_qb2)={vdd}
 
-.save v(vdd) v(xcol.xr15.q) v(xcol.xr15.qb1) v(xcol.xr15.qb2) v(xcol.xr15.a) v(xcol.xr15.b)
-+     v(xper.out1_n) v(xper.out0_n) v(dout) v(sae)
+.save v(vdd) v(xcore.xr15_q) v(xcore.xr15_qb1) v(xcore.xr15_qb2) v(xcore.xr15_a) v(xcore.xr15_b)
++     v(out1_n) v(out0_n) v(dout) v(sae)
 
 * ------------------------------------------------------------------------------
 * Nine strikes, the read after each and q's recovery
@@ -162,10 +161,10 @@ foreach number 0 1 2 3 4 5 6 7 8
   if $number gt 4
     let stored = 0
   end
-  meas tran one_low  min v(xper.out1_n) from=10n to=19n
-  meas tran zero_low min v(xper.out0_n) from=10n to=19n
+  meas tran one_low  min v(out1_n) from=10n to=19n
+  meas tran zero_low min v(out0_n) from=10n to=19n
   meas tran dout_end find v(dout) at=19.8n
-  meas tran q_end    find v(xcol.xr15.q) at=19.9n
+  meas tran q_end    find v(xcore.xr15_q) at=19.9n
   let read_one  = (one_low lt half) * (zero_low gt half) * (dout_end gt half)
   let read_zero = (zero_low lt half) * (one_low gt half) * (dout_end lt half)
   let right     = stored*read_one + (1 - stored)*read_zero
@@ -173,7 +172,7 @@ foreach number 0 1 2 3 4 5 6 7 8
   let strikes   = strikes + 1
 
   * recovery: the last time q is out of its band, less the strike's start
-  let q_off     = abs(v(xcol.xr15.q) - stored*supply)
+  let q_off     = abs(v(xcore.xr15_q) - stored*supply)
   let q_out     = (q_off gt band) * (time ge 5n) * time
   let this_rec  = vecmax(q_out) - 5n
   if this_rec lt 0
@@ -202,10 +201,10 @@ if supply gt 1.3
       if $number gt 4
         let stored = 0
       end
-      meas tran one_low  min v(xper.out1_n) from=$&t_from to=$&t_to
-      meas tran zero_low min v(xper.out0_n) from=$&t_from to=$&t_to
+      meas tran one_low  min v(out1_n) from=$&t_from to=$&t_to
+      meas tran zero_low min v(out0_n) from=$&t_from to=$&t_to
       meas tran dout_end find v(dout) at=$&t_out
-      meas tran q_late   find v(xcol.xr15.q) at=$&t_from
+      meas tran q_late   find v(xcore.xr15_q) at=$&t_from
       let read_one  = (one_low lt half) * (zero_low gt half) * (dout_end gt half)
       let read_zero = (zero_low lt half) * (one_low gt half) * (dout_end lt half)
       let right     = stored*read_one + (1 - stored)*read_zero

@@ -14,6 +14,8 @@ ROWS = 16
 BITS = 16
 CRITICAL_ROW = ROWS - 1
 CRITICAL_BIT = BITS - 1
+CORE_BIT = BITS - 1        # drawn in kearam_core with the replica column
+OUTER_BITS = range(CORE_BIT)
 
 # Wire estimates at 0.2 fF/um on a 6.0 um by 3.0 um cell
 FF_PER_UM = 0.2
@@ -38,8 +40,8 @@ HEADER = """\
 * {title}
 * ==============================================================================
 * Written by scripts/gen_levels.py; edit the script, not this file.
-* Plain capacitors named cw* are wire estimates at {ff} fF/um, to be replaced
-* by the drawn core's extraction.
+* Plain capacitors named cw* are wire estimates at {ff} fF/um. The drawn
+* core (kearam_core) carries its extracted wires and no estimate.
 """
 
 
@@ -78,42 +80,44 @@ def section(title):
 # Arrays
 # ------------------------------------------------------------------------------
 
-def array(name, title, real):
-    ports = " ".join([bus("rwl", ROWS), bus("wwl", ROWS), bus("rbl", BITS), bus("wbl", BITS), "vdd vss"])
+def array(name, title, real, bits=range(BITS)):
+    ports = " ".join([bus("rwl", ROWS), bus("wwl", ROWS), " ".join(f"rbl{bit}" for bit in bits),
+                      " ".join(f"wbl{bit}" for bit in bits), "vdd vss"])
     body = []
     for row in range(ROWS):
         body += section(f"Row {row}")
-        for bit in range(BITS):
+        for bit in bits:
             cell = "kearam_bitcell" if real(row, bit) else "kearam_hold_load"
             body.append(f"xr{row}c{bit:<3} rbl{bit} wbl{bit} rwl{row} wwl{row} vdd vss {cell}")
     body += section("Wire estimates")
     for row in range(ROWS):
         body.append(wire(f"cwrwl{row}", f"rwl{row}", ROW_WIRE_FF))
         body.append(wire(f"cwwwl{row}", f"wwl{row}", ROW_WIRE_FF))
-    for bit in range(BITS):
+    for bit in bits:
         body.append(wire(f"cwrbl{bit}", f"rbl{bit}", COLUMN_WIRE_FF))
         body.append(wire(f"cwwbl{bit}", f"wbl{bit}", COLUMN_WIRE_FF))
     return level(name, title, ports, body)
 
 
 def readpath_array():
-    """Rows 14 and 15 as in the critical array, rows 0 to 13 as one idle bank a column."""
-    ports = " ".join(["rwl14 rwl15", bus("rbl", BITS), bus("wbl", BITS), "vdd vss"])
+    """Rows 14 and 15 of columns 0 to 14 as in the critical array, rows 0 to 13
+    as one idle bank a column. Column 15 is the drawn core's."""
+    ports = " ".join(["rwl14 rwl15", bus("rbl", CORE_BIT), bus("wbl", CORE_BIT), "vdd vss"])
     body = section("Idle rows 0 to 13")
-    for bit in range(BITS):
+    for bit in OUTER_BITS:
         body.append(f"xbank{bit:<3} rbl{bit} wbl{bit} vdd vss kearam_hold_bank")
     for row in (14, 15):
         body += section(f"Row {row}")
-        for bit in range(BITS):
-            cell = "kearam_bitcell" if row == CRITICAL_ROW or bit == CRITICAL_BIT else "kearam_hold_load"
+        for bit in OUTER_BITS:
+            cell = "kearam_bitcell" if row == CRITICAL_ROW else "kearam_hold_load"
             body.append(f"xr{row}c{bit:<3} rbl{bit} wbl{bit} rwl{row} vss vdd vss {cell}")
     body += section("Wire estimates")
     for row in (14, 15):
         body.append(wire(f"cwrwl{row}", f"rwl{row}", ROW_WIRE_FF))
-    for bit in range(BITS):
+    for bit in OUTER_BITS:
         body.append(wire(f"cwrbl{bit}", f"rbl{bit}", COLUMN_WIRE_FF))
         body.append(wire(f"cwwbl{bit}", f"wbl{bit}", COLUMN_WIRE_FF))
-    return level("kearam_array_readpath", "Read-path array: rows 14 and 15, idle rows lumped", ports, body)
+    return level("kearam_array_readpath", "Read-path array beside the core, idle rows lumped", ports, body)
 
 
 # ------------------------------------------------------------------------------
@@ -212,6 +216,27 @@ def replica_column(headed=True):
     return level("kearam_replica_column", "Replica column, reference track and sense timing", ports, body)
 
 
+def replica_drive():
+    """What the replica column needs beyond the drawn core: its dummy row
+    driver and the timing inverter on rblt. The rail is a port, vddp in the
+    macro and vdd in the column benches; it is not named vdd, which the
+    decks' parameter pass would take."""
+    ports = "rd_en_d rblt rdone sae rwlr vddwl vsup vss"
+    body = section("Dummy row driver")
+    body.append("xdn    vsup vsup rd_en_d rsel vsup vss kearam_row_nand3")
+    body.append("xdi    rsel rwlr vddwl vss kearam_wl_inverter")
+    body += section("Timing")
+    body.append("xrt    rblt rdone sae vsup vss kearam_replica_timing")
+    return level("kearam_replica_drive", "Replica row driver and sense timing beside the core", ports, body)
+
+
+def core_column(indent="xcore "):
+    """The drawn core: column 15, its periphery and the replica column."""
+    return wrap(indent.strip(), f"{bus('rwl', ROWS)} {bus('wwl', ROWS)} din_q{CORE_BIT} wde pre_n sae "
+                                f"out1_n{CORE_BIT} out0_n{CORE_BIT} rbl{CORE_BIT} wbl{CORE_BIT} rwlr rblt ref "
+                                f"vdda vdd vddp vss kearam_core")
+
+
 # ------------------------------------------------------------------------------
 # Core and macro
 # ------------------------------------------------------------------------------
@@ -234,8 +259,8 @@ def core():
     body += section("Row decoder")
     body += wrap("xdec", f"{bus('addr_q', 4)} rd_en wr_en {bus('rwl', ROWS)} "
                          f"{bus('wwl', ROWS)} rd_en_d wr_en_d vddwl vwr vddp vss kearam_row_decoder")
-    body += section("Replica column and bitline control")
-    body.append("xrep   rd_en_d pre_n ref rdone sae rwlr vddwl vddp vdd vss kearam_replica_headed")
+    body += section("Replica drive and bitline control")
+    body.append("xrepd  rd_en_d rblt rdone sae rwlr vddwl vddp vss kearam_replica_drive")
     body.append("xblc   rd_en rwlr wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control")
     body += section("Standby clamps")
     for row in range(ROWS):
@@ -243,10 +268,13 @@ def core():
         body.append(f"xcw{row:<4} wwl{row:<6} iso vss kearam_clamp")
     for node in ("rwlr", "pre_n", "wde"):
         body.append(f"xc{node.replace('_', ''):<5} {node:<9} iso vss kearam_clamp")
-    body += section("Columns")
-    for bit in range(BITS):
+    body += section("Columns 0 to 14")
+    for bit in OUTER_BITS:
         body.append(f"xcol{bit:<3} din_q{bit} wde pre_n sae rst_n iso rbl{bit} wbl{bit} ref dout{bit} "
                     f"vddp vdd vss kearam_column_headed")
+    body += section(f"Drawn core: column {CORE_BIT}, its periphery and the replica column")
+    body += core_column()
+    body.append(f"xlat{CORE_BIT:<3} out1_n{CORE_BIT} out0_n{CORE_BIT} rst_n iso dout{CORE_BIT} vdd vss kearam_out_latch")
     body += section("Wire estimates")
     across = FF_PER_UM * CELL_WIDTH_UM * (BITS + 1)
     for node in ("sae", "pre_n", "wde", "ref"):
@@ -259,7 +287,7 @@ def core():
 
 def macro(name, title, array_name):
     pins = " ".join(["clk rst_n ce we", bus("addr", 4), bus("din", BITS), bus("dout", BITS)])
-    inner = " ".join([bus("rwl", ROWS), bus("wwl", ROWS), bus("rbl", BITS), bus("wbl", BITS)])
+    inner = " ".join([bus("rwl", ROWS), bus("wwl", ROWS), bus("rbl", CORE_BIT), bus("wbl", CORE_BIT)])
     body = core() + section("Array") + wrap("xarr", f"{inner} vdda vss {array_name}")
     return level(name, title, f"{pins} vdda vddc vdd vss", body)
 
@@ -280,7 +308,6 @@ def levels():
         return row == CRITICAL_ROW or bit == CRITICAL_BIT
 
     return {
-        "kearam_array": array("kearam_array", "Full array of 256 storage cells", lambda row, bit: True),
         "kearam_array_critical": array("kearam_array_critical", "Array with the critical row and column as cells", critical),
         "kearam_array_readpath": readpath_array(),
         "kearam_column": column(),
@@ -290,8 +317,13 @@ def levels():
         "kearam_column_sense": column_periphery("sense"),
         "kearam_replica_headed": replica_column(headed=True),
         "kearam_replica_column": replica_column(headed=False),
-        "kearam": macro("kearam", "The kearam macro", "kearam_array"),
-        "kearam_critical": macro("kearam_critical", "The macro with hold loads off the critical row and column", "kearam_array_critical"),
+        "kearam_array_outer": array("kearam_array_outer", "Columns 0 to 14 of the array, beside the core",
+                                    lambda row, bit: True, OUTER_BITS),
+        "kearam_array_critical_outer": array("kearam_array_critical_outer", "Columns 0 to 14 with the critical row as cells",
+                                             critical, OUTER_BITS),
+        "kearam_replica_drive": replica_drive(),
+        "kearam": macro("kearam", "The kearam macro", "kearam_array_outer"),
+        "kearam_critical": macro("kearam_critical", "The macro with hold loads off the critical row", "kearam_array_critical_outer"),
     }
 
 

@@ -237,23 +237,28 @@ def energy_program():
     return [Cycle("idle"), Cycle("write", 15, 0x5555), Cycle("read", 15, 0x5555), Cycle("idle")]
 
 
-def initial_state(full, state="0", settled=False, array="xdut.xarr"):
+def initial_state(full, state="0", settled=False, array="xdut.xarr", core="xdut.xcore"):
     """Every storage cell starts holding `state`; 0 is the worst leakage for a read of 1.
 
     With settled, only q, qb1 and qb2 are set, and the operating point leaves
     a and b at the levels that leakage gives them in hold. That point fails to
     converge for the whole macro at -40 C, where those nodes carry femtoamps,
-    so the other benches set a and b too.
+    so the other benches set a and b too. Column 15 lies in the drawn core
+    `core`, whose extraction names a cell's node xr15_q for xr15/q; with no
+    core the column is the array's.
     """
     one, zero = ("{vdd}", "0") if state == "1" else ("0", "{vdd}") if state == "0" else ("{state*vdd}", "{vdd-state*vdd}")
     lines = section(f"Initial state: every storage cell holds {state}")
     for row in range(16):
         for bit in range(BITS):
             if full or row == CRITICAL_ROW or bit == CRITICAL_BIT:
-                cell = f"{array}.xr{row}c{bit}"
-                nodes = f".ic v({cell}.q)={one} v({cell}.qb1)={zero} v({cell}.qb2)={zero}"
+                if core and bit == BITS - 1:
+                    cell = f"{core}.xr{row}_"
+                else:
+                    cell = f"{array}.xr{row}c{bit}."
+                nodes = f".ic v({cell}q)={one} v({cell}qb1)={zero} v({cell}qb2)={zero}"
                 if not settled:
-                    nodes += f" v({cell}.a)={one} v({cell}.b)={one}"
+                    nodes += f" v({cell}a)={one} v({cell}b)={one}"
                 lines.append(nodes)
     return lines
 
@@ -315,7 +320,7 @@ def decoder_drive():
         lines.append(f"xb{name:<8} {name:<8} {name + '_s':<10} vbench vss sg13g2_buf_2")
     lines.append(f"xb{'ce':<8} {'ce':<8} {'ce_s':<10} vbench vss sg13g2_buf_2")
     lines.append(f"xb{'ce_q':<8} {'ce_q':<8} {'ce_s':<10} vbench vss sg13g2_buf_2")
-    lines += initial_state(False, "0", array="xarr")
+    lines += initial_state(False, "0", array="xarr", core=None)
     header = [
         "* " + "=" * 78,
         "* decoder.inc",

@@ -116,7 +116,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr0c12.q)={state*vdd} v(xdut.xarr.xr0c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr0c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr0c13.q)={state*vdd} v(xdut.xarr.xr0c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr0c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr0c14.q)={state*vdd} v(xdut.xarr.xr0c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr0c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr0c15.q)={state*vdd} v(xdut.xarr.xr0c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr0c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr0_q)={state*vdd} v(xdut.xcore.xr0_qb1)={vdd-state*vdd} v(xdut.xcore.xr0_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr1c0.q)={state*vdd} v(xdut.xarr.xr1c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr1c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr1c1.q)={state*vdd} v(xdut.xarr.xr1c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr1c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr1c2.q)={state*vdd} v(xdut.xarr.xr1c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr1c2.qb2)={vdd-state*vdd}
@@ -132,7 +132,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr1c12.q)={state*vdd} v(xdut.xarr.xr1c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr1c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr1c13.q)={state*vdd} v(xdut.xarr.xr1c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr1c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr1c14.q)={state*vdd} v(xdut.xarr.xr1c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr1c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr1c15.q)={state*vdd} v(xdut.xarr.xr1c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr1c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr1_q)={state*vdd} v(xdut.xcore.xr1_qb1)={vdd-state*vdd} v(xdut.xcore.xr1_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr2c0.q)={state*vdd} v(xdut.xarr.xr2c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr2c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr2c1.q)={state*vdd} v(xdut.xarr.xr2c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr2c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr2c2.q)={state*vdd} v(xdut.xarr.xr2c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr2c2.qb2)={vdd-state*vdd}
@@ -148,7 +148,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr2c12.q)={state*vdd} v(xdut.xarr.xr2c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr2c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr2c13.q)={state*vdd} v(xdut.xarr.xr2c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr2c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr2c14.q)={state*vdd} v(xdut.xarr.xr2c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr2c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr2c15.q)={state*vdd} v(xdut.xarr.xr2c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr2c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr2_q)={state*vdd} v(xdut.xcore.xr2_qb1)={vdd-state*vdd} v(xdut.xcore.xr2_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr3c0.q)={state*vdd} v(xdut.xarr.xr3c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr3c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr3c1.q)={state*vdd} v(xdut.xarr.xr3c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr3c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr3c2.q)={state*vdd} v(xdut.xarr.xr3c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr3c2.qb2)={vdd-state*vdd}
@@ -164,7 +164,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr3c12.q)={state*vdd} v(xdut.xarr.xr3c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr3c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr3c13.q)={state*vdd} v(xdut.xarr.xr3c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr3c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr3c14.q)={state*vdd} v(xdut.xarr.xr3c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr3c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr3c15.q)={state*vdd} v(xdut.xarr.xr3c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr3c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr3_q)={state*vdd} v(xdut.xcore.xr3_qb1)={vdd-state*vdd} v(xdut.xcore.xr3_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr4c0.q)={state*vdd} v(xdut.xarr.xr4c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr4c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr4c1.q)={state*vdd} v(xdut.xarr.xr4c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr4c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr4c2.q)={state*vdd} v(xdut.xarr.xr4c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr4c2.qb2)={vdd-state*vdd}
@@ -180,7 +180,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr4c12.q)={state*vdd} v(xdut.xarr.xr4c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr4c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr4c13.q)={state*vdd} v(xdut.xarr.xr4c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr4c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr4c14.q)={state*vdd} v(xdut.xarr.xr4c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr4c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr4c15.q)={state*vdd} v(xdut.xarr.xr4c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr4c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr4_q)={state*vdd} v(xdut.xcore.xr4_qb1)={vdd-state*vdd} v(xdut.xcore.xr4_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr5c0.q)={state*vdd} v(xdut.xarr.xr5c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr5c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr5c1.q)={state*vdd} v(xdut.xarr.xr5c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr5c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr5c2.q)={state*vdd} v(xdut.xarr.xr5c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr5c2.qb2)={vdd-state*vdd}
@@ -196,7 +196,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr5c12.q)={state*vdd} v(xdut.xarr.xr5c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr5c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr5c13.q)={state*vdd} v(xdut.xarr.xr5c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr5c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr5c14.q)={state*vdd} v(xdut.xarr.xr5c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr5c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr5c15.q)={state*vdd} v(xdut.xarr.xr5c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr5c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr5_q)={state*vdd} v(xdut.xcore.xr5_qb1)={vdd-state*vdd} v(xdut.xcore.xr5_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr6c0.q)={state*vdd} v(xdut.xarr.xr6c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr6c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr6c1.q)={state*vdd} v(xdut.xarr.xr6c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr6c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr6c2.q)={state*vdd} v(xdut.xarr.xr6c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr6c2.qb2)={vdd-state*vdd}
@@ -212,7 +212,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr6c12.q)={state*vdd} v(xdut.xarr.xr6c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr6c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr6c13.q)={state*vdd} v(xdut.xarr.xr6c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr6c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr6c14.q)={state*vdd} v(xdut.xarr.xr6c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr6c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr6c15.q)={state*vdd} v(xdut.xarr.xr6c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr6c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr6_q)={state*vdd} v(xdut.xcore.xr6_qb1)={vdd-state*vdd} v(xdut.xcore.xr6_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr7c0.q)={state*vdd} v(xdut.xarr.xr7c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr7c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr7c1.q)={state*vdd} v(xdut.xarr.xr7c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr7c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr7c2.q)={state*vdd} v(xdut.xarr.xr7c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr7c2.qb2)={vdd-state*vdd}
@@ -228,7 +228,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr7c12.q)={state*vdd} v(xdut.xarr.xr7c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr7c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr7c13.q)={state*vdd} v(xdut.xarr.xr7c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr7c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr7c14.q)={state*vdd} v(xdut.xarr.xr7c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr7c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr7c15.q)={state*vdd} v(xdut.xarr.xr7c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr7c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr7_q)={state*vdd} v(xdut.xcore.xr7_qb1)={vdd-state*vdd} v(xdut.xcore.xr7_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr8c0.q)={state*vdd} v(xdut.xarr.xr8c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr8c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr8c1.q)={state*vdd} v(xdut.xarr.xr8c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr8c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr8c2.q)={state*vdd} v(xdut.xarr.xr8c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr8c2.qb2)={vdd-state*vdd}
@@ -244,7 +244,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr8c12.q)={state*vdd} v(xdut.xarr.xr8c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr8c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr8c13.q)={state*vdd} v(xdut.xarr.xr8c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr8c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr8c14.q)={state*vdd} v(xdut.xarr.xr8c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr8c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr8c15.q)={state*vdd} v(xdut.xarr.xr8c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr8c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr8_q)={state*vdd} v(xdut.xcore.xr8_qb1)={vdd-state*vdd} v(xdut.xcore.xr8_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr9c0.q)={state*vdd} v(xdut.xarr.xr9c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr9c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr9c1.q)={state*vdd} v(xdut.xarr.xr9c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr9c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr9c2.q)={state*vdd} v(xdut.xarr.xr9c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr9c2.qb2)={vdd-state*vdd}
@@ -260,7 +260,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr9c12.q)={state*vdd} v(xdut.xarr.xr9c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr9c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr9c13.q)={state*vdd} v(xdut.xarr.xr9c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr9c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr9c14.q)={state*vdd} v(xdut.xarr.xr9c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr9c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr9c15.q)={state*vdd} v(xdut.xarr.xr9c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr9c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr9_q)={state*vdd} v(xdut.xcore.xr9_qb1)={vdd-state*vdd} v(xdut.xcore.xr9_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr10c0.q)={state*vdd} v(xdut.xarr.xr10c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr10c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr10c1.q)={state*vdd} v(xdut.xarr.xr10c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr10c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr10c2.q)={state*vdd} v(xdut.xarr.xr10c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr10c2.qb2)={vdd-state*vdd}
@@ -276,7 +276,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr10c12.q)={state*vdd} v(xdut.xarr.xr10c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr10c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr10c13.q)={state*vdd} v(xdut.xarr.xr10c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr10c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr10c14.q)={state*vdd} v(xdut.xarr.xr10c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr10c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr10c15.q)={state*vdd} v(xdut.xarr.xr10c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr10c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr10_q)={state*vdd} v(xdut.xcore.xr10_qb1)={vdd-state*vdd} v(xdut.xcore.xr10_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr11c0.q)={state*vdd} v(xdut.xarr.xr11c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr11c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr11c1.q)={state*vdd} v(xdut.xarr.xr11c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr11c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr11c2.q)={state*vdd} v(xdut.xarr.xr11c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr11c2.qb2)={vdd-state*vdd}
@@ -292,7 +292,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr11c12.q)={state*vdd} v(xdut.xarr.xr11c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr11c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr11c13.q)={state*vdd} v(xdut.xarr.xr11c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr11c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr11c14.q)={state*vdd} v(xdut.xarr.xr11c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr11c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr11c15.q)={state*vdd} v(xdut.xarr.xr11c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr11c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr11_q)={state*vdd} v(xdut.xcore.xr11_qb1)={vdd-state*vdd} v(xdut.xcore.xr11_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr12c0.q)={state*vdd} v(xdut.xarr.xr12c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr12c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr12c1.q)={state*vdd} v(xdut.xarr.xr12c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr12c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr12c2.q)={state*vdd} v(xdut.xarr.xr12c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr12c2.qb2)={vdd-state*vdd}
@@ -308,7 +308,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr12c12.q)={state*vdd} v(xdut.xarr.xr12c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr12c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr12c13.q)={state*vdd} v(xdut.xarr.xr12c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr12c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr12c14.q)={state*vdd} v(xdut.xarr.xr12c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr12c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr12c15.q)={state*vdd} v(xdut.xarr.xr12c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr12c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr12_q)={state*vdd} v(xdut.xcore.xr12_qb1)={vdd-state*vdd} v(xdut.xcore.xr12_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr13c0.q)={state*vdd} v(xdut.xarr.xr13c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr13c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr13c1.q)={state*vdd} v(xdut.xarr.xr13c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr13c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr13c2.q)={state*vdd} v(xdut.xarr.xr13c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr13c2.qb2)={vdd-state*vdd}
@@ -324,7 +324,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr13c12.q)={state*vdd} v(xdut.xarr.xr13c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr13c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr13c13.q)={state*vdd} v(xdut.xarr.xr13c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr13c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr13c14.q)={state*vdd} v(xdut.xarr.xr13c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr13c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr13c15.q)={state*vdd} v(xdut.xarr.xr13c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr13c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr13_q)={state*vdd} v(xdut.xcore.xr13_qb1)={vdd-state*vdd} v(xdut.xcore.xr13_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr14c0.q)={state*vdd} v(xdut.xarr.xr14c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr14c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr14c1.q)={state*vdd} v(xdut.xarr.xr14c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr14c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr14c2.q)={state*vdd} v(xdut.xarr.xr14c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr14c2.qb2)={vdd-state*vdd}
@@ -340,7 +340,7 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr14c12.q)={state*vdd} v(xdut.xarr.xr14c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr14c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr14c13.q)={state*vdd} v(xdut.xarr.xr14c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr14c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr14c14.q)={state*vdd} v(xdut.xarr.xr14c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr14c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr14c15.q)={state*vdd} v(xdut.xarr.xr14c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr14c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr14_q)={state*vdd} v(xdut.xcore.xr14_qb1)={vdd-state*vdd} v(xdut.xcore.xr14_qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr15c0.q)={state*vdd} v(xdut.xarr.xr15c0.qb1)={vdd-state*vdd} v(xdut.xarr.xr15c0.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr15c1.q)={state*vdd} v(xdut.xarr.xr15c1.qb1)={vdd-state*vdd} v(xdut.xarr.xr15c1.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr15c2.q)={state*vdd} v(xdut.xarr.xr15c2.qb1)={vdd-state*vdd} v(xdut.xarr.xr15c2.qb2)={vdd-state*vdd}
@@ -356,4 +356,4 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr15c12.q)={state*vdd} v(xdut.xarr.xr15c12.qb1)={vdd-state*vdd} v(xdut.xarr.xr15c12.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr15c13.q)={state*vdd} v(xdut.xarr.xr15c13.qb1)={vdd-state*vdd} v(xdut.xarr.xr15c13.qb2)={vdd-state*vdd}
 .ic v(xdut.xarr.xr15c14.q)={state*vdd} v(xdut.xarr.xr15c14.qb1)={vdd-state*vdd} v(xdut.xarr.xr15c14.qb2)={vdd-state*vdd}
-.ic v(xdut.xarr.xr15c15.q)={state*vdd} v(xdut.xarr.xr15c15.qb1)={vdd-state*vdd} v(xdut.xarr.xr15c15.qb2)={vdd-state*vdd}
+.ic v(xdut.xcore.xr15_q)={state*vdd} v(xdut.xcore.xr15_qb1)={vdd-state*vdd} v(xdut.xcore.xr15_qb2)={vdd-state*vdd}

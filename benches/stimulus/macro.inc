@@ -241,21 +241,21 @@ cwdout15  dout15 vss 10f
 * ------------------------------------------------------------------------------
 * Initial state: every storage cell holds 0
 * ------------------------------------------------------------------------------
-.ic v(xdut.xarr.xr0c15.q)=0 v(xdut.xarr.xr0c15.qb1)={vdd} v(xdut.xarr.xr0c15.qb2)={vdd} v(xdut.xarr.xr0c15.a)=0 v(xdut.xarr.xr0c15.b)=0
-.ic v(xdut.xarr.xr1c15.q)=0 v(xdut.xarr.xr1c15.qb1)={vdd} v(xdut.xarr.xr1c15.qb2)={vdd} v(xdut.xarr.xr1c15.a)=0 v(xdut.xarr.xr1c15.b)=0
-.ic v(xdut.xarr.xr2c15.q)=0 v(xdut.xarr.xr2c15.qb1)={vdd} v(xdut.xarr.xr2c15.qb2)={vdd} v(xdut.xarr.xr2c15.a)=0 v(xdut.xarr.xr2c15.b)=0
-.ic v(xdut.xarr.xr3c15.q)=0 v(xdut.xarr.xr3c15.qb1)={vdd} v(xdut.xarr.xr3c15.qb2)={vdd} v(xdut.xarr.xr3c15.a)=0 v(xdut.xarr.xr3c15.b)=0
-.ic v(xdut.xarr.xr4c15.q)=0 v(xdut.xarr.xr4c15.qb1)={vdd} v(xdut.xarr.xr4c15.qb2)={vdd} v(xdut.xarr.xr4c15.a)=0 v(xdut.xarr.xr4c15.b)=0
-.ic v(xdut.xarr.xr5c15.q)=0 v(xdut.xarr.xr5c15.qb1)={vdd} v(xdut.xarr.xr5c15.qb2)={vdd} v(xdut.xarr.xr5c15.a)=0 v(xdut.xarr.xr5c15.b)=0
-.ic v(xdut.xarr.xr6c15.q)=0 v(xdut.xarr.xr6c15.qb1)={vdd} v(xdut.xarr.xr6c15.qb2)={vdd} v(xdut.xarr.xr6c15.a)=0 v(xdut.xarr.xr6c15.b)=0
-.ic v(xdut.xarr.xr7c15.q)=0 v(xdut.xarr.xr7c15.qb1)={vdd} v(xdut.xarr.xr7c15.qb2)={vdd} v(xdut.xarr.xr7c15.a)=0 v(xdut.xarr.xr7c15.b)=0
-.ic v(xdut.xarr.xr8c15.q)=0 v(xdut.xarr.xr8c15.qb1)={vdd} v(xdut.xarr.xr8c15.qb2)={vdd} v(xdut.xarr.xr8c15.a)=0 v(xdut.xarr.xr8c15.b)=0
-.ic v(xdut.xarr.xr9c15.q)=0 v(xdut.xarr.xr9c15.qb1)={vdd} v(xdut.xarr.xr9c15.qb2)={vdd} v(xdut.xarr.xr9c15.a)=0 v(xdut.xarr.xr9c15.b)=0
-.ic v(xdut.xarr.xr10c15.q)=0 v(xdut.xarr.xr10c15.qb1)={vdd} v(xdut.xarr.xr10c15.qb2)={vdd} v(xdut.xarr.xr10c15.a)=0 v(xdut.xarr.xr10c15.b)=0
-.ic v(xdut.xarr.xr11c15.q)=0 v(xdut.xarr.xr11c15.qb1)={vdd} v(xdut.xarr.xr11c15.qb2)={vdd} v(xdut.xarr.xr11c15.a)=0 v(xdut.xarr.xr11c15.b)=0
-.ic v(xdut.xarr.xr12c15.q)=0 v(xdut.xarr.xr12c15.qb1)={vdd} v(xdut.xarr.xr12c15.qb2)={vdd} v(xdut.xarr.xr12c15.a)=0 v(xdut.xarr.xr12c15.b)=0
-.ic v(xdut.xarr.xr13c15.q)=0 v(xdut.xarr.xr13c15.qb1)={vdd} v(xdut.xarr.xr13c15.qb2)={vdd} v(xdut.xarr.xr13c15.a)=0 v(xdut.xarr.xr13c15.b)=0
-.ic v(xdut.xarr.xr14c15.q)=0 v(xdut.xarr.xr14c15.qb1)={vdd} v(xdut.xarr.xr14c15.qb2)={vdd} v(xdut.xarr.xr14c15.a)=0 v(xdut.xarr.xr14c15.b)=0
+.ic v(xdut.xcore.xr0_q)=0 v(xdut.xcore.xr0_qb1)={vdd} v(xdut.xcore.xr0_qb2)={vdd} v(xdut.xcore.xr0_a)=0 v(xdut.xcore.xr0_b)=0
+.ic v(xdut.xcore.xr1_q)=0 v(xdut.xcore.xr1_qb1)={vdd} v(xdut.xcore.xr1_qb2)={vdd} v(xdut.xcore.xr1_a)=0 v(xdut.xcore.xr1_b)=0
+.ic v(xdut.xcore.xr2_q)=0 v(xdut.xcore.xr2_qb1)={vdd} v(xdut.xcore.xr2_qb2)={vdd} v(xdut.xcore.xr2_a)=0 v(xdut.xcore.xr2_b)=0
+.ic v(xdut.xcore.xr3_q)=0 v(xdut.xcore.xr3_qb1)={vdd} v(xdut.xcore.xr3_qb2)={vdd} v(xdut.xcore.xr3_a)=0 v(xdut.xcore.xr3_b)=0
+.ic v(xdut.xcore.xr4_q)=0 v(xdut.xcore.xr4_qb1)={vdd} v(xdut.xcore.xr4_qb2)={vdd} v(xdut.xcore.xr4_a)=0 v(xdut.xcore.xr4_b)=0
+.ic v(xdut.xcore.xr5_q)=0 v(xdut.xcore.xr5_qb1)={vdd} v(xdut.xcore.xr5_qb2)={vdd} v(xdut.xcore.xr5_a)=0 v(xdut.xcore.xr5_b)=0
+.ic v(xdut.xcore.xr6_q)=0 v(xdut.xcore.xr6_qb1)={vdd} v(xdut.xcore.xr6_qb2)={vdd} v(xdut.xcore.xr6_a)=0 v(xdut.xcore.xr6_b)=0
+.ic v(xdut.xcore.xr7_q)=0 v(xdut.xcore.xr7_qb1)={vdd} v(xdut.xcore.xr7_qb2)={vdd} v(xdut.xcore.xr7_a)=0 v(xdut.xcore.xr7_b)=0
+.ic v(xdut.xcore.xr8_q)=0 v(xdut.xcore.xr8_qb1)={vdd} v(xdut.xcore.xr8_qb2)={vdd} v(xdut.xcore.xr8_a)=0 v(xdut.xcore.xr8_b)=0
+.ic v(xdut.xcore.xr9_q)=0 v(xdut.xcore.xr9_qb1)={vdd} v(xdut.xcore.xr9_qb2)={vdd} v(xdut.xcore.xr9_a)=0 v(xdut.xcore.xr9_b)=0
+.ic v(xdut.xcore.xr10_q)=0 v(xdut.xcore.xr10_qb1)={vdd} v(xdut.xcore.xr10_qb2)={vdd} v(xdut.xcore.xr10_a)=0 v(xdut.xcore.xr10_b)=0
+.ic v(xdut.xcore.xr11_q)=0 v(xdut.xcore.xr11_qb1)={vdd} v(xdut.xcore.xr11_qb2)={vdd} v(xdut.xcore.xr11_a)=0 v(xdut.xcore.xr11_b)=0
+.ic v(xdut.xcore.xr12_q)=0 v(xdut.xcore.xr12_qb1)={vdd} v(xdut.xcore.xr12_qb2)={vdd} v(xdut.xcore.xr12_a)=0 v(xdut.xcore.xr12_b)=0
+.ic v(xdut.xcore.xr13_q)=0 v(xdut.xcore.xr13_qb1)={vdd} v(xdut.xcore.xr13_qb2)={vdd} v(xdut.xcore.xr13_a)=0 v(xdut.xcore.xr13_b)=0
+.ic v(xdut.xcore.xr14_q)=0 v(xdut.xcore.xr14_qb1)={vdd} v(xdut.xcore.xr14_qb2)={vdd} v(xdut.xcore.xr14_a)=0 v(xdut.xcore.xr14_b)=0
 .ic v(xdut.xarr.xr15c0.q)=0 v(xdut.xarr.xr15c0.qb1)={vdd} v(xdut.xarr.xr15c0.qb2)={vdd} v(xdut.xarr.xr15c0.a)=0 v(xdut.xarr.xr15c0.b)=0
 .ic v(xdut.xarr.xr15c1.q)=0 v(xdut.xarr.xr15c1.qb1)={vdd} v(xdut.xarr.xr15c1.qb2)={vdd} v(xdut.xarr.xr15c1.a)=0 v(xdut.xarr.xr15c1.b)=0
 .ic v(xdut.xarr.xr15c2.q)=0 v(xdut.xarr.xr15c2.qb1)={vdd} v(xdut.xarr.xr15c2.qb2)={vdd} v(xdut.xarr.xr15c2.a)=0 v(xdut.xarr.xr15c2.b)=0
@@ -271,4 +271,4 @@ cwdout15  dout15 vss 10f
 .ic v(xdut.xarr.xr15c12.q)=0 v(xdut.xarr.xr15c12.qb1)={vdd} v(xdut.xarr.xr15c12.qb2)={vdd} v(xdut.xarr.xr15c12.a)=0 v(xdut.xarr.xr15c12.b)=0
 .ic v(xdut.xarr.xr15c13.q)=0 v(xdut.xarr.xr15c13.qb1)={vdd} v(xdut.xarr.xr15c13.qb2)={vdd} v(xdut.xarr.xr15c13.a)=0 v(xdut.xarr.xr15c13.b)=0
 .ic v(xdut.xarr.xr15c14.q)=0 v(xdut.xarr.xr15c14.qb1)={vdd} v(xdut.xarr.xr15c14.qb2)={vdd} v(xdut.xarr.xr15c14.a)=0 v(xdut.xarr.xr15c14.b)=0
-.ic v(xdut.xarr.xr15c15.q)=0 v(xdut.xarr.xr15c15.qb1)={vdd} v(xdut.xarr.xr15c15.qb2)={vdd} v(xdut.xarr.xr15c15.a)=0 v(xdut.xarr.xr15c15.b)=0
+.ic v(xdut.xcore.xr15_q)=0 v(xdut.xcore.xr15_qb1)={vdd} v(xdut.xcore.xr15_qb2)={vdd} v(xdut.xcore.xr15_a)=0 v(xdut.xcore.xr15_b)=0

@@ -3,8 +3,8 @@
 * The kearam macro
 * ==============================================================================
 * Written by scripts/gen_levels.py; edit the script, not this file.
-* Plain capacitors named cw* are wire estimates at 0.2 fF/um, to be replaced
-* by the drawn core's extraction.
+* Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
+* core (kearam_core) carries its extracted wires and no estimate.
 
 .subckt kearam clk rst_n ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din5 din6 din7 din8
 + din9 din10 din11 din12 din13 din14 din15 dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8
@@ -47,9 +47,9 @@ xdec addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 r
 + wwl12 wwl13 wwl14 wwl15 rd_en_d wr_en_d vddwl vwr vddp vss kearam_row_decoder
 
 * ------------------------------------------------------------------------------
-* Replica column and bitline control
+* Replica drive and bitline control
 * ------------------------------------------------------------------------------
-xrep   rd_en_d pre_n ref rdone sae rwlr vddwl vddp vdd vss kearam_replica_headed
+xrepd  rd_en_d rblt rdone sae rwlr vddwl vddp vss kearam_replica_drive
 xblc   rd_en rwlr wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control
 
 * ------------------------------------------------------------------------------
@@ -92,7 +92,7 @@ xcpren  pre_n     iso vss kearam_clamp
 xcwde   wde       iso vss kearam_clamp
 
 * ------------------------------------------------------------------------------
-* Columns
+* Columns 0 to 14
 * ------------------------------------------------------------------------------
 xcol0   din_q0 wde pre_n sae rst_n iso rbl0 wbl0 ref dout0 vddp vdd vss kearam_column_headed
 xcol1   din_q1 wde pre_n sae rst_n iso rbl1 wbl1 ref dout1 vddp vdd vss kearam_column_headed
@@ -109,7 +109,14 @@ xcol11  din_q11 wde pre_n sae rst_n iso rbl11 wbl11 ref dout11 vddp vdd vss kear
 xcol12  din_q12 wde pre_n sae rst_n iso rbl12 wbl12 ref dout12 vddp vdd vss kearam_column_headed
 xcol13  din_q13 wde pre_n sae rst_n iso rbl13 wbl13 ref dout13 vddp vdd vss kearam_column_headed
 xcol14  din_q14 wde pre_n sae rst_n iso rbl14 wbl14 ref dout14 vddp vdd vss kearam_column_headed
-xcol15  din_q15 wde pre_n sae rst_n iso rbl15 wbl15 ref dout15 vddp vdd vss kearam_column_headed
+
+* ------------------------------------------------------------------------------
+* Drawn core: column 15, its periphery and the replica column
+* ------------------------------------------------------------------------------
+xcore rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0
++ wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 din_q15 wde pre_n
++ sae out1_n15 out0_n15 rbl15 wbl15 rwlr rblt ref vdda vdd vddp vss kearam_core
+xlat15  out1_n15 out0_n15 rst_n iso dout15 vdd vss kearam_out_latch
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -141,7 +148,7 @@ cwdin15        din_q15    vss  10.2f
 * ------------------------------------------------------------------------------
 xarr rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1
 + wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rbl0 rbl1 rbl2 rbl3
-+ rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5
-+ wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 vdda vss kearam_array
++ rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6
++ wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 vdda vss kearam_array_outer
 
 .ends kearam

@@ -1,14 +1,14 @@
 * ==============================================================================
 * kearam_array_readpath.sp
-* Read-path array: rows 14 and 15, idle rows lumped
+* Read-path array beside the core, idle rows lumped
 * ==============================================================================
 * Written by scripts/gen_levels.py; edit the script, not this file.
-* Plain capacitors named cw* are wire estimates at 0.2 fF/um, to be replaced
-* by the drawn core's extraction.
+* Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
+* core (kearam_core) carries its extracted wires and no estimate.
 
 .subckt kearam_array_readpath rwl14 rwl15 rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10
-+ rbl11 rbl12 rbl13 rbl14 rbl15 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12
-+ wbl13 wbl14 wbl15 vdd vss
++ rbl11 rbl12 rbl13 rbl14 wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13
++ wbl14 vdd vss
 
 * ------------------------------------------------------------------------------
 * Idle rows 0 to 13
@@ -28,7 +28,6 @@ xbank11  rbl11 wbl11 vdd vss kearam_hold_bank
 xbank12  rbl12 wbl12 vdd vss kearam_hold_bank
 xbank13  rbl13 wbl13 vdd vss kearam_hold_bank
 xbank14  rbl14 wbl14 vdd vss kearam_hold_bank
-xbank15  rbl15 wbl15 vdd vss kearam_hold_bank
 
 * ------------------------------------------------------------------------------
 * Row 14
@@ -48,7 +47,6 @@ xr14c11  rbl11 wbl11 rwl14 vss vdd vss kearam_hold_load
 xr14c12  rbl12 wbl12 rwl14 vss vdd vss kearam_hold_load
 xr14c13  rbl13 wbl13 rwl14 vss vdd vss kearam_hold_load
 xr14c14  rbl14 wbl14 rwl14 vss vdd vss kearam_hold_load
-xr14c15  rbl15 wbl15 rwl14 vss vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 15
@@ -68,7 +66,6 @@ xr15c11  rbl11 wbl11 rwl15 vss vdd vss kearam_bitcell
 xr15c12  rbl12 wbl12 rwl15 vss vdd vss kearam_bitcell
 xr15c13  rbl13 wbl13 rwl15 vss vdd vss kearam_bitcell
 xr15c14  rbl14 wbl14 rwl15 vss vdd vss kearam_bitcell
-xr15c15  rbl15 wbl15 rwl15 vss vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -105,7 +102,5 @@ cwrbl13        rbl13      vss  9.6f
 cwwbl13        wbl13      vss  9.6f
 cwrbl14        rbl14      vss  9.6f
 cwwbl14        wbl14      vss  9.6f
-cwrbl15        rbl15      vss  9.6f
-cwwbl15        wbl15      vss  9.6f
 
 .ends kearam_array_readpath

@@ -3,8 +3,8 @@
 * Precharge, write driver, sense amplifier and output latch
 * ==============================================================================
 * Written by scripts/gen_levels.py; edit the script, not this file.
-* Plain capacitors named cw* are wire estimates at 0.2 fF/um, to be replaced
-* by the drawn core's extraction.
+* Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
+* core (kearam_core) carries its extracted wires and no estimate.
 
 .subckt kearam_column_periphery din wde pre_n sae rst_n rbl wbl ref dout vdd vss
 

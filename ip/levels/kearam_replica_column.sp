@@ -3,8 +3,8 @@
 * Replica column, reference track and sense timing
 * ==============================================================================
 * Written by scripts/gen_levels.py; edit the script, not this file.
-* Plain capacitors named cw* are wire estimates at 0.2 fF/um, to be replaced
-* by the drawn core's extraction.
+* Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
+* core (kearam_core) carries its extracted wires and no estimate.
 
 .subckt kearam_replica_column rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss
 

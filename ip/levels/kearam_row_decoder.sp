@@ -3,8 +3,8 @@
 * Row decoder and wordline drivers
 * ==============================================================================
 * Written by scripts/gen_levels.py; edit the script, not this file.
-* Plain capacitors named cw* are wire estimates at 0.2 fF/um, to be replaced
-* by the drawn core's extraction.
+* Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
+* core (kearam_core) carries its extracted wires and no estimate.
 
 .subckt kearam_row_decoder addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5
 + rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7

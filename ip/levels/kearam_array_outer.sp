@@ -1,15 +1,15 @@
 * ==============================================================================
-* kearam_array.sp
-* Full array of 256 storage cells
+* kearam_array_outer.sp
+* Columns 0 to 14 of the array, beside the core
 * ==============================================================================
 * Written by scripts/gen_levels.py; edit the script, not this file.
-* Plain capacitors named cw* are wire estimates at 0.2 fF/um, to be replaced
-* by the drawn core's extraction.
+* Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
+* core (kearam_core) carries its extracted wires and no estimate.
 
-.subckt kearam_array rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14
-+ rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rbl0
-+ rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15 wbl0 wbl1 wbl2
-+ wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 wbl15 vdd vss
+.subckt kearam_array_outer rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13
++ rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 wbl0 wbl1 wbl2
++ wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14 vdd vss
 
 * ------------------------------------------------------------------------------
 * Row 0
@@ -29,7 +29,6 @@ xr0c11  rbl11 wbl11 rwl0 wwl0 vdd vss kearam_bitcell
 xr0c12  rbl12 wbl12 rwl0 wwl0 vdd vss kearam_bitcell
 xr0c13  rbl13 wbl13 rwl0 wwl0 vdd vss kearam_bitcell
 xr0c14  rbl14 wbl14 rwl0 wwl0 vdd vss kearam_bitcell
-xr0c15  rbl15 wbl15 rwl0 wwl0 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 1
@@ -49,7 +48,6 @@ xr1c11  rbl11 wbl11 rwl1 wwl1 vdd vss kearam_bitcell
 xr1c12  rbl12 wbl12 rwl1 wwl1 vdd vss kearam_bitcell
 xr1c13  rbl13 wbl13 rwl1 wwl1 vdd vss kearam_bitcell
 xr1c14  rbl14 wbl14 rwl1 wwl1 vdd vss kearam_bitcell
-xr1c15  rbl15 wbl15 rwl1 wwl1 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 2
@@ -69,7 +67,6 @@ xr2c11  rbl11 wbl11 rwl2 wwl2 vdd vss kearam_bitcell
 xr2c12  rbl12 wbl12 rwl2 wwl2 vdd vss kearam_bitcell
 xr2c13  rbl13 wbl13 rwl2 wwl2 vdd vss kearam_bitcell
 xr2c14  rbl14 wbl14 rwl2 wwl2 vdd vss kearam_bitcell
-xr2c15  rbl15 wbl15 rwl2 wwl2 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 3
@@ -89,7 +86,6 @@ xr3c11  rbl11 wbl11 rwl3 wwl3 vdd vss kearam_bitcell
 xr3c12  rbl12 wbl12 rwl3 wwl3 vdd vss kearam_bitcell
 xr3c13  rbl13 wbl13 rwl3 wwl3 vdd vss kearam_bitcell
 xr3c14  rbl14 wbl14 rwl3 wwl3 vdd vss kearam_bitcell
-xr3c15  rbl15 wbl15 rwl3 wwl3 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 4
@@ -109,7 +105,6 @@ xr4c11  rbl11 wbl11 rwl4 wwl4 vdd vss kearam_bitcell
 xr4c12  rbl12 wbl12 rwl4 wwl4 vdd vss kearam_bitcell
 xr4c13  rbl13 wbl13 rwl4 wwl4 vdd vss kearam_bitcell
 xr4c14  rbl14 wbl14 rwl4 wwl4 vdd vss kearam_bitcell
-xr4c15  rbl15 wbl15 rwl4 wwl4 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 5
@@ -129,7 +124,6 @@ xr5c11  rbl11 wbl11 rwl5 wwl5 vdd vss kearam_bitcell
 xr5c12  rbl12 wbl12 rwl5 wwl5 vdd vss kearam_bitcell
 xr5c13  rbl13 wbl13 rwl5 wwl5 vdd vss kearam_bitcell
 xr5c14  rbl14 wbl14 rwl5 wwl5 vdd vss kearam_bitcell
-xr5c15  rbl15 wbl15 rwl5 wwl5 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 6
@@ -149,7 +143,6 @@ xr6c11  rbl11 wbl11 rwl6 wwl6 vdd vss kearam_bitcell
 xr6c12  rbl12 wbl12 rwl6 wwl6 vdd vss kearam_bitcell
 xr6c13  rbl13 wbl13 rwl6 wwl6 vdd vss kearam_bitcell
 xr6c14  rbl14 wbl14 rwl6 wwl6 vdd vss kearam_bitcell
-xr6c15  rbl15 wbl15 rwl6 wwl6 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 7
@@ -169,7 +162,6 @@ xr7c11  rbl11 wbl11 rwl7 wwl7 vdd vss kearam_bitcell
 xr7c12  rbl12 wbl12 rwl7 wwl7 vdd vss kearam_bitcell
 xr7c13  rbl13 wbl13 rwl7 wwl7 vdd vss kearam_bitcell
 xr7c14  rbl14 wbl14 rwl7 wwl7 vdd vss kearam_bitcell
-xr7c15  rbl15 wbl15 rwl7 wwl7 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 8
@@ -189,7 +181,6 @@ xr8c11  rbl11 wbl11 rwl8 wwl8 vdd vss kearam_bitcell
 xr8c12  rbl12 wbl12 rwl8 wwl8 vdd vss kearam_bitcell
 xr8c13  rbl13 wbl13 rwl8 wwl8 vdd vss kearam_bitcell
 xr8c14  rbl14 wbl14 rwl8 wwl8 vdd vss kearam_bitcell
-xr8c15  rbl15 wbl15 rwl8 wwl8 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 9
@@ -209,7 +200,6 @@ xr9c11  rbl11 wbl11 rwl9 wwl9 vdd vss kearam_bitcell
 xr9c12  rbl12 wbl12 rwl9 wwl9 vdd vss kearam_bitcell
 xr9c13  rbl13 wbl13 rwl9 wwl9 vdd vss kearam_bitcell
 xr9c14  rbl14 wbl14 rwl9 wwl9 vdd vss kearam_bitcell
-xr9c15  rbl15 wbl15 rwl9 wwl9 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 10
@@ -229,7 +219,6 @@ xr10c11  rbl11 wbl11 rwl10 wwl10 vdd vss kearam_bitcell
 xr10c12  rbl12 wbl12 rwl10 wwl10 vdd vss kearam_bitcell
 xr10c13  rbl13 wbl13 rwl10 wwl10 vdd vss kearam_bitcell
 xr10c14  rbl14 wbl14 rwl10 wwl10 vdd vss kearam_bitcell
-xr10c15  rbl15 wbl15 rwl10 wwl10 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 11
@@ -249,7 +238,6 @@ xr11c11  rbl11 wbl11 rwl11 wwl11 vdd vss kearam_bitcell
 xr11c12  rbl12 wbl12 rwl11 wwl11 vdd vss kearam_bitcell
 xr11c13  rbl13 wbl13 rwl11 wwl11 vdd vss kearam_bitcell
 xr11c14  rbl14 wbl14 rwl11 wwl11 vdd vss kearam_bitcell
-xr11c15  rbl15 wbl15 rwl11 wwl11 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 12
@@ -269,7 +257,6 @@ xr12c11  rbl11 wbl11 rwl12 wwl12 vdd vss kearam_bitcell
 xr12c12  rbl12 wbl12 rwl12 wwl12 vdd vss kearam_bitcell
 xr12c13  rbl13 wbl13 rwl12 wwl12 vdd vss kearam_bitcell
 xr12c14  rbl14 wbl14 rwl12 wwl12 vdd vss kearam_bitcell
-xr12c15  rbl15 wbl15 rwl12 wwl12 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 13
@@ -289,7 +276,6 @@ xr13c11  rbl11 wbl11 rwl13 wwl13 vdd vss kearam_bitcell
 xr13c12  rbl12 wbl12 rwl13 wwl13 vdd vss kearam_bitcell
 xr13c13  rbl13 wbl13 rwl13 wwl13 vdd vss kearam_bitcell
 xr13c14  rbl14 wbl14 rwl13 wwl13 vdd vss kearam_bitcell
-xr13c15  rbl15 wbl15 rwl13 wwl13 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 14
@@ -309,7 +295,6 @@ xr14c11  rbl11 wbl11 rwl14 wwl14 vdd vss kearam_bitcell
 xr14c12  rbl12 wbl12 rwl14 wwl14 vdd vss kearam_bitcell
 xr14c13  rbl13 wbl13 rwl14 wwl14 vdd vss kearam_bitcell
 xr14c14  rbl14 wbl14 rwl14 wwl14 vdd vss kearam_bitcell
-xr14c15  rbl15 wbl15 rwl14 wwl14 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Row 15
@@ -329,7 +314,6 @@ xr15c11  rbl11 wbl11 rwl15 wwl15 vdd vss kearam_bitcell
 xr15c12  rbl12 wbl12 rwl15 wwl15 vdd vss kearam_bitcell
 xr15c13  rbl13 wbl13 rwl15 wwl15 vdd vss kearam_bitcell
 xr15c14  rbl14 wbl14 rwl15 wwl15 vdd vss kearam_bitcell
-xr15c15  rbl15 wbl15 rwl15 wwl15 vdd vss kearam_bitcell
 
 * ------------------------------------------------------------------------------
 * Wire estimates
@@ -396,7 +380,5 @@ cwrbl13        rbl13      vss  9.6f
 cwwbl13        wbl13      vss  9.6f
 cwrbl14        rbl14      vss  9.6f
 cwwbl14        wbl14      vss  9.6f
-cwrbl15        rbl15      vss  9.6f
-cwwbl15        wbl15      vss  9.6f
 
-.ends kearam_array
+.ends kearam_array_outer
