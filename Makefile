@@ -106,16 +106,17 @@ hardened-bench: build
 
 # Each block's shortest bench at the crossings of process, supply,
 # temperature and MIM capacitance; one record a run, joined in runs/.
-CROSS_CONFIG  := crossings/kearam_crossings.toml
 CROSS_CORNERS := ss_hv_cold ff_lv_hot fs_cold fs_hot sf_hot ss_cold_cmin ff_hot_cmax
-CROSS_BENCHES := writecell decoder strike readpath access leakage
+CROSS_BENCHES := writecell decoder strike readpath access leakage core
 
 crossings: build
 	mkdir -p build/crossings runs
 	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	    echo "$$bench $$corner"; \
 	done; done | xargs -P $(JOBS) -L 1 sh -c \
-	    'signoff sim $(CROSS_CONFIG) $$0 --corner $$1 --samples 0 \
+	    'config=crossings/kearam_crossings.toml; \
+	     [ $$0 = core ] && config=crossings/kearam_core_crossings.toml; \
+	     signoff sim $$config $$0 --corner $$1 --samples 0 \
 	        --out build/crossings/$$0_$$1 > build/crossings/$$0_$$1.txt 2>&1; true'
 	for bench in $(CROSS_BENCHES); do for corner in $(CROSS_CORNERS); do \
 	    echo "== $$bench $$corner"; grep -v '^Not a sign-off' build/crossings/$${bench}_$${corner}.txt; \

@@ -87,3 +87,39 @@ Attempt 3: the cell
    still about three times the 6 nA that the macro's budget allows it; the
    rest is n1, n2 and n7 at their minimum useful widths, n8 and the gate
    leakage of the output stage.
+
+   With this cell and the drawn core in the macro, the leakage bench at
+   ff_hot gave the figures below (``signoff sim signoff/kearam.toml leakage
+   --corner ff_hot``, run of 2026-12-23 13:02; the core's extraction, the
+   rest schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cells hold
+        - Array (uA)
+        - Periphery (uA)
+        - Controller (uA)
+        - Per bit (nA)
+      * - 0
+        - 3.16
+        - 2.27
+        - 0.055
+        - 21.4
+      * - 1
+        - 1.86
+        - 0.87
+        - 0.055
+        - 10.9
+
+   The array part fell from 12.08 to 3.16 uA and the periphery part, which
+   carries the bitlines' leakage into the cells, from 6.83 to 2.27 uA.
+   The row is still missed in both states.
+
+Status
+   Unmet after three recorded attempts. The row stands in the pending list
+   with 21.4 nA a bit (every cell at 0). What is left is the cells' own
+   subthreshold leakage at 125 C at full supply, with every off device at
+   its minimum useful size; a lower array supply in standby is the
+   remaining lever, and it was not tried, since it would also lower the
+   charge that a strike in standby needs to flip a cell.
