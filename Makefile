@@ -61,13 +61,19 @@ test: build unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, since the core's few runs would
-# otherwise leave most cores idle; each log is printed when all are done.
+# The configurations run side by side, since the core's five runs would
+# otherwise leave most cores idle: the core takes CORE_JOBS of the cores and
+# the macro the rest, so no core is shared. Each log is printed when all
+# are done.
+CORE_JOBS := 2
+MACRO_JOBS = $(shell echo $$(( $(JOBS) > $(CORE_JOBS) + 1 ? $(JOBS) - $(CORE_JOBS) : 1 )))
+
 signoff: build
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    name=$$(basename $$config .toml); jobs=$(MACRO_JOBS); \
+	    [ $$name = kearam_core ] && jobs=$(CORE_JOBS); \
+	    signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
