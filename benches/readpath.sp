@@ -16,7 +16,7 @@ kearam readpath bench: read margin and sense offset of the critical column
 * Reads come every 10 ns, as at 100 MHz, so every read starts from a settled
 * precharge and a reset amplifier: row 15 (read 0), row 14 (read 1), then nine
 * search reads of row 14 while a current pulse draws on rbl15. The control
-* section halves the draw's range after each search read, from 0 to 48 uA,
+* section halves the draw's range after each search read, from 0 to 96 uA,
 * which ends within a few mV of the amplifier's decision point in this
 * mismatch sample. readpath_margin.py turns the waveforms into the margins and
 * checks rbl15 and ref at the supply where each precharge ends.
@@ -154,8 +154,8 @@ end
 
 tran 0.5n 112n
 let low = 0
-let high = 48u
-let draw = 24u
+let high = 96u
+let draw = 48u
 let onset = 22.4n
 alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
 resume

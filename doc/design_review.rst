@@ -7,11 +7,12 @@ kearam design review
 
 The plan was broken by reviewers who worked concrete cases through it by hand
 (findings R1 to R9), and then by a second reading of the plan and the
-specification (cases C1 to C5). Findings R12 and R17 to R19 of the later
-reviews, on standby, are covered here too. The table below gives each
-finding's failing case, its severity, the fix or the reason for none, and the
-run that covers it with what that run showed. Every figure is from the schematic with estimated
-wire loads; none is from an extracted layout.
+specification (cases C1 to C5), and then by two later reviews of the first
+cut and of the standby state and drawn core (R10 to R20). The table below
+gives each finding's failing case, its severity, the fix or the reason for
+none, and the run that covers it with what that run showed. Each figure says
+whether it is from the schematic or from the drawn core's extraction; rows
+R1 to R9 and C1 to C5 keep the figures of the runs that closed them.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +38,7 @@ wire loads; none is from an extracted layout.
    * - R3
      - Sense-enable kickback on the shared reference flips reads of 0
      - high
-     - Reference padded with kit MIM (11 um square) and given 16 precharge
+     - Reference padded with kit MIM (11 um square, 20 um in the drawn core) and given 16 precharge
        devices, so that it carries 16 amplifiers' kick on about 16 bitlines'
        capacitance; 8 reference cells
      - Readpath bench with all 16 amplifiers, 40 samples a corner (``signoff sim``): read-0 margin 91.1 mV or more at every corner (119.5 mV at tt); read-1 margin 97.7 mV or more (137.7 mV at tt)
@@ -87,7 +88,7 @@ wire loads; none is from an extracted layout.
      - high
      - A plain, balanced StrongARM whose offset is set by its input pair;
        the replica timing is unchanged
-     - Readpath bench, 40 samples a corner (``signoff sim``): read-1 margin 97.7 mV at ss_hot, offset sigma 8.5 to 11.0 mV at every corner. Energy bench: 2.49 pJ at tt. Access bench: 3.03 ns at ss_hot (doc/notes/read_margin_one.rst, doc/notes/read_energy.rst)
+     - Readpath bench, 40 samples a corner (``signoff sim``): read-1 margin 97.7 mV at ss_hot, offset sigma 8.5 to 11.0 mV at every corner. Energy bench: 2.49 pJ at tt. Access bench: 3.03 ns at ss_hot (doc/notes/read_margin_one.rst, doc/notes/read_energy.rst). These were schematic figures with the older cell. With the faster cell and the extracted core: read margins 159.4 and 149.8 mV at ss_hot (sim, 40 samples); read energy 3.30 pJ at tt (CI run), unmet again and in the pending list
    * - R15
      - The readpath bench reads from bitlines above the supply, because
        precharge ends before the amplifier has reset
@@ -117,16 +118,21 @@ wire loads; none is from an extracted layout.
      - The strike bench reads 5 ns after the strike, before floating nodes
        drift
      - high
-     - Not built: strikes with reads microseconds later are in the pending
-       list
-     - none yet
+     - At 1.32 V (ff_hot) the strike bench also reads 1 us and 10 us after
+       each strike, as cases that it counts
+     - Strike bench at ff_hot (extracted core, CI run): the delayed reads
+       fail in the same cases as the read 5 ns later (R10, R11)
    * - C4
      - A ratio-set write rail can't give b the planned level at 1.08 V
      - high
      - The idle write drivers' NAND3 gates run from the rail, so the idle
        pull-ups stay off. The ratio is still set by the 1.5 V limit at
        1.32 V, and b passes 0.5 V, not vtn plus 0.2 V, at 0.5 ns at 1.08 V
-     - Write bench: rail peak 1.46 V at ff_hot (under 1.5 V); at ss_cold b is 0.45 V at 0.5 ns and the write of 1 takes 2.23 ns; still open
+     - Write bench: rail peak 1.46 V at ff_hot; with a 70 fF boost and a
+       clamp to vdd, the write of 1 takes 1.94 ns at ss_cold, and under 40
+       mismatch samples at most 2.56 ns (ss_cold) and 2.68 ns (sf_cold),
+       with no failed write (runs/write_mismatch.txt). The clamp lets the
+       rail reach 1.68 V at ss, 1.32 V, -40 C (crossing run, doc/crossings.rst). Open there
    * - C5
      - Taking the smaller margin in each sample understates the 3 sigma
        spread
@@ -144,8 +150,10 @@ wire loads; none is from an extracted layout.
        and standby control of long PMOS and narrow NMOS
      - Leakage bench at ff_hot (schematic): 74.1 nA a bit with every cell
        at 0 and 11.4 nA at 1; the controller part fell from about 3 uA to
-       55 nA. Still open, since the cells and their bitline leakage draw
-       about 17.8 uA with every cell at 0 (doc/notes/leakage.rst)
+       55 nA. With the cell's off devices then cut to minimum size and the
+       drawn core in place: 21.4 nA a bit (cells at 0) and 10.9 nA (at 1)
+       (extracted core, signoff sim of 2026-12-23). Open, in the pending
+       list (doc/notes/leakage.rst)
    * - R17
      - dout lost on entering standby; the latches are set at random on wake
      - high
@@ -157,7 +165,9 @@ wire loads; none is from an extracted layout.
        of which 64 check dout against the last word read in the middle of
        each standby and just before the edge that ends it, with ce rising
        5 ns before that edge (also 0 of 126 with 3 ns). At ss_cold the bench
-       stops at the first wake (doc/notes/standby_wake.rst). Open
+       stopped at the first wake until its steps were capped at 0.1 ns;
+       it then read 0 of 126 wrong (extracted core, signoff sim of
+       2026-12-23; doc/notes/standby_wake.rst)
    * - R18
      - A strike on a floating write bitline flips a column
      - high
@@ -174,6 +184,50 @@ wire loads; none is from an extracted layout.
      - Leakage bench at ff_hot: the periphery part with every cell at 1 is
        1.16 uA, which includes the headers, the latches and the cells'
        bitline leakage
+   * - R10
+     - a struck down in hold 1 flips the cell, since b floats at its
+       leakage level (0.16 to 0.33 V) in hold
+     - high
+     - None found within the topology. Attempts: a search over the cell's
+       sizes, an idle bias on the write wordlines, weak p1 and p2 (doc/notes/strike_sizing.rst)
+     - Strike bench (extracted core, CI run): 3 of 9 wrong at tt, ss_cold,
+       ss_hot and sf_cold, 6 of 27 at ff_hot; a down flips at every corner.
+       The hardening
+       bench (schematic) reads right 10 us after a write and flips 1 ms
+       after it at tt and ff_hot. Open, in the pending list
+   * - R11
+     - qb2 struck up in hold 1 leaves the cell in a wrong static state
+     - high
+     - None that holds at every corner: the sizing that read right at tt
+       failed other cases at ss_cold, sf_cold and ff_hot and leaked 59 nA a
+       cell at ff_hot (doc/notes/strike_sizing.rst)
+     - Strike bench (extracted core, CI run): qb2 up flips the cell at
+       every corner. Open, in the pending list
+   * - R14
+     - CI over 45 minutes once the drawn core and its benches land
+     - high
+     - Readpath reads cut to the critical column's window; the macro bench
+       in 0.1 ns gear steps; the core's sign-off runs beside the macro's
+       on two of the eight cores
+     - CI run of 2026-12-23 14:46: 53.6 minutes on 8 cores, 310 CPU
+       minutes, the macro run at tt 20.3 minutes; over both limits, in the
+       pending list (README section 2)
+   * - R16
+     - q recovers from a qb1 strike in 5.1 ns at tt and never at ss_cold
+     - medium
+     - With R10 and R11; the strike bench prints each case's recovery
+       time, held to 2 ns by the project's row strike_recovery
+     - Strike bench (extracted core, CI run): 15 ns (never) at every
+       corner, from the flipped cases. Open, in the pending list
+   * - R20
+     - The benches probe the critical cell's inner nodes, which an
+       extraction could rename
+     - medium
+     - q, qb1, qb2, a and b of every cell are labelled in the core's top
+       cell, and the benches use the flat names (xcore.xr15_q)
+     - Core sign-off in the CI run: SIGNOFF PASS, core_function 0 of 32
+       wrong at all five corners; the strike, readpath, access and leakage benches
+       reach xcore.xr15_q and the rest on the extraction
 
 2. Design benches
 =================

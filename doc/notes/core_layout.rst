@@ -114,3 +114,17 @@ Fix
    Metal3 track lies next to its own side's drain. The cross coupling is
    now 0.19 fF from out1_n to drain0 and 0.11 fF from out0_n to drain1,
    and each output couples 2.1 to 2.7 fF to its own drain.
+
+Failure 8
+   With the cell's read device at minimum size, the core bench failed 16
+   of 32 reads at four corners: every read of 0 returned 1. The bench fired
+   sae from a kit buffer 2.5 ns after the read began, by which time the
+   cell had pulled rbl and the reference cells ref down to the same low
+   level.
+
+Fix
+   sae now comes from the macro's replica timing inverter on rblt, as in
+   the macro, so the sense point follows the cell's current. The core
+   sign-off run then passed at all five corners (``signoff run
+   signoff/kearam_core.toml``, 2026-12-23, extracted core, SIGNOFF PASS),
+   and the core bench read right at the seven crossings.

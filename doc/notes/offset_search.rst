@@ -38,3 +38,17 @@ Fix 3
    input decided 0 and the smallest decided 1, prints that gap as
    offset_step_mv, and fails the sample if a read decided 1 lies below one
    decided 0. The same 8 samples at ss_hot then gave a sigma of 10.6 mV.
+
+Failure 4: a range too narrow for the faster cell
+   With the cell's read device at minimum size and the drawn core in the
+   bench, the readpath at tt failed its script: "search reads never change
+   decision (all 1)". The read-1 swing at sense enable had grown to about
+   190 mV, and sense enable now comes about 0.4 ns after the draw starts,
+   so 12 uA moved rbl15 by about 130 mV at most and never reached the
+   amplifier's decision point.
+
+Fix 4
+   The range starts at 0 to 48 uA. The last interval is 94 nA wide, which
+   gave offset_step_mv of 1.0 mV at tt and 2.1 to 2.3 mV at ss_hot (run of
+   2026-12-23 with the drawn core, 40 samples at ss_hot: read margin
+   159.4 mV, read-1 margin 149.8 mV).

@@ -22,3 +22,22 @@ Attempt 2
 
 Status
    Met on the schematic.
+
+Failure 2: the read energy back over 3 pJ
+   With the cell's read device at minimum size (five times the read
+   current), the standby headers and the drawn core's extraction in the
+   macro, the energy bench gave 3.30 pJ at tt (CI run of 2026-12-23 14:46).
+
+Cause
+   Not separated. A likely share is the reference track: with the faster
+   reference cells, ref falls to about 0.28 V in each read (readpath bench,
+   sim at tt) on its 20 um pad, 16 precharge devices and 15 amplifier
+   inputs, and all of it is recharged from the supply; the read bitline of
+   a cell at 0 likewise falls to ground. The replica ends the read
+   wordline only after sense enable.
+
+Status
+   Unmet; the row stands in the pending list with 3.30 pJ. Ending the
+   reference cells' discharge at sense enable (the replica wordline cleared
+   by rdone sooner, or fewer reference cells with the faster cell) is the
+   next attempt, not yet made.

@@ -95,6 +95,33 @@ Failure 5: macro bench at ss_cold stops at the first wake
    10 ns, ran through (3.89 ns access).
 
 Cause
-   Not isolated; it is the failure 2 kind, with ngspice naming the first
-   inner node of the standby control. Open: the checkerboard row at ss_cold
-   stands in the pending list.
+   A rerun that saved every node showed where it stops. The standby entry
+   at the edge of 5 ns takes the controller's clear low, and that edge
+   drives an inner node of the read-enable flop (a kit dfrbpq_1 on the
+   controller's rail) to -0.35 V, where at -40 C nothing conducts, so it
+   stays there for 5 ns. When the wake releases the clear at 14 ns, the
+   flop's nodes move in one large step, and ngspice's step control, which
+   had let the steps grow to 0.3 ns through the quiet wake, fails to
+   shrink them in time. With the drawn core in the macro the stop came at
+   12.9 to 14.2 ns under gear, gear with tighter tolerances and
+   trapezoidal integration alike; a node-to-ground shunt of 1 TOhm did not
+   mend it.
+
+Fix
+   The macro bench caps the steps at 0.1 ns. With gear or with trapezoidal
+   steps it then ran through at ss_cold with 0 errors, in 18.0 minutes with
+   eight runs on the machine, no slower than before, since fewer steps
+   are rejected (runs of 2026-12-23 with the drawn core; a 0.2 ns cap took
+   21.6 minutes). The bench now uses gear with the cap.
+
+   In the CI run of 2026-12-23 14:46 the capped macro bench read 0 errors
+   at all five corners in 17.9 (ss_hot) to 20.3 minutes (tt), so the tt run
+   is 0.3 minutes over the 20-minute limit for one run. A lighter guide,
+   trapezoidal steps left free but with breakpoints every 0.1 ns through
+   each wake, stopped at ss_cold at 86 ns, outside any wake, so the cap
+   stays over the whole run.
+
+   The leakage bench stops the same way at two crossings (ff at 1.08 V and
+   125 C, and ss_cold with minimum MIM capacitance), at its first wake. A
+   0.1 ns cap over its 3 us run would take about four times the macro
+   bench's steps, so the case stands in the pending list.

@@ -51,3 +51,12 @@ Limit of the clamp
    about 0.2 V from 125 to -40 C, while the allowed window at -40 C is only
    1.4 to 1.5 V. At ss, 1.32 V, -40 C (a crossing, not a sign-off corner)
    the wordline reached 1.68 V with the first clamp; see the crossing runs.
+
+   The crossing run of 2026-12-23 (``make crossings``, runs/crossings.txt,
+   schematic) repeated it with the gate capacitor in place: the rail peaks
+   at 1.68 V at ss, 1.32 V, -40 C in the write and decoder benches, 1.49 V
+   at ff_hot with maximum MIM, and 1.21 to 1.38 V at the 1.08 V crossings.
+   Every write completed there (write of 1 in 0.58 to 2.26 ns, slowest at
+   ss_cold with minimum MIM). The ss cold case at 1.32 V stands in the
+   pending list: a clamp that holds 1.5 V over process and temperature
+   needs a level that tracks no threshold, which is not built.

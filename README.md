@@ -64,73 +64,74 @@ measure the array, periphery and controller currents.
 
 ## 2. Results
 
-Every figure below is from the schematic with estimated wire loads; the
-drawn core of section 3 is not in these benches yet. "CI run" is a clean-clone run of `.ci/run` on
-8 cores, started at 06:16 on 2026-12-23, which ended with `SIGNOFF OPEN` in
-31.7 minutes; a second such run at 06:52, after the benches were listed in
-another order, took 31.9 minutes and gave the same figures. "sim" is a
-`signoff sim` run of one bench at one corner, made after the standby state
-was added and not yet repeated in CI. The read margins are mean less three
-sigma of 40 mismatch samples at each corner.
+The figures below come from the macro with the drawn core (section 3) in
+place: column 15, its periphery and the replica column are simulated from
+the core's extraction, and the rest of the macro from the schematic with
+estimated wire loads ("extracted core" below). "CI run" is a clean-clone
+run of `.ci/run` on 8 cores started at 14:46 on 2026-12-23, which ended
+with `SIGNOFF FAIL` for kearam in 53.6 minutes (read_energy missed and the
+read margins not measured at ff_hot, see below) and `SIGNOFF PASS` for
+kearam_core. "sim" is a `signoff sim` run of one bench at one corner on
+the same day with the same netlists. The read margins are mean less three
+sigma of 40 mismatch samples at a corner.
 
-| Row                      | Limit          | Corner   | Figure                              | Run     |
-|--------------------------|----------------|----------|-------------------------------------|---------|
-| function_typical         | 0 errors       | tt       | 0 of 62 bits                        | CI run  |
-| checkerboard             | 0 errors       | all five | 0 of 62 bits at each                | CI run  |
-| read_access              | at most 5 ns   | ss_cold  | no operating point (open)           | sim     |
-| read_access              | at most 5 ns   | ss_hot   | 3.03 ns                             | sim     |
-| read_access_stretch      | at most 3.5 ns | ss_hot   | 3.03 ns (ss_cold as above)          | sim     |
-| read_margin (read 0)     | at least 60 mV | tt       | 119.5 mV                            | sim     |
-| read_margin (read 0)     | at least 60 mV | ss_cold  | 131.3 mV                            | sim     |
-| read_margin (read 0)     | at least 60 mV | ss_hot   | 113.7 mV                            | sim     |
-| read_margin (read 0)     | at least 60 mV | ff_hot   | 91.1 mV                             | sim     |
-| read_margin (read 0)     | at least 60 mV | sf_cold  | 106.1 mV                            | sim     |
-| read_margin_one (read 1) | at least 60 mV | tt       | 137.7 mV                            | sim     |
-| read_margin_one (read 1) | at least 60 mV | ss_cold  | 138.2 mV                            | sim     |
-| read_margin_one (read 1) | at least 60 mV | ss_hot   | 97.7 mV                             | sim     |
-| read_margin_one (read 1) | at least 60 mV | ff_hot   | 117.7 mV                            | sim     |
-| read_margin_one (read 1) | at least 60 mV | sf_cold  | 138.4 mV                            | sim     |
-| strike (200 fC)          | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each (unmet)    | CI run  |
-| strike (200 fC)          | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each (unmet)    | CI run  |
-| strike_stretch (500 fC)  | 0 wrong reads  | tt, ss_hot, ff_hot | 2 of 9 at each            | CI run  |
-| strike_stretch (500 fC)  | 0 wrong reads  | ss_cold, sf_cold   | 3 of 9 at each            | CI run  |
-| standby_leakage          | at most 10 nA  | ff_hot   | 74.1 nA (all 0), 11.4 nA (all 1), unmet | sim     |
-| read_energy              | at most 3 pJ   | tt       | 2.49 pJ                             | sim     |
-| model_access, logic and flow rows | see the specification | | not built yet         |         |
+| Row                      | Limit          | Corner   | Figure                                   | Run    |
+|--------------------------|----------------|----------|------------------------------------------|--------|
+| function_typical         | 0 errors       | tt       | 0 of 126 bits                            | CI run |
+| checkerboard             | 0 errors       | all five | 0 of 126 bits at each                    | CI run |
+| read_access              | at most 5 ns   | ss_cold  | 3.51 ns                                  | CI run |
+| read_access              | at most 5 ns   | ss_hot   | 3.61 ns                                  | CI run |
+| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 3.51 ns, 3.61 ns (missed)         | CI run |
+| read_margin (read 0)     | at least 60 mV | ss_hot   | 159.4 mV                                 | sim    |
+| read_margin_one (read 1) | at least 60 mV | ss_hot   | 149.8 mV                                 | sim    |
+| read_margin, read_margin_one | at least 60 mV | ff_hot | not measured: 33 samples found no decision point (see below) | CI run |
+| read_energy              | at most 3 pJ   | tt       | 3.30 pJ (unmet)                          | CI run |
+| strike (200 fC)          | 0 wrong reads  | tt, ss_cold, ss_hot, sf_cold | 3 of 9 at each (unmet) | CI run |
+| strike (200 fC)          | 0 wrong reads  | ff_hot   | 6 of 27, with reads 1 us and 10 us later (unmet) | CI run |
+| strike_stretch (500 fC)  | 0 wrong reads  | as strike | 3 of 9; 6 of 27 at ff_hot                | CI run |
+| strike_recovery          | at most 2 ns   | all five | 15 ns, never recovered (unmet)            | CI run |
+| standby_leakage          | at most 10 nA  | ff_hot   | 21.4 nA (all 0), 10.9 nA (all 1) (unmet) | CI run |
+| core_function            | 0 errors       | all five | 0 of 32 reads at each                    | CI run |
+| model_access, logic and flow rows | see the specification | | not built yet                  |        |
 
 The read margin is the bitline less the reference at sense enable, less the
 amplifier's signed offset found in the same mismatch sample. Each read starts
 from a settled precharge, with rbl and ref checked within 10 mV of the
-supply. The offset has a sigma of 8.5 to 11.0 mV over the corners, with a
-mean within 13 mV of zero (doc/notes/read_margin_one.rst). Unmet rows and
-unbuilt parts stand in signoff/pending.
+supply. At ss_hot the offset had a mean of about -24 mV and a sigma of
+9.0 mV (sim). In the CI run the offset search's draw, 0 to 48 uA, did not
+reach the amplifier's decision point in 33 ff_hot samples, where sense
+enable comes about 0.2 ns after the draw starts; the range is now 0 to
+96 uA (doc/notes/offset_search.rst), and the read margins at tt, ss_cold,
+ff_hot and sf_cold wait for the next CI run. Without mismatch the margins
+were 267 and 220 mV at tt (sim) and 198 mV or more at the seven crossings
+(doc/crossings.rst).
 
-The CI-run figures above predate the standby state and have not been
-repeated since it was added. In sim runs the macro bench gave 0 errors of
-126 bits at tt (62 read bits and 64 bits checking dout through each
-standby), and the access bench gave 3.89 ns at ss_cold, which meets
-read_access but no longer the 3.5 ns stretch (doc/notes/standby_wake.rst).
+The read energy rose from 2.49 pJ (schematic, before the faster cell, the
+standby headers and the drawn core) to 3.30 pJ; the parts were not
+separated (doc/notes/read_energy.rst). Unmet rows and unbuilt parts stand
+in signoff/pending.
 
-The run time of each bench in the CI run above, one ngspice thread a run
-with eight runs at once, is given below.
+The run time of each bench in the CI run above, one ngspice thread a run,
+is given below. kearam ran its benches six at a time and kearam_core two
+at a time beside it.
 
-| Bench    | Runs in CI | Minutes a run             | CPU minutes |
-|----------|------------|---------------------------|-------------|
-| macro    | 5          | 14.7 to 15.7              | 76          |
-| leakage  | 1          | 5.3                       | 5           |
-| access   | 2          | 2.8 to 3.0                | 6           |
-| strike   | 10         | 1.4 to 1.7                | 16          |
-| energy   | 1          | 1.7                       | 2           |
-| readpath | 200        | 0.47 to 0.69 by corner    | 115         |
+| Bench    | Runs in CI | Minutes a run      | CPU minutes |
+|----------|------------|--------------------|-------------|
+| macro    | 5          | 17.9 to 20.3       | 95          |
+| readpath | 200        | 0.55 to 0.94       | 136         |
+| strike   | 10         | 1.6 to 8.9         | 31          |
+| leakage  | 1          | 7.9                | 8           |
+| access   | 2          | 2.5                | 5           |
+| energy   | 1          | 1.7                | 2           |
+| core     | 5          | 5.5 to 6.2         | 29          |
+| faults   | 2 access runs, LVS of the core | | about 6 |
 
-The whole run took about 220 CPU minutes. A readpath sample took 0.57
-minutes on average, least at ss_hot and most at ff_hot. The macro deck
-integrates with the trapezoidal rule and the readpath deck gives its 15
-reference columns no output latch. Before that, run alone at tt, a macro run
-took 20.5 minutes and a readpath sample 0.83 minutes (doc/notes/ci_time.rst).
-The readpath deck has since been lengthened to 11 reads 10 ns apart. A
-sample took 0.45 minutes alone at ss_hot, and 0.43 to 0.54 minutes on
-average by corner with two samples at once beside other work.
+The whole run took 310 CPU minutes (53.6 minutes of wall time, of which
+about 27 CPU minutes were three design runs made beside it). It misses the
+45-minute limit and the macro run at tt, at 20.3 minutes, the 20-minute
+limit for one run. The macro bench's steps are capped at 0.1 ns to get
+through the ss_cold wake (doc/notes/standby_wake.rst), and the core's two
+cores stand idle once its five runs are done, after 17 minutes.
 
 ## 3. Drawn core
 
@@ -144,15 +145,15 @@ kit's PCells into build/gds/kearam_core.gds (`make core-gds`, part of
 
 ![kearam core](doc/kearam_core.png)
 
-Every block is a single row of devices. Sources and drains rise on Metal2
+Every periphery block is a single row of devices. Sources and drains rise on Metal2
 to one Metal3 track a net above the row, gates drop to tracks below it,
 and the column nets run down on Metal4. The two columns' shared nets meet
 on Metal5 under the core, and the reference pad is a kit MIM under the
 replica precharge. The storage cell is drawn once and tiled in both
 columns. A replica cell is the same tile with Via3 ties that put q, wwl and,
 for a load cell, rwl on vss. Row 15 is at the top, farthest from the
-periphery. In the cell row, qb1's junctions (n1, p1) and qb2's (n2, p2)
-sit at opposite ends, with the vdd and q diffusions of p3 and p4 and the
+periphery. In each of the cell's two rows, qb1's junctions (n1, p1) and
+qb2's (n2, p2) sit at opposite ends, with the vdd and q diffusions of p3 and p4 and the
 long p5 between the two PMOS, as in section V of "A Low-Voltage
 Radiation-Hardened 13T SRAM Bitcell for Ultralow Power Space Applications".
 The amplifier's input pair is one shared diffusion, in1, in0, in0, in1,
@@ -161,26 +162,29 @@ drawn as units of two, and an amplifier with no dummies of its own gets
 shorted ones on its tail, which LVS drops (checked once on an amplifier
 with one four-finger device a side).
 
-The sizes and the extracted wire loads are given below (signoff extract,
-Magic, capacitance only).
+The sizes and the extracted wire loads are given below (the core's
+extraction by signoff, Magic, capacitance only; wire capacitance of each
+net summed from the extracted netlist of the core sign-off run of
+2026-12-23).
 
-| Item                         | Value                       |
-|------------------------------|-----------------------------|
-| core                         | 99.1 um x 230.1 um, 22803 um2 |
-| storage cell                 | 43.2 um x 12.1 um           |
-| rbl wire                     | 44 fF                       |
-| wbl wire                     | 68 fF                       |
-| ref wire, besides the pad    | 110 fF                      |
-| rblt wire                    | 24 fF                       |
-| qb1, qb2, a, b wire (row 15) | 6.2, 8.8, 8.6, 15.6 fF      |
-| reference pad                | cap_cmim, 20 um x 20 um     |
+| Item                         | Value                         |
+|------------------------------|-------------------------------|
+| core                         | 76.97 um x 112.08 um, 8626 um2 |
+| storage cell                 | 11.51 um x 4.75 um            |
+| rbl wire                     | 26.5 fF                       |
+| wbl wire                     | 21.8 fF                       |
+| ref wire, besides the pad    | 54.0 fF                       |
+| rblt wire                    | 14.6 fF                       |
+| rwlr wire                    | 48.5 fF                       |
+| q, qb1, qb2, a, b wire (row 15) | 1.6, 0.8, 2.3, 1.9, 1.8 fF |
+| reference pad                | cap_cmim, 20 um x 20 um       |
 
-The cell is wide because p5 and n5 are 5 um long and every device has its
-own diffusion. The wire on the inner nets is several times their junction
-and gate load, which slows a write of 1 at ss_cold. The drawn read bitline
-is about twice the schematic's estimate, so the reference pad was raised
-from 11 um to 20 um square to keep ref near 16 bitlines
-(doc/notes/core_layout.rst).
+The storage cell is drawn by hand in two rows with shared diffusions
+(p1, p3, p4, p2 and n1, n3, n4, n2 each one diffusion with qb1 and qb2 at
+its ends; n8, n5, n7, n6 one diffusion with p5 above n5 on the same gate).
+The periphery blocks keep one row of PCells each, and the sense
+amplifier's row is mirrored about its input pair, so that each output's
+track lies beside its own side's drain (doc/notes/core_layout.rst).
 
 The ports of kearam_core are listed below. Every port is labelled on metal
 in the top cell, and so are the inner nets q, qb1, qb2, a and b of cell row
@@ -212,23 +216,19 @@ amplifiers. The results are given below.
 
 | Row           | Limit    | Corner   | Figure          | Run                 |
 |---------------|----------|----------|-----------------|---------------------|
-| DRC           | 0 errors | (layout) | 0               | core sign-off run   |
-| LVS           | match    | (layout) | unique match    | core sign-off run   |
-| core_function | 0 errors | tt       | 0 of 32 reads   | core sign-off run   |
-| core_function | 0 errors | ss_cold  | 0 of 32 reads   | core sign-off run   |
-| core_function | 0 errors | ss_hot   | 0 of 32 reads   | core sign-off run   |
-| core_function | 0 errors | ff_hot   | 0 of 32 reads   | core sign-off run   |
-| core_function | 0 errors | sf_cold  | 0 of 32 reads   | core sign-off run   |
-| core_function | 0 errors | ff_hot at 1.08 V | 0 of 32 reads | signoff sim, crossing |
-| core_function | 0 errors | ss_hot at 1.32 V | 0 of 32 reads | signoff sim, crossing |
+| DRC           | 0 errors | (layout) | 0               | CI run              |
+| LVS           | match    | (layout) | unique match    | CI run              |
+| core_function | 0 errors | all five | 0 of 32 reads at each | CI run        |
+| core_function | 0 errors | seven crossings | 0 of 32 reads at each | crossing run |
+| planted fault | LVS fails | (layout) | caught         | CI run              |
 
-"Core sign-off run" is `signoff run signoff/kearam_core.toml -j 2`, started
-at 08:48 on 2026-12-23, which ended with `SIGNOFF PASS` in 19.4 minutes. The
-figures are from the extracted core without mismatch. The two crossings
-were run once each with `signoff sim signoff/kearam_core.toml core --corner
-CORNER --at vdd=V` at 09:12 the same day. Cold at 1.32 V was not run. The bench fires sae
-at a fixed 2.5 ns after rd_en, so the replica's sense timing is not tested
-here, and the core is not yet in the macro benches of section 2.
+The figures are from the extracted core without mismatch. The CI run is
+that of section 2; the crossing run is `make crossings` of 2026-12-23
+(doc/crossings.rst). sae comes from the macro's replica timing inverter on
+rblt, so the replica's sense timing is part of the test. The macro, access,
+energy, leakage, readpath and strike benches put the same extraction in
+place of column 15, its periphery and the replica column
+(signoff/kearam.toml gives kearam_core its layout key).
 
 ## 4. Build and test
 
@@ -244,12 +244,18 @@ Only a last line of `SIGNOFF PASS` is signed off. Until every part of the
 specification is built, the run ends in `SIGNOFF OPEN`, and every open item
 stands in signoff/pending with its reason.
 
-Three design benches outside the rows are make targets: `make write-bench`
-(write 1 over 0 and 0 over 1 through the real driver and write rail, at tt,
-ff_hot, sf_cold and ss_cold), `make decoder-bench` (one wordline per access
-over all 16 addresses) and `make standby-strike-bench` (200 fC on the write
-bitline of the critical column from settled standby, then a wake, at tt,
-ff_hot, ss_cold and sf_cold). Their results are in doc/design_review.rst.
+Design benches and sweeps outside the rows are make targets, each
+recording its output in runs/, failures too: `make write-bench` (write 1
+over 0 and 0 over 1 through the real driver and write rail, at tt, ff_hot,
+sf_cold and ss_cold), `make write-mismatch` (the write bench with 40
+mismatch samples at ss_cold and sf_cold), `make decoder-bench` (one
+wordline per access over all 16 addresses), `make hardened-bench` (a
+struck down 10 us and 1 ms after the cell's last write, at tt and ff_hot),
+`make standby-strike-bench` (200 fC on the write bitline of the critical
+column from settled standby, then a wake, at tt, ff_hot, ss_cold and
+sf_cold) and `make crossings` (each block's shortest bench at seven
+corners that cross process, supply, temperature and MIM capacitance).
+Their results are in doc/design_review.rst and doc/crossings.rst.
 
 ## 5. Layout of the repository
 
