@@ -82,8 +82,8 @@ sigma of 40 mismatch samples at a corner.
 | read_access              | at most 5 ns   | ss_cold  | 3.51 ns                                  | CI run |
 | read_access              | at most 5 ns   | ss_hot   | 3.61 ns                                  | CI run |
 | read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 3.51 ns, 3.61 ns (missed)         | CI run |
-| read_margin (read 0)     | at least 60 mV | ss_hot   | 159.4 mV                                 | sim    |
-| read_margin_one (read 1) | at least 60 mV | ss_hot   | 149.8 mV                                 | sim    |
+| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 194.2, 152.6, 159.7, 207.0, 125.7 mV | sim 96 uA |
+| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 188.5, 167.0, 149.9, 188.6, 172.5 mV | sim 96 uA |
 | read_margin, read_margin_one | at least 60 mV | ff_hot | not measured: 33 samples found no decision point (see below) | CI run |
 | read_energy              | at most 3 pJ   | tt       | 3.30 pJ (unmet)                          | CI run |
 | strike (200 fC)          | 0 wrong reads  | tt, ss_cold, ss_hot, sf_cold | 3 of 9 at each (unmet) | CI run |
@@ -97,12 +97,15 @@ sigma of 40 mismatch samples at a corner.
 The read margin is the bitline less the reference at sense enable, less the
 amplifier's signed offset found in the same mismatch sample. Each read starts
 from a settled precharge, with rbl and ref checked within 10 mV of the
-supply. At ss_hot the offset had a mean of about -24 mV and a sigma of
-9.0 mV (sim). In the CI run the offset search's draw, 0 to 48 uA, did not
-reach the amplifier's decision point in 33 ff_hot samples, where sense
-enable comes about 0.2 ns after the draw starts; the range is now 0 to
-96 uA (doc/notes/offset_search.rst), and the read margins at tt, ss_cold,
-ff_hot and sf_cold wait for the next CI run. Without mismatch the margins
+supply. In the CI run the offset search's draw, 0 to 48 uA, did not reach
+the amplifier's decision point in 33 ff_hot samples, where sense enable
+comes about 0.2 ns after the draw starts. The range is now 0 to 96 uA
+(doc/notes/offset_search.rst). "sim 96 uA" is `signoff sim signoff/kearam.toml
+readpath --corner C` with 40 samples at each corner after that change
+(extracted core, runs of 2026-12-23 15:43 to 16:08), not yet a CI run. There
+the offset's sigma was 7.1 to 9.0 mV over the corners, its samples lay
+between -47 and +10 mV, and the search ended within 0.8 to 4.7 mV of the
+decision point. Without mismatch the margins
 were 267 and 220 mV at tt (sim) and 198 mV or more at the seven crossings
 (doc/crossings.rst).
 
