@@ -61,11 +61,11 @@ test: build unit signoff pending
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, since the core's five runs would
-# otherwise leave most cores idle: the core takes CORE_JOBS of the cores and
-# the macro the rest, so no core is shared. Each log is printed when all
-# are done.
-CORE_JOBS := 2
+# The configurations run side by side: the core's checks and five runs take
+# about as long on one core as the macro's benches on the rest, so the core
+# takes CORE_JOBS of the cores and the macro the others, and no core is
+# shared. Each log is printed when all are done.
+CORE_JOBS := 1
 MACRO_JOBS = $(shell echo $$(( $(JOBS) > $(CORE_JOBS) + 1 ? $(JOBS) - $(CORE_JOBS) : 1 )))
 
 signoff: build

@@ -34,7 +34,15 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 
 .include benches/stimulus/access.inc
 
+* ------------------------------------------------------------------------------
+* Integration
+* ------------------------------------------------------------------------------
+* Gear steps of at most 0.1 ns, as in the macro bench: with free steps the
+* run at ss_cold stopped with "timestep too small" at 14.3 ns, in the first
+* wake, once the bench's output loads were kit buffers in place of flops
+* (doc/notes/standby_wake.rst).
+
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.tran 0.2n 76n
+.tran 0.2n 76n 0 0.1n
 .end

@@ -40,7 +40,7 @@ xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder
 xhdr  ce ce ce ce vddwl vdd vss kearam_wl_header
 xrail wr_en_d vwr vddwl vdd vss kearam_write_rail
-xrn   vdd vdd rd_en_d rsel vdd vss kearam_row_nand3
+xrn   vdd sae_n rd_en_d rsel vdd vss kearam_row_nand3
 xri   rsel rwlr vddwl vss kearam_wl_inverter
 
 * The other 15 columns' access gates on every wordline, with the level
@@ -114,7 +114,7 @@ cwwwl15 wwl15 vss 19.2f
 * Sense timing from the replica: its inverter on rblt drives sae; next stages
 * 15 amplifiers on ref and the output latch
 * ------------------------------------------------------------------------------
-xrt   rblt rdone sae vdd vss kearam_replica_timing
+xrt   rblt rdone sae sae_n vdd vss kearam_replica_timing
 xref1  sae vddp ref ref_out1_1 ref_out0_1 vddp vss kearam_sense_amp
 xref2  sae vddp ref ref_out1_2 ref_out0_2 vddp vss kearam_sense_amp
 xref3  sae vddp ref ref_out1_3 ref_out0_3 vddp vss kearam_sense_amp

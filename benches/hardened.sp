@@ -42,8 +42,8 @@ xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder
 xhdr  ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header
 xrail wr_en_d vwr vddwl vdd vss kearam_write_rail
-xrep  rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss kearam_replica_column
-xblc  rd_en rwlr wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control
+xrep  rd_en_d pre_n ref rdone sae rwlr rwlt vddwl vdd vss kearam_replica_column
+xblc  rd_en rwlt wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control
 
 * ------------------------------------------------------------------------------
 * Controller outputs: write 1 to row 15 at 10 ns, read it after the strike

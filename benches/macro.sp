@@ -36,11 +36,12 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 * ------------------------------------------------------------------------------
 * Integration
 * ------------------------------------------------------------------------------
-* Gear steps of at most 0.1 ns. Left to grow, the steps failed at ss_cold
-* when the controller left its wake reset (timestep too small at 12.9 to
-* 14.2 ns, under gear and trapezoidal integration alike). Capped, a corner
-* took 17.9 to 20.3 minutes with eight runs on the machine, against about
-* 15 minutes with free trapezoidal steps (doc/notes/standby_wake.rst).
+* Trapezoidal steps of at most 0.1 ns. Left to grow, the steps failed at
+* ss_cold when the controller left its wake reset (timestep too small at 12.9
+* to 14.2 ns, under gear and trapezoidal integration alike). Over the first
+* 80 ns at tt, trapezoidal steps took 17% less time than gear with the same
+* cap, with a third of the rejected steps (doc/notes/standby_wake.rst).
+.option method=trap
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)

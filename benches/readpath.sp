@@ -14,12 +14,16 @@ kearam readpath bench: read margin and sense offset of the critical column
 * column. The other columns read the checkerboard of row 15.
 *
 * Reads come every 10 ns, as at 100 MHz, so every read starts from a settled
-* precharge and a reset amplifier: row 15 (read 0), row 14 (read 1), then nine
-* search reads of row 14 while a current pulse draws on rbl15. The control
-* section halves the draw's range after each search read, from 0 to 96 uA,
-* which ends within a few mV of the amplifier's decision point in this
-* mismatch sample. readpath_margin.py turns the waveforms into the margins and
-* checks rbl15 and ref at the supply where each precharge ends.
+* precharge and a reset amplifier: row 15 (read 0), row 14 (read 1), then
+* seven search reads of row 14 while a current pulse draws on rbl15. The
+* first search read draws 24 uA, which with read 1 gives the line from draw
+* to input difference at sense enable in this sample and corner. The
+* control section then halves a bracket of draws six times, from the draws
+* that line puts at +96 mV and -96 mV, which ends within about 3 mV of the
+* amplifier's decision point. readpath_margin.py turns the waveforms into
+* the margins and checks rbl15 and ref at the supply where each precharge
+* ends. Columns 0 to 14 carry no write driver, since no write comes; their
+* write bitlines sit at vdd, where the drivers would hold them.
 
 .include ip/levels/kearam_array_readpath.sp
 .include ip/levels/kearam_replica_drive.sp
@@ -37,7 +41,7 @@ vvss    vss    0 0
 * ------------------------------------------------------------------------------
 xarr  rwl14 rwl15
 +     rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14
-+     wbl0 wbl1 wbl2 wbl3 wbl4 wbl5 wbl6 wbl7 wbl8 wbl9 wbl10 wbl11 wbl12 wbl13 wbl14
++     vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 +     vdd vss kearam_array_readpath
 
 * ------------------------------------------------------------------------------
@@ -51,29 +55,29 @@ xcore vss vss vss vss vss vss vss vss vss vss vss vss vss vss rwl14 rwl15
 * ------------------------------------------------------------------------------
 * Column periphery: 15 reference loads and the critical column's latch
 * ------------------------------------------------------------------------------
-xcol0   vss wde pre_n sae rbl0 wbl0 ref vdd vss kearam_column_sense
-xcol1   vss wde pre_n sae rbl1 wbl1 ref vdd vss kearam_column_sense
-xcol2   vss wde pre_n sae rbl2 wbl2 ref vdd vss kearam_column_sense
-xcol3   vss wde pre_n sae rbl3 wbl3 ref vdd vss kearam_column_sense
-xcol4   vss wde pre_n sae rbl4 wbl4 ref vdd vss kearam_column_sense
-xcol5   vss wde pre_n sae rbl5 wbl5 ref vdd vss kearam_column_sense
-xcol6   vss wde pre_n sae rbl6 wbl6 ref vdd vss kearam_column_sense
-xcol7   vss wde pre_n sae rbl7 wbl7 ref vdd vss kearam_column_sense
-xcol8   vss wde pre_n sae rbl8 wbl8 ref vdd vss kearam_column_sense
-xcol9   vss wde pre_n sae rbl9 wbl9 ref vdd vss kearam_column_sense
-xcol10  vss wde pre_n sae rbl10 wbl10 ref vdd vss kearam_column_sense
-xcol11  vss wde pre_n sae rbl11 wbl11 ref vdd vss kearam_column_sense
-xcol12  vss wde pre_n sae rbl12 wbl12 ref vdd vss kearam_column_sense
-xcol13  vss wde pre_n sae rbl13 wbl13 ref vdd vss kearam_column_sense
-xcol14  vss wde pre_n sae rbl14 wbl14 ref vdd vss kearam_column_sense
+xcol0   pre_n sae rbl0 ref vdd vss kearam_column_sense
+xcol1   pre_n sae rbl1 ref vdd vss kearam_column_sense
+xcol2   pre_n sae rbl2 ref vdd vss kearam_column_sense
+xcol3   pre_n sae rbl3 ref vdd vss kearam_column_sense
+xcol4   pre_n sae rbl4 ref vdd vss kearam_column_sense
+xcol5   pre_n sae rbl5 ref vdd vss kearam_column_sense
+xcol6   pre_n sae rbl6 ref vdd vss kearam_column_sense
+xcol7   pre_n sae rbl7 ref vdd vss kearam_column_sense
+xcol8   pre_n sae rbl8 ref vdd vss kearam_column_sense
+xcol9   pre_n sae rbl9 ref vdd vss kearam_column_sense
+xcol10  pre_n sae rbl10 ref vdd vss kearam_column_sense
+xcol11  pre_n sae rbl11 ref vdd vss kearam_column_sense
+xcol12  pre_n sae rbl12 ref vdd vss kearam_column_sense
+xcol13  pre_n sae rbl13 ref vdd vss kearam_column_sense
+xcol14  pre_n sae rbl14 ref vdd vss kearam_column_sense
 xlat15  out1_n15 out0_n15 rst_n vss dout15 vdd vss kearam_out_latch
 cwdout15  dout15 vss 10f
 
 * ------------------------------------------------------------------------------
 * Replica column, bitline control, wordline drivers
 * ------------------------------------------------------------------------------
-xrepd rd_en_d rblt rdone sae rwlr vddwl vdd vss kearam_replica_drive
-xblc  rd_en rwlr vss vss pre_n wde vdd vss kearam_bitline_control
+xrepd rd_en_d rblt rdone sae rwlr rwlt vddwl vdd vss kearam_replica_drive
+xblc  rd_en rwlt vss vss pre_n wde vdd vss kearam_bitline_control
 xhdr  vdd vdd rd_en vss vddwl vdd vss kearam_wl_header
 xend  rd_en rd_en_d vdd vss kearam_enable_delay
 xn15  sel15 vdd rd_en_d rsel15 vdd vss kearam_row_nand3
@@ -85,12 +89,11 @@ xi14  rsel14 rwl14 vddwl vss kearam_wl_inverter
 * Controller outputs through kit buffers
 * ------------------------------------------------------------------------------
 vrd_s    rd_s    0 pwl(
-+ 0n 0 2n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 12n 0 12.1n {vdd} 13.2n {vdd}
-+ 13.3n 0 22n 0 22.1n {vdd} 23.2n {vdd} 23.3n 0 32n 0 32.1n {vdd} 33.2n {vdd}
-+ 33.3n 0 42n 0 42.1n {vdd} 43.2n {vdd} 43.3n 0 52n 0 52.1n {vdd} 53.2n {vdd}
-+ 53.3n 0 62n 0 62.1n {vdd} 63.2n {vdd} 63.3n 0 72n 0 72.1n {vdd} 73.2n {vdd}
-+ 73.3n 0 82n 0 82.1n {vdd} 83.2n {vdd} 83.3n 0 92n 0 92.1n {vdd} 93.2n {vdd}
-+ 93.3n 0 102n 0 102.1n {vdd} 103.2n {vdd} 103.3n 0)
++ 0n 0 2n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 12n 0 12.1n {vdd} 13.2n {vdd} 13.3n 0
++ 22n 0 22.1n {vdd} 23.2n {vdd} 23.3n 0 32n 0 32.1n {vdd} 33.2n {vdd} 33.3n 0
++ 42n 0 42.1n {vdd} 43.2n {vdd} 43.3n 0 52n 0 52.1n {vdd} 53.2n {vdd} 53.3n 0
++ 62n 0 62.1n {vdd} 63.2n {vdd} 63.3n 0 72n 0 72.1n {vdd} 73.2n {vdd} 73.3n 0
++ 82n 0 82.1n {vdd} 83.2n {vdd} 83.3n 0)
 vsel15_s sel15_s 0 pwl(0 {vdd} 7.0n {vdd} 7.1n 0)
 vsel14_s sel14_s 0 pwl(0 0 7.0n 0 7.1n {vdd})
 vrst_s   rst_s   0 pwl(0 0 1n 0 1.1n {vdd})
@@ -145,24 +148,43 @@ istair   rbl15   vss     pulse(0 0 1n 0.1n 0.1n 2n 1)
 
 .control
 
-* Bisection stops, 1 ns before each search read
+* Stops 1 ns before each search read
 let stop_time = 21n
-repeat 9
+repeat 7
   stop when time = $&stop_time
   let stop_time = stop_time + 10n
 end
 
-tran 0.5n 112n
-let low = 0
-let high = 96u
-let draw = 48u
+tran 0.5n 92n
+let half = v(vdd)[0] / 2
+
+* Read 1 gives the input difference with no draw
+meas tran tsae1 when v(sae)=$&half rise=2
+meas tran rbl1 find v(rbl15) at=$&tsae1
+meas tran ref1 find v(ref) at=$&tsae1
+let dv1 = rbl1 - ref1
+let cal = 24u
 let onset = 22.4n
+alter @istair[pulse] = [ 0 $&cal $&onset 0.1n 0.1n 2n 1 ]
+resume
+
+* The calibration read sets the line from draw to input difference
+meas tran tsae2 when v(sae)=$&half rise=3
+meas tran rbl2 find v(rbl15) at=$&tsae2
+meas tran ref2 find v(ref) at=$&tsae2
+let slope = (dv1 - (rbl2 - ref2)) / cal
+let low = (dv1 - 96m) / slope
+let high = (dv1 + 96m) / slope
+if low < 0
+  let low = 0
+end
+let draw = (low + high) / 2
+let onset = onset + 10n
 alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
 resume
 
 * dout15 holds the last search read, high for a 1, which asks for more draw
-repeat 8
-  let half = v(vdd)[0] / 2
+repeat 5
   let decision = v(dout15)[length(time) - 1]
   if decision > half
     let low = draw
@@ -179,7 +201,7 @@ meas tran supply find v(vdd) at=1n
 echo "vdd $&supply" > readpath.plan
 echo "read 0" >> readpath.plan
 echo "read 1" >> readpath.plan
-repeat 9
+repeat 7
   echo "search" >> readpath.plan
 end
 wrdata readpath.dat v(sae) v(rbl15) v(ref) v(out1_n15) v(out0_n15) v(pre_n)

@@ -49,8 +49,8 @@ xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 +     rd_en_d wr_en_d vddwl vwr vddp vss kearam_row_decoder
 xrail wr_en_d vwr vddwl vddp vss kearam_write_rail
-xrep  rd_en_d pre_n ref rdone sae rwlr vddwl vddp vdd vss kearam_replica_headed
-xblc  rd_en rwlr wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control
+xrep  rd_en_d pre_n ref rdone sae rwlr rwlt vddwl vddp vdd vss kearam_replica_headed
+xblc  rd_en rwlt wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control
 
 cwd   dout vss 10f
 

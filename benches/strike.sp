@@ -60,8 +60,8 @@ xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder
 xhdr  ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header
 xrail wr_en_d vwr vddwl vdd vss kearam_write_rail
-xrepd rd_en_d rblt rdone sae rwlr vddwl vdd vss kearam_replica_drive
-xblc  rd_en rwlr wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control
+xrepd rd_en_d rblt rdone sae rwlr rwlt vddwl vdd vss kearam_replica_drive
+xblc  rd_en rwlt wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control
 
 * ------------------------------------------------------------------------------
 * Controller outputs: read of row 15 from the edge at 10 ns

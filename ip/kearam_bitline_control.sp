@@ -2,20 +2,21 @@
 * kearam_bitline_control.sp
 * Precharge and write-data enables for every column
 * ==============================================================================
-* Precharge stays off from the read enable's rise until the replica
-* wordline has fallen, so it never overlaps a read wordline. The write data
-* enable holds until four gate delays after the delayed write enable falls,
-* which is after the write wordline itself has fallen.
+* Precharge stays off from the read enable's rise until the tracking
+* wordline, driven as the data rows are, has fallen, so it never overlaps a
+* read wordline. The write data enable holds until four gate delays after
+* the delayed write enable falls, which is after the write wordline itself
+* has fallen.
 
-.subckt kearam_bitline_control rd_en rwlr wr_en wr_en_d pre_n wde vdd vss
+.subckt kearam_bitline_control rd_en rwlt wr_en wr_en_d pre_n wde vdd vss
 
 * ------------------------------------------------------------------------------
-* Precharge: pre_n = rd_en | rwlr
+* Precharge: pre_n = rd_en | rwlt
 * ------------------------------------------------------------------------------
 xmp1  m1    rd_en vdd vdd  sg13_lv_pmos  w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
-xmp2  p_n   rwlr  m1  vdd  sg13_lv_pmos  w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+xmp2  p_n   rwlt  m1  vdd  sg13_lv_pmos  w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
 xmn1  p_n   rd_en vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmn2  p_n   rwlr  vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmn2  p_n   rwlt  vss vss  sg13_lv_nmos  w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 * eighteen precharge gates and 20 fF of line
 xmp3  pre_n p_n   vdd vdd  sg13_lv_pmos  w=6.00u l=0.13u as=2.040p ad=2.040p ps=12.68u pd=12.68u
 xmn3  pre_n p_n   vss vss  sg13_lv_nmos  w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u

@@ -3,7 +3,7 @@
 * Replica inverter and sense enable tree
 * ==============================================================================
 
-.subckt kearam_replica_timing rblt rdone sae vdd vss
+.subckt kearam_replica_timing rblt rdone sae sae_n vdd vss
 
 * ------------------------------------------------------------------------------
 * Replica inverter
@@ -15,6 +15,8 @@ xmn1  rdone rblt  vss vss  sg13_lv_nmos  w=0.30u l=0.30u as=0.102p ad=0.102p ps=
 * ------------------------------------------------------------------------------
 * Sense enable tree
 * ------------------------------------------------------------------------------
+* sae_n also ends the replica wordline, so the reference stops falling
+* once the amplifiers have fired
 xmp2  sae_n rdone vdd vdd  sg13_lv_pmos  w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u
 xmn2  sae_n rdone vss vss  sg13_lv_nmos  w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
 * sixteen amplifier tails and 20 fF of line

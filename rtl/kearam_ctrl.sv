@@ -32,15 +32,15 @@ module kearam_ctrl (
   // Input registers
   // ---------------------------------------------------------------------------
 
-  // Hold address and data in idle cycles so the decoder and the write
-  // bitlines do not toggle.
+  // Hold the address in idle cycles and the data in idle and read cycles,
+  // so the decoder and the columns' write data inverters do not toggle.
   always_ff @(posedge clk or negedge clear_n) begin
     if (!clear_n) begin
       addr_q <= '0;
       din_q  <= '0;
     end else if (ce) begin
       addr_q <= addr;
-      din_q  <= din;
+      if (we) din_q <= din;
     end
   end
 

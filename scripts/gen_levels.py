@@ -159,25 +159,27 @@ def column_periphery(kind="headed"):
     "headed" is the macro's column, with its amplifier and write logic on
     vddp and the latch isolated by iso. "single" keeps the older ports on one
     supply with the latch never isolated, for the column benches. "sense" has
-    no latch and is the read-path bench's reference load, since that bench
-    takes its margin on the critical column alone."""
+    no latch and no write driver and is the read-path bench's reference load,
+    since that bench takes its margin on the critical column alone and writes
+    nothing."""
     if kind == "headed":
         ports, supply, iso = "din wde pre_n sae rst_n iso rbl wbl ref dout vddp vdd vss", "vddp", "iso"
     elif kind == "single":
         ports, supply, iso = "din wde pre_n sae rst_n rbl wbl ref dout vdd vss", "vdd", "vss"
     else:
-        ports, supply, iso = "din wde pre_n sae rbl wbl ref vdd vss", "vdd", None
+        ports, supply, iso = "pre_n sae rbl ref vdd vss", "vdd", None
     body = section("Read")
     body.append("xpre   rbl pre_n vdd kearam_precharge")
     body.append(f"xsa    sae rbl ref out1_n out0_n {supply} vss kearam_sense_amp")
     if iso:
         body.append(f"xlat   out1_n out0_n rst_n {iso} dout vdd vss kearam_out_latch")
-    body += section("Write")
-    body.append(f"xwd    din wde wbl {supply} vdd vss kearam_write_driver")
+    if kind != "sense":
+        body += section("Write")
+        body.append(f"xwd    din wde wbl {supply} vdd vss kearam_write_driver")
     names = {
         "headed": ("kearam_column_headed", "Column periphery on the headed rail, latch always on"),
         "single": ("kearam_column_periphery", "Precharge, write driver, sense amplifier and output latch"),
-        "sense": ("kearam_column_sense", "Precharge, write driver and sense amplifier"),
+        "sense": ("kearam_column_sense", "Precharge and sense amplifier"),
     }
     return level(*names[kind], ports, body)
 
@@ -186,10 +188,13 @@ def replica_column(headed=True):
     """The replica column. Headed, its row driver, cells and timing run from
     vddp and only the precharge devices stay on vdd."""
     supply = "vddp" if headed else "vdd"
-    ports = f"rd_en_d pre_n ref rdone sae rwlr vddwl {'vddp ' if headed else ''}vdd vss"
-    body = section("Dummy row driver")
-    body.append(f"xdn    {supply} {supply} rd_en_d rsel {supply} vss kearam_row_nand3")
+    ports = f"rd_en_d pre_n ref rdone sae rwlr rwlt vddwl {'vddp ' if headed else ''}vdd vss"
+    body = section("Dummy row driver, ended by sense enable")
+    body.append(f"xdn    {supply} sae_n rd_en_d rsel {supply} vss kearam_row_nand3")
     body.append("xdi    rsel rwlr vddwl vss kearam_wl_inverter")
+    body += section("Tracking wordline for the precharge")
+    body.append(f"xdt    {supply} {supply} rd_en_d tsel {supply} vss kearam_row_nand3")
+    body.append("xti    tsel rwlt vddwl vss kearam_wl_inverter")
     body += section("Replica cells")
     for index in range(ROWS):
         if index < TIMING_CELLS:
@@ -206,7 +211,7 @@ def replica_column(headed=True):
     body += section("Reference padding")
     body.append(f"xcpad  ref vss cap_cmim w={REF_PAD_UM:.2f}u l={REF_PAD_UM:.2f}u")
     body += section("Timing")
-    body.append(f"xrt    rblt rdone sae {supply} vss kearam_replica_timing")
+    body.append(f"xrt    rblt rdone sae sae_n {supply} vss kearam_replica_timing")
     body += section("Wire estimates")
     body.append(wire("cwrblt", "rblt", COLUMN_WIRE_FF))
     body.append(wire("cwref", "ref", COLUMN_WIRE_FF))
@@ -218,15 +223,21 @@ def replica_column(headed=True):
 
 def replica_drive():
     """What the replica column needs beyond the drawn core: its dummy row
-    driver and the timing inverter on rblt. The rail is a port, vddp in the
-    macro and vdd in the column benches; it is not named vdd, which the
-    decks' parameter pass would take."""
-    ports = "rd_en_d rblt rdone sae rwlr vddwl vsup vss"
-    body = section("Dummy row driver")
-    body.append("xdn    vsup vsup rd_en_d rsel vsup vss kearam_row_nand3")
+    driver, ended by sense enable so that the reference cells stop drawing
+    once the amplifiers have fired; a tracking wordline with the data rows'
+    driver and no cells, which holds the precharge off until the data
+    wordlines have fallen; and the timing inverter on rblt. The rail is a
+    port, vddp in the macro and vdd in the column benches; it is not named
+    vdd, which the decks' parameter pass would take."""
+    ports = "rd_en_d rblt rdone sae rwlr rwlt vddwl vsup vss"
+    body = section("Dummy row driver, ended by sense enable")
+    body.append("xdn    vsup sae_n rd_en_d rsel vsup vss kearam_row_nand3")
     body.append("xdi    rsel rwlr vddwl vss kearam_wl_inverter")
+    body += section("Tracking wordline for the precharge")
+    body.append("xdt    vsup vsup rd_en_d tsel vsup vss kearam_row_nand3")
+    body.append("xti    tsel rwlt vddwl vss kearam_wl_inverter")
     body += section("Timing")
-    body.append("xrt    rblt rdone sae vsup vss kearam_replica_timing")
+    body.append("xrt    rblt rdone sae sae_n vsup vss kearam_replica_timing")
     return level("kearam_replica_drive", "Replica row driver and sense timing beside the core", ports, body)
 
 
@@ -260,8 +271,8 @@ def core():
     body += wrap("xdec", f"{bus('addr_q', 4)} rd_en wr_en {bus('rwl', ROWS)} "
                          f"{bus('wwl', ROWS)} rd_en_d wr_en_d vddwl vwr vddp vss kearam_row_decoder")
     body += section("Replica drive and bitline control")
-    body.append("xrepd  rd_en_d rblt rdone sae rwlr vddwl vddp vss kearam_replica_drive")
-    body.append("xblc   rd_en rwlr wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control")
+    body.append("xrepd  rd_en_d rblt rdone sae rwlr rwlt vddwl vddp vss kearam_replica_drive")
+    body.append("xblc   rd_en rwlt wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control")
     body += section("Standby clamps")
     for row in range(ROWS):
         body.append(f"xcr{row:<4} rwl{row:<6} iso vss kearam_clamp")

@@ -125,9 +125,12 @@ def drive(cycles):
     lines += section("Processor-side buffers")
     for pin in ["clk", "rst_n"] + pins():
         lines.append(f"xb{pin:<8} {pin:<8} {pin + '_s':<10} vbench vss sg13g2_buf_2")
-    lines += section("Output loads: one flop D pin and 10 fF each")
+    # The processor's input buffer, 2.26 fF by the kit's Liberty against a
+    # flop's D pin at 1.55 fF, so the load errs heavy; a whole flop here cost
+    # the macro bench a sixth of its run time.
+    lines += section("Output loads: one kit buffer input and 10 fF each")
     for bit in range(BITS):
-        lines.append(f"xld{bit:<4} ldq{bit} ldqn{bit} clk dout{bit} rst_n vbench vss sg13g2_dfrbp_1")
+        lines.append(f"xld{bit:<4} ldq{bit} dout{bit} vbench vss sg13g2_buf_1")
         lines.append(f"cwdout{bit:<3} dout{bit} vss {DOUT_LOAD_FF}f")
     return lines
 

@@ -63,39 +63,39 @@ xbdin14    din14    din14_s    vbench vss sg13g2_buf_2
 xbdin15    din15    din15_s    vbench vss sg13g2_buf_2
 
 * ------------------------------------------------------------------------------
-* Output loads: one flop D pin and 10 fF each
+* Output loads: one kit buffer input and 10 fF each
 * ------------------------------------------------------------------------------
-xld0    ldq0 ldqn0 clk dout0 rst_n vbench vss sg13g2_dfrbp_1
+xld0    ldq0 dout0 vbench vss sg13g2_buf_1
 cwdout0   dout0 vss 10f
-xld1    ldq1 ldqn1 clk dout1 rst_n vbench vss sg13g2_dfrbp_1
+xld1    ldq1 dout1 vbench vss sg13g2_buf_1
 cwdout1   dout1 vss 10f
-xld2    ldq2 ldqn2 clk dout2 rst_n vbench vss sg13g2_dfrbp_1
+xld2    ldq2 dout2 vbench vss sg13g2_buf_1
 cwdout2   dout2 vss 10f
-xld3    ldq3 ldqn3 clk dout3 rst_n vbench vss sg13g2_dfrbp_1
+xld3    ldq3 dout3 vbench vss sg13g2_buf_1
 cwdout3   dout3 vss 10f
-xld4    ldq4 ldqn4 clk dout4 rst_n vbench vss sg13g2_dfrbp_1
+xld4    ldq4 dout4 vbench vss sg13g2_buf_1
 cwdout4   dout4 vss 10f
-xld5    ldq5 ldqn5 clk dout5 rst_n vbench vss sg13g2_dfrbp_1
+xld5    ldq5 dout5 vbench vss sg13g2_buf_1
 cwdout5   dout5 vss 10f
-xld6    ldq6 ldqn6 clk dout6 rst_n vbench vss sg13g2_dfrbp_1
+xld6    ldq6 dout6 vbench vss sg13g2_buf_1
 cwdout6   dout6 vss 10f
-xld7    ldq7 ldqn7 clk dout7 rst_n vbench vss sg13g2_dfrbp_1
+xld7    ldq7 dout7 vbench vss sg13g2_buf_1
 cwdout7   dout7 vss 10f
-xld8    ldq8 ldqn8 clk dout8 rst_n vbench vss sg13g2_dfrbp_1
+xld8    ldq8 dout8 vbench vss sg13g2_buf_1
 cwdout8   dout8 vss 10f
-xld9    ldq9 ldqn9 clk dout9 rst_n vbench vss sg13g2_dfrbp_1
+xld9    ldq9 dout9 vbench vss sg13g2_buf_1
 cwdout9   dout9 vss 10f
-xld10   ldq10 ldqn10 clk dout10 rst_n vbench vss sg13g2_dfrbp_1
+xld10   ldq10 dout10 vbench vss sg13g2_buf_1
 cwdout10  dout10 vss 10f
-xld11   ldq11 ldqn11 clk dout11 rst_n vbench vss sg13g2_dfrbp_1
+xld11   ldq11 dout11 vbench vss sg13g2_buf_1
 cwdout11  dout11 vss 10f
-xld12   ldq12 ldqn12 clk dout12 rst_n vbench vss sg13g2_dfrbp_1
+xld12   ldq12 dout12 vbench vss sg13g2_buf_1
 cwdout12  dout12 vss 10f
-xld13   ldq13 ldqn13 clk dout13 rst_n vbench vss sg13g2_dfrbp_1
+xld13   ldq13 dout13 vbench vss sg13g2_buf_1
 cwdout13  dout13 vss 10f
-xld14   ldq14 ldqn14 clk dout14 rst_n vbench vss sg13g2_dfrbp_1
+xld14   ldq14 dout14 vbench vss sg13g2_buf_1
 cwdout14  dout14 vss 10f
-xld15   ldq15 ldqn15 clk dout15 rst_n vbench vss sg13g2_dfrbp_1
+xld15   ldq15 dout15 vbench vss sg13g2_buf_1
 cwdout15  dout15 vss 10f
 
 * ------------------------------------------------------------------------------

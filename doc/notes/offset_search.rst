@@ -52,3 +52,26 @@ Fix 4
    gave offset_step_mv of 1.0 mV at tt and 2.1 to 2.3 mV at ss_hot (run of
    2026-12-23 with the drawn core, 40 samples at ss_hot: read margin
    159.4 mV, read-1 margin 149.8 mV).
+
+Failure 5: the 48 uA range at ff_hot
+   In the CI run of 2026-12-23 14:46, 33 of the 40 samples at ff_hot never
+   changed decision: sense enable comes about 0.2 ns after the draw starts
+   there, so 48 uA did not reach the decision point.
+
+Fix 5
+   The range became 0 to 96 uA, with the same nine search reads. The last
+   interval was 2.0 mV wide at tt.
+
+Change 6: a calibrated search of seven reads
+   The 0 to 96 uA range spends most of its nine reads on draws that no
+   corner needs, since 96 uA moves the input by about 1 V at tt. The first
+   search read now draws 24 uA, which with read 1 gives the line from draw
+   to input difference at sense enable in that sample. The control section
+   then halves six times the bracket of draws that the line puts at +96 mV
+   and -96 mV of input, so the search ends within about 3 mV of the
+   decision point at any corner, and the script's check that the reads
+   decided 0 and 1 do not overlap still stands. With columns 0 to 14 also
+   without their write drivers, a sample took 32 to 37 s at tt against
+   52 s before (``signoff sim readpath --samples 2``, four runs on the
+   machine), with the last interval 3.0 mV wide at tt and ff_hot and the
+   offsets of the two samples within 1 mV of the nine-read search's.

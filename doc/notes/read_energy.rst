@@ -36,8 +36,32 @@ Cause
    a cell at 0 likewise falls to ground. The replica ends the read
    wordline only after sense enable.
 
+Attempt 3: the replica wordline ended by sense enable
+   sae_n, the sense enable tree's first stage, is now an input of the
+   dummy row's NAND3, so rwlr falls two gate delays after sense enable and
+   the eight reference cells stop drawing on ref. Precharge can then no
+   longer wait for rwlr, so a tracking wordline, rwlt, with the data rows'
+   NAND3 and driver and no cells, holds it off until the data wordlines
+   have fallen. One read at tt then took 2.99 pJ (extracted core, the rest
+   schematic; ``signoff sim energy --corner tt``, 2026-12-23 19:00), and
+   3.00 pJ once the benches' output loads became kit buffer inputs, which
+   at 2.26 fF are heavier than the flop D pins (1.55 fF) they replace.
+
+   The waveforms of that run show why the saving is smaller than the
+   reference's 0.28 V low point suggested: ref is at 1.10 V when sense
+   enable rises and 0.77 V 0.2 ns later, and a read-1 bitline falls from
+   1.24 V to 0.83 V over the same 0.2 ns. This is the amplifiers'
+   kickback, which precharge restores each read; it was not reduced. A
+   read-0 bitline is already at 0.02 V when sense enable rises, so ending
+   the data wordlines at sense enable would save nothing on the bitlines.
+
+Attempt 4: data held in read cycles
+   The controller took din into din_q at every cycle with ce high, so a
+   read cycle whose din differed from the last write toggled the columns'
+   write data inverters; the energy bench reads with din at 0 after
+   writing 0x5555. din_q now loads in write cycles only. One read at tt
+   takes 2.92 pJ from the analog supplies, and the controller 0.75 pJ in
+   place of 1.03 pJ (``signoff sim energy --corner tt``, 2026-12-23 19:17).
+
 Status
-   Unmet; the row stands in the pending list with 3.30 pJ. Ending the
-   reference cells' discharge at sense enable (the replica wordline cleared
-   by rdone sooner, or fewer reference cells with the faster cell) is the
-   next attempt, not yet made.
+   Met at tt in the sim runs of attempt 4; the CI figure is in the README.

@@ -125,3 +125,31 @@ Fix
    125 C, and ss_cold with minimum MIM capacitance), at its first wake. A
    0.1 ns cap over its 3 us run would take about four times the macro
    bench's steps, so the case stands in the pending list.
+
+Failure 6: access bench at ss_cold stops at the first wake
+   Once the benches' output loads were kit buffer inputs in place of
+   flops, the access bench at ss_cold stopped with "timestep too small" at
+   14.3 ns, in the first wake, after a step of 0.4 ns from 13.9 ns. Raising
+   ngspice's iteration limit (itl4=40) did not mend it. The same deck ran
+   through with steps capped at 0.1 ns (3.43 ns access), with trapezoidal
+   steps (3.38 ns) and with a 10 GOhm shunt on every node (3.39 ns), runs
+   by hand of 2026-12-23. A copy of the macro deck that saved every node
+   showed the eight din flops whose D is 1 moving together at 14.2 ns, a
+   nanosecond after iso released the controller's clear; issuing the clear
+   before the headers cut, so that no flop sees its clear fall on a
+   collapsing rail, did not remove the stop (macro bench at ss_cold, free
+   gear steps, 14.2 ns).
+
+Fix
+   The access bench caps its gear steps at 0.1 ns, as the macro bench
+   does; it is 76 ns long, so the cap costs little. The shunt was not
+   taken, since it would add about 1 nA a node to the leakage bench.
+
+Macro bench run time
+   With kit buffer inputs as output loads (2.26 fF against a flop D pin's
+   1.55 fF, 4 devices against 34) and trapezoidal steps under the same
+   0.1 ns cap, the macro bench took 15.0 minutes at tt and 14.0 minutes at
+   ss_cold, with 0 errors, against 23.6 minutes at tt before, with four to
+   seven runs on the machine (``signoff sim macro``, 2026-12-23). On an
+   80 ns window at tt, trapezoidal steps took 17% less time than gear and
+   the lighter loads 18% less.

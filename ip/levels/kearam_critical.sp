@@ -49,8 +49,8 @@ xdec addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 r
 * ------------------------------------------------------------------------------
 * Replica drive and bitline control
 * ------------------------------------------------------------------------------
-xrepd  rd_en_d rblt rdone sae rwlr vddwl vddp vss kearam_replica_drive
-xblc   rd_en rwlr wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control
+xrepd  rd_en_d rblt rdone sae rwlr rwlt vddwl vddp vss kearam_replica_drive
+xblc   rd_en rwlt wr_en wr_en_d pre_n wde vddp vss kearam_bitline_control
 
 * ------------------------------------------------------------------------------
 * Standby clamps

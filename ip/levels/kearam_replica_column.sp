@@ -6,13 +6,19 @@
 * Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
 * core (kearam_core) carries its extracted wires and no estimate.
 
-.subckt kearam_replica_column rd_en_d pre_n ref rdone sae rwlr vddwl vdd vss
+.subckt kearam_replica_column rd_en_d pre_n ref rdone sae rwlr rwlt vddwl vdd vss
 
 * ------------------------------------------------------------------------------
-* Dummy row driver
+* Dummy row driver, ended by sense enable
 * ------------------------------------------------------------------------------
-xdn    vdd vdd rd_en_d rsel vdd vss kearam_row_nand3
+xdn    vdd sae_n rd_en_d rsel vdd vss kearam_row_nand3
 xdi    rsel rwlr vddwl vss kearam_wl_inverter
+
+* ------------------------------------------------------------------------------
+* Tracking wordline for the precharge
+* ------------------------------------------------------------------------------
+xdt    vdd vdd rd_en_d tsel vdd vss kearam_row_nand3
+xti    tsel rwlt vddwl vss kearam_wl_inverter
 
 * ------------------------------------------------------------------------------
 * Replica cells
@@ -63,7 +69,7 @@ xcpad  ref vss cap_cmim w=11.00u l=11.00u
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-xrt    rblt rdone sae vdd vss kearam_replica_timing
+xrt    rblt rdone sae sae_n vdd vss kearam_replica_timing
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -6,13 +6,19 @@
 * Plain capacitors named cw* are wire estimates at 0.2 fF/um. The drawn
 * core (kearam_core) carries its extracted wires and no estimate.
 
-.subckt kearam_replica_headed rd_en_d pre_n ref rdone sae rwlr vddwl vddp vdd vss
+.subckt kearam_replica_headed rd_en_d pre_n ref rdone sae rwlr rwlt vddwl vddp vdd vss
 
 * ------------------------------------------------------------------------------
-* Dummy row driver
+* Dummy row driver, ended by sense enable
 * ------------------------------------------------------------------------------
-xdn    vddp vddp rd_en_d rsel vddp vss kearam_row_nand3
+xdn    vddp sae_n rd_en_d rsel vddp vss kearam_row_nand3
 xdi    rsel rwlr vddwl vss kearam_wl_inverter
+
+* ------------------------------------------------------------------------------
+* Tracking wordline for the precharge
+* ------------------------------------------------------------------------------
+xdt    vddp vddp rd_en_d tsel vddp vss kearam_row_nand3
+xti    tsel rwlt vddwl vss kearam_wl_inverter
 
 * ------------------------------------------------------------------------------
 * Replica cells
@@ -63,7 +69,7 @@ xcpad  ref vss cap_cmim w=11.00u l=11.00u
 * ------------------------------------------------------------------------------
 * Timing
 * ------------------------------------------------------------------------------
-xrt    rblt rdone sae vddp vss kearam_replica_timing
+xrt    rblt rdone sae sae_n vddp vss kearam_replica_timing
 
 * ------------------------------------------------------------------------------
 * Wire estimates
