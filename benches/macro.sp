@@ -43,6 +43,11 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 * cap, with a third of the rejected steps (doc/notes/standby_wake.rst).
 .option method=trap
 
+* A 1 TOhm shunt on every node, 1 pA a volt: with din held in read
+* cycles the transient operating point at ss_cold failed without it
+* (doc/notes/cold_operating_point.rst).
+.option rshunt=1e12
+
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .tran 1n 676n 0 0.1n

@@ -7,7 +7,8 @@ clock. Each bit is stored in the dual-driven separated-feedback 13T cell, read
 single-ended on a read bitline, and sensed by a StrongARM amplifier against a
 reference track. A replica column times sense enable and ends the read
 wordline, so the sense point follows the cell's own current over process,
-voltage and temperature.
+voltage and temperature; sense enable also ends the replica wordline, so
+the reference cells stop drawing once the amplifiers have fired.
 
 ## 1. Block diagram
 
@@ -31,7 +32,8 @@ voltage and temperature.
 
 The ports are listed below. Inputs are captured at the rising clock edge and
 must be held for 0.5 ns after it, since the controller's clock passes one
-buffer before its flops.
+buffer before its flops. din is taken in write cycles only, so that a read
+does not toggle the columns' write data inverters.
 
 A rising edge that finds ce low puts the macro in standby. Headers then cut
 the supply of the controller, the decoder, the wordline drivers and the
