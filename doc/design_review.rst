@@ -88,7 +88,7 @@ R1 to R9 and C1 to C5 keep the figures of the runs that closed them.
      - high
      - A plain, balanced StrongARM whose offset is set by its input pair;
        the replica timing is unchanged
-     - Readpath bench, 40 samples a corner (``signoff sim``): read-1 margin 97.7 mV at ss_hot, offset sigma 8.5 to 11.0 mV at every corner. Energy bench: 2.49 pJ at tt. Access bench: 3.03 ns at ss_hot (doc/notes/read_margin_one.rst, doc/notes/read_energy.rst). These were schematic figures with the older cell. With the faster cell and the extracted core: read margins 159.4 and 149.8 mV at ss_hot (sim, 40 samples); read energy 3.30 pJ at tt (CI run of 2026-12-23 14:46). Then sense enable ends the replica wordline, with a tracking wordline holding the precharge, and din_q is held in read cycles: read energy 2.92 pJ at tt, read margins at least 121.0 mV (read 0, sf_cold) and 153.4 mV (read 1, ss_hot) over the five corners, access 3.36 ns (ss_cold) and 3.48 ns (ss_hot) (extracted core; CI run of 2026-12-23 19:32 for energy and margins, sim for access; doc/notes/read_energy.rst)
+     - Readpath bench, 40 samples a corner (``signoff sim``): read-1 margin 97.7 mV at ss_hot, offset sigma 8.5 to 11.0 mV at every corner. Energy bench: 2.49 pJ at tt. Access bench: 3.03 ns at ss_hot (doc/notes/read_margin_one.rst, doc/notes/read_energy.rst). These were schematic figures with the older cell. With the faster cell and the extracted core: read margins 159.4 and 149.8 mV at ss_hot (sim, 40 samples); read energy 3.30 pJ at tt (CI run of 2026-12-23 14:46). Then sense enable ends the replica wordline, with a tracking wordline holding the precharge, and din_q is held in read cycles: read energy 2.92 pJ at tt, read margins at least 121.0 mV (read 0, sf_cold) and 153.4 mV (read 1, ss_hot) over the five corners, access 3.36 ns (ss_cold) and 3.48 ns (ss_hot), within the 3.5 ns stretch goal (extracted core, CI run of 2026-12-23 21:06; doc/notes/read_energy.rst)
    * - R15
      - The readpath bench reads from bitlines above the supply, because
        precharge ends before the amplifier has reset
@@ -211,10 +211,10 @@ R1 to R9 and C1 to C5 keep the figures of the runs that closed them.
        and kit buffer inputs as the output loads; the core's sign-off on
        one core beside the macro's seven
      - CI run of 2026-12-23 14:46: 53.6 minutes, the macro run at tt 20.3
-       minutes. CI run of 2026-12-23 19:32: 40.2 minutes on 8 cores, the
-       macro runs 16.3 to 16.5 minutes and a readpath sample 0.59 minutes
-       on average, against the issue's 15 and 0.5 minutes (README
-       section 2)
+       minutes. CI run of 2026-12-23 21:06: 42.5 minutes on 8 cores, about
+       285 CPU minutes, the longest run 15.1 minutes; the macro runs took
+       14.4 to 16.3 minutes and a readpath sample 0.62 minutes on average,
+       against the issue's 15 and 0.5 minutes (README section 2)
    * - R16
      - q recovers from a qb1 strike in 5.1 ns at tt and never at ss_cold
      - medium

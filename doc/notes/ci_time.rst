@@ -36,3 +36,27 @@ Not taken
    1e-4, where gear and trapezoidal agree within 1 mV, it moved the read-0
    margin of one sample by 11 mV, while gear at the default tolerance was
    within 2 mV.
+
+Failure 2: over 45 minutes with the drawn core
+   The CI run of 2026-12-23 14:46 took 53.6 minutes, and its macro run at
+   tt 20.3 minutes: the macro bench had gone back to gear steps capped at
+   0.1 ns for the ss_cold wake (doc/notes/standby_wake.rst), the drawn
+   core's extraction had joined every deck, and the core's two cores stood
+   idle after its 17 minutes.
+
+Fix 2
+   The macro deck integrates with the trapezoidal rule under the same cap
+   and its output loads are kit buffer inputs in place of flops (15.0
+   minutes at tt, against 23.6, in sim runs). The readpath deck searches
+   the offset with seven reads calibrated on the sample's own line from
+   draw to input, in place of nine over a fixed range, and its columns 0
+   to 14 carry no write driver. The core's configuration runs on one core
+   and the macro's on the other seven. The clean-clone CI run of
+   2026-12-23 21:06 took 42.5 minutes, about 285 CPU minutes, with its
+   longest run at 15.1 minutes.
+
+Still missed
+   A macro corner took 14.4 to 16.3 minutes in that run, against the 15
+   minutes the issue asked for, and a readpath sample 0.62 minutes on
+   average, against 0.5. Neither is a row; both stand here and in the
+   README.

@@ -74,4 +74,7 @@ Change 6: a calibrated search of seven reads
    without their write drivers, a sample took 32 to 37 s at tt against
    52 s before (``signoff sim readpath --samples 2``, four runs on the
    machine), with the last interval 3.0 mV wide at tt and ff_hot and the
-   offsets of the two samples within 1 mV of the nine-read search's.
+   offsets of the two samples within 1 mV of the nine-read search's. In
+   the clean-clone CI run of 2026-12-23 21:06 every one of the 200 samples
+   found its decision point, with a last interval of 2.7 to 3.4 mV, and a
+   sample took 0.62 minutes on average with eight runs on the machine.

@@ -64,4 +64,4 @@ Attempt 4: data held in read cycles
    place of 1.03 pJ (``signoff sim energy --corner tt``, 2026-12-23 19:17).
 
 Status
-   Met at tt in the sim runs of attempt 4; the CI figure is in the README.
+   Met: 2.92 pJ at tt in the clean-clone CI run of 2026-12-23 21:06.

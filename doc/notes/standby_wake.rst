@@ -153,3 +153,6 @@ Macro bench run time
    seven runs on the machine (``signoff sim macro``, 2026-12-23). On an
    80 ns window at tt, trapezoidal steps took 17% less time than gear and
    the lighter loads 18% less.
+   In the clean-clone CI run of 2026-12-23 21:06, with a 1 TOhm shunt on
+   every node (doc/notes/cold_operating_point.rst), a corner took 14.4 to
+   16.3 minutes, with 0 errors at all five.

@@ -69,25 +69,23 @@ measure the array, periphery and controller currents.
 The figures below come from the macro with the drawn core (section 3) in
 place: column 15, its periphery and the replica column are simulated from
 the core's extraction, and the rest of the macro from the schematic with
-estimated wire loads ("extracted core" below). "CI run" is a clean-clone
-run of `.ci/run` on 8 cores started at 14:46 on 2026-12-23, which ended
-with `SIGNOFF FAIL` for kearam in 53.6 minutes (read_energy missed and the
-read margins not measured at ff_hot, see below) and `SIGNOFF PASS` for
-kearam_core. "sim" is a `signoff sim` run of one bench at one corner on
-the same day with the same netlists. The read margins are mean less three
-sigma of 40 mismatch samples at a corner.
+estimated wire loads ("extracted core" below; signoff's table calls such a
+mixed deck "schematic"). "CI run" is a clean-clone run of `.ci/run` on 8
+cores started at 21:06 on 2026-12-23, which ended in 42.5 minutes with
+`SIGNOFF OPEN` for kearam (every failing row is in signoff/pending) and
+`SIGNOFF PASS` for kearam_core. The read margins are mean less three sigma
+of 40 mismatch samples at a corner.
 
 | Row                      | Limit          | Corner   | Figure                                   | Run    |
 |--------------------------|----------------|----------|------------------------------------------|--------|
 | function_typical         | 0 errors       | tt       | 0 of 126 bits                            | CI run |
 | checkerboard             | 0 errors       | all five | 0 of 126 bits at each                    | CI run |
-| read_access              | at most 5 ns   | ss_cold  | 3.51 ns                                  | CI run |
-| read_access              | at most 5 ns   | ss_hot   | 3.61 ns                                  | CI run |
-| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 3.51 ns, 3.61 ns (missed)         | CI run |
-| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 194.2, 152.6, 159.7, 207.0, 125.7 mV | sim 96 uA |
-| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 188.5, 167.0, 149.9, 188.6, 172.5 mV | sim 96 uA |
-| read_margin, read_margin_one | at least 60 mV | ff_hot | not measured: 33 samples found no decision point (see below) | CI run |
-| read_energy              | at most 3 pJ   | tt       | 3.30 pJ (unmet)                          | CI run |
+| read_access              | at most 5 ns   | ss_cold  | 3.36 ns                                  | CI run |
+| read_access              | at most 5 ns   | ss_hot   | 3.48 ns                                  | CI run |
+| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 3.36 ns, 3.48 ns                  | CI run |
+| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 187.9, 147.8, 154.5, 197.6, 121.0 mV | CI run |
+| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 192.1, 171.2, 153.4, 190.5, 175.5 mV | CI run |
+| read_energy              | at most 3 pJ   | tt       | 2.92 pJ                                  | CI run |
 | strike (200 fC)          | 0 wrong reads  | tt, ss_cold, ss_hot, sf_cold | 3 of 9 at each (unmet) | CI run |
 | strike (200 fC)          | 0 wrong reads  | ff_hot   | 6 of 27, with reads 1 us and 10 us later (unmet) | CI run |
 | strike_stretch (500 fC)  | 0 wrong reads  | as strike | 3 of 9; 6 of 27 at ff_hot                | CI run |
@@ -99,44 +97,44 @@ sigma of 40 mismatch samples at a corner.
 The read margin is the bitline less the reference at sense enable, less the
 amplifier's signed offset found in the same mismatch sample. Each read starts
 from a settled precharge, with rbl and ref checked within 10 mV of the
-supply. In the CI run the offset search's draw, 0 to 48 uA, did not reach
-the amplifier's decision point in 33 ff_hot samples, where sense enable
-comes about 0.2 ns after the draw starts. The range is now 0 to 96 uA
-(doc/notes/offset_search.rst). "sim 96 uA" is `signoff sim signoff/kearam.toml
-readpath --corner C` with 40 samples at each corner after that change
-(extracted core, runs of 2026-12-23 15:43 to 16:08), not yet a CI run. There
-the offset's sigma was 7.1 to 9.0 mV over the corners, its samples lay
-between -47 and +10 mV, and the search ended within 0.8 to 4.7 mV of the
-decision point. Without mismatch the margins
-were 267 and 220 mV at tt (sim) and 198 mV or more at the seven crossings
+supply. The offset search calibrates its draw on rbl15 with one read and
+then halves a bracket of plus and minus 96 mV of input six times
+(doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.2 to
+9.0 mV over the corners, its mean -8.8 mV (ff_hot) to -33.9 mV (sf_cold),
+its samples between -46.9 and +8.6 mV, and each search's last interval
+was 2.7 to 3.4 mV wide. Without mismatch the margins were 200 mV or
+199 mV or more (read 0) and 180 mV or more (read 1) at the seven crossings
 (doc/crossings.rst).
 
-The read energy rose from 2.49 pJ (schematic, before the faster cell, the
-standby headers and the drawn core) to 3.30 pJ; the parts were not
-separated (doc/notes/read_energy.rst). Unmet rows and unbuilt parts stand
-in signoff/pending.
+The read energy fell from 3.30 pJ (CI run of 2026-12-23 14:46) once sense
+enable ends the replica wordline and din is held in read cycles; the
+controller, which the row leaves out, takes a further 0.75 pJ (energy
+bench, sim at tt; doc/notes/read_energy.rst). Unmet rows and unbuilt parts
+stand in signoff/pending.
 
 The run time of each bench in the CI run above, one ngspice thread a run,
-is given below. kearam ran its benches six at a time and kearam_core two
-at a time beside it.
+is given below. kearam ran its benches seven at a time and kearam_core on
+the eighth core beside it; the core runs' start and end times show two of
+them at a time on that core, so a core run's wall time is about twice its
+CPU time.
 
 | Bench    | Runs in CI | Minutes a run      | CPU minutes |
 |----------|------------|--------------------|-------------|
-| macro    | 5          | 17.9 to 20.3       | 95          |
-| readpath | 200        | 0.55 to 0.94       | 136         |
-| strike   | 10         | 1.6 to 8.9         | 31          |
-| leakage  | 1          | 7.9                | 8           |
-| access   | 2          | 2.5                | 5           |
-| energy   | 1          | 1.7                | 2           |
-| core     | 5          | 5.5 to 6.2         | 29          |
-| faults   | 2 access runs, LVS of the core | | about 6 |
+| macro    | 5          | 14.4 to 16.3       | 78          |
+| readpath | 200        | 0.51 to 0.83       | 124         |
+| strike   | 10         | 1.7 to 8.4         | 32          |
+| leakage  | 1          | 7.6                | 8           |
+| access   | 2          | 2.2 to 2.3         | 5           |
+| energy   | 1          | 1.6                | 2           |
+| core     | 5          | 6.1 to 15.1 (wall) | about 33    |
+| faults   | 2 access runs, LVS of the core | | about 3 |
 
-The whole run took 310 CPU minutes (53.6 minutes of wall time, of which
-about 27 CPU minutes were three design runs made beside it). It misses the
-45-minute limit and the macro run at tt, at 20.3 minutes, the 20-minute
-limit for one run. The macro bench's steps are capped at 0.1 ns to get
-through the ss_cold wake (doc/notes/standby_wake.rst), and the core's two
-cores stand idle once its five runs are done, after 17 minutes.
+The whole run took about 285 CPU minutes and 42.5 minutes of wall time,
+within the 45-minute limit, and its longest run, a core run sharing its
+core, 15.1 minutes, within the 20-minute limit. Two targets of the work
+that set these limits are still missed: a macro corner takes up to 16.3
+minutes against 15, and a readpath sample 0.62 minutes on average against
+0.5 (doc/notes/ci_time.rst).
 
 ## 3. Drawn core
 
