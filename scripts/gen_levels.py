@@ -184,17 +184,25 @@ def column_periphery(kind="headed"):
     return level(*names[kind], ports, body)
 
 
-def replica_column(headed=True):
-    """The replica column. Headed, its row driver, cells and timing run from
-    vddp and only the precharge devices stay on vdd."""
-    supply = "vddp" if headed else "vdd"
-    ports = f"rd_en_d pre_n ref rdone sae rwlr rwlt vddwl {'vddp ' if headed else ''}vdd vss"
+def replica_wordlines(supply):
+    """The dummy row's driver, ended by sense enable, and the tracking
+    wordline, driven as the data rows are and with no cells, which holds
+    the precharge off until the data wordlines have fallen."""
     body = section("Dummy row driver, ended by sense enable")
     body.append(f"xdn    {supply} sae_n rd_en_d rsel {supply} vss kearam_row_nand3")
     body.append("xdi    rsel rwlr vddwl vss kearam_wl_inverter")
     body += section("Tracking wordline for the precharge")
     body.append(f"xdt    {supply} {supply} rd_en_d tsel {supply} vss kearam_row_nand3")
     body.append("xti    tsel rwlt vddwl vss kearam_wl_inverter")
+    return body
+
+
+def replica_column(headed=True):
+    """The replica column. Headed, its row driver, cells and timing run from
+    vddp and only the precharge devices stay on vdd."""
+    supply = "vddp" if headed else "vdd"
+    ports = f"rd_en_d pre_n ref rdone sae rwlr rwlt vddwl {'vddp ' if headed else ''}vdd vss"
+    body = replica_wordlines(supply)
     body += section("Replica cells")
     for index in range(ROWS):
         if index < TIMING_CELLS:
@@ -230,12 +238,7 @@ def replica_drive():
     port, vddp in the macro and vdd in the column benches; it is not named
     vdd, which the decks' parameter pass would take."""
     ports = "rd_en_d rblt rdone sae rwlr rwlt vddwl vsup vss"
-    body = section("Dummy row driver, ended by sense enable")
-    body.append("xdn    vsup sae_n rd_en_d rsel vsup vss kearam_row_nand3")
-    body.append("xdi    rsel rwlr vddwl vss kearam_wl_inverter")
-    body += section("Tracking wordline for the precharge")
-    body.append("xdt    vsup vsup rd_en_d tsel vsup vss kearam_row_nand3")
-    body.append("xti    tsel rwlt vddwl vss kearam_wl_inverter")
+    body = replica_wordlines("vsup")
     body += section("Timing")
     body.append("xrt    rblt rdone sae sae_n vsup vss kearam_replica_timing")
     return level("kearam_replica_drive", "Replica row driver and sense timing beside the core", ports, body)
