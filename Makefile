@@ -41,11 +41,12 @@ $(CORE_GDS): $(CORE_SOURCES)
 core-png: $(CORE_GDS)
 	$(PYTHON) layout/core.py $(CORE_GDS) --png doc/kearam_core.png
 
-build/ctrl/kearam_ctrl.v: rtl/kearam_ctrl.sv flow/synth_ctrl.tcl
+# The gate-level Verilog is for the reset test, the JSON for the netlist
+build/ctrl/kearam_ctrl.json: rtl/kearam_ctrl.sv flow/synth_ctrl.tcl
 	mkdir -p build/ctrl
 	yosys -q -l build/ctrl/kearam_ctrl.yosys.log -c flow/synth_ctrl.tcl
 
-$(CTRL_NETLIST): build/ctrl/kearam_ctrl.v scripts/ctrl_netlist.py
+$(CTRL_NETLIST): build/ctrl/kearam_ctrl.json scripts/ctrl_netlist.py
 	$(PYTHON) scripts/ctrl_netlist.py $< $@
 
 levels-check:

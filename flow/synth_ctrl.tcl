@@ -57,3 +57,4 @@ yosys select -assert-none kearam_ctrl/t:sg13g2_sdf*
 
 yosys stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $out_dir/kearam_ctrl.v
+yosys write_json $out_dir/kearam_ctrl.json

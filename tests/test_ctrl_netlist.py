@@ -1,6 +1,6 @@
 # =============================================================================
 # test_ctrl_netlist.py
-# Checks of the gate-level to SPICE converter
+# Checks of the Yosys JSON to SPICE converter
 # =============================================================================
 
 import subprocess
@@ -14,10 +14,10 @@ SCRIPT = ROOT / "scripts" / "ctrl_netlist.py"
 CASES  = ROOT / "tests" / "cases" / "ctrl"
 
 
-def convert(verilog, tmp_path):
+def convert(netlist, tmp_path):
     spice  = tmp_path / "out.sp"
     result = subprocess.run(
-        [sys.executable, str(SCRIPT), str(verilog), str(spice)],
+        [sys.executable, str(SCRIPT), str(netlist), str(spice)],
         capture_output=True, text=True, check=False,
     )
     return result, spice
@@ -28,7 +28,7 @@ def convert(verilog, tmp_path):
 # -----------------------------------------------------------------------------
 
 def test_known_netlist_line_for_line(tmp_path):
-    result, spice = convert(CASES / "known.v", tmp_path)
+    result, spice = convert(CASES / "known.json", tmp_path)
 
     assert result.returncode == 0, result.stderr
     expected = (CASES / "known.sp").read_text().splitlines()
@@ -39,7 +39,7 @@ def test_known_netlist_line_for_line(tmp_path):
 
 
 def test_kit_pin_order_not_verilog_order(tmp_path):
-    result, spice = convert(CASES / "known.v", tmp_path)
+    result, spice = convert(CASES / "known.json", tmp_path)
 
     assert result.returncode == 0, result.stderr
     lines = spice.read_text().splitlines()
@@ -47,8 +47,8 @@ def test_kit_pin_order_not_verilog_order(tmp_path):
     assert "Xu_inv d_b_0 d1 vdd vss sg13g2_inv_1" in lines
 
 
-def test_assign_aliases_merge_nets(tmp_path):
-    result, spice = convert(CASES / "alias.v", tmp_path)
+def test_shared_bits_are_one_net(tmp_path):
+    result, spice = convert(CASES / "alias.json", tmp_path)
 
     assert result.returncode == 0, result.stderr
     lines = spice.read_text().splitlines()
@@ -59,12 +59,22 @@ def test_assign_aliases_merge_nets(tmp_path):
     assert not any(line.split()[0].lower() == ".include" for line in lines if line)
 
 
+def test_bus_bits_keep_their_verilog_index(tmp_path):
+    result, spice = convert(CASES / "big_endian.json", tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    lines = spice.read_text().splitlines()
+    assert ".subckt big_endian a0 a1 y0 y1 vdd vss" in lines
+    assert "Xu0 y1 a1 vdd vss sg13g2_inv_1" in lines
+    assert "Xu1 y0 a0 vdd vss sg13g2_buf_1" in lines
+
+
 # -----------------------------------------------------------------------------
 # Failures
 # -----------------------------------------------------------------------------
 
 def test_missing_file_fails(tmp_path):
-    result, spice = convert(CASES / "absent.v", tmp_path)
+    result, spice = convert(CASES / "absent.json", tmp_path)
 
     assert result.returncode != 0
     assert "cannot read" in result.stderr
@@ -72,12 +82,15 @@ def test_missing_file_fails(tmp_path):
 
 
 @pytest.mark.parametrize("case, message", [
-    ("garbled_pins.v",  "garbled_pins.v:10: expected )"),
-    ("garbled_chars.v", "garbled_chars.v:10: cannot parse"),
-    ("unknown_cell.v",  "sg13g2_nand5_1 u_nand: unknown cell"),
-    ("extra_pin.v",     "sg13g2_inv_1 u_inv: cell has no pin B"),
-    ("open_input.v",    "input pin B is not connected"),
-    ("constant.v",      "constant 1'h0 in an assign"),
+    ("garbled.json",       "garbled.json:2: not JSON"),
+    ("missing_bits.json",  "garbled netlist"),
+    ("unknown_cell.json",  "sg13g2_nand5_1 u_nand: unknown cell"),
+    ("extra_pin.json",     "sg13g2_inv_1 u_inv: kit SPICE pins"),
+    ("open_input.json",    "input pin B is not connected"),
+    ("constant.json",      "port z is tied to constant 0"),
+    ("two_drivers.json",   "has 2 drivers"),
+    ("undriven.json",      "has no driver"),
+    ("shorted_ports.json", "ports y and z are shorted"),
 ])
 def test_bad_netlist_fails(tmp_path, case, message):
     result, spice = convert(CASES / case, tmp_path)

@@ -1,4 +1,4 @@
-* known from known.v, written by ctrl_netlist.py
+* known from known.json, written by ctrl_netlist.py
 * Kit cell subcircuits are not included here: the simulation harness
 * supplies them from sg13g2_stdcell.spice.
 
