@@ -193,18 +193,22 @@ module kearam_model (
   // Write
   // ---------------------------------------------------------------------------
 
-  // The write enable spans the high phase of the clock. A write whose pulse
-  // is shorter than t_write leaves the word unchanged, and one that starts
-  // before the rails are back leaves it unknown.
-  int unsigned writes        = 0;
-  int unsigned short_writes  = 0;
-  real         write_start_ns;
-  logic [3:0]  write_row;
-  logic        write_intact;
+  // The write enable spans the high phase of the clock, and the row and
+  // data are those at its rise. A pulse shorter than t_write, cut by a
+  // reset or a short clock phase, leaves every bit it was changing
+  // unknown, and a write that starts before the rails are back leaves the
+  // whole word unknown.
+  int unsigned     writes        = 0;
+  int unsigned     short_writes  = 0;
+  real             write_start_ns;
+  logic [3:0]      write_row;
+  logic [BITS-1:0] write_data;
+  logic            write_intact;
 
   always @(posedge wr_en) begin
     write_start_ns = $realtime;
     write_row      = addr_q;
+    write_data     = din_q;
     write_intact   = rails_up();
   end
 
@@ -213,9 +217,12 @@ module kearam_model (
     if (!write_intact)
       mem[write_row] = 'x;
     else if ($realtime - write_start_ns >= t_write_ns)
-      mem[write_row] = din_q;
-    else
+      mem[write_row] = write_data;
+    else begin
       short_writes++;
+      for (int index = 0; index < BITS; index++)
+        if (mem[write_row][index] !== write_data[index]) mem[write_row][index] = 1'bx;
+    end
   end
 
   // ---------------------------------------------------------------------------
