@@ -1,0 +1,7 @@
+# ==============================================================================
+# fill_before_route.tcl
+# Filler cells ahead of detailed routing
+# ==============================================================================
+
+filler_placement $::env(FILL_CELLS)
+check_placement
