@@ -19,7 +19,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
         write-bench decoder-bench hardened-bench standby-strike-bench \
-        write-mismatch crossings clean
+        write-mismatch crossings datasheet datasheet-check clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -57,7 +57,14 @@ levels-check:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: build unit signoff pending
+test: build unit signoff datasheet-check pending
+
+# The datasheet's generator on the run just made, into build/datasheet/
+datasheet-check:
+	mkdir -p build/datasheet
+	cp doc/datasheet.rst doc/kearam_core.png build/datasheet/
+	$(PYTHON) scripts/datasheet.py --run "the run of make test" --run-dir build/signoff \
+	    --doc build/datasheet/datasheet.rst --images build/datasheet
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -139,6 +146,19 @@ write-mismatch: build
 
 standby-strike-bench: build
 	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+
+# Rewrites the generated tables of doc/datasheet.rst and its plots from the
+# folders that `signoff run` left in RUN_DIR; RUN_LABEL names that run.
+RUN_DIR   ?= build/signoff
+RUN_LABEL ?=
+
+datasheet:
+	@test -n "$(RUN_LABEL)" || { echo 'make datasheet needs RUN_LABEL="...", the name of the run' >&2; exit 1; }
+	$(PYTHON) scripts/datasheet.py --run "$(RUN_LABEL)" --run-dir $(RUN_DIR)
 
 clean:
 	rm -rf build

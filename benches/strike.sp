@@ -157,6 +157,7 @@ foreach number 0 1 2 3 4 5 6 7 8
   alterparam tread=10.4n
   reset
   tran 0.1n 20n
+  wrdata strike_q$number v(xcore.xr15_q)
   let stored = 1
   if $number gt 4
     let stored = 0
@@ -171,10 +172,18 @@ foreach number 0 1 2 3 4 5 6 7 8
   let errors    = errors + 1 - right
   let strikes   = strikes + 1
 
-  * recovery: the last time q is out of its band, less the strike's start
+  * recovery: the last time q is out of its band before the read, less
+  * the strike's start. The read lifts q of a cell holding 0 out of the
+  * band for a moment, so a case still out when the read starts is taken
+  * over the whole run, and one never back counts as 15 ns.
   let q_off     = abs(v(xcore.xr15_q) - stored*supply)
-  let q_out     = (q_off gt band) * (time ge 5n) * time
+  let q_out     = (q_off gt band) * (time ge 5n) * (time lt 10.4n) * time
   let this_rec  = vecmax(q_out) - 5n
+  meas tran q_read find v(xcore.xr15_q) at=10.4n
+  if abs(q_read - stored*supply) gt band
+    let q_out    = (q_off gt band) * (time ge 5n) * time
+    let this_rec = vecmax(q_out) - 5n
+  end
   if this_rec lt 0
     let this_rec = 0
   end

@@ -20,18 +20,20 @@ module kearam_model (
   // ---------------------------------------------------------------------------
 
   // Each delay is measured by a block bench at the corner and given as a
-  // plusarg (+t_decode_ns=1.05). The defaults are the typical corner's.
-  real t_address_ns  = 0.55;   // clk to predecoder outputs
-  real t_decode_ns   = 0.75;   // clk to wordline enable at the NAND3s
-  real t_wordline_ns = 0.20;   // enable to replica wordline
-  real t_bitline_ns  = 0.45;   // replica wordline to replica inverter trip
-  real t_replica_ns  = 0.15;   // replica inverter to sense enable
-  real t_sense0_ns   = 0.35;   // sense enable to dout falling
-  real t_sense1_ns   = 0.40;   // sense enable to dout rising
-  real t_write_ns    = 1.00;   // write enable to cell settled
+  // plusarg (+t_decode_ns=0.72). The defaults are the typical corner's,
+  // from the model bench at tt of 2026-12-24 02:23 (extracted core, the
+  // rest schematic); t_iso is the isolation delay at tt.
+  real t_address_ns  = 0.549;  // clk to predecoder outputs
+  real t_decode_ns   = 0.722;  // clk to wordline enable at the NAND3s
+  real t_wordline_ns = 0.220;  // enable to replica wordline
+  real t_bitline_ns  = 0.167;  // replica wordline to replica inverter trip
+  real t_replica_ns  = 0.132;  // replica inverter to sense enable
+  real t_sense0_ns   = 0.981;  // sense enable to dout falling
+  real t_sense1_ns   = 1.006;  // sense enable to dout rising
+  real t_write_ns    = 1.700;  // write enable to cell settled
   real t_iso_ns      = 1.60;   // sleep to isolation, both edges
-  real leak0_na      = 13.0;   // one cell holding 0, standby
-  real leak1_na      = 6.6;    // one cell holding 1, standby
+  real leak0_na      = 0.464;  // one cell holding 0, standby
+  real leak1_na      = 0.0725; // one cell holding 1, standby
 
   localparam real CE_SETUP_NS = 5.0;
   localparam int  WORDS       = 16;
