@@ -346,9 +346,54 @@ slower of the two sense paths has settled::
     t_access = max(t_address, t_decode) + t_wordline + t_bitline + t_replica
                + max(t_sense0, t_sense1)
 
+The delays are taken between the crossings of vdd/2 listed below. The
+block testbenches hold each block between its real neighbours on the same
+netlists as the macro (benches/model/), and the transistor access run holds
+the whole macro with the drawn core's extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Parameter
+     - From
+     - To
+   * - t_address
+     - clk at the macro pin
+     - the selected predecoder outputs at the row NAND3s
+   * - t_decode
+     - clk at the macro pin
+     - the read enable at the row NAND3s
+   * - t_wordline
+     - the read enable at the NAND3s
+     - the replica wordline
+   * - t_bitline
+     - the replica wordline
+     - the replica inverter's output (the timing bitline has fallen to
+       its trip point)
+   * - t_replica
+     - the replica inverter's output
+     - sense enable at the amplifiers
+   * - t_sense0, t_sense1
+     - sense enable
+     - dout falling for a read of 0, rising for a read of 1
+   * - t_write
+     - the write enable at the controller's output
+     - q of cell (15, 15) within 10% of its new rail, the slower of a write
+       of 1 and of 0
+   * - leak0, leak1
+     - one cell holding 0 or 1, settled, supply and bitlines at vdd
+     - the current it draws
+
 The model also takes the write time and the standby leakage of a cell at 0
 and at 1 at each corner, and runs long random patterns against a reference
-array.
+array. A write whose enable is shorter than t_write leaves the bits it was
+changing unknown, and an access edge less than the 5 ns ce setup after a
+wake leaves the word read or written unknown, so a timing fault shows as
+wrong reads. The model's pattern makes 10,000 reads and writes at random
+addresses with a fixed seed, half of the writes followed by one or two
+reads of the same word, with idle cycles and standby stretches of up to 21
+cycles, and checks dout before every rising edge.
 
 .. datasheet: begin model
 
@@ -365,6 +410,20 @@ macro benches as the kit's transistor netlists. Its self-checking testbench
 runs it around the model, its reset test runs in Icarus and fails on any
 unknown output, and the stock OpenROAD flow places and routes it and times
 it at the kit's slow and fast corners with a 5% derate.
+
+The flow is constrained as the controller sits in the macro. The clock is
+100 MHz at clk. The inputs arrive from the processor's registers through
+the macro's pins, and rdone comes from the replica column asynchronously.
+The outputs feed the decoder and the columns, which take the read access
+budget, so addr_q and rd_en must settle within 0.8 ns of the clock edge,
+and wr_en and din_q within 1.0 ns, which keeps the write enable at 4 ns or
+more. These limits are timed from the edge that launches each output, so
+no clock uncertainty is applied to them. Density and fill rules are left to
+the chip, and the parasitics come from the platform's one set of
+extraction rules at both corners. The flow synthesises the controller
+itself and builds a clock tree of two levels, while the macro's transistor
+testbenches simulate the netlist of flow/synth_ctrl.tcl, in which one
+buffer drives every clock pin.
 
 .. datasheet: begin controller
 

@@ -65,8 +65,9 @@ The cell as built
 
    q never returns to its band in the flipped cases, so the recovery figure
    is 15 ns (the whole run) at every corner. Of the cases that read right,
-   qb1 struck down in hold 0 is the slowest, 6.3 ns at tt and 6.1 ns at
-   ff_hot.
+   q struck down in hold 1 is the slowest, 1.01 ns at tt, once the
+   recovery is taken before the read (doc/notes/strike_recovery_window.rst;
+   the 6.3 ns given here before was the read's own lift of q).
 
 How long a write hardens the cell
    The hardening bench (``make hardened-bench``) writes 1, waits, strikes a
