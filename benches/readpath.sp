@@ -11,7 +11,9 @@ kearam readpath bench: read margin and sense offset of the critical column
 * miss only the latch's 1.5 fF inputs. The critical column holds 0 in row 15
 * and 1 in row 14, and its rows 0 to 13 hold 0, which gives the worst read-1
 * leakage; in columns 0 to 14 rows 0 to 13 are idle hold loads, lumped a
-* column. The other columns read the checkerboard of row 15.
+* column. The other columns read the checkerboard of row 15 from read
+* stubs, the cell's access devices with q on its rail, since only their
+* bitlines and amplifiers reach column 15.
 *
 * Reads come every 10 ns, as at 100 MHz, so every read starts from a settled
 * precharge and a reset amplifier: row 15 (read 0), row 14 (read 1), then
@@ -128,21 +130,6 @@ istair   rbl15   vss     pulse(0 0 1n 0.1n 0.1n 2n 1)
 .ic v(xcore.xr11_q)=0 v(xcore.xr11_qb1)={vdd} v(xcore.xr11_qb2)={vdd} v(xcore.xr11_a)=0 v(xcore.xr11_b)=0
 .ic v(xcore.xr12_q)=0 v(xcore.xr12_qb1)={vdd} v(xcore.xr12_qb2)={vdd} v(xcore.xr12_a)=0 v(xcore.xr12_b)=0
 .ic v(xcore.xr13_q)=0 v(xcore.xr13_qb1)={vdd} v(xcore.xr13_qb2)={vdd} v(xcore.xr13_a)=0 v(xcore.xr13_b)=0
-.ic v(xarr.xr15c0.q)={vdd} v(xarr.xr15c0.qb1)=0 v(xarr.xr15c0.qb2)=0 v(xarr.xr15c0.a)={vdd} v(xarr.xr15c0.b)={vdd}
-.ic v(xarr.xr15c1.q)=0 v(xarr.xr15c1.qb1)={vdd} v(xarr.xr15c1.qb2)={vdd} v(xarr.xr15c1.a)=0 v(xarr.xr15c1.b)=0
-.ic v(xarr.xr15c2.q)={vdd} v(xarr.xr15c2.qb1)=0 v(xarr.xr15c2.qb2)=0 v(xarr.xr15c2.a)={vdd} v(xarr.xr15c2.b)={vdd}
-.ic v(xarr.xr15c3.q)=0 v(xarr.xr15c3.qb1)={vdd} v(xarr.xr15c3.qb2)={vdd} v(xarr.xr15c3.a)=0 v(xarr.xr15c3.b)=0
-.ic v(xarr.xr15c4.q)={vdd} v(xarr.xr15c4.qb1)=0 v(xarr.xr15c4.qb2)=0 v(xarr.xr15c4.a)={vdd} v(xarr.xr15c4.b)={vdd}
-.ic v(xarr.xr15c5.q)=0 v(xarr.xr15c5.qb1)={vdd} v(xarr.xr15c5.qb2)={vdd} v(xarr.xr15c5.a)=0 v(xarr.xr15c5.b)=0
-.ic v(xarr.xr15c6.q)={vdd} v(xarr.xr15c6.qb1)=0 v(xarr.xr15c6.qb2)=0 v(xarr.xr15c6.a)={vdd} v(xarr.xr15c6.b)={vdd}
-.ic v(xarr.xr15c7.q)=0 v(xarr.xr15c7.qb1)={vdd} v(xarr.xr15c7.qb2)={vdd} v(xarr.xr15c7.a)=0 v(xarr.xr15c7.b)=0
-.ic v(xarr.xr15c8.q)={vdd} v(xarr.xr15c8.qb1)=0 v(xarr.xr15c8.qb2)=0 v(xarr.xr15c8.a)={vdd} v(xarr.xr15c8.b)={vdd}
-.ic v(xarr.xr15c9.q)=0 v(xarr.xr15c9.qb1)={vdd} v(xarr.xr15c9.qb2)={vdd} v(xarr.xr15c9.a)=0 v(xarr.xr15c9.b)=0
-.ic v(xarr.xr15c10.q)={vdd} v(xarr.xr15c10.qb1)=0 v(xarr.xr15c10.qb2)=0 v(xarr.xr15c10.a)={vdd} v(xarr.xr15c10.b)={vdd}
-.ic v(xarr.xr15c11.q)=0 v(xarr.xr15c11.qb1)={vdd} v(xarr.xr15c11.qb2)={vdd} v(xarr.xr15c11.a)=0 v(xarr.xr15c11.b)=0
-.ic v(xarr.xr15c12.q)={vdd} v(xarr.xr15c12.qb1)=0 v(xarr.xr15c12.qb2)=0 v(xarr.xr15c12.a)={vdd} v(xarr.xr15c12.b)={vdd}
-.ic v(xarr.xr15c13.q)=0 v(xarr.xr15c13.qb1)={vdd} v(xarr.xr15c13.qb2)={vdd} v(xarr.xr15c13.a)=0 v(xarr.xr15c13.b)=0
-.ic v(xarr.xr15c14.q)={vdd} v(xarr.xr15c14.qb1)=0 v(xarr.xr15c14.qb2)=0 v(xarr.xr15c14.a)={vdd} v(xarr.xr15c14.b)={vdd}
 
 .save v(vdd) v(sae) v(rbl15) v(ref) v(out1_n15) v(out0_n15) v(pre_n) v(dout15)
 

@@ -201,7 +201,9 @@ if supply gt 1.3
       alterparam tread=$delay
       reset
       let t_stop = $delay + 9.6n
-      tran 1n $&t_stop 0 5n
+      * steps of up to 50 ns through the hold; the read's edges are
+      * breakpoints, and 5 ns steps gave the same reads
+      tran 1n $&t_stop 0 50n
       let t_read = $delay
       let t_from = t_read - 0.4n
       let t_to   = t_read + 8.6n

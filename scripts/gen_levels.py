@@ -100,17 +100,23 @@ def array(name, title, real, bits=range(BITS)):
 
 
 def readpath_array():
-    """Rows 14 and 15 of columns 0 to 14 as in the critical array, rows 0 to 13
-    as one idle bank a column. Column 15 is the drawn core's."""
+    """Row 14 of columns 0 to 14 as hold loads and row 15 as read stubs
+    holding the checkerboard, rows 0 to 13 as one idle bank a column.
+    Column 15 is the drawn core's."""
     ports = " ".join(["rwl14 rwl15", bus("rbl", CORE_BIT), bus("wbl", CORE_BIT), "vdd vss"])
     body = section("Idle rows 0 to 13")
     for bit in OUTER_BITS:
         body.append(f"xbank{bit:<3} rbl{bit} wbl{bit} vdd vss kearam_hold_bank")
     for row in (14, 15):
         body += section(f"Row {row}")
+        if row == CRITICAL_ROW:
+            body.append("* the checkerboard, 1 in even columns")
         for bit in OUTER_BITS:
-            cell = "kearam_bitcell" if row == CRITICAL_ROW else "kearam_hold_load"
-            body.append(f"xr{row}c{bit:<3} rbl{bit} wbl{bit} rwl{row} vss vdd vss {cell}")
+            if row == CRITICAL_ROW:
+                q = "vdd" if bit % 2 == 0 else "vss"
+                body.append(f"xr{row}c{bit:<3} rbl{bit} wbl{bit} rwl{row} vss {q} vss kearam_read_stub")
+            else:
+                body.append(f"xr{row}c{bit:<3} rbl{bit} wbl{bit} rwl{row} vss vdd vss kearam_hold_load")
     body += section("Wire estimates")
     for row in (14, 15):
         body.append(wire(f"cwrwl{row}", f"rwl{row}", ROW_WIRE_FF))

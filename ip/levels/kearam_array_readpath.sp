@@ -51,21 +51,22 @@ xr14c14  rbl14 wbl14 rwl14 vss vdd vss kearam_hold_load
 * ------------------------------------------------------------------------------
 * Row 15
 * ------------------------------------------------------------------------------
-xr15c0   rbl0 wbl0 rwl15 vss vdd vss kearam_bitcell
-xr15c1   rbl1 wbl1 rwl15 vss vdd vss kearam_bitcell
-xr15c2   rbl2 wbl2 rwl15 vss vdd vss kearam_bitcell
-xr15c3   rbl3 wbl3 rwl15 vss vdd vss kearam_bitcell
-xr15c4   rbl4 wbl4 rwl15 vss vdd vss kearam_bitcell
-xr15c5   rbl5 wbl5 rwl15 vss vdd vss kearam_bitcell
-xr15c6   rbl6 wbl6 rwl15 vss vdd vss kearam_bitcell
-xr15c7   rbl7 wbl7 rwl15 vss vdd vss kearam_bitcell
-xr15c8   rbl8 wbl8 rwl15 vss vdd vss kearam_bitcell
-xr15c9   rbl9 wbl9 rwl15 vss vdd vss kearam_bitcell
-xr15c10  rbl10 wbl10 rwl15 vss vdd vss kearam_bitcell
-xr15c11  rbl11 wbl11 rwl15 vss vdd vss kearam_bitcell
-xr15c12  rbl12 wbl12 rwl15 vss vdd vss kearam_bitcell
-xr15c13  rbl13 wbl13 rwl15 vss vdd vss kearam_bitcell
-xr15c14  rbl14 wbl14 rwl15 vss vdd vss kearam_bitcell
+* the checkerboard, 1 in even columns
+xr15c0   rbl0 wbl0 rwl15 vss vdd vss kearam_read_stub
+xr15c1   rbl1 wbl1 rwl15 vss vss vss kearam_read_stub
+xr15c2   rbl2 wbl2 rwl15 vss vdd vss kearam_read_stub
+xr15c3   rbl3 wbl3 rwl15 vss vss vss kearam_read_stub
+xr15c4   rbl4 wbl4 rwl15 vss vdd vss kearam_read_stub
+xr15c5   rbl5 wbl5 rwl15 vss vss vss kearam_read_stub
+xr15c6   rbl6 wbl6 rwl15 vss vdd vss kearam_read_stub
+xr15c7   rbl7 wbl7 rwl15 vss vss vss kearam_read_stub
+xr15c8   rbl8 wbl8 rwl15 vss vdd vss kearam_read_stub
+xr15c9   rbl9 wbl9 rwl15 vss vss vss kearam_read_stub
+xr15c10  rbl10 wbl10 rwl15 vss vdd vss kearam_read_stub
+xr15c11  rbl11 wbl11 rwl15 vss vss vss kearam_read_stub
+xr15c12  rbl12 wbl12 rwl15 vss vdd vss kearam_read_stub
+xr15c13  rbl13 wbl13 rwl15 vss vss vss kearam_read_stub
+xr15c14  rbl14 wbl14 rwl15 vss vdd vss kearam_read_stub
 
 * ------------------------------------------------------------------------------
 * Wire estimates
