@@ -530,7 +530,9 @@ def model_tables(sources, model):
         return paragraph(f"The model bench did not run in the {sources.label}, so the model's parameters are missing",
                          f"(pending: {item.reason}).")
     corners = [corner for corner in macro.config.corner_names if corner in model]
-    rows = [[name, unit] + [show(model[corner][name], unit) for corner in corners] + [words]
+    # a cell's leakage spans four decades over the corners
+    rows = [[name, unit] + [f"{model[corner][name]:.2g}" if unit == "nA" else show(model[corner][name], unit)
+                            for corner in corners] + [words]
             for name, unit, words in MODEL_PARAMETERS]
     agreement = []
     for corner in corners:

@@ -32,6 +32,9 @@ xcell1  rbl1 wbl1 0 0 sup1 0 kearam_bitcell
 * Current drawn from the supply and both bitlines
 * ------------------------------------------------------------------------------
 .control
+* the plain Newton start, which the configuration skips, is what takes
+* the .nodeset state
+option noopiter=0
 op
 let leak0_na = -1e9*(i(vsup0) + i(vrbl0) + i(vwbl0))
 let leak1_na = -1e9*(i(vsup1) + i(vrbl1) + i(vwbl1))

@@ -57,6 +57,37 @@ Fix 2
 
 Still missed
    A macro corner took 14.4 to 16.3 minutes in that run, against the 15
-   minutes the issue asked for, and a readpath sample 0.62 minutes on
+   minutes of the plan's budget, and a readpath sample 0.62 minutes on
    average, against 0.5. Neither is a row; both stand here and in the
    README.
+
+Failure 3: over 45 minutes with the model, logic and flow
+   The clean-clone CI run of 2026-12-24 02:47, the first with the model
+   bench, the logic bench, the flow and their two faults, took 46.0
+   minutes: the kearam rows 42.7 minutes and its faults 3.2 more. The
+   sign-off starts the runs in the order of the rows, so the two ff_hot
+   strike runs, 9.9 minutes each with their reads 1 us and 10 us after the
+   strike, and the leakage run (8.6 minutes) started only after the 200
+   readpath runs, at 31 to 33 minutes, and ended the run.
+
+Fix 3, first part
+   The strike bench's long holds take steps of up to 50 ns, with the same
+   reads and q within a few uV (ff_hot, 7.0 minutes against 9.9), and the
+   readpath deck reads the checkerboard row of columns 0 to 14 from read
+   stubs (the cell's access devices with q on its rail) in place of whole
+   cells, 9% fewer device evaluations a step. The stubs shift the mismatch
+   draws of every later device, so each sample is a new draw. The CI run
+   of 2026-12-24 03:53 still took 46.1 minutes: the macro runs took 17.9
+   to 20.3 minutes against 15.2 to 17.6 in the run before, with the core's
+   two runs beside them (nine simulations on eight cores), and the
+   leakage run ended the rows at 42.2 minutes.
+
+Not taken
+   Reads 7 ns apart in the readpath deck: the same margins within the
+   search's 3 mV step, but only 3% faster, since the steps are spent in
+   the reads and not between them. Looser vntol, abstol or trtol in the
+   readpath: no faster. A leakage run without its operating point (uic):
+   it stopped with "timestep too small" at the standby entry. Each of
+   the leakage run's two operating points takes about 2 minutes in
+   dynamic gmin stepping, over 4 of its 9 minutes, and the rshunt of the
+   macro decks does not avoid it.

@@ -32,7 +32,8 @@ the reference cells stop drawing once the amplifiers have fired.
 
 The ports are listed below. Inputs are captured at the rising clock edge and
 must be held for 0.5 ns after it, since the controller's clock passes one
-buffer before its flops. din is taken in write cycles only, so that a read
+buffer before its flops (a tree of two in the routed controller of section
+4, which is timed against the same hold). din is taken in write cycles only, so that a read
 does not toggle the columns' write data inverters.
 
 A rising edge that finds ce low puts the macro in standby. Headers then cut
@@ -233,16 +234,77 @@ energy, leakage, readpath and strike benches put the same extraction in
 place of column 15, its periphery and the replica column
 (signoff/kearam.toml gives kearam_core its layout key).
 
-## 4. Build and test
+## 4. Model and controller
+
+model/kearam_model.sv is a real-number SystemVerilog model of the macro
+around the controller's RTL. Its read access is the sum of the block
+delays, each measured at the corner by a block testbench under
+benches/model/ (the full definitions are in section 8 of the datasheet):
+
+```
+t_access = max(t_address, t_decode) + t_wordline + t_bitline + t_replica
+           + max(t_sense0, t_sense1)
+```
+
+It also takes the write time and the standby current of a cell holding 0
+and 1. A write shorter than t_write leaves the bits it was changing
+unknown, and an access less than the ce setup after a wake leaves its
+word unknown, so a timing fault shows as wrong reads. The model bench
+(`model`, scripts/model_bench.py) runs the block testbenches and a
+transistor access run of the whole macro with the extracted core at the
+same corner, one after the other, then the model's own pattern
+(model/kearam_pattern.sv: 10,000 random reads and writes with a fixed
+seed, reads of a word just written, idle cycles and standby stretches,
+dout checked before every edge) with the measured parameters. The results
+of the CI run are given below (model figures from the block testbenches,
+transistor figures from the extracted core with the rest schematic).
+
+MODEL_TABLE
+
+The controller's logic bench (`logic`, benches/logic/) drives the model
+with 50,000 random cycles of reads, writes, idle cycles, standby spans and
+resets, checks every read against a reference and the controller's
+outputs against their protocol (rd_en and wr_en never together, wr_en
+within the high phase of a write cycle, addr_q steady while a wordline may
+fire, din_q changing only at a write's edge, nothing enabled in standby),
+and prints the failed checks. Its reset test runs the RTL and the
+gate-level netlist of flow/synth_ctrl.tcl with the kit's Verilog cell
+models in Icarus and counts the unknown output bits after reset.
+flow/run.sh takes the controller through the stock OpenROAD flow for
+ihp-sg13g2 (flow/config.mk, flow/kearam_ctrl.sdc), checks the routed GDS
+with the platform's KLayout rules and times the routed netlist with its
+parasitics in OpenSTA, one corner a session, with a 5% derate. Its
+constraints and what they leave out are in section 9 of the datasheet.
+
+CONTROLLER_TABLE
+
+Three faults are planted by signoff in copies of the project (section 5):
+a write rail clamp gate tied wrongly (caught on read_access), the output
+latch's set pull-up drawn ten times too long, which the model's block
+testbenches carry into its sense delay for a read of 1 (caught on
+model_read_access, the model's read access at 5.70 ns at ss_cold and
+6.05 ns at ss_hot in the model bench runs of 2026-12-24 on a patched
+copy), and the write toggle's second flop on the rising edge (caught by
+the logic bench). In the CI run each was caught.
+
+The datasheet, doc/datasheet.rst, gives the macro's operation, its
+characteristics per corner, the hardening, the layout, the model and the
+controller. Its tables and plots are written by scripts/datasheet.py from
+a sign-off run (`make datasheet RUN_LABEL="..."`), and `make test` runs the
+same script on its own run into build/datasheet/.
+
+## 5. Build and test
 
 `make` synthesises the controller to sg13g2 cells with Yosys, writes its
 transistor-level netlist and runs the macro bench at the typical corner.
 `make test` is what CI runs (`bash .ci/run`): the build from source, the
-project's own tests, `signoff run` on each configuration in signoff/, and the
-pending list.
+project's own tests, `signoff run` on each configuration in signoff/, the
+datasheet's generator on that run, and the pending list.
 
 The project needs `signoff`, the sign-off command installed on the build
-machines, with Yosys, ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+machines, with Yosys, ngspice 45, Icarus Verilog, OpenROAD with OpenSTA,
+KLayout, the stock OpenROAD flow under `$FLOW_HOME` and the IHP SG13G2 kit
+under `$PDK_ROOT`.
 Only a last line of `SIGNOFF PASS` is signed off. Until every part of the
 specification is built, the run ends in `SIGNOFF OPEN`, and every open item
 stands in signoff/pending with its reason.
@@ -260,7 +322,7 @@ sf_cold) and `make crossings` (each block's shortest bench at seven
 corners that cross process, supply, temperature and MIM capacitance).
 Their results are in doc/design_review.rst and doc/crossings.rst.
 
-## 5. Layout of the repository
+## 6. Layout of the repository
 
 | Folder        | Contents                                                     |
 |---------------|--------------------------------------------------------------|
@@ -268,10 +330,11 @@ Their results are in doc/design_review.rst and doc/crossings.rst.
 | ip/levels/    | levels above the leaves, written by scripts/gen_levels.py    |
 | layout/       | the script that draws the core                               |
 | rtl/          | the controller in SystemVerilog                              |
-| flow/         | the controller's Yosys script                                |
-| benches/      | ngspice benches and their stimulus, from scripts/gen_stimulus.py |
+| model/        | the real-number model and its random pattern                 |
+| flow/         | the controller's Yosys script and its stock OpenROAD flow    |
+| benches/      | ngspice benches and their stimulus, from scripts/gen_stimulus.py; the model's block benches (model/) and the logic bench (logic/) |
 | signoff/      | the sign-off configuration, the locked limits and the pending list |
-| scripts/      | netlist and stimulus writers, design bench runner            |
+| scripts/      | netlist, stimulus and datasheet writers, the model bench     |
 | tests/        | tests of the project's scripts                               |
-| doc/          | design review and notes on design failures                   |
+| doc/          | datasheet, design review and notes on design failures        |
 | runs/         | recorded output of the design benches, failures too          |
