@@ -63,7 +63,7 @@ test: build unit signoff datasheet-check pending
 datasheet-check:
 	mkdir -p build/datasheet
 	cp doc/datasheet.rst doc/kearam_core.png build/datasheet/
-	$(PYTHON) scripts/datasheet.py --run "the run of make test" --run-dir build/signoff \
+	$(PYTHON) scripts/datasheet.py --run "run of make test" --run-dir build/signoff \
 	    --doc build/datasheet/datasheet.rst --images build/datasheet
 
 unit:

@@ -228,13 +228,31 @@ extraction ("extracted layout"). The model's figures are marked as such.
 
 .. datasheet: begin run
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The tables and plots of sections 5 to 10 were written by scripts/datasheet.py
+from the clean-clone CI run of 2026-12-24 05:47:
+/tmp/ci3/kearam/build/signoff/kearam (SIGNOFF OPEN) and
+/tmp/ci3/kearam/build/signoff/kearam_core (SIGNOFF PASS). The records of the
+design benches in section 6 are named where they are used.
 
 .. datasheet: end run
 
 .. datasheet: begin corners
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The corners of the sign-off runs are listed below.
+
+=======  =======  ==========  ===============
+Corner   Process  Supply (V)  Temperature (C)
+=======  =======  ==========  ===============
+tt       tt       1.20        27
+ss_cold  ss       1.08        -40
+ss_hot   ss       1.08        125
+ff_hot   ff       1.32        125
+sf_cold  sf       1.08        -40
+=======  =======  ==========  ===============
 
 .. datasheet: end corners
 
@@ -249,13 +267,70 @@ bits, with every cell at 0 and then at 1.
 
 .. datasheet: begin electrical
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The characteristics below are from the clean-clone CI run of 2026-12-24 05:47.
+The read margins are the mean less three sigma of 40 mismatch samples at each
+corner, and every other figure is from one run without mismatch. A corner at
+which a row is not simulated reads 'not run'. The last column gives the
+netlist.
+
+======================================  =====  ===========  ========  ========  ========  ========  ========  ================
+Characteristic                          Unit   Limit        tt        ss_cold   ss_hot    ff_hot    sf_cold   Netlist
+======================================  =====  ===========  ========  ========  ========  ========  ========  ================
+Read access                             ns     at most 5    not run   3.36      3.48      not run   not run   extracted core
+Read access, model bench run            ns     none         2.21      3.44      3.55      1.69      2.75      extracted core
+Read margin, read 0                     mV     at least 60  178.0     136.0     145.8     191.9     112.5     extracted core
+Read margin, read 1                     mV     at least 60  194.9     172.7     154.8     195.2     177.9     extracted core
+Read energy, analog macro               pJ     at most 3    2.92      not run   not run   not run   not run   extracted core
+Read energy, controller                 pJ     none         0.75      not run   not run   not run   not run   extracted core
+Standby leakage a bit, every cell at 0  nA     at most 10   not run   not run   not run   21.4      not run   extracted core
+Standby leakage a bit, every cell at 1  nA     at most 10   not run   not run   not run   10.9      not run   extracted core
+Wrong reads after 200 fC                reads  at most 0    3 of 9    3 of 9    3 of 9    6 of 27   3 of 9    extracted core
+Wrong reads after 500 fC                reads  at most 0    3 of 9    3 of 9    3 of 9    6 of 27   3 of 9    extracted core
+Recovery of q after 200 fC              ns     at most 2    15.00     15.00     15.00     15.00     15.00     extracted core
+Checkerboard errors                     bits   at most 0    0 of 126  0 of 126  0 of 126  0 of 126  0 of 126  extracted core
+Drawn core alone, errors                reads  at most 0    0 of 32   0 of 32   0 of 32   0 of 32   0 of 32   extracted layout
+Write time                              ns     none         1.70      3.05      2.81      1.04      2.72      extracted core
+======================================  =====  ===========  ========  ========  ========  ========  ========  ================
+
+.. figure:: datasheet_access.png
+   :width: 75%
+
+   Read access from the clock edge to the last dout bit over the corners
+   (clean-clone CI run of 2026-12-24 05:47). The row's figure is from the
+   extracted core, the others from the model bench.
+
+.. figure:: datasheet_margin.png
+   :width: 75%
+
+   Read margin, the mean less three sigma of the mismatch samples at each
+   corner, for a read of 0 and a read of 1 (readpath bench, extracted core,
+   clean-clone CI run of 2026-12-24 05:47).
+
+.. figure:: datasheet_margin_samples.png
+   :width: 75%
+
+   Read margins of the 40 mismatch samples at sf_cold, where the read-0 margin
+   is lowest (readpath bench, extracted core, clean-clone CI run of 2026-12-24
+   05:47). The dotted lines are the mean less three sigma.
 
 .. datasheet: end electrical
 
 .. datasheet: begin leakage
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The standby current at ff_hot is split by supply below (leakage bench,
+extracted core, clean-clone CI run of 2026-12-24 05:47). The periphery part
+includes the current that the bitlines feed into the cells.
+
+==========  ==========  ==============  ===============  ============
+Cells hold  Array (uA)  Periphery (uA)  Controller (uA)  Per bit (nA)
+==========  ==========  ==============  ===============  ============
+0           3.159       2.272           0.055            21.4
+1           1.862       0.872           0.055            10.9
+==========  ==========  ==============  ===============  ============
 
 .. datasheet: end leakage
 
@@ -283,7 +358,53 @@ corner (doc/notes/strike_sizing.rst).
 
 .. datasheet: begin strike
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+Each sensitive node of cell (15, 15) is struck in hold with 200 fC, and the
+read of row 15 begins 5.4 ns after the strike (strike bench, extracted core,
+clean-clone CI run of 2026-12-24 05:47). A cell of the table gives the read
+and, for a right read, the time in ns from the strike's start until q stays
+within 10% of its rail.
+
+====  =====  ======  ==========  ==========  ==========  ==========  ==========
+Node  Holds  Strike  tt          ss_cold     ss_hot      ff_hot      sf_cold
+====  =====  ======  ==========  ==========  ==========  ==========  ==========
+q     1      down    right, 1.0  right, 1.0  right, 1.2  right, 1.2  right, 1.0
+qb1   1      up      wrong       wrong       wrong       right, 2.6  wrong
+qb2   1      up      wrong       wrong       wrong       wrong       wrong
+a     1      down    wrong       wrong       wrong       wrong       wrong
+b     1      down    right, 0.0  right, 0.0  right, 0.0  right, 0.0  right, 0.0
+q     0      up      right, 0.5  right, 0.5  right, 0.5  right, 0.4  right, 0.5
+qb1   0      down    right, 0.3  right, 0.9  right, 0.6  right, 0.0  right, 0.9
+qb2   0      down    right, 0.9  right, 3.4  right, 1.4  right, 0.0  right, 2.5
+a     0      up      right, 0.0  right, 0.0  right, 0.0  right, 0.0  right, 0.0
+====  =====  ======  ==========  ==========  ==========  ==========  ==========
+
+At ff_hot each case is also read later, while the struck cell's floating nodes
+drift by leakage, as listed below.
+
+====  =====  ======  ==========  ===========
+Node  Holds  Strike  After 1 us  After 10 us
+====  =====  ======  ==========  ===========
+q     1      down    right       right
+qb1   1      up      right       right
+qb2   1      up      wrong       wrong
+a     1      down    wrong       wrong
+b     1      down    right       right
+q     0      up      right       right
+qb1   0      down    right       right
+qb2   0      down    right       right
+a     0      up      right       right
+====  =====  ======  ==========  ===========
+
+.. figure:: datasheet_strike.png
+   :width: 75%
+
+   q of cell (15, 15) with q struck down in hold 1, at tt with 200 fC (strike
+   bench, extracted core, clean-clone CI run of 2026-12-24 05:47). The strike
+   begins at 5 ns and the read of row 15 at 10.4 ns. The dotted lines bound
+   q's band of 10% about its rail, and the recovery time is the last time that
+   q leaves it, 1.0 ns after the strike for this case.
 
 .. datasheet: end strike
 
@@ -293,7 +414,19 @@ decayed to its hold level.
 
 .. datasheet: begin hardened
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+A cell stays hardened against a downward strike on a only while b is still
+high after its last write. The hardening bench writes 1, strikes a down with
+200 fC 10 us or 1 ms later and reads the cell (``make hardened-bench``,
+runs/hardened_bench.txt, schematic). Its results are below.
+
+======  ==============  =============  =============  ============
+Corner  b at 10 us (V)  Read at 10 us  b at 1 ms (V)  Read at 1 ms
+======  ==============  =============  =============  ============
+tt      0.69            right          0.55           wrong
+ff_hot  0.82            right          0.36           wrong
+======  ==============  =============  =============  ============
 
 .. datasheet: end hardened
 
@@ -303,7 +436,22 @@ take it below ground and open n6 in every cell of its column.
 
 .. datasheet: begin standby_strike
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+In standby the write bitline of the critical column is struck with 200 fC, and
+ce then rises (``make standby-strike-bench``, runs/standby_strike_bench.txt,
+schematic). The table counts the cells of the column whose q changed before
+the wake and after it, and gives the time from ce rising to the isolation's
+release.
+
+=======  ==============  ===================  ==================  =========
+Corner   Lowest wbl (V)  Changed before wake  Changed after wake  Wake (ns)
+=======  ==============  ===================  ==================  =========
+tt       0.72            0                    0                   1.60
+ff_hot   0.98            0                    0                   1.37
+ss_cold  0.19            0                    0                   2.11
+sf_cold  0.55            0                    0                   1.78
+=======  ==============  ===================  ==================  =========
 
 .. datasheet: end standby_strike
 
@@ -330,7 +478,22 @@ end.
 
 .. datasheet: begin layout
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The drawn core's size and its checks in the clean-clone CI run of 2026-12-24
+05:47 are listed below (/tmp/ci3/kearam/build/signoff/kearam_core,
+report.json, and the layout that the run read).
+
+=========================  ============
+Item                       Value
+=========================  ============
+Width                      76.97 um
+Height                     112.08 um
+Area                       8626 um2
+DRC                        pass
+LVS                        pass
+Verdict of the core's run  SIGNOFF PASS
+=========================  ============
 
 .. datasheet: end layout
 
@@ -397,7 +560,40 @@ cycles, and checks dout before every rising edge.
 
 .. datasheet: begin model
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The parameters that the model bench measured at each corner (extracted core,
+clean-clone CI run of 2026-12-24 05:47) are listed below.
+
+=============  ====  =====  =======  ======  ======  =======  ===========================================
+Parameter      Unit  tt     ss_cold  ss_hot  ff_hot  sf_cold  Measures
+=============  ====  =====  =======  ======  ======  =======  ===========================================
+t_address_ns   ns    0.55   0.87     0.85    0.40    0.67     clock edge to predecoder outputs
+t_decode_ns    ns    0.72   1.13     1.12    0.51    0.88     clock edge to wordline enable at the NAND3s
+t_wordline_ns  ns    0.22   0.36     0.35    0.15    0.28     enable to replica wordline
+t_bitline_ns   ns    0.17   0.29     0.28    0.11    0.22     replica wordline to replica inverter trip
+t_replica_ns   ns    0.13   0.20     0.21    0.10    0.17     replica inverter to sense enable
+t_sense0_ns    ns    0.98   1.34     1.54    0.81    1.13     sense enable to dout falling
+t_sense1_ns    ns    1.01   1.47     1.62    0.82    1.23     sense enable to dout rising
+t_write_ns     ns    1.70   3.05     2.81    1.04    2.72     write enable to cell settled
+leak0_na       nA    0.46   0.033    0.74    17      0.049    one cell holding 0 in standby
+leak1_na       nA    0.073  0.0085   0.17    6.6     0.025    one cell holding 1 in standby
+=============  ====  =====  =======  ======  ======  =======  ===========================================
+
+The model's read access is compared below with the short access run of the
+same bench on the transistors. The error is held to at most 10% by the row
+model_access. The last column counts the model's wrong reads among the
+accesses of its random run.
+
+=======  ==========  ================  =========  ===========
+Corner   Model (ns)  Transistors (ns)  Error (%)  Wrong reads
+=======  ==========  ================  =========  ===========
+tt       2.25        2.21              1.7        0 of 10000
+ss_cold  3.45        3.44              0.3        0 of 10000
+ss_hot   3.57        3.55              0.8        0 of 10000
+ff_hot   1.70        1.69              0.6        0 of 10000
+sf_cold  2.78        2.75              1.2        0 of 10000
+=======  ==========  ================  =========  ===========
 
 .. datasheet: end model
 
@@ -427,7 +623,21 @@ buffer drives every clock pin.
 
 .. datasheet: begin controller
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The controller's rows in the clean-clone CI run of 2026-12-24 05:47 are listed below.
+
+===============  ====================  ============  ======
+Row              Limit                 Figure        Status
+===============  ====================  ============  ======
+logic_bench      at most 0 checks      0 checks      met
+logic_reset      at most 0 outputs     0 outputs     met
+flow_setup_slow  at least 0 ns         0.037 ns      met
+flow_hold_slow   at least 0 ns         0.21 ns       met
+flow_setup_fast  at least 0 ns         0.37 ns       met
+flow_hold_fast   at least 0 ns         0.18 ns       met
+flow_violations  at most 0 violations  0 violations  met
+===============  ====================  ============  ======
 
 .. datasheet: end controller
 
@@ -436,12 +646,128 @@ Written by ``make datasheet`` from a sign-off run.
 
 .. datasheet: begin rows
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+Every row of the two sign-off configurations is listed below with its worst
+figure in the clean-clone CI run of 2026-12-24 05:47. A read margin's figure
+is the mean less three sigma of its samples.
+
+===================  ====================  ============  =============================  ==============
+Row                  Limit                 Figure        Where                          Status
+===================  ====================  ============  =============================  ==============
+function_typical     at most 0 bits        0 bits        tt                             met
+checkerboard         at most 0 bits        0 bits        tt                             met
+read_access          at most 5 ns          3.48 ns       ss_hot                         met
+read_access_stretch  at most 3.5 ns        3.48 ns       ss_hot                         met
+read_margin          at least 60 mV        112.5 mV      sf_cold, 3sigma of 40 samples  met
+strike               at most 0 reads       6 reads       ff_hot charge=2e-13            unmet, pending
+strike_stretch       at most 0 reads       6 reads       ff_hot charge=5e-13            unmet, stretch
+standby_leakage      at most 10 nA         21.4 nA       ff_hot                         unmet, pending
+read_energy          at most 3 pJ          2.92 pJ       tt                             met
+model_access         at most 10%           1.7%          tt                             met
+logic_bench          at most 0 checks      0 checks      tt                             met
+logic_reset          at most 0 outputs     0 outputs     tt                             met
+flow_setup_slow      at least 0 ns         0.037 ns      tt                             met
+flow_hold_slow       at least 0 ns         0.21 ns       tt                             met
+flow_setup_fast      at least 0 ns         0.37 ns       tt                             met
+flow_hold_fast       at least 0 ns         0.18 ns       tt                             met
+flow_violations      at most 0 violations  0 violations  tt                             met
+read_margin_one      at least 60 mV        154.8 mV      ss_hot, 3sigma of 40 samples   met
+strike_recovery      at most 2 ns          15.00 ns      tt charge=2e-13                unmet, pending
+model_read_access    at most 5 ns          3.57 ns       ss_hot                         met
+model_pattern        at most 0 reads       0 reads       tt                             met
+core_function        at most 0 bits        0 bits        tt                             met
+===================  ====================  ============  =============================  ==============
 
 .. datasheet: end rows
 
 .. datasheet: begin unmet
 
-Written by ``make datasheet`` from a sign-off run.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+
+The rows below are unmet in the clean-clone CI run of 2026-12-24 05:47. Each
+is given with its figure in that run and the reason that signoff/pending
+records.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Row
+     - Limit
+     - Figure in this run
+     - Reason
+   * - strike
+     - at most 0 reads
+     - 6 reads at ff_hot charge=2e-13
+     - 3 wrong reads of 9 at tt, 200 fC (extracted core, signoff sim of
+       2026-12-23); 2 to 3 of 9 at the five crossings at 1.08 V and 6 of 27 at
+       ff_hot_cmax with the reads 1 us and 10 us later (crossing run,
+       runs/crossings.txt): qb2 struck up and a struck down in hold 1 flip the
+       cell at every corner, and qb1 struck up in hold 1 at tt and the cold
+       corners, because a and b float at their leakage levels in hold (b at
+       0.16 to 0.33 V), so n1 and n2 hold qb1 and qb2 barely; four recorded
+       attempts (first cut, sizing search, wwl idle bias, weak p1 and p2),
+       doc/notes/strike_sizing.rst
+   * - strike_stretch
+     - at most 0 reads
+     - 6 reads at ff_hot charge=5e-13
+     - stretch goal, missed
+   * - standby_leakage
+     - at most 10 nA
+     - 21.4 nA at ff_hot
+     - 21.4 nA a bit with every cell at 0 and 10.9 nA at 1, at ff_hot
+       (extracted core, the rest schematic; signoff sim of the leakage bench,
+       2026-12-23 13:02, and the same in the CI run of 2026-12-23 21:06):
+       array 3.16 uA and 1.86 uA, periphery (with the bitlines' leakage into
+       the cells) 2.27 uA and 0.87 uA, controller 55 nA; the cells' own
+       subthreshold leakage at 125 C with every off device at its minimum
+       useful size; three recorded attempts (cell devices, standby state, cell
+       sizing), doc/notes/leakage.rst
+   * - strike_recovery
+     - at most 2 ns
+     - 15.00 ns at tt charge=2e-13
+     - 15 ns (q never back within 10% of its rail after the failing strikes)
+       at every corner (extracted core at tt, crossing run): the flipped cases
+       of the strike row never recover, and of the cases that read right q
+       struck down in hold 1 is slowest (1.01 ns at tt, extracted core,
+       signoff sim of 2026-12-24 with the recovery taken before the read; the
+       6.3 ns once given for qb1 struck down in hold 0 was the read's own lift
+       of q); same cause and attempts as the strike row,
+       doc/notes/strike_sizing.rst
+
+The parts of the project that are not built or not met outside the rows are listed below, from signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Reason
+   * - write_rail_peak_cold
+     - the write rail peaks at 1.68 V at ss, 1.32 V, -40 C (writecell and
+       decoder benches, crossing run of 2026-12-23, runs/crossings.txt), over
+       the 1.5 V device limit: the clamp turns on at two NMOS thresholds plus
+       a PMOS threshold, which all rise at ss and -40 C; a clamp set by a
+       reference that tracks no threshold is not built;
+       doc/notes/write_rail.rst
+   * - leakage_bench_wake_crossings
+     - the leakage bench stops with "timestep too small" in its first standby
+       entry or wake at ss, 1.32 V, -40 C (27.0 ns), fs at -40 C (27.5 ns) and
+       fs at 125 C (13.6 ns), and at sf 125 C its headed rails do not settle
+       in 3 us, so it prints only a lower bound (crossing run of 2026-12-23
+       20:30, runs/crossings.txt); the stop moves between crossings with small
+       changes of the deck (ff 1.08 V 125 C and ss_cold with minimum MIM in
+       the first run); the macro and access benches mend it with 0.1 ns steps,
+       which would make the 3 us leakage run too long for CI;
+       doc/notes/standby_wake.rst
+   * - ci_time
+     - the clean-clone CI runs with the model, logic and flow took 46.0, 46.1
+       and 48.4 minutes (runs of 2026-12-24 02:47, 03:53 and 05:47), over the
+       45 minutes allowed, and a macro run took up to 21.7 minutes under the
+       full load, over 20; the kearam rows end at 42 to 45 minutes and their
+       planted faults add about 3.3; three recorded attempts (strike steps and
+       readpath stubs, core steps and no plain Newton start, and the ones not
+       taken), doc/notes/ci_time.rst
 
 .. datasheet: end unmet

@@ -117,10 +117,12 @@ def edit_values(folder, change):
     path.write_text("\n".join(change(lines)) + "\n")
 
 
-def assert_failed(result, folder, words):
+def assert_failed(result, folder, words, document=None):
+    """A failed run leaves the document as it was."""
     assert result.returncode != 0
     assert words in result.stderr, result.stderr
-    assert "datasheet.py from the" not in (folder / "doc" / "datasheet.rst").read_text()
+    before = document if document is not None else (ROOT / "doc" / "datasheet.rst").read_text()
+    assert (folder / "doc" / "datasheet.rst").read_text() == before
     assert not any((folder / "doc" / name).exists() for name in PLOTS)
 
 
@@ -309,4 +311,4 @@ def test_missing_label_fails(case):
 def test_missing_block_marker_fails(case):
     path = case / "doc" / "datasheet.rst"
     path.write_text(path.read_text().replace(".. datasheet: end strike\n", ""))
-    assert_failed(generate(case), case, "begins inside block strike")
+    assert_failed(generate(case), case, "begins inside block strike", path.read_text())

@@ -91,3 +91,29 @@ Not taken
    the leakage run's two operating points takes about 2 minutes in
    dynamic gmin stepping, over 4 of its 9 minutes, and the rshunt of the
    macro decks does not avoid it.
+
+Fix 3, second part
+   The core bench's steps are capped at 0.5 ns: its 0.05 ns print step had
+   also capped them (16,150 steps at tt against 8,725, the same reads; 8.7
+   minutes against 6.9 alone). Every deck skips the plain Newton start of
+   its operating point (noopiter), since every one ended in gmin stepping
+   after 100 failed iterations: 35 s less for each of the leakage run's
+   two operating points, 7% less for a strike run, no change for the
+   access run. The model bench's single-cell deck, whose .nodeset needs the
+   plain start, turns it back on. The clean-clone CI run of 2026-12-24
+   05:47 gave the same figures but for the readpath's new draws, with
+   SIGNOFF OPEN for kearam and SIGNOFF PASS for kearam_core, in 48.4
+   minutes: the core's rows ended at 35 minutes (41 before), but the
+   kearam runs were slower under the full load (a macro run 18.8 to 21.7
+   minutes, an access run 3.9 to 4.2 against 2.5 alone), and its rows
+   ended at 44.7 minutes and its faults 3.3 minutes later.
+
+Still missed
+   The CI time (46.0, 46.1 and 48.4 minutes in the three runs of 2026-12-24)
+   and a macro run under full load (up to 21.7 minutes). With about 290
+   CPU minutes of kearam runs, 35 of the core's and 15 of faults, the
+   eight cores need over 40 minutes when fully packed, and the runs slow
+   by 10 to 60% when all eight are busy. The remaining levers are the
+   macro deck's integration (its cap and method, to be chosen by a run of
+   a pattern longer than its own) and the controller's size in every
+   macro-level deck. The miss stands in signoff/pending as ci_time.

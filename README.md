@@ -72,10 +72,13 @@ place: column 15, its periphery and the replica column are simulated from
 the core's extraction, and the rest of the macro from the schematic with
 estimated wire loads ("extracted core" below; signoff's table calls such a
 mixed deck "schematic"). "CI run" is a clean-clone run of `.ci/run` on 8
-cores started at 21:06 on 2026-12-23, which ended in 42.5 minutes with
+cores started at 05:47 on 2026-12-24, which ended in 48.4 minutes with
 `SIGNOFF OPEN` for kearam (every failing row is in signoff/pending) and
 `SIGNOFF PASS` for kearam_core. The read margins are mean less three sigma
-of 40 mismatch samples at a corner.
+of 40 mismatch samples at a corner. The model's figures are from the
+real-number model fed by the block testbenches (section 4), the flow's
+from OpenSTA on the routed controller. The datasheet (doc/datasheet.rst)
+gives them per corner.
 
 | Row                      | Limit          | Corner   | Figure                                   | Run    |
 |--------------------------|----------------|----------|------------------------------------------|--------|
@@ -84,28 +87,38 @@ of 40 mismatch samples at a corner.
 | read_access              | at most 5 ns   | ss_cold  | 3.36 ns                                  | CI run |
 | read_access              | at most 5 ns   | ss_hot   | 3.48 ns                                  | CI run |
 | read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 3.36 ns, 3.48 ns                  | CI run |
-| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 187.9, 147.8, 154.5, 197.6, 121.0 mV | CI run |
-| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 192.1, 171.2, 153.4, 190.5, 175.5 mV | CI run |
+| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 178.0, 136.0, 145.8, 191.9, 112.5 mV | CI run |
+| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 194.9, 172.7, 154.8, 195.2, 177.9 mV | CI run |
 | read_energy              | at most 3 pJ   | tt       | 2.92 pJ                                  | CI run |
 | strike (200 fC)          | 0 wrong reads  | tt, ss_cold, ss_hot, sf_cold | 3 of 9 at each (unmet) | CI run |
 | strike (200 fC)          | 0 wrong reads  | ff_hot   | 6 of 27, with reads 1 us and 10 us later (unmet) | CI run |
 | strike_stretch (500 fC)  | 0 wrong reads  | as strike | 3 of 9; 6 of 27 at ff_hot                | CI run |
 | strike_recovery          | at most 2 ns   | all five | 15 ns, never recovered (unmet)            | CI run |
 | standby_leakage          | at most 10 nA  | ff_hot   | 21.4 nA (all 0), 10.9 nA (all 1) (unmet) | CI run |
+| model_access             | at most 10%    | all five | 1.7, 0.3, 0.8, 0.6, 1.2% (tt, ss_cold, ss_hot, ff_hot, sf_cold) | CI run |
+| model_read_access        | at most 5 ns   | ss_cold, ss_hot | 3.45 ns, 3.57 ns (model)          | CI run |
+| model_pattern            | 0 wrong reads  | all five | 0 of 10,000 accesses at each (model)     | CI run |
+| logic_bench              | 0 failures     | (RTL)    | 0                                        | CI run |
+| logic_reset              | 0 unknowns     | (RTL, gates) | 0                                    | CI run |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | slow Liberty | 0.037 ns, 0.205 ns            | CI run |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | fast Liberty | 0.366 ns, 0.177 ns            | CI run |
+| flow_violations          | 0              | (layout) | 0                                        | CI run |
 | core_function            | 0 errors       | all five | 0 of 32 reads at each                    | CI run |
-| model_access, logic and flow rows | see the specification | | not built yet                  |        |
 
 The read margin is the bitline less the reference at sense enable, less the
 amplifier's signed offset found in the same mismatch sample. Each read starts
 from a settled precharge, with rbl and ref checked within 10 mV of the
 supply. The offset search calibrates its draw on rbl15 with one read and
 then halves a bracket of plus and minus 96 mV of input six times
-(doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.2 to
-9.0 mV over the corners, its mean -8.8 mV (ff_hot) to -33.9 mV (sf_cold),
-its samples between -46.9 and +8.6 mV, and each search's last interval
-was 2.7 to 3.4 mV wide. Without mismatch the margins were 200 mV or
-199 mV or more (read 0) and 180 mV or more (read 1) at the seven crossings
-(doc/crossings.rst).
+(doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.4 to
+9.0 mV over the corners, its mean -6.2 mV (ff_hot) to -30.7 mV (sf_cold),
+its samples between -49.5 and +11.9 mV, and each search's last interval
+was 2.6 to 3.3 mV wide. The readpath deck now reads the row beside the
+core from read stubs, which moves every later device's mismatch draw, so
+the samples differ from those of earlier runs (read 0 at sf_cold was 121.0
+mV on the old draws, 112.5 mV on the new). Without mismatch the margins
+were 199 mV or more (read 0) and 180 mV or more (read 1) at the seven
+crossings (doc/crossings.rst).
 
 The read energy fell from 3.30 pJ (CI run of 2026-12-23 14:46) once sense
 enable ends the replica wordline and din is held in read cycles; the
@@ -114,28 +127,30 @@ bench, sim at tt; doc/notes/read_energy.rst). Unmet rows and unbuilt parts
 stand in signoff/pending.
 
 The run time of each bench in the CI run above, one ngspice thread a run,
-is given below. kearam ran its benches seven at a time and kearam_core on
-the eighth core beside it; the core runs' start and end times show two of
-them at a time on that core, so a core run's wall time is about twice its
-CPU time.
+is given below, from the run folders' first and last files, so a run's
+minutes are wall time under the shared load. kearam ran its
+benches seven at a time and kearam_core beside it, two runs at a time, so
+nine simulations shared the eight cores until the core's rows ended.
 
 | Bench    | Runs in CI | Minutes a run      | CPU minutes |
 |----------|------------|--------------------|-------------|
-| macro    | 5          | 14.4 to 16.3       | 78          |
-| readpath | 200        | 0.51 to 0.83       | 124         |
-| strike   | 10         | 1.7 to 8.4         | 32          |
-| leakage  | 1          | 7.6                | 8           |
-| access   | 2          | 2.2 to 2.3         | 5           |
-| energy   | 1          | 1.6                | 2           |
-| core     | 5          | 6.1 to 15.1 (wall) | about 33    |
-| faults   | 2 access runs, LVS of the core | | about 3 |
+| macro    | 5          | 18.8 to 21.7       | 103         |
+| readpath | 200        | 0.51 to 0.80       | 121         |
+| strike   | 10         | 2.1 to 6.2         | 31          |
+| model    | 5          | 2.6 to 3.8         | 15          |
+| leakage  | 1          | 9.1                | 9           |
+| access   | 2          | 3.9 to 4.2         | 8           |
+| energy   | 1          | 1.8                | 2           |
+| flow     | 1          | 1.0                | 1           |
+| logic    | 1          | 0.1                | 0.1         |
+| core     | 5          | 8.3 to 15.3 (two at a time) | 63      |
+| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.3 for all | about 14 |
 
-The whole run took about 285 CPU minutes and 42.5 minutes of wall time,
-within the 45-minute limit, and its longest run, a core run sharing its
-core, 15.1 minutes, within the 20-minute limit. Two targets of the work
-that set these limits are still missed: a macro corner takes up to 16.3
-minutes against 15, and a readpath sample 0.62 minutes on average against
-0.5 (doc/notes/ci_time.rst).
+The run took 48.4 minutes of wall time, over the 45-minute limit, with
+about 370 minutes of runs in all, and its longest run, the macro run at
+sf_cold, took 21.7 minutes, over the 20-minute limit. The two clean-clone runs before it
+took 46.0 and 46.1 minutes. Both misses stand in signoff/pending as
+ci_time, with the attempts in doc/notes/ci_time.rst.
 
 ## 3. Drawn core
 
@@ -259,7 +274,13 @@ dout checked before every edge) with the measured parameters. The results
 of the CI run are given below (model figures from the block testbenches,
 transistor figures from the extracted core with the rest schematic).
 
-MODEL_TABLE
+| Corner  | Model access | Transistor access | Error | t_write | leak0, leak1 (a cell) | Wrong reads |
+|---------|--------------|-------------------|-------|---------|-----------------------|-------------|
+| tt      | 2.25 ns      | 2.21 ns           | 1.7%  | 1.70 ns | 0.46, 0.073 nA        | 0 of 10,000 |
+| ss_cold | 3.45 ns      | 3.44 ns           | 0.3%  | 3.05 ns | 0.033, 0.0085 nA      | 0 of 10,000 |
+| ss_hot  | 3.57 ns      | 3.55 ns           | 0.8%  | 2.81 ns | 0.74, 0.17 nA         | 0 of 10,000 |
+| ff_hot  | 1.70 ns      | 1.69 ns           | 0.6%  | 1.04 ns | 17.1, 6.6 nA          | 0 of 10,000 |
+| sf_cold | 2.78 ns      | 2.75 ns           | 1.2%  | 2.72 ns | 0.049, 0.025 nA       | 0 of 10,000 |
 
 The controller's logic bench (`logic`, benches/logic/) drives the model
 with 50,000 random cycles of reads, writes, idle cycles, standby spans and
@@ -276,7 +297,15 @@ with the platform's KLayout rules and times the routed netlist with its
 parasitics in OpenSTA, one corner a session, with a 5% derate. Its
 constraints and what they leave out are in section 9 of the datasheet.
 
-CONTROLLER_TABLE
+The controller's figures in the CI run are given below.
+
+| Row             | Figure                                           |
+|-----------------|--------------------------------------------------|
+| logic_bench     | 0 failed checks in 50,000 cycles                 |
+| logic_reset     | 0 unknown output bits after reset, RTL and gates |
+| flow setup      | +0.037 ns slow, +0.366 ns fast                   |
+| flow hold       | +0.205 ns slow, +0.177 ns fast                   |
+| flow_violations | 0 (router, antenna and KLayout rules)            |
 
 Three faults are planted by signoff in copies of the project (section 5):
 a write rail clamp gate tied wrongly (caught on read_access), the output
