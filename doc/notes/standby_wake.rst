@@ -25,7 +25,10 @@ Fix
    output through a two-stage buffer. The standby strike bench measures
    iso falling 1.37 ns (ff_hot) to 2.11 ns (ss_cold) after ce, from rails
    at 0 V, and the macro bench at tt passed with ce rising 3 ns and 5 ns
-   before the edge.
+   before the edge. After a one-cycle standby in a copy of the access
+   bench, iso_n rose 1.68 ns (ff_hot) to 3.09 ns (ss_hot) after ce (runs
+   of 2026-12-24 for the controller's timing constraints), within the 5 ns
+   ce setup.
 
 Failure 2: timestep too small
    The access bench at tt, the leakage bench at ff_hot and tt and the macro
