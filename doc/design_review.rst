@@ -214,7 +214,9 @@ R1 to R9 and C1 to C5 keep the figures of the runs that closed them.
        minutes. CI run of 2026-12-23 21:06: 42.5 minutes on 8 cores, about
        285 CPU minutes, the longest run 15.1 minutes; the macro runs took
        14.4 to 16.3 minutes and a readpath sample 0.62 minutes on average,
-       against the issue's 15 and 0.5 minutes (README section 2)
+       against the budget's 15 and 0.5 minutes (README section 2). CI runs
+       of 2026-12-24 with the model, logic and flow: 46.0, 46.1 and 48.4
+       minutes, over the 45 allowed (doc/notes/ci_time.rst)
    * - R16
      - q recovers from a qb1 strike in 5.1 ns at tt and never at ss_cold
      - medium
