@@ -18,7 +18,7 @@ CORE_SOURCES := layout/core.py ip/kearam_core.sp ip/kearam_bitcell.sp \
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
-        write-bench decoder-bench hardened-bench standby-strike-bench \
+        write-bench decoder-bench hardened-bench standby-strike-bench march-bench \
         write-mismatch crossings datasheet datasheet-check clean
 
 all: build
@@ -69,19 +69,19 @@ datasheet-check:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side: the core's checks and five runs take
-# about as long on one core as the macro's benches on the rest, so the core
-# takes CORE_JOBS of the cores and the macro the others, and no core is
-# shared. Each log is printed when all are done.
+# The configurations run side by side. The macro's takes all cores but
+# CORE_JOBS, and the core's runs (signoff starts two at a time) take that
+# one at the lowest priority, so that they never slow a macro run, whose
+# limit is 20 minutes. Each log is printed when all are done.
 CORE_JOBS := 1
 MACRO_JOBS = $(shell echo $$(( $(JOBS) > $(CORE_JOBS) + 1 ? $(JOBS) - $(CORE_JOBS) : 1 )))
 
 signoff: build
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
-	    name=$$(basename $$config .toml); jobs=$(MACRO_JOBS); \
-	    [ $$name = kearam_core ] && jobs=$(CORE_JOBS); \
-	    signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
+	    name=$$(basename $$config .toml); jobs=$(MACRO_JOBS); priority=0; \
+	    [ $$name = kearam_core ] && jobs=$(CORE_JOBS) && priority=19; \
+	    nice -n $$priority signoff run $$config -j $$jobs > build/logs/$$name.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
@@ -146,6 +146,12 @@ write-mismatch: build
 
 standby-strike-bench: build
 	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
+
+# The macro deck under March C-, 166 cycles, at every corner
+
+march-bench: build
+	mkdir -p runs
+	signoff sim signoff/kearam.toml march -j $(JOBS) 2>&1 | tee runs/march_bench.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet

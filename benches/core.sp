@@ -193,8 +193,9 @@ xbpre    pre_n   pre_s    vbench vss sg13g2_buf_8
 * Reads against the written pattern
 * ------------------------------------------------------------------------------
 .control
-* Steps of up to 0.5 ns: a 0.05 ns print step also capped the steps, which
-* nearly doubled their count for the same reads
+* Trapezoidal steps of up to 0.5 ns: a 0.05 ns print step also capped the
+* steps, which nearly doubled their count for the same reads
+option method=trap
 tran 0.5n 645n
 meas tran supply find v(vdd) at=1n
 let errors = 0

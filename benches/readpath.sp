@@ -17,14 +17,15 @@ kearam readpath bench: read margin and sense offset of the critical column
 *
 * Reads come every 10 ns, as at 100 MHz, so every read starts from a settled
 * precharge and a reset amplifier: row 15 (read 0), row 14 (read 1), then
-* seven search reads of row 14 while a current pulse draws on rbl15. The
-* first search read draws 24 uA, which with read 1 gives the line from draw
-* to input difference at sense enable in this sample and corner. The
-* control section then halves a bracket of draws six times, from the draws
-* that line puts at +96 mV and -96 mV, which ends within about 3 mV of the
-* amplifier's decision point. readpath_margin.py turns the waveforms into
-* the margins and checks rbl15 and ref at the supply where each precharge
-* ends. Columns 0 to 14 carry no write driver, since no write comes; their
+* six search reads of row 14 while a current pulse draws on rbl15. The
+* first search read aims at 0 mV of input difference, with the draw that
+* rbl15's 34 fF and read 1's sense enable time predict; with read 1 it
+* gives the line from draw to input difference in this sample and corner,
+* and its decision halves the bracket from +96 mV to -96 mV. The control
+* section then halves that bracket five times more, which ends within
+* about 3 mV of the amplifier's decision point. readpath_margin.py turns
+* the waveforms into the margins and checks rbl15 and ref at the supply
+* where each precharge ends. Columns 0 to 14 carry no write driver, since no write comes; their
 * write bitlines sit at vdd, where the drivers would hold them.
 
 .include ip/levels/kearam_array_readpath.sp
@@ -94,8 +95,7 @@ vrd_s    rd_s    0 pwl(
 + 0n 0 2n 0 2.1n {vdd} 3.2n {vdd} 3.3n 0 12n 0 12.1n {vdd} 13.2n {vdd} 13.3n 0
 + 22n 0 22.1n {vdd} 23.2n {vdd} 23.3n 0 32n 0 32.1n {vdd} 33.2n {vdd} 33.3n 0
 + 42n 0 42.1n {vdd} 43.2n {vdd} 43.3n 0 52n 0 52.1n {vdd} 53.2n {vdd} 53.3n 0
-+ 62n 0 62.1n {vdd} 63.2n {vdd} 63.3n 0 72n 0 72.1n {vdd} 73.2n {vdd} 73.3n 0
-+ 82n 0 82.1n {vdd} 83.2n {vdd} 83.3n 0)
++ 62n 0 62.1n {vdd} 63.2n {vdd} 63.3n 0 72n 0 72.1n {vdd} 73.2n {vdd} 73.3n 0)
 vsel15_s sel15_s 0 pwl(0 {vdd} 7.0n {vdd} 7.1n 0)
 vsel14_s sel14_s 0 pwl(0 0 7.0n 0 7.1n {vdd})
 vrst_s   rst_s   0 pwl(0 0 1n 0 1.1n {vdd})
@@ -137,12 +137,12 @@ istair   rbl15   vss     pulse(0 0 1n 0.1n 0.1n 2n 1)
 
 * Stops 1 ns before each search read
 let stop_time = 21n
-repeat 7
+repeat 6
   stop when time = $&stop_time
   let stop_time = stop_time + 10n
 end
 
-tran 0.5n 92n
+tran 0.5n 82n
 let half = v(vdd)[0] / 2
 
 * Read 1 gives the input difference with no draw
@@ -150,45 +150,55 @@ meas tran tsae1 when v(sae)=$&half rise=2
 meas tran rbl1 find v(rbl15) at=$&tsae1
 meas tran ref1 find v(ref) at=$&tsae1
 let dv1 = rbl1 - ref1
-let cal = 24u
+
+* The first search read aims at 0 mV: the draw's charge from its
+* half-rise to sense enable on rbl15's load. 34 fF is the line seen in
+* the calibration reads of the CI run of 2026-12-24 05:47 (33.2 to
+* 35.9 fF over the five corners); an error in it only moves this read.
+let cbl = 34f
 let onset = 22.4n
-alter @istair[pulse] = [ 0 $&cal $&onset 0.1n 0.1n 2n 1 ]
+let charge_time = tsae1 - 10n - 2.45n
+let first = dv1 * cbl / charge_time
+alter @istair[pulse] = [ 0 $&first $&onset 0.1n 0.1n 2n 1 ]
 resume
 
-* The calibration read sets the line from draw to input difference
+* That read sets the line from draw to input difference
 meas tran tsae2 when v(sae)=$&half rise=3
 meas tran rbl2 find v(rbl15) at=$&tsae2
 meas tran ref2 find v(ref) at=$&tsae2
-let slope = (dv1 - (rbl2 - ref2)) / cal
+let slope = (dv1 - (rbl2 - ref2)) / first
 let low = (dv1 - 96m) / slope
 let high = (dv1 + 96m) / slope
 if low < 0
   let low = 0
 end
-let draw = (low + high) / 2
-let onset = onset + 10n
-alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
-resume
 
 * dout15 holds the last search read, high for a 1, which asks for more draw
-repeat 5
+let draw = first
+repeat 6
   let decision = v(dout15)[length(time) - 1]
   if decision > half
-    let low = draw
+    if draw > low
+      let low = draw
+    end
   else
-    let high = draw
+    if draw < high
+      let high = draw
+    end
   end
   let draw = (low + high) / 2
   let onset = onset + 10n
-  alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
-  resume
+  if onset < 80n
+    alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
+    resume
+  end
 end
 
 meas tran supply find v(vdd) at=1n
 echo "vdd $&supply" > readpath.plan
 echo "read 0" >> readpath.plan
 echo "read 1" >> readpath.plan
-repeat 7
+repeat 6
   echo "search" >> readpath.plan
 end
 wrdata readpath.dat v(sae) v(rbl15) v(ref) v(out1_n15) v(out0_n15) v(pre_n)

@@ -228,6 +228,21 @@ def macro_program():
     return cycles
 
 
+def march_program():
+    """March C- over the 16 words with all-0 and all-1 words, and a standby
+    cycle between its elements: up w0; up r0 w1; up r1 w0; down r0 w1;
+    down r1 w0; up r0. 166 cycles, longer than the macro bench's 67."""
+    up, down = list(range(16)), list(range(15, -1, -1))
+    cycles = [Cycle("idle")] + [Cycle("write", word, 0) for word in up]
+    for order, old, new in ((up, 0, 0xFFFF), (up, 0xFFFF, 0), (down, 0, 0xFFFF), (down, 0xFFFF, 0)):
+        cycles.append(Cycle("idle"))
+        for word in order:
+            cycles += [Cycle("read", word, old), Cycle("write", word, new)]
+    cycles.append(Cycle("idle"))
+    cycles += [Cycle("read", word, 0) for word in up]
+    return cycles
+
+
 def access_program():
     """Word 15, the critical row, is written and read in turn with 0x5555 and
     0xaaaa, so every dout bit toggles on each read after the first."""
@@ -336,9 +351,12 @@ def decoder_drive():
 
 def files():
     macro, access, energy = macro_program(), access_program(), energy_program()
+    march = march_program()
     return {
         "macro.inc": stimulus("macro", "Checkerboard and inverse over 16 words", macro,
                               error_measures(macro) + initial_zero(False)),
+        "march.inc": stimulus("march", "March C- over 16 words with standby between elements", march,
+                              error_measures(march) + initial_zero(False)),
         "access.inc": stimulus("access", "Six cycles with every dout bit toggling", access,
                                access_measures(access, 3) + initial_zero(False)),
         "energy.inc": stimulus("energy", "One write and one 16-bit read", energy, initial_zero(False)),

@@ -62,3 +62,22 @@ def test_ce_rises_setup_before_the_wake_edge_and_falls_after_the_edge():
 def test_other_pins_change_after_the_edge():
     source = stimulus.pin_source("we", [0, 1, 0])
     assert f"{stimulus.edge_ns(0) + stimulus.INPUT_DELAY_NS:.3f}n 0" in source
+
+
+# -----------------------------------------------------------------------------
+# March C-
+# -----------------------------------------------------------------------------
+
+def test_march_reads_what_the_element_before_wrote():
+    cycles = stimulus.march_program()
+    assert len(cycles) == 166
+    stored = {}
+    reads = 0
+    for cycle in cycles:
+        if cycle.kind == "write":
+            stored[cycle.address] = cycle.data
+        elif cycle.kind == "read":
+            assert stored[cycle.address] == cycle.data
+            reads += 1
+    assert reads == 16 * 5
+    assert [cycle.address for cycle in cycles if cycle.kind == "read"][32:48] == list(range(15, -1, -1))

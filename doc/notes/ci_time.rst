@@ -117,3 +117,45 @@ Still missed
    macro deck's integration (its cap and method, to be chosen by a run of
    a pattern longer than its own) and the controller's size in every
    macro-level deck. The miss stands in signoff/pending as ci_time.
+
+Fix 4: a shorter offset search, trapezoidal core steps, the core's runs last
+   The readpath deck's first search read aims at 0 mV of input difference
+   with the draw that rbl15's load (34 fF, seen from 33.2 to 35.9 fF in the
+   calibration reads of the CI run of 2026-12-24 05:47) and read 1's sense
+   enable time predict, and its decision is the first halving, so six
+   search reads in place of seven end within about 3 mV (eight reads in
+   all). A nominal sample at tt took 26.9 s against 31.5 s alone, and its
+   first search read landed 1.0, 1.2 and 2.5 mV from 0 at tt, ff_hot and
+   ss_cold. Over 40 samples at sf_cold (signoff sim, 2026-12-24) the
+   margins were 113.2 mV (read 0) and 177.9 mV (read 1), against 112.5
+   and 177.9 mV in the CI run of 05:47, in 0.44 minutes a sample with
+   eight runs at once.
+
+   The core bench integrates with the trapezoidal rule: 0 wrong bits at
+   all five corners (signoff sim of 2026-12-24), and 4.5 minutes at tt
+   alone against 5.4 under gear.
+
+   The core's configuration runs at the lowest priority (nice 19) on the
+   one core that the macro's leaves, so its two runs at a time no longer
+   make nine simulations on eight cores while the macro runs.
+
+Not taken (2026-12-24)
+   Wider steps in the macro deck. On the first 200 ns at tt (20 cycles),
+   against trapezoidal steps of at most 0.1 ns (12,210 Newton iterations):
+   steps of 0.2 ns 10,893; xmu=0.4 11,591; vntol=1e-5 and abstol=1e-11
+   11,701; gear with steps of 0.2 ns 14,305; steps of 0.5 ns and trtol=20
+   with 0.2 ns stopped ("timestep too small" at 7.2 ns and 80.4 ns). With
+   a 10 aF shunt capacitor on every node (cshunt) and 0.5 ns steps the
+   window ran in 10,182 iterations, but the whole bench stopped at sf_cold
+   (13.3 ns) and the March C- deck at ss_hot (178.7 ns). Each stop falls
+   in a standby entry or wake, where the controller's rail falls or rises
+   and inner nodes of its cells swing to -0.5 V (the nor2b cell's net1 at
+   sf_cold) and back; ngspice names the standby control's rst_i. Steps held
+   to 0.1 ns only in those windows (breakpoints every 0.1 ns) and 0.5 ns
+   elsewhere took 12,994 iterations, more than the plain cap, since the
+   truncation error sets the steps outside the windows.
+
+   The leakage deck's operating point with q, qb1 and qb2 as .nodeset in
+   place of .ic: 18 s in place of 98 s at ff_hot, but every array cell
+   fell to 0 in the state-1 run (per_bit 20.8 nA in place of 10.9 nA), so
+   ngspice's gmin stepping does not hold the node set.

@@ -78,3 +78,18 @@ Change 6: a calibrated search of seven reads
    the clean-clone CI run of 2026-12-23 21:06 every one of the 200 samples
    found its decision point, with a last interval of 2.7 to 3.4 mV, and a
    sample took 0.62 minutes on average with eight runs on the machine.
+
+Change 7: an aimed first search read, six search reads
+   The line from draw to input difference is set by rbl15's load, which
+   the calibration reads of the CI run of 2026-12-24 05:47 put at 33.2 to
+   35.9 fF at every corner, and by the time from the draw's half-rise to
+   sense enable, which read 1 gives. The first search read therefore aims
+   at 0 mV of input with the draw that 34 fF and read 1's sense enable
+   time predict; it still gives the line, and its decision is the first
+   halving of the +96 mV to -96 mV bracket, so five halvings follow in
+   place of six. A draw that lands outside the bracket leaves it whole.
+   Its input difference was 1.0, 1.2 and 2.5 mV at tt, ff_hot and ss_cold
+   (nominal runs), and the last interval 3.05 to 3.09 mV wide. Over 40
+   samples at sf_cold the margins were 113.2 and 177.9 mV against 112.5
+   and 177.9 mV with seven search reads (signoff sim of 2026-12-24); a
+   nominal sample took 26.9 s against 31.5 s alone.

@@ -108,8 +108,9 @@ gives them per corner.
 The read margin is the bitline less the reference at sense enable, less the
 amplifier's signed offset found in the same mismatch sample. Each read starts
 from a settled precharge, with rbl and ref checked within 10 mV of the
-supply. The offset search calibrates its draw on rbl15 with one read and
-then halves a bracket of plus and minus 96 mV of input six times
+supply. The offset search aims its first draw on rbl15 at 0 mV of input,
+which also calibrates the line from draw to input, and then halves a
+bracket of plus and minus 96 mV of input five times more
 (doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.4 to
 9.0 mV over the corners, its mean -6.2 mV (ff_hot) to -30.7 mV (sf_cold),
 its samples between -49.5 and +11.9 mV, and each search's last interval
