@@ -37,7 +37,8 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 * ------------------------------------------------------------------------------
 * Integration
 * ------------------------------------------------------------------------------
-* Gear steps of at most 0.1 ns, as in the macro bench: with free steps the
+* Gear steps (the configuration's method) of at most 0.1 ns; the macro
+* bench takes trapezoidal steps under the same cap. With free steps the
 * run at ss_cold stopped with "timestep too small" at 14.3 ns, in the first
 * wake, once the bench's output loads were kit buffers in place of flops
 * (doc/notes/standby_wake.rst).

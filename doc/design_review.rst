@@ -7,12 +7,13 @@ kearam design review
 
 The plan was broken by reviewers who worked concrete cases through it by hand
 (findings R1 to R9), and then by a second reading of the plan and the
-specification (cases C1 to C5), and then by two later reviews of the first
-cut and of the standby state and drawn core (R10 to R20). The table below
-gives each finding's failing case, its severity, the fix or the reason for
-none, and the run that covers it with what that run showed. Each figure says
-whether it is from the schematic or from the drawn core's extraction; rows
-R1 to R9 and C1 to C5 keep the figures of the runs that closed them.
+specification (cases C1 to C5), and then by later reviews of the first cut, of
+the standby state and drawn core, and of the drawn core's landing (R10 to R21).
+The table below gives each finding's failing case, its severity, the fix or the
+reason for none, and the run that covers it with what that run showed. Each
+figure says whether it is from the schematic or from the drawn core's
+extraction; rows R1 to R9 and C1 to C5 keep the figures of the runs that closed
+them.
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +190,8 @@ R1 to R9 and C1 to C5 keep the figures of the runs that closed them.
        leakage level (0.16 to 0.33 V) in hold
      - high
      - None found within the topology. Attempts: a search over the cell's
-       sizes, an idle bias on the write wordlines, weak p1 and p2 (doc/notes/strike_sizing.rst)
+       sizes, an idle bias on the write wordlines, weak p1 and p2, one
+       record each (doc/notes/strike_sizing.rst names them)
      - Strike bench (extracted core, CI run): 3 of 9 wrong at tt, ss_cold,
        ss_hot and sf_cold, 6 of 27 at ff_hot; a down flips at every corner.
        The hardening
@@ -233,6 +235,18 @@ R1 to R9 and C1 to C5 keep the figures of the runs that closed them.
      - Core sign-off in the CI run: SIGNOFF PASS, core_function 0 of 32
        wrong at all five corners; the strike, readpath, access and leakage benches
        reach xcore.xr15_q and the rest on the extraction
+   * - R21
+     - No hold supply from 0.5 to 1.32 V and no PMOS in place of n6 mends
+       the qb1-up and qb2-up cases (cell alone, the review's runs)
+     - high
+     - None within the specified cell: the strike row is out of reach at
+       1.08 to 1.32 V. The three attempts after the first cut stand as
+       three records (doc/notes/strike_attempt_sizing.rst,
+       strike_attempt_wwl_bias.rst, strike_attempt_weak_pullup.rst),
+       summed up with R21's figures in doc/notes/strike_sizing.rst
+     - Strike bench (extracted core, CI run of 2026-12-24 05:47): every
+       case still run and printed, 3 of 9 wrong at tt, ss_cold, ss_hot and
+       sf_cold and 6 of 27 at ff_hot. Open, in the pending list
 
 2. Design benches
 =================

@@ -159,3 +159,20 @@ Not taken (2026-12-24)
    place of .ic: 18 s in place of 98 s at ff_hot, but every array cell
    fell to 0 in the state-1 run (per_bit 20.8 nA in place of 10.9 nA), so
    ngspice's gmin stepping does not hold the node set.
+
+   Clock gates for the controller's input registers (the kit's
+   sg13g2_lgcp_1 on ce and on ce and we, in place of the 20 hold
+   multiplexers): 33 cells in place of 51, about 200 devices fewer in
+   every macro-level deck, and the logic bench, the reset test, the
+   model's 10,000 accesses and the planted toggle fault all as before.
+   But the stock flow's clock tree put the gates' delay into every flop's
+   clock, so addr_q and wr_en missed their 0.8 and 1.0 ns output budgets
+   by 0.28 to 0.30 ns at the slow corner (flow/run.sh, 2026-12-24), and
+   the address would reach the decoder later in every read. Not taken.
+
+   gminfactor=100 and 1000 on the leakage deck's operating point: no
+   faster than the default (99 s and more at ff_hot).
+
+   Trapezoidal damping (xmu=0.4) in the macro deck, 5% fewer iterations on
+   the 200 ns window: the whole bench stopped ("timestep too small") at
+   three of the five corners, at tt at 586 ns (signoff sim of 2026-12-24).

@@ -2,72 +2,39 @@ Strike cases that no sizing mends
 =================================
 
 The strike row needs every read right after a 200 fC strike on each sensitive
-node of cell (15, 15) in hold. Two cases in hold 1 have failed at every corner
-since the first cut: qb2 struck up, and a struck down. The second follows
-from b's hold level (see the note on b settling low). The attempts below
-were made against both, together with q's recovery within 2 ns.
+node of cell (15, 15) in hold. Three cases in hold 1 fail: qb2 struck up and
+a struck down at every corner, and qb1 struck up at tt and the cold corners.
+The second follows from b's hold level (doc/notes/b_settles_low.rst). The
+project's row strike_recovery shares the cause. Three attempts after the
+first cut, each in its own record:
 
-Attempt 1: the first cut
-   2 wrong reads of 9 at tt, ss_hot and ff_hot and 3 at ss_cold and sf_cold
-   (strike bench, schematic, CI run of 2026-12-23 06:16).
+- doc/notes/strike_attempt_sizing.rst: about 150 random sizings and three
+  local searches of the cell alone, and the cell as built with its strike
+  figures per corner.
+- doc/notes/strike_attempt_wwl_bias.rst: an idle bias of 0.1 to 0.3 V on
+  the write wordlines.
+- doc/notes/strike_attempt_weak_pullup.rst: p1 and p2 lengthened up to 5 um.
 
-Attempt 2: a sizing search
-   A single-cell deck (the cell alone, bitlines held at vdd through
-   resistors, the nine strike cases, the hold operating point) was run for
-   about 150 random sizings at tt and then for three local searches of 20
-   to 40 sizings each at all five corners, scored on wrong reads, recovery
-   past 2 ns, the write time at ss_cold and sf_cold and the hold leakage at
-   ff_hot. It is an exploration deck and is not kept. One sizing read right
-   in all nine cases at tt (p1 0.15/1.7 um, p2 0.15/0.66 um, n1 and n2
-   1.19/0.13 um, p3 0.56/0.5 um, n3 0.54/0.5 um, p4 0.2/0.25 um, n4
-   0.21/0.5 um, p5 0.15/4.2 um, n5 0.15/10.5 um), but it failed qb1 up and
-   a down at ss_cold and sf_cold and qb1 and qb2 down at ff_hot, and its
-   0.5 um NMOS leaked 59 nA (hold 0) and 46 nA (hold 1) at ff_hot. With
-   every off NMOS at 0.13 um, no sizing found read right on qb2 up or a
-   down at any corner. A single qb strike always drags q to mid-rail,
-   because the pair that holds q in one state is the pair that fights it in
-   the other (p3 against n4 in hold 1 and n4 against p3 in hold 0), so the
-   cell lives on the struck node's own recovery, which b and a, floating at
-   their leakage levels, leave weak.
+Hold supply and write device type (design review, R21)
+   The cell as built, alone, with its supply and both bitlines at vc and the
+   nine 200 fC cases, at tt, ss_cold, ff_hot and sf_cold (runs of the design
+   review):
 
-Attempt 3: an idle bias on the write wordlines
-   With wwl held at 0.1, 0.2 and 0.3 V in hold, b settles at 0.29, 0.34 and
-   0.40 V at tt (0.23 V with none). A struck down still flips the cell at
-   tt, ss_cold and sf_cold at every bias, and a cell holding 0 then leaks
-   116, 317 and 842 nA at ff_hot (69 nA with none), since n7 conducts from
-   the write bitline into b and q (single-cell deck).
+   ======  =================================================  ================
+   vc (V)  Cases wrong 10 ns after the strike                 ff_hot, hold 1 /
+                                                              hold 0 (nA)
+   ======  =================================================  ================
+   1.32    qb1 up, qb2 up, a down (qb1 up passes at ff_hot)   6.6 / 13.1
+   1.08    the same                                           5.8 / 9.1
+   0.8     the same, and qb2 down at ss_cold and sf_cold      4.9 / 7.2
+   0.6     five cases at tt                                   4.2 / 6.3
+   0.5     five at tt; q up flips late at ff_hot              3.9 / 5.8
+   ======  =================================================  ================
 
-Attempt 4: weak p1 and p2
-   With p1 and p2 lengthened from 0.5 to 5 um, so that qb1 and qb2 rise
-   more slowly while a is held below ground, a struck down still flips the
-   cell at tt and sf_cold at every length, while a write of 0 at ss_cold
-   slows from 0.57 to 6.0 ns. a stays below 0 V for about 2 ns after the
-   strike (n6 holds it there against the strike's tail), far longer than
-   p1 and p2 take to lift qb1 (single-cell deck).
-
-The cell as built
-   The off devices are now sized for leakage (n1, n2, n6, n7 and n8 at
-   0.13 um, p5 and n5 at 3 um), which cuts a cell holding 0 from 69 to
-   17 nA at ff_hot and costs the qb1-up case at tt and ss_cold and the
-   qb1-down case at sf_cold. Strike bench, schematic, 200 fC, runs of
-   2026-12-23 (``signoff sim signoff/kearam.toml strike --corner C``):
-
-   =========  ============  ======================================
-   Corner     Wrong reads   Cases
-   =========  ============  ======================================
-   tt         3 of 9        qb1 up, qb2 up, a down (hold 1)
-   ss_cold    3 of 9        qb1 up, qb2 up, a down
-   ss_hot     2 of 9        qb2 up, a down
-   ff_hot     6 of 27       qb2 up, a down, read after 5 ns, 1 us
-                            and 10 us
-   sf_cold    4 of 9        qb1 up, qb2 up, a down, qb1 down
-   =========  ============  ======================================
-
-   q never returns to its band in the flipped cases, so the recovery figure
-   is 15 ns (the whole run) at every corner. Of the cases that read right,
-   q struck down in hold 1 is the slowest, 1.01 ns at tt, once the
-   recovery is taken before the read (doc/notes/strike_recovery_window.rst;
-   the 6.3 ns given here before was the read's own lift of q).
+   b in hold 1 and a in hold 0 sit at their leakage levels at every supply,
+   so a lower hold supply makes the weak feedback no stronger. With n6 a
+   PMOS on a complementary wordline the a-down case is gone, but qb1 up and
+   qb2 up still flip (tt, ss_cold; qb2 up at ff_hot).
 
 How long a write hardens the cell
    The hardening bench (``make hardened-bench``) writes 1, waits, strikes a
@@ -76,6 +43,8 @@ How long a write hardens the cell
    0.55 V (tt) and 0.36 V (ff_hot) and the cell flips.
 
 Status
-   Unmet, with three recorded attempts after the first cut. The strike and
-   recovery rows stand in the pending list with these figures. The fault
-   lies in the topology's floating a and b at this supply, not in a size.
+   Out of reach with the specified cell at 1.08 to 1.32 V: three recorded
+   attempts, the design review's hold-supply and PMOS-n6 runs, and its R10
+   and R11. The strike bench still runs and prints every case; the strike
+   and strike_recovery rows stand in the pending list with their figures.
+   The fault lies in the topology's floating a and b, not in a size.
