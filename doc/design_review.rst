@@ -218,7 +218,10 @@ them.
        14.4 to 16.3 minutes and a readpath sample 0.62 minutes on average,
        against the budget's 15 and 0.5 minutes (README section 2). CI runs
        of 2026-12-24 with the model, logic and flow: 46.0, 46.1 and 48.4
-       minutes, over the 45 allowed (doc/notes/ci_time.rst)
+       minutes, and 45.2 minutes with the aimed offset search, trapezoidal
+       core steps and the core's runs at nice 19 (09:36), with four macro
+       runs over 20 minutes; over the limits, in the pending list
+       (doc/notes/ci_time.rst)
    * - R16
      - q recovers from a qb1 strike in 5.1 ns at tt and never at ss_cold
      - medium

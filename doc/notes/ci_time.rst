@@ -176,3 +176,26 @@ Not taken (2026-12-24)
    Trapezoidal damping (xmu=0.4) in the macro deck, 5% fewer iterations on
    the 200 ns window: the whole bench stopped ("timestep too small") at
    three of the five corners, at tt at 586 ns (signoff sim of 2026-12-24).
+
+Still missed after Fix 4
+   The clean-clone CI run of 2026-12-24 09:36, with Fix 4, was green
+   (SIGNOFF OPEN for kearam, SIGNOFF PASS for kearam_core) in 45.2 minutes
+   (2713 s), 13 s over the limit. The readpath took 101 CPU minutes (121
+   before), the core's five runs 50 (63) at nice 19, and the kearam rows
+   ended at 41.3 minutes (44.7), the leakage run, started at 32.7 minutes,
+   last; the planted faults took 3.5 minutes more. The macro runs took
+   19.5 to 21.9 minutes with nothing sharing their cores, against about
+   17 minutes alone at tt (1021 s, 9184 steps, 43,150 Newton iterations,
+   2026-12-24), so four of the five stay over 20. Every wider step,
+   damping or shunt tried stops at a standby entry or wake (above), so
+   the macro deck's own length is what is left: the March C- runs of
+   the design review's R25 are to choose its integration.
+
+March C- on the macro deck (2026-12-24)
+   ``make march-bench`` (runs/march_bench.txt): the macro deck under its
+   trapezoidal steps capped at 0.1 ns ran the 166 cycles of March C- with
+   a standby cycle between elements to the end at all five corners, 0
+   wrong of 255 checks at each. The same deck under gear steps read right
+   at ss_cold and tt and had not finished at sf_cold after 60 minutes.
+   The design review's stop (R25) came on its own 161-cycle pattern,
+   which this run does not repeat.

@@ -72,7 +72,7 @@ place: column 15, its periphery and the replica column are simulated from
 the core's extraction, and the rest of the macro from the schematic with
 estimated wire loads ("extracted core" below; signoff's table calls such a
 mixed deck "schematic"). "CI run" is a clean-clone run of `.ci/run` on 8
-cores started at 05:47 on 2026-12-24, which ended in 48.4 minutes with
+cores started at 09:36 on 2026-12-24, which ended in 45.2 minutes with
 `SIGNOFF OPEN` for kearam (every failing row is in signoff/pending) and
 `SIGNOFF PASS` for kearam_core. The read margins are mean less three sigma
 of 40 mismatch samples at a corner. The model's figures are from the
@@ -87,8 +87,8 @@ gives them per corner.
 | read_access              | at most 5 ns   | ss_cold  | 3.36 ns                                  | CI run |
 | read_access              | at most 5 ns   | ss_hot   | 3.48 ns                                  | CI run |
 | read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 3.36 ns, 3.48 ns                  | CI run |
-| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 178.0, 136.0, 145.8, 191.9, 112.5 mV | CI run |
-| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 194.9, 172.7, 154.8, 195.2, 177.9 mV | CI run |
+| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 177.9, 136.1, 146.2, 192.3, 113.2 mV | CI run |
+| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 194.8, 173.0, 153.8, 195.2, 177.9 mV | CI run |
 | read_energy              | at most 3 pJ   | tt       | 2.92 pJ                                  | CI run |
 | strike (200 fC)          | 0 wrong reads  | tt, ss_cold, ss_hot, sf_cold | 3 of 9 at each (unmet) | CI run |
 | strike (200 fC)          | 0 wrong reads  | ff_hot   | 6 of 27, with reads 1 us and 10 us later (unmet) | CI run |
@@ -111,13 +111,14 @@ from a settled precharge, with rbl and ref checked within 10 mV of the
 supply. The offset search aims its first draw on rbl15 at 0 mV of input,
 which also calibrates the line from draw to input, and then halves a
 bracket of plus and minus 96 mV of input five times more
-(doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.4 to
-9.0 mV over the corners, its mean -6.2 mV (ff_hot) to -30.7 mV (sf_cold),
-its samples between -49.5 and +11.9 mV, and each search's last interval
-was 2.6 to 3.3 mV wide. The readpath deck now reads the row beside the
-core from read stubs, which moves every later device's mismatch draw, so
-the samples differ from those of earlier runs (read 0 at sf_cold was 121.0
-mV on the old draws, 112.5 mV on the new). Without mismatch the margins
+(doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.2 to
+9.3 mV over the corners, its mean -6.4 mV (ff_hot) to -30.6 mV (sf_cold),
+its samples between -48.7 and +11.8 mV, and each search's last interval
+was 2.7 to 3.4 mV wide. The readpath deck reads the row beside the core
+from read stubs, which moved every later device's mismatch draw, so the
+samples differ from those of runs before 2026-12-24 05:47 (read 0 at
+sf_cold was 121.0 mV on the old draws, 112.5 mV on the new with seven
+search reads, 113.2 mV with six). Without mismatch the margins
 were 199 mV or more (read 0) and 180 mV or more (read 1) at the seven
 crossings (doc/crossings.rst).
 
@@ -129,29 +130,32 @@ stand in signoff/pending.
 
 The run time of each bench in the CI run above, one ngspice thread a run,
 is given below, from the run folders' first and last files, so a run's
-minutes are wall time under the shared load. kearam ran its
-benches seven at a time and kearam_core beside it, two runs at a time, so
-nine simulations shared the eight cores until the core's rows ended.
+minutes are wall time under the shared load. kearam ran its benches seven
+at a time, and kearam_core beside it two runs at a time at the lowest
+priority (nice 19), on the core that kearam left.
 
 | Bench    | Runs in CI | Minutes a run      | CPU minutes |
 |----------|------------|--------------------|-------------|
-| macro    | 5          | 18.8 to 21.7       | 103         |
-| readpath | 200        | 0.51 to 0.80       | 121         |
-| strike   | 10         | 2.1 to 6.2         | 31          |
-| model    | 5          | 2.6 to 3.8         | 15          |
-| leakage  | 1          | 9.1                | 9           |
-| access   | 2          | 3.9 to 4.2         | 8           |
+| macro    | 5          | 19.5 to 21.9       | 105         |
+| readpath | 200        | 0.40 to 0.80       | 101         |
+| strike   | 10         | 2.1 to 6.3         | 30          |
+| model    | 5          | 2.6 to 3.5         | 15          |
+| leakage  | 1          | 8.6                | 9           |
+| access   | 2          | 3.0 to 3.4         | 7           |
 | energy   | 1          | 1.8                | 2           |
 | flow     | 1          | 1.0                | 1           |
 | logic    | 1          | 0.1                | 0.1         |
-| core     | 5          | 8.3 to 15.3 (two at a time) | 63      |
-| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.3 for all | about 14 |
+| core     | 5          | 6.5 to 12.6 (two at a time, nice 19) | 50 |
+| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.5 for all | about 14 |
 
-The run took 48.4 minutes of wall time, over the 45-minute limit, with
-about 370 minutes of runs in all, and its longest run, the macro run at
-sf_cold, took 21.7 minutes, over the 20-minute limit. The two clean-clone runs before it
-took 46.0 and 46.1 minutes. Both misses stand in signoff/pending as
-ci_time, with the attempts in doc/notes/ci_time.rst.
+The run took 45.2 minutes of wall time (2713 s), 13 s over the 45-minute
+limit, with about 335 minutes of runs in all: the kearam rows ended at
+41.3 minutes, the leakage run (8.6 minutes, started at 32.7) last, and its
+planted faults took 3.5 minutes more. Its longest run, the macro run at
+sf_cold, took 21.9 minutes, and four of the five macro runs took over the
+20-minute limit. The clean-clone runs before it took 46.0, 46.1 and 48.4
+minutes. Both misses stand in signoff/pending as ci_time, with the
+attempts in doc/notes/ci_time.rst.
 
 ## 3. Drawn core
 
