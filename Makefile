@@ -148,7 +148,6 @@ standby-strike-bench: build
 	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
 
 # The macro deck under March C-, 166 cycles, at every corner
-
 march-bench: build
 	mkdir -p runs
 	signoff sim signoff/kearam.toml march -j $(JOBS) 2>&1 | tee runs/march_bench.txt

@@ -175,7 +175,7 @@ end
 
 * dout15 holds the last search read, high for a 1, which asks for more draw
 let draw = first
-repeat 6
+repeat 5
   let decision = v(dout15)[length(time) - 1]
   if decision > half
     if draw > low
@@ -188,10 +188,8 @@ repeat 6
   end
   let draw = (low + high) / 2
   let onset = onset + 10n
-  if onset < 80n
-    alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
-    resume
-  end
+  alter @istair[pulse] = [ 0 $&draw $&onset 0.1n 0.1n 2n 1 ]
+  resume
 end
 
 meas tran supply find v(vdd) at=1n

@@ -118,22 +118,22 @@ Still missed
    a pattern longer than its own) and the controller's size in every
    macro-level deck. The miss stands in signoff/pending as ci_time.
 
-Fix 4: a shorter offset search, trapezoidal core steps, the core's runs last
+Fix 4: a shorter offset search, trapezoidal core steps, the core at nice 19
    The readpath deck's first search read aims at 0 mV of input difference
    with the draw that rbl15's load (34 fF, seen from 33.2 to 35.9 fF in the
    calibration reads of the CI run of 2026-12-24 05:47) and read 1's sense
    enable time predict, and its decision is the first halving, so six
    search reads in place of seven end within about 3 mV (eight reads in
-   all). A nominal sample at tt took 26.9 s against 31.5 s alone, and its
-   first search read landed 1.0, 1.2 and 2.5 mV from 0 at tt, ff_hot and
-   ss_cold. Over 40 samples at sf_cold (signoff sim, 2026-12-24) the
+   all). A nominal sample at tt took 26.9 s against 31.5 s, each with
+   one or two other runs on the machine, and its first search read
+   landed 1.0, 1.2 and 2.5 mV from 0 at tt, ff_hot and ss_cold. Over 40 samples at sf_cold (signoff sim, 2026-12-24) the
    margins were 113.2 mV (read 0) and 177.9 mV (read 1), against 112.5
    and 177.9 mV in the CI run of 05:47, in 0.44 minutes a sample with
    eight runs at once.
 
    The core bench integrates with the trapezoidal rule: 0 wrong bits at
    all five corners (signoff sim of 2026-12-24), and 4.5 minutes at tt
-   alone against 5.4 under gear.
+   against 5.4 under gear, each with one or two other runs on the machine.
 
    The core's configuration runs at the lowest priority (nice 19) on the
    one core that the macro's leaves, so its two runs at a time no longer
@@ -184,12 +184,13 @@ Still missed after Fix 4
    before), the core's five runs 50 (63) at nice 19, and the kearam rows
    ended at 41.3 minutes (44.7), the leakage run, started at 32.7 minutes,
    last; the planted faults took 3.5 minutes more. The macro runs took
-   19.5 to 21.9 minutes with nothing sharing their cores, against about
-   17 minutes alone at tt (1021 s, 9184 steps, 43,150 Newton iterations,
-   2026-12-24), so four of the five stay over 20. Every wider step,
-   damping or shunt tried stops at a standby entry or wake (above), so
-   the macro deck's own length is what is left: the March C- runs of
-   the design review's R25 are to choose its integration.
+   19.5 to 21.9 minutes with the core's runs at nice 19 beside them,
+   against 17 minutes (1021 s, 9184 steps, 43,150 Newton iterations) for
+   a run at tt on 2026-12-24 with fewer simulations on the machine, so
+   four of the five stay over 20. Every wider step, damping or shunt
+   tried stops at a standby entry or wake (above), so the macro deck's
+   own length is what is left; the March C- runs below bear on its
+   integration (the design review's R25).
 
 March C- on the macro deck (2026-12-24)
    ``make march-bench`` (runs/march_bench.txt): the macro deck under its

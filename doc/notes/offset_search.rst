@@ -92,4 +92,5 @@ Change 7: an aimed first search read, six search reads
    (nominal runs), and the last interval 3.05 to 3.09 mV wide. Over 40
    samples at sf_cold the margins were 113.2 and 177.9 mV against 112.5
    and 177.9 mV with seven search reads (signoff sim of 2026-12-24); a
-   nominal sample took 26.9 s against 31.5 s alone.
+   nominal sample took 26.9 s against 31.5 s, each with one or two other
+   runs on the machine.
