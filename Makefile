@@ -19,7 +19,7 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
         write-bench decoder-bench hardened-bench standby-strike-bench march-bench \
-        write-mismatch crossings datasheet datasheet-check clean
+        wake-bench write-mismatch crossings datasheet datasheet-check clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -151,6 +151,12 @@ standby-strike-bench: build
 march-bench: build
 	mkdir -p runs
 	signoff sim signoff/kearam.toml march -j $(JOBS) 2>&1 | tee runs/march_bench.txt
+
+# Power-up and a 10 us standby, each with its first writes, at every
+# corner, two runs at a time
+wake-bench: build
+	mkdir -p runs
+	signoff sim signoff/kearam.toml wake -j 2 2>&1 | tee runs/wake_bench.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet

@@ -4,14 +4,10 @@
 * ==============================================================================
 * The whole macro with its supplies, integration and saved outputs; each
 * bench adds its cycle program and its run length, so the March C- run
-* tests the same deck and integration as the macro bench.
+* tests the same deck and integration as the macro bench. The wake bench
+* takes the blocks and the instance alone, with supplies that ramp.
 
-.include ip/levels/kearam_critical.sp
-.include ip/levels/kearam_array_critical_outer.sp
-.include ip/levels/kearam_row_decoder.sp
-.include ip/levels/kearam_replica_drive.sp
-.include ip/levels/kearam_column_headed.sp
-.include build/ctrl/kearam_ctrl.sp
+.include benches/macro_blocks.inc
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -25,10 +21,7 @@ vvss    vss    0 0
 * ------------------------------------------------------------------------------
 * Macro
 * ------------------------------------------------------------------------------
-xdut clk rst_n ce we addr0 addr1 addr2 addr3
-+    din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
-+    dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
-+    vdda vddc vdd vss kearam_critical
+.include benches/macro_dut.inc
 
 * ------------------------------------------------------------------------------
 * Integration

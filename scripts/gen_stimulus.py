@@ -290,6 +290,248 @@ def leakage_program():
     return [Cycle("idle"), Cycle("write", 15, None), Cycle("idle")]
 
 
+# ------------------------------------------------------------------------------
+# Wake: power-up and a long standby
+# ------------------------------------------------------------------------------
+
+WAKE_RAMP_NS = 1000.0
+WAKE_RESET_HOLD_NS = 50.0
+WAKE_STANDBY_NS = 10000.0
+WAKE_GUIDE_NS = 0.5
+WAKE_RAMP_GUIDE_NS = 5.0
+WAKE_ENTRY_GUIDE_NS = 50.0
+WAKE_LATE_NS = 1000.0
+WAKE_SUPPLIES = ["vdd", "vdda", "vddc", "vbench"]
+
+# Levels that an access relies on, probed at the first edge after power-up,
+# before the long standby, at its end and 5 ns after ce rises
+WAKE_PROBES = [
+    ("vddp", "xdut.vddp"),
+    ("vddwl", "xdut.vddwl"),
+    ("vddch", "xdut.vddch"),
+    ("vwr", "xdut.vwr"),
+    ("vclamp", "xdut.xrail.vclamp"),
+    ("vmid", "xdut.xrail.vmid"),
+    ("kick", "xdut.xrail.kick"),
+    ("ref", "xdut.ref"),
+    ("rblt", "xdut.rblt"),
+    ("rbl15", "xdut.rbl15"),
+    ("wbl15", "xdut.wbl15"),
+    ("pre_n", "xdut.pre_n"),
+    ("wde", "xdut.wde"),
+    ("sae", "xdut.sae"),
+    ("rd_en", "xdut.rd_en"),
+    ("wr_en", "xdut.wr_en"),
+    ("wr_en_d", "xdut.wr_en_d"),
+    ("iso", "xdut.iso"),
+    ("header_off", "xdut.header_off"),
+    ("q0", "xdut.xcore.xr0_q"),
+    ("q15", "xdut.xcore.xr15_q"),
+]
+
+
+def wake_program():
+    """The first accesses after power-up, then the same after a standby of
+    WAKE_STANDBY_NS: word 15 written with 0xFFFF, word 0 with 0x0000 (every
+    address bit changes) and both read. Before the standby word 15 is set to
+    0 and word 0 to 0xFFFF, so that both writes after the wake flip their
+    cells; the cells themselves are checked there, in place of two reads.
+    Returns the cycles and the length of each."""
+    first = [Cycle("write", 15, 0xFFFF), Cycle("write", 0, 0), Cycle("read", 15, 0xFFFF), Cycle("read", 0, 0)]
+    setup = [Cycle("write", 15, 0), Cycle("write", 0, 0xFFFF)]
+    cycles = first + setup + [Cycle("idle")] + first
+    lengths = [PERIOD_NS] * len(cycles)
+    lengths[wake_standby_index(cycles)] = WAKE_STANDBY_NS + CE_SETUP_NS
+    return cycles, lengths
+
+
+def wake_standby_index(cycles):
+    return [cycle.kind for cycle in cycles].index("idle")
+
+
+def wake_edges(lengths):
+    """Rising edges from the first access after reset to the end of the run."""
+    first = WAKE_RAMP_NS + WAKE_RESET_HOLD_NS + PERIOD_NS
+    edges = [first]
+    for length in lengths:
+        edges.append(edges[-1] + length)
+    return edges
+
+
+def wake_pin_source(pin, values, edges):
+    """As pin_source, on the edges given: ce rises CE_SETUP_NS before each
+    edge that follows ce low, the first cycle included."""
+    level = {0: "0", 1: "{vdd}"}
+    points, now = [(0.0, "0")], 0
+    for index, value in enumerate(values):
+        if value == now:
+            continue
+        if pin == "ce" and value == 1:
+            at = edges[index] - CE_SETUP_NS - EDGE_NS / 2
+        elif index == 0:
+            at = edges[0] - PERIOD_NS / 2
+        else:
+            at = edges[index - 1] + INPUT_DELAY_NS
+        points += [(at, level[now]), (at + EDGE_NS, level[value])]
+        now = value
+    return f"v{pin}_s {pin}_s 0 {pwl(points)}"
+
+
+def wake_clock_source(cycles, edges):
+    """One pulse at each cycle's edge; stopped low from the standby's first
+    falling edge until the wake's edge."""
+    high = PERIOD_NS / 2
+    points = [(0.0, "0")]
+    for edge in edges[:len(cycles)]:
+        rise = edge - EDGE_NS / 2
+        fall = rise + high
+        points += [(rise, "0"), (rise + EDGE_NS, "{vdd}"), (fall, "{vdd}"), (fall + EDGE_NS, "0")]
+    return f"vclk_s clk_s 0 {pwl(points)}"
+
+
+def wake_supplies():
+    """Every supply from 0 V, with rst_n low until WAKE_RESET_HOLD_NS after the ramp."""
+    lines = section(f"Supplies ramped from 0 V over {WAKE_RAMP_NS:g} ns")
+    for supply in WAKE_SUPPLIES:
+        lines.append(f"v{supply:<7} {supply:<7} 0 {pwl([(0.0, '0'), (WAKE_RAMP_NS, '{vdd}')])}")
+    lines.append("vvss     vss     0 0")
+    return lines
+
+
+def wake_guide(cycles, edges):
+    """Breakpoints every WAKE_RAMP_GUIDE_NS through the ramp and every
+    WAKE_GUIDE_NS through the accesses, none through the quiet part of the
+    standby, on a node that nothing else touches."""
+    standby = wake_standby_index(cycles)
+    spans = [(0.0, WAKE_RAMP_NS, WAKE_RAMP_GUIDE_NS),
+             (edges[0] - PERIOD_NS, edges[standby] + WAKE_ENTRY_GUIDE_NS, WAKE_GUIDE_NS),
+             (edges[standby + 1] - CE_SETUP_NS - PERIOD_NS / 2, end_of_wake(edges), WAKE_GUIDE_NS)]
+    points = []
+    for start, stop, spacing in spans:
+        count = int(round((stop - start) / spacing))
+        points += [(start + step * spacing, "0") for step in range(count + 1)]
+    lines = section(f"Step guide: breakpoints every {WAKE_RAMP_GUIDE_NS:g} ns through the ramp "
+                    f"and every {WAKE_GUIDE_NS:g} ns through the accesses")
+    lines.append(f"vguide guide 0 {pwl(points)}")
+    lines.append("rguide guide 0 1k")
+    return lines
+
+
+def end_of_wake(edges):
+    return edges[-1] + 1.0
+
+
+def wake_drive(cycles, edges):
+    lines = wake_supplies()
+    lines += section("Pin sources, edges of 0.1 ns")
+    lines.append(wake_clock_source(cycles, edges))
+    reset = WAKE_RAMP_NS + WAKE_RESET_HOLD_NS
+    lines.append(f"vrst_n_s rst_n_s 0 {pwl([(0.0, '0'), (reset, '0'), (reset + EDGE_NS, '{vdd}')])}")
+    for pin in pins():
+        lines.append(wake_pin_source(pin, levels(cycles, pin), edges))
+    lines += section("Processor-side buffers")
+    for pin in ["clk", "rst_n"] + pins():
+        lines.append(f"xb{pin:<8} {pin:<8} {pin + '_s':<10} vbench vss sg13g2_buf_2")
+    lines += section("Output loads: one kit buffer input and 10 fF each")
+    for bit in range(BITS):
+        lines.append(f"xld{bit:<4} ldq{bit} dout{bit} vbench vss sg13g2_buf_1")
+        lines.append(f"cwdout{bit:<3} dout{bit} vss {DOUT_LOAD_FF}f")
+    return lines + wake_guide(cycles, edges)
+
+
+def wake_checks(cycles, edges):
+    """Each read of the critical row or column before the next edge, and dout
+    in the middle and at the end of the standby against the last word read."""
+    checks, word, bits = [], 0, range(BITS)
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "read":
+            word = cycle.data
+            bits = range(BITS) if cycle.address == CRITICAL_ROW else [CRITICAL_BIT]
+            for bit in bits:
+                checks.append((f"d{index}b{bit}", edges[index + 1] - SAMPLE_BEFORE_NS, bit, (word >> bit) & 1))
+        elif cycle.kind == "idle":
+            middle = (edges[index] + edges[index + 1]) / 2
+            for prefix, at in (("s", middle), ("w", edges[index + 1] - SAMPLE_BEFORE_NS)):
+                for bit in bits:
+                    checks.append((f"{prefix}{index}b{bit}", at, bit, (word >> bit) & 1))
+    return checks
+
+
+def wake_group(index, standby):
+    """Which part of the run a check of cycle `index` belongs to."""
+    if index == standby:
+        return "standby_errors"
+    if index > standby:
+        return "wake_errors"
+    return "powerup_errors" if index < standby - 2 else "setup_errors"
+
+
+def wake_cell_checks(cycles, edges):
+    """Every cell of word 15 and bit 15 of word 0 as the standby starts,
+    against what the writes before it stored."""
+    standby = wake_standby_index(cycles)
+    stored = {}
+    for cycle in cycles[:standby]:
+        if cycle.kind == "write":
+            stored[cycle.address] = cycle.data
+    at = edges[standby] - SAMPLE_BEFORE_NS
+    checks = []
+    for bit in range(BITS):
+        node = "xdut.xcore.xr15_q" if bit == CRITICAL_BIT else f"xdut.xarr.xr15c{bit}.q"
+        checks.append((f"c15b{bit}", at, node, (stored[CRITICAL_ROW] >> bit) & 1))
+    checks.append(("c0b15", at, "xdut.xcore.xr0_q", (stored[0] >> CRITICAL_BIT) & 1))
+    return checks
+
+
+def wake_measures(cycles, edges):
+    checks = wake_checks(cycles, edges)
+    standby = wake_standby_index(cycles)
+    lines = section(f"Checks: {len(checks)} bits of the critical row and column, reads and standby")
+    groups = {"powerup_errors": [], "setup_errors": [], "standby_errors": [], "wake_errors": []}
+    for name, at, bit, expected in checks:
+        lines.append(f".meas tran {name} find v(dout{bit}) at={at:.3f}n")
+        wrong = f"({name} < vdd/2 ? 1 : 0)" if expected else f"({name} > vdd/2 ? 1 : 0)"
+        groups[wake_group(int(name[1:].split("b")[0]), standby)].append(wrong)
+    cells = wake_cell_checks(cycles, edges)
+    lines += section(f"Checks: {len(cells)} cells as the standby starts")
+    for name, at, node, expected in cells:
+        lines.append(f".meas tran {name} find v({node}) at={at:.3f}n")
+        groups["setup_errors"].append(f"({name} < vdd/2 ? 1 : 0)" if expected else f"({name} > vdd/2 ? 1 : 0)")
+    lines += section("Errors")
+    for group, terms in groups.items():
+        lines.append(f".meas tran {group} param='{' + '.join(terms)}'")
+    lines.append(f".meas tran errors param='{' + '.join(groups)}'")
+    lines.append(f".meas tran checked param='{len(checks) + len(cells)}'")
+    lines += section("Probes: first edge after power-up, before the standby, 1 us before its end, "
+                     "at its end, 5 ns after ce rises")
+    times = {"powerup": edges[0] - EDGE_NS,
+             "before": edges[standby] - SAMPLE_BEFORE_NS,
+             "late": edges[standby + 1] - CE_SETUP_NS - WAKE_LATE_NS,
+             "end": edges[standby + 1] - CE_SETUP_NS - EDGE_NS,
+             "wake": edges[standby + 1] - EDGE_NS}
+    for label, node in WAKE_PROBES:
+        for when, at in times.items():
+            lines.append(f".meas tran {label}_{when} find v({node}) at={at:.3f}n")
+    return lines
+
+
+def wake_stimulus():
+    cycles, lengths = wake_program()
+    edges = wake_edges(lengths)
+    header = [
+        "* " + "=" * 78,
+        "* wake.inc",
+        "* Power-up, then a long standby, each with its first accesses",
+        "* " + "=" * 78,
+        "* Written by scripts/gen_stimulus.py; edit the script, not this file.",
+        f"* Supplies ramp over {WAKE_RAMP_NS:g} ns, rst_n rises {WAKE_RESET_HOLD_NS:g} ns later, first edge at "
+        f"{edges[0]:g} ns, standby of {WAKE_STANDBY_NS:g} ns, run ends at {end_of_wake(edges):g} ns.",
+        "* " + " ".join(f"{edge:g}:{cycle.kind[0].upper()}{cycle.address if cycle.kind != 'idle' else ''}"
+                        for edge, cycle in zip(edges, cycles)),
+    ]
+    return "\n".join(header + wake_drive(cycles, edges) + wake_measures(cycles, edges)) + "\n"
+
+
 def stimulus(name, title, cycles, measures):
     header = [
         "* " + "=" * 78,
@@ -363,6 +605,7 @@ def files():
         "decoder.inc": decoder_drive(),
         "leakage.inc": stimulus("leakage", "Every cell in the state, then standby", leakage_program(),
                                 initial_state(True, "state", settled=True)),
+        "wake.inc": wake_stimulus(),
     }
 
 

@@ -81,3 +81,111 @@ def test_march_reads_what_the_element_before_wrote():
             reads += 1
     assert reads == 16 * 5
     assert [cycle.address for cycle in cycles if cycle.kind == "read"][32:48] == list(range(15, -1, -1))
+
+
+# -----------------------------------------------------------------------------
+# Wake after power-up and a long standby
+# -----------------------------------------------------------------------------
+
+def pwl_points(source):
+    values = source.split("pwl(")[1].rstrip(")").split()
+    return [(float(time.rstrip("n")), level) for time, level in zip(values[0::2], values[1::2])]
+
+
+def wake_case():
+    cycles, lengths = stimulus.wake_program()
+    return cycles, lengths, stimulus.wake_edges(lengths)
+
+
+def test_wake_writes_flip_every_cell_in_the_first_cycles_after_the_standby():
+    cycles, lengths, edges = wake_case()
+    standby = stimulus.wake_standby_index(cycles)
+    assert lengths[standby] == stimulus.WAKE_STANDBY_NS + stimulus.CE_SETUP_NS
+    assert cycles[standby + 1] == Cycle("write", 15, 0xFFFF)
+    assert cycles[standby + 2] == Cycle("write", 0, 0)
+    assert cycles[0] == cycles[standby + 1] and cycles[1] == cycles[standby + 2]
+    stored = {}
+    for cycle in cycles[:standby]:
+        if cycle.kind == "write":
+            stored[cycle.address] = cycle.data
+    assert stored == {15: 0, 0: 0xFFFF}
+
+
+def test_wake_ce_is_low_for_the_standby_and_rises_setup_before_the_wake_edge():
+    cycles, _, edges = wake_case()
+    standby = stimulus.wake_standby_index(cycles)
+    points = pwl_points(stimulus.wake_pin_source("ce", stimulus.levels(cycles, "ce"), edges))
+    falls = [time for (time, level), (_, after) in zip(points, points[1:]) if level != "0" and after == "0"]
+    rises = [time for (time, level), (_, after) in zip(points, points[1:]) if level == "0" and after != "0"]
+    assert falls == [edges[standby - 1] + stimulus.INPUT_DELAY_NS]
+    wake = edges[standby + 1] - stimulus.CE_SETUP_NS - stimulus.EDGE_NS / 2
+    assert rises[-1] == wake
+    assert wake - edges[standby] == stimulus.WAKE_STANDBY_NS - stimulus.EDGE_NS / 2
+    assert rises[0] == edges[0] - stimulus.CE_SETUP_NS - stimulus.EDGE_NS / 2
+
+
+def test_wake_clock_stops_low_through_the_standby():
+    cycles, _, edges = wake_case()
+    standby = stimulus.wake_standby_index(cycles)
+    points = pwl_points(stimulus.wake_clock_source(cycles, edges))
+    rises = [time for (time, level), (_, after) in zip(points, points[1:]) if level == "0" and after != "0"]
+    assert len(rises) == len(cycles)
+    assert [rise for rise in rises if edges[standby] < rise < edges[standby + 1] - 1.0] == []
+
+
+def test_wake_supplies_ramp_from_zero_before_reset_ends():
+    lines = stimulus.wake_supplies()
+    sources = [line for line in lines if "pwl(" in line]
+    assert len(sources) == len(stimulus.WAKE_SUPPLIES)
+    for line in sources:
+        assert pwl_points(line) == [(0.0, "0"), (stimulus.WAKE_RAMP_NS, "{vdd}")]
+    _, _, edges = wake_case()
+    assert stimulus.WAKE_RAMP_NS < stimulus.WAKE_RAMP_NS + stimulus.WAKE_RESET_HOLD_NS < edges[0] - stimulus.CE_SETUP_NS
+
+
+def test_wake_checks_read_back_both_words_after_the_wake():
+    cycles, _, edges = wake_case()
+    standby = stimulus.wake_standby_index(cycles)
+    checks = stimulus.wake_checks(cycles, edges)
+    after = {(name, bit, value) for name, _, bit, value in checks if stimulus.wake_group(int(name[1:].split("b")[0]), standby) == "wake_errors"}
+    assert {(bit, value) for name, bit, value in after if name.startswith(f"d{standby + 3}b")} == {(bit, 1) for bit in range(16)}
+    assert {(bit, value) for name, bit, value in after if name.startswith(f"d{standby + 4}b")} == {(15, 0)}
+    held = [(name, at, value) for name, at, _, value in checks if name.startswith(f"w{standby}b")]
+    assert held == [(f"w{standby}b15", edges[standby + 1] - stimulus.SAMPLE_BEFORE_NS, 0)]
+    assert len(checks) + len(stimulus.wake_cell_checks(cycles, edges)) == 53
+
+
+def test_wake_cells_are_checked_against_the_writes_before_the_standby():
+    cycles, _, edges = wake_case()
+    standby = stimulus.wake_standby_index(cycles)
+    cells = stimulus.wake_cell_checks(cycles, edges)
+    assert {at for _, at, _, _ in cells} == {edges[standby] - stimulus.SAMPLE_BEFORE_NS}
+    assert [(node, value) for _, _, node, value in cells if value] == [("xdut.xcore.xr0_q", 1)]
+    assert ("c15b15", "xdut.xcore.xr15_q") in [(name, node) for name, _, node, _ in cells]
+    assert len({node for _, _, node, _ in cells}) == 17
+
+
+def test_wake_guide_leaves_the_quiet_standby_free():
+    cycles, _, edges = wake_case()
+    standby = stimulus.wake_standby_index(cycles)
+    source = [line for line in stimulus.wake_guide(cycles, edges) if line.startswith("vguide")][0]
+    times = [time for time, _ in pwl_points(source)]
+    assert times == sorted(times)
+    quiet = [time for time in times if edges[standby] + stimulus.WAKE_ENTRY_GUIDE_NS < time
+             < edges[standby + 1] - stimulus.CE_SETUP_NS - stimulus.PERIOD_NS / 2]
+    assert quiet == []
+    wake = [time for time in times if time >= edges[standby + 1] - stimulus.CE_SETUP_NS]
+    assert max(later - earlier for earlier, later in zip(wake, wake[1:])) <= stimulus.WAKE_GUIDE_NS + 1e-9
+
+
+def test_wake_errors_count_a_low_bit_where_a_one_was_written():
+    cycles, _, edges = wake_case()
+    standby = stimulus.wake_standby_index(cycles)
+    lines = stimulus.wake_measures(cycles, edges)
+    groups = {line.split()[2]: line for line in lines if line.startswith(".meas tran") and "param=" in line}
+    assert f"(d{standby + 3}b0 < vdd/2 ? 1 : 0)" in groups["wake_errors"]
+    assert f"(d{standby + 4}b15 > vdd/2 ? 1 : 0)" in groups["wake_errors"]
+    assert "(c15b0 > vdd/2 ? 1 : 0)" in groups["setup_errors"]
+    assert "(c0b15 < vdd/2 ? 1 : 0)" in groups["setup_errors"]
+    assert groups["errors"].endswith("param='powerup_errors + setup_errors + standby_errors + wake_errors'")
+    assert groups["checked"].endswith("param='53'")
