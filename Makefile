@@ -18,7 +18,7 @@ CORE_SOURCES := layout/core.py ip/kearam_core.sp ip/kearam_bitcell.sp \
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
-        write-bench decoder-bench hardened-bench standby-strike-bench march-bench \
+        write-bench decoder-bench hardened-bench standby-strike-bench early-ce-bench march-bench march-plain-bench \
         wake-bench write-mismatch crossings datasheet datasheet-check clean
 
 all: build
@@ -100,6 +100,7 @@ WRITE_CORNERS    := tt ff_hot sf_cold ss_cold
 DECODER_CORNERS  := tt ss_cold ff_hot
 HARDENED_CORNERS := tt ff_hot
 STANDBY_CORNERS  := tt ff_hot ss_cold sf_cold
+EARLY_CE_CORNERS := tt ss_cold ff_hot sf_cold
 
 # $(call design_bench,BENCH,CORNERS,RECORD)
 define design_bench
@@ -147,10 +148,18 @@ write-mismatch: build
 standby-strike-bench: build
 	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
 
+early-ce-bench: build
+	$(call design_bench,early_ce,$(EARLY_CE_CORNERS),early_ce_bench)
+
 # The macro deck under March C-, 166 cycles, at every corner
 march-bench: build
 	mkdir -p runs
 	signoff sim signoff/kearam.toml march -j $(JOBS) 2>&1 | tee runs/march_bench.txt
+
+# The same with no standby between elements, 161 cycles
+march-plain-bench: build
+	mkdir -p runs
+	signoff sim signoff/kearam.toml march_plain -j $(JOBS) 2>&1 | tee runs/march_plain_bench.txt
 
 # Power-up and a 10 us standby, each with its first writes, at every
 # corner, two runs at a time

@@ -6,8 +6,10 @@
 * off. ce high or rst_n low clears it at once, so the rails start up as soon
 * as ce rises. iso is sleep through a slow inverter chain. It holds the
 * clamps, the output latch isolation and the controller's reset until the
-* headed rails are back. A sleep pulse shorter than the chain's delay does
-* not reach iso.
+* headed rails are back. The chain is slower on wake than on entry (1.4 and
+* 1.0 ns at tt), so a short sleep pulse, from a ce that rises soon after
+* the edge, reaches iso about 0.4 ns wider; at ss_cold a 0.23 ns pulse dies
+* in the chain (benches/early_ce.sp).
 * Devices that are off in standby are long PMOS or narrow NMOS at 0.13 um.
 * Devices that are on in standby carry no drain bias there, so the ones
 * that set sleep are wide.

@@ -79,11 +79,13 @@ def pwl(points):
     return f"pwl({text})"
 
 
-def pin_source(pin, values):
+def pin_source(pin, values, early=None):
     """Inputs change INPUT_DELAY_NS after an edge, as a processor's flop would drive them.
 
     ce rises only CE_SETUP_NS before the edge of the access that ends a
-    standby, so that every wake runs on the stated setup time."""
+    standby, so that every wake runs on the stated setup time, or, for an
+    idle cycle listed in `early`, that many ns after the cycle's own edge."""
+    early = early or {}
     level = {0: "0", 1: "{vdd}", STATE: "{state*vdd}"}
     points, now = [(0.0, level[0])], 0
     # The first cycle's value is set up before the first edge.
@@ -94,7 +96,9 @@ def pin_source(pin, values):
     for index, value in enumerate(values[1:], start=1):
         if value != now:
             at = edge_ns(index - 1) + INPUT_DELAY_NS
-            if pin == "ce" and value == 1:
+            if pin == "ce" and value == 1 and index - 1 in early:
+                at = edge_ns(index - 1) + early[index - 1] - EDGE_NS / 2
+            elif pin == "ce" and value == 1:
                 at = edge_ns(index) - CE_SETUP_NS - EDGE_NS / 2
             points += [(at, level[now]), (at + EDGE_NS, level[value])]
             now = value
@@ -116,12 +120,12 @@ def pins():
     return ["ce", "we"] + [f"addr{bit}" for bit in range(ADDRESS_BITS)] + [f"din{bit}" for bit in range(BITS)]
 
 
-def drive(cycles):
+def drive(cycles, early=None):
     lines = section("Pin sources, edges of 0.1 ns")
     lines.append(clock_source(cycles))
     lines.append(reset_source())
     for pin in pins():
-        lines.append(pin_source(pin, levels(cycles, pin)))
+        lines.append(pin_source(pin, levels(cycles, pin), early))
     lines += section("Processor-side buffers")
     for pin in ["clk", "rst_n"] + pins():
         lines.append(f"xb{pin:<8} {pin:<8} {pin + '_s':<10} vbench vss sg13g2_buf_2")
@@ -228,17 +232,20 @@ def macro_program():
     return cycles
 
 
-def march_program():
+def march_program(standby=True):
     """March C- over the 16 words with all-0 and all-1 words, and a standby
     cycle between its elements: up w0; up r0 w1; up r1 w0; down r0 w1;
-    down r1 w0; up r0. 166 cycles, longer than the macro bench's 67."""
+    down r1 w0; up r0. 166 cycles, longer than the macro bench's 67, or
+    161 with no standby between elements."""
     up, down = list(range(16)), list(range(15, -1, -1))
     cycles = [Cycle("idle")] + [Cycle("write", word, 0) for word in up]
     for order, old, new in ((up, 0, 0xFFFF), (up, 0xFFFF, 0), (down, 0, 0xFFFF), (down, 0xFFFF, 0)):
-        cycles.append(Cycle("idle"))
+        if standby:
+            cycles.append(Cycle("idle"))
         for word in order:
             cycles += [Cycle("read", word, old), Cycle("write", word, new)]
-    cycles.append(Cycle("idle"))
+    if standby:
+        cycles.append(Cycle("idle"))
     cycles += [Cycle("read", word, 0) for word in up]
     return cycles
 
@@ -253,6 +260,25 @@ def access_program():
 
 def energy_program():
     return [Cycle("idle"), Cycle("write", 15, 0x5555), Cycle("read", 15, 0x5555), Cycle("idle")]
+
+
+EARLY_CE_NS = [0.3, 0.6, 1.0, 2.0]
+
+
+def early_ce_program():
+    """Word 15 written with 0xFFFF, then a standby cycle for each of
+    EARLY_CE_NS, whose ce rises that long after the edge that starts it,
+    each followed by a read of word 15 and a write of its inverse, and a
+    last standby on the stated setup with a read. Returns the cycles and
+    the early rises by cycle."""
+    cycles = [Cycle("idle"), Cycle("write", 15, 0xFFFF)]
+    word, early = 0xFFFF, {}
+    for rise in EARLY_CE_NS:
+        early[len(cycles)] = rise
+        cycles += [Cycle("idle"), Cycle("read", 15, word), Cycle("write", 15, word ^ 0xFFFF)]
+        word ^= 0xFFFF
+    cycles += [Cycle("idle"), Cycle("read", 15, word)]
+    return cycles, early
 
 
 def initial_state(full, state="0", settled=False, array="xdut.xarr", core="xdut.xcore"):
@@ -532,7 +558,7 @@ def wake_stimulus():
     return "\n".join(header + wake_drive(cycles, edges) + wake_measures(cycles, edges)) + "\n"
 
 
-def stimulus(name, title, cycles, measures):
+def stimulus(name, title, cycles, measures, early=None):
     header = [
         "* " + "=" * 78,
         f"* {name}.inc",
@@ -543,7 +569,7 @@ def stimulus(name, title, cycles, measures):
         "* " + " ".join(f"{index}:{cycle.kind[0].upper()}{cycle.address if cycle.kind != 'idle' else ''}"
                         for index, cycle in enumerate(cycles)),
     ]
-    return "\n".join(header + drive(cycles) + measures) + "\n"
+    return "\n".join(header + drive(cycles, early) + measures) + "\n"
 
 
 def decoder_drive():
@@ -593,12 +619,15 @@ def decoder_drive():
 
 def files():
     macro, access, energy = macro_program(), access_program(), energy_program()
-    march = march_program()
+    march, march_plain = march_program(), march_program(standby=False)
+    early_ce, early_rises = early_ce_program()
     return {
         "macro.inc": stimulus("macro", "Checkerboard and inverse over 16 words", macro,
                               error_measures(macro) + initial_zero(False)),
         "march.inc": stimulus("march", "March C- over 16 words with standby between elements", march,
                               error_measures(march) + initial_zero(False)),
+        "march_plain.inc": stimulus("march_plain", "March C- over 16 words with no standby between elements",
+                                    march_plain, error_measures(march_plain)),
         "access.inc": stimulus("access", "Six cycles with every dout bit toggling", access,
                                access_measures(access, 3) + initial_zero(False)),
         "energy.inc": stimulus("energy", "One write and one 16-bit read", energy, initial_zero(False)),
@@ -606,6 +635,8 @@ def files():
         "leakage.inc": stimulus("leakage", "Every cell in the state, then standby", leakage_program(),
                                 initial_state(True, "state", settled=True)),
         "wake.inc": wake_stimulus(),
+        "early_ce.inc": stimulus("early_ce", "Standby cycles whose ce rises soon after their edge", early_ce,
+                                 error_measures(early_ce), early_rises),
     }
 
 

@@ -47,6 +47,32 @@ def test_reset_counts_as_a_read_of_zero_and_the_first_idle_is_skipped():
 # ce setup on wake
 # -----------------------------------------------------------------------------
 
+def test_early_ce_rises_the_given_time_after_the_standby_edge():
+    cycles, early = stimulus.early_ce_program()
+    assert [rise for _, rise in sorted(early.items())] == stimulus.EARLY_CE_NS
+    assert all(cycles[index].kind == "idle" for index in early)
+    source = stimulus.pin_source("ce", stimulus.levels(cycles, "ce"), early)
+    points = source.split("pwl(")[1].rstrip(")").split()
+    pairs = list(zip(points[0::2], points[1::2]))
+    rises = [float(at.rstrip("n")) + stimulus.EDGE_NS / 2
+             for (at, level), (_, after) in zip(pairs, pairs[1:]) if level == "0" and after == "{vdd}"]
+    first, second = sorted(early)[:2]
+    assert abs(rises[1] - (stimulus.edge_ns(first) + 0.3)) < 1e-9
+    assert abs(rises[2] - (stimulus.edge_ns(second) + 0.6)) < 1e-9
+    # the last standby keeps the stated setup
+    assert abs(rises[-1] - (stimulus.edge_ns(len(cycles) - 1) - stimulus.CE_SETUP_NS)) < 1e-9
+
+
+def test_early_ce_reads_expect_the_word_last_written():
+    cycles, _ = stimulus.early_ce_program()
+    word = None
+    for cycle in cycles:
+        if cycle.kind == "write":
+            word = cycle.data
+        elif cycle.kind == "read":
+            assert cycle.data == word
+
+
 def test_ce_rises_setup_before_the_wake_edge_and_falls_after_the_edge():
     source = stimulus.pin_source("ce", [0, 1, 0, 1])
     points = source.split("pwl(")[1].rstrip(")").split()

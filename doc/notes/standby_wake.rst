@@ -159,3 +159,52 @@ Macro bench run time
    In the clean-clone CI run of 2026-12-23 21:06, with a 1 TOhm shunt on
    every node (doc/notes/cold_operating_point.rst), a corner took 14.4 to
    16.3 minutes, with 0 errors at all five.
+
+Early ce
+   The standby control's header said that a sleep pulse shorter than the
+   isolation chain's delay does not reach iso, while a reading of the
+   chain (its loaded nodes fall fast through the NMOS) suggested that it
+   stretches a short pulse instead. A run of the macro deck with ce rising
+   0.3, 0.6, 1.0 and 2.0 ns after the edge that starts standby, each
+   standby followed by a read and a write of word 15 (benches/early_ce.sp,
+   schematic with the extracted core, ``signoff sim early_ce`` of
+   2026-12-24 at tt, ss_cold, ff_hot and sf_cold), settles it. The table
+   below gives the sleep pulse and the iso pulse that follow.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - ce after the edge (ns)
+        - tt
+        - ss_cold
+        - ff_hot
+        - sf_cold
+      * - 0.3
+        - no sleep pulse
+        - no sleep pulse
+        - no sleep pulse
+        - no sleep pulse
+      * - 0.6
+        - 0.32 ns, iso 0.73 ns
+        - 0.23 ns, no iso pulse
+        - 0.37 ns, iso 0.80 ns
+        - 0.31 ns, iso 0.68 ns
+      * - 1.0
+        - 0.72 ns, iso 1.16 ns
+        - 0.66 ns, iso 1.16 ns
+        - 0.77 ns, iso 1.21 ns
+        - 0.72 ns, iso 1.20 ns
+      * - 2.0
+        - 1.72 ns, iso 2.17 ns
+        - 1.66 ns, iso 2.16 ns
+        - 1.77 ns, iso 2.21 ns
+        - 1.71 ns, iso 2.22 ns
+
+   Neither reading held in full. The chain is slower on wake than on
+   entry (iso follows sleep by 1.0 ns on entry and 1.4 ns on wake at tt),
+   so a pulse that reaches iso comes out about 0.4 ns wider, not stretched
+   to the wake delay; only the shortest pulse (0.23 ns at ss_cold) dies in
+   the chain. A ce that rises 0.3 ns after the edge clears the flop before
+   sleep rises. Every check read right at the four corners (0 wrong of
+   240: the reads after each standby, and dout through each standby), so
+   an early ce is safe, and the header now says what the run showed.
