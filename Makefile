@@ -18,7 +18,7 @@ CORE_SOURCES := layout/core.py ip/kearam_core.sp ip/kearam_bitcell.sp \
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
-        write-bench decoder-bench hardened-bench standby-strike-bench march-bench \
+        write-bench decoder-bench rail-wake-bench hardened-bench standby-strike-bench march-bench \
         write-mismatch crossings datasheet datasheet-check clean
 
 all: build
@@ -100,6 +100,7 @@ WRITE_CORNERS    := tt ff_hot sf_cold ss_cold
 DECODER_CORNERS  := tt ss_cold ff_hot
 HARDENED_CORNERS := tt ff_hot
 STANDBY_CORNERS  := tt ff_hot ss_cold sf_cold
+WAKE_CORNERS     := tt ss_cold ss_hot ff_hot sf_cold
 
 # $(call design_bench,BENCH,CORNERS,RECORD)
 define design_bench
@@ -114,6 +115,10 @@ write-bench: build
 
 decoder-bench: build
 	$(call design_bench,decoder,$(DECODER_CORNERS),decoder_bench)
+
+# The first write after a 10 us standby, and after a 20 ns one
+rail-wake-bench: build
+	$(call design_bench,rail_wake,$(WAKE_CORNERS),rail_wake_bench)
 
 hardened-bench: build
 	$(call design_bench,hardened,$(HARDENED_CORNERS),hardened_bench)

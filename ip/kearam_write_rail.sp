@@ -48,11 +48,18 @@ xcb   vwr    kick    cap_cmim  w=6.80u l=6.80u
 * returns the excess to vdd once vwr passes its gate by a threshold; the
 * gate sits two NMOS thresholds up, so the clamp stays off at 1.08 V and
 * -40 C. It never pulls vwr below vdd.
-xmp8  vclamp vss     vddwl vddwl  sg13_lv_pmos  w=0.15u l=8.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn8  vclamp vclamp  vmid  vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The headed rails fall in standby and the bias with them, and the bias
+* takes 0.1 us to recover, so the gate is held on a MIM capacitor behind
+* a switch. The switch's gate is the rail itself: it closes with the
+* rail and conducts best during a boost, and it opens as the rails fall,
+* so the gate keeps its level through the standby. MIM, since a gate
+* capacitor's leakage would set the held level.
+xmp8  vbias  vss     vddwl vddwl  sg13_lv_pmos  w=0.15u l=8.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn8  vbias  vbias   vmid  vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmn9  vmid   vmid    vss   vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* gate capacitor keeps the kick from lifting vclamp through the clamp's gate
-xmc1  vss    vclamp  vss   vss    sg13_lv_nmos  w=3.00u l=3.00u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+xmn10 vclamp vwr     vbias vss    sg13_lv_nmos  w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* about 0.1 pF: keeps the kick from lifting vclamp through the clamp's gate
+xch   vclamp vss     cap_cmim  w=8.20u l=8.20u
 xmp9  vdd    vclamp  vwr   vwr    sg13_lv_pmos  w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 
 .ends kearam_write_rail
