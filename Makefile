@@ -18,8 +18,9 @@ CORE_SOURCES := layout/core.py ip/kearam_core.sp ip/kearam_bitcell.sp \
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all build ctrl core-gds core-png levels-check test unit signoff pending \
-        write-bench decoder-bench hardened-bench standby-strike-bench early-ce-bench march-bench march-plain-bench \
-        wake-bench write-mismatch crossings datasheet datasheet-check clean
+        write-bench decoder-bench rail-wake-bench hardened-bench standby-strike-bench \
+        early-ce-bench march-bench march-plain-bench wake-bench write-mismatch crossings \
+        datasheet datasheet-check clean
 
 all: build
 	signoff sim signoff/kearam.toml macro --corner tt
@@ -101,6 +102,7 @@ DECODER_CORNERS  := tt ss_cold ff_hot
 HARDENED_CORNERS := tt ff_hot
 STANDBY_CORNERS  := tt ff_hot ss_cold sf_cold
 EARLY_CE_CORNERS := tt ss_cold ff_hot sf_cold
+WAKE_CORNERS     := tt ss_cold ss_hot ff_hot sf_cold
 
 # $(call design_bench,BENCH,CORNERS,RECORD)
 define design_bench
@@ -115,6 +117,10 @@ write-bench: build
 
 decoder-bench: build
 	$(call design_bench,decoder,$(DECODER_CORNERS),decoder_bench)
+
+# The first write after a 10 us standby, and after a 20 ns one
+rail-wake-bench: build
+	$(call design_bench,rail_wake,$(WAKE_CORNERS),rail_wake_bench)
 
 hardened-bench: build
 	$(call design_bench,hardened,$(HARDENED_CORNERS),hardened_bench)

@@ -109,6 +109,13 @@ def test_march_reads_what_the_element_before_wrote():
     assert [cycle.address for cycle in cycles if cycle.kind == "read"][32:48] == list(range(15, -1, -1))
 
 
+def test_plain_march_is_the_march_without_its_standby_cycles():
+    plain, full = stimulus.march_program(standby=False), stimulus.march_program()
+    assert len(plain) == 161
+    assert [cycle.kind for cycle in plain].count("idle") == 1
+    assert plain == [cycle for index, cycle in enumerate(full) if cycle.kind != "idle" or index == 0]
+
+
 # -----------------------------------------------------------------------------
 # Wake after power-up and a long standby
 # -----------------------------------------------------------------------------
