@@ -1,12 +1,19 @@
-kearam energy bench: one 16-bit read at 100 MHz
+kearam energy bench: the dearest 16-bit read and its neighbours at 100 MHz
 * ==============================================================================
 * energy.sp
-* Supply energy of one read, analog macro without the controller
+* Supply energy of reads, analog macro without the controller
 * ==============================================================================
-* Word 15 is written with 0x5555 and read in the next cycle. The read cycle
-* runs from the rising edge at 25 ns to the next at 35 ns. The periphery
-* draws from vdd, the array from vdda and the controller from vddc, so the
-* controller's share is kept apart.
+* Word 15 is written with 0xffff and read, then word 0, word 0 again and
+* word 15 (benches/stimulus/energy.inc). Each read's energy is taken from
+* its rising clock edge to the next. Word 0 after word 15 is the dearest:
+* every address bit and dout bit falls, and every bitline discharges for a
+* 0. read_pj is the dearer of that read (read_pj_fall) and word 15 after word
+* 0 (read_pj_rise, every bit rising); read_pj_nochange reads word 0 again,
+* and read_pj_written reads word 15 right after writing it. Word 0's bits
+* beside the drawn core are hold loads, which read as a cell holding 0 does
+* (doc/notes/read_energy.rst compares the whole array). The periphery draws
+* from vdd, the array from vdda and the controller from vddc, so the
+* controller's share (ctrl_pj, of the dearest read) is kept apart.
 
 .include ip/levels/kearam_critical.sp
 .include ip/levels/kearam_array_critical_outer.sp
@@ -34,18 +41,7 @@ xdut clk rst_n ce we addr0 addr1 addr2 addr3
 
 .include benches/stimulus/energy.inc
 
-* ------------------------------------------------------------------------------
-* Read cycle energy
-* ------------------------------------------------------------------------------
-.meas tran charge      integ i(vvdd)  from=25n to=35n
-.meas tran cell_charge integ i(vvdda) from=25n to=35n
-.meas tran ctrl_charge integ i(vvddc) from=25n to=35n
-.meas tran read_pj     param='-1e12*(charge+cell_charge)*vdd'
-.meas tran ctrl_pj     param='-1e12*ctrl_charge*vdd'
-.meas tran dout15      find v(dout15) at=34.8n
-.meas tran dout14      find v(dout14) at=34.8n
-
 .save i(vvdd) i(vvdda) i(vvddc) v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
 +     v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
-.tran 0.1n 46n
+.tran 0.1n 66n
 .end

@@ -252,7 +252,40 @@ def access_program():
 
 
 def energy_program():
-    return [Cycle("idle"), Cycle("write", 15, 0x5555), Cycle("read", 15, 0x5555), Cycle("idle")]
+    """Reads whose energy the energy bench measures, after one write.
+
+    Word 15, the critical row, is written with 0xffff over the initial 0s
+    and read back; word 0's bits are the hold loads of the critical deck
+    and cell (0, 15), all of which read as 0. Word 0 read after word 15 is
+    the dearest read: every address bit and every dout bit changes and every
+    bit reads 0, which discharges its bitline to ground (3.20 pJ against
+    3.16 pJ for the rise at tt before the latches were shortened,
+    doc/notes/read_energy.rst). Word 0 read again changes nothing, and word
+    15 read after it changes every address bit and every dout bit, rising."""
+    return [Cycle("idle"), Cycle("write", 15, 0xFFFF), Cycle("read", 15, 0xFFFF), Cycle("read", 0, 0),
+            Cycle("read", 0, 0), Cycle("read", 15, 0xFFFF)]
+
+
+# Energy figures of the energy bench: the name's suffix and the read's cycle
+ENERGY_READS = (("written", 2), ("fall", 3), ("nochange", 4), ("rise", 5))
+
+
+def energy_measures(cycles, reads=ENERGY_READS):
+    """Charge from the periphery (vdd), array (vdda) and controller (vddc)
+    supplies over each named read, from its rising clock edge to the next.
+    read_pj is the dearer of the all-bits-change reads, fall and rise, with
+    its controller share as ctrl_pj."""
+    lines = section("Read energy: each read from its clock edge to the next")
+    for name, index in reads:
+        assert cycles[index].kind == "read"
+        start, stop = edge_ns(index), edge_ns(index + 1)
+        for supply in ("vdd", "vdda", "vddc"):
+            lines.append(f".meas tran q_{name}_{supply} integ i(v{supply}) from={start:.3f}n to={stop:.3f}n")
+        lines.append(f".meas tran read_pj_{name} param='-1e12*(q_{name}_vdd+q_{name}_vdda)*vdd'")
+        lines.append(f".meas tran ctrl_pj_{name} param='-1e12*q_{name}_vddc*vdd'")
+    lines.append(".meas tran read_pj param='max(read_pj_fall, read_pj_rise)'")
+    lines.append(".meas tran ctrl_pj param='read_pj_fall >= read_pj_rise ? ctrl_pj_fall : ctrl_pj_rise'")
+    return lines
 
 
 def initial_state(full, state="0", settled=False, array="xdut.xarr", core="xdut.xcore"):
@@ -359,7 +392,8 @@ def files():
                               error_measures(march) + initial_zero(False)),
         "access.inc": stimulus("access", "Six cycles with every dout bit toggling", access,
                                access_measures(access, 3) + initial_zero(False)),
-        "energy.inc": stimulus("energy", "One write and one 16-bit read", energy, initial_zero(False)),
+        "energy.inc": stimulus("energy", "One write, then reads with and without every bit changing", energy,
+                               energy_measures(energy) + error_measures(energy) + initial_zero(False)),
         "decoder.inc": decoder_drive(),
         "leakage.inc": stimulus("leakage", "Every cell in the state, then standby", leakage_program(),
                                 initial_state(True, "state", settled=True)),

@@ -81,3 +81,78 @@ def test_march_reads_what_the_element_before_wrote():
             reads += 1
     assert reads == 16 * 5
     assert [cycle.address for cycle in cycles if cycle.kind == "read"][32:48] == list(range(15, -1, -1))
+
+
+# -----------------------------------------------------------------------------
+# Energy reads
+# -----------------------------------------------------------------------------
+
+def stored_words(cycles):
+    """What each read returns: the last word written, else 0 (the initial
+    state, and the hold loads of every row but the critical one)."""
+    stored, returned = {}, {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "write":
+            stored[cycle.address] = cycle.data
+        elif cycle.kind == "read":
+            returned[index] = stored.get(cycle.address, 0)
+    return returned
+
+
+def last_read_before(cycles, index):
+    """The dout word and the address held before cycle `index` (0 after reset)."""
+    word, address = 0, 0
+    for cycle in cycles[:index]:
+        if cycle.kind == "read":
+            word = cycle.data
+        if cycle.kind != "idle":
+            address = cycle.address
+    return word, address
+
+
+def test_energy_reads_return_what_was_stored():
+    cycles = stimulus.energy_program()
+    returned = stored_words(cycles)
+    assert returned and all(cycles[index].data == word for index, word in returned.items())
+    # Only the critical row holds written cells beside column 15
+    assert {cycle.address for cycle in cycles if cycle.kind == "write"} == {stimulus.CRITICAL_ROW}
+
+
+def test_energy_dearest_reads_change_every_address_and_dout_bit():
+    cycles = stimulus.energy_program()
+    reads = dict(stimulus.ENERGY_READS)
+    for name, rising in (("fall", False), ("rise", True)):
+        index = reads[name]
+        word, address = last_read_before(cycles, index)
+        cycle = cycles[index]
+        assert cycles[index - 1].kind == "read"
+        assert cycle.address ^ address == 2 ** stimulus.ADDRESS_BITS - 1
+        assert cycle.data ^ word == 0xFFFF
+        assert cycle.data == (0xFFFF if rising else 0)
+
+
+def test_energy_nochange_and_written_reads():
+    cycles = stimulus.energy_program()
+    reads = dict(stimulus.ENERGY_READS)
+    word, address = last_read_before(cycles, reads["nochange"])
+    assert (cycles[reads["nochange"]].address, cycles[reads["nochange"]].data) == (address, word)
+    written = reads["written"]
+    assert cycles[written - 1] == stimulus.Cycle("write", cycles[written].address, cycles[written].data)
+
+
+def test_energy_windows_run_edge_to_edge_inside_the_run():
+    cycles = stimulus.energy_program()
+    lines = stimulus.energy_measures(cycles)
+    for name, index in stimulus.ENERGY_READS:
+        window = f"from={stimulus.edge_ns(index):.3f}n to={stimulus.edge_ns(index + 1):.3f}n"
+        assert f".meas tran q_{name}_vdd integ i(vvdd) {window}" in lines
+        assert stimulus.edge_ns(index + 1) <= stimulus.end_ns(cycles)
+    figures = [line.split()[2] for line in lines if line.startswith(".meas")]
+    assert "read_pj" in figures and "ctrl_pj" in figures
+    assert len(figures) == len(set(figures))
+
+
+def test_energy_bench_checks_its_reads():
+    text = stimulus.files()["energy.inc"]
+    assert ".meas tran errors " in text
+    assert ".meas tran read_pj param='max(read_pj_fall, read_pj_rise)'" in text

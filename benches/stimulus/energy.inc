@@ -1,38 +1,38 @@
 * ==============================================================================
 * energy.inc
-* One write and one 16-bit read
+* One write, then reads with and without every bit changing
 * ==============================================================================
 * Written by scripts/gen_stimulus.py; edit the script, not this file.
-* Cycles of 10 ns, first rising edge at 5 ns, run ends at 46 ns.
-* 0:I 1:W15 2:R15 3:I
+* Cycles of 10 ns, first rising edge at 5 ns, run ends at 66 ns.
+* 0:I 1:W15 2:R15 3:R0 4:R0 5:R15
 
 * ------------------------------------------------------------------------------
 * Pin sources, edges of 0.1 ns
 * ------------------------------------------------------------------------------
-vclk_s clk_s 0 pulse(0 {vdd} 4.950n 0.1n 0.1n 4.900n 10.0n 4)
+vclk_s clk_s 0 pulse(0 {vdd} 4.950n 0.1n 0.1n 4.900n 10.0n 6)
 vrst_n_s rst_n_s 0 pwl(0.000n 0 2.000n 0 2.100n {vdd})
-vce_s ce_s 0 pwl(0.000n 0 9.950n 0 10.050n {vdd} 25.500n {vdd} 25.600n 0)
+vce_s ce_s 0 pwl(0.000n 0 9.950n 0 10.050n {vdd})
 vwe_s we_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vaddr0_s addr0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
-vaddr1_s addr1_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
-vaddr2_s addr2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
-vaddr3_s addr3_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0)
+vaddr0_s addr0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0 45.500n 0 45.600n {vdd})
+vaddr1_s addr1_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0 45.500n 0 45.600n {vdd})
+vaddr2_s addr2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0 45.500n 0 45.600n {vdd})
+vaddr3_s addr3_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 25.500n {vdd} 25.600n 0 45.500n 0 45.600n {vdd})
 vdin0_s din0_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin1_s din1_s 0 pwl(0.000n 0)
+vdin1_s din1_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vdin2_s din2_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin3_s din3_s 0 pwl(0.000n 0)
+vdin3_s din3_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vdin4_s din4_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin5_s din5_s 0 pwl(0.000n 0)
+vdin5_s din5_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vdin6_s din6_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin7_s din7_s 0 pwl(0.000n 0)
+vdin7_s din7_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vdin8_s din8_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin9_s din9_s 0 pwl(0.000n 0)
+vdin9_s din9_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vdin10_s din10_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin11_s din11_s 0 pwl(0.000n 0)
+vdin11_s din11_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vdin12_s din12_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin13_s din13_s 0 pwl(0.000n 0)
+vdin13_s din13_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 vdin14_s din14_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
-vdin15_s din15_s 0 pwl(0.000n 0)
+vdin15_s din15_s 0 pwl(0.000n 0 5.500n 0 5.600n {vdd} 15.500n {vdd} 15.600n 0)
 
 * ------------------------------------------------------------------------------
 * Processor-side buffers
@@ -97,6 +97,75 @@ xld14   ldq14 dout14 vbench vss sg13g2_buf_1
 cwdout14  dout14 vss 10f
 xld15   ldq15 dout15 vbench vss sg13g2_buf_1
 cwdout15  dout15 vss 10f
+
+* ------------------------------------------------------------------------------
+* Read energy: each read from its clock edge to the next
+* ------------------------------------------------------------------------------
+.meas tran q_written_vdd integ i(vvdd) from=25.000n to=35.000n
+.meas tran q_written_vdda integ i(vvdda) from=25.000n to=35.000n
+.meas tran q_written_vddc integ i(vvddc) from=25.000n to=35.000n
+.meas tran read_pj_written param='-1e12*(q_written_vdd+q_written_vdda)*vdd'
+.meas tran ctrl_pj_written param='-1e12*q_written_vddc*vdd'
+.meas tran q_fall_vdd integ i(vvdd) from=35.000n to=45.000n
+.meas tran q_fall_vdda integ i(vvdda) from=35.000n to=45.000n
+.meas tran q_fall_vddc integ i(vvddc) from=35.000n to=45.000n
+.meas tran read_pj_fall param='-1e12*(q_fall_vdd+q_fall_vdda)*vdd'
+.meas tran ctrl_pj_fall param='-1e12*q_fall_vddc*vdd'
+.meas tran q_nochange_vdd integ i(vvdd) from=45.000n to=55.000n
+.meas tran q_nochange_vdda integ i(vvdda) from=45.000n to=55.000n
+.meas tran q_nochange_vddc integ i(vvddc) from=45.000n to=55.000n
+.meas tran read_pj_nochange param='-1e12*(q_nochange_vdd+q_nochange_vdda)*vdd'
+.meas tran ctrl_pj_nochange param='-1e12*q_nochange_vddc*vdd'
+.meas tran q_rise_vdd integ i(vvdd) from=55.000n to=65.000n
+.meas tran q_rise_vdda integ i(vvdda) from=55.000n to=65.000n
+.meas tran q_rise_vddc integ i(vvddc) from=55.000n to=65.000n
+.meas tran read_pj_rise param='-1e12*(q_rise_vdd+q_rise_vdda)*vdd'
+.meas tran ctrl_pj_rise param='-1e12*q_rise_vddc*vdd'
+.meas tran read_pj param='max(read_pj_fall, read_pj_rise)'
+.meas tran ctrl_pj param='read_pj_fall >= read_pj_rise ? ctrl_pj_fall : ctrl_pj_rise'
+
+* ------------------------------------------------------------------------------
+* Checks: 34 bits of the critical row and column, reads and standby
+* ------------------------------------------------------------------------------
+.meas tran d2b0 find v(dout0) at=34.800n
+.meas tran d2b1 find v(dout1) at=34.800n
+.meas tran d2b2 find v(dout2) at=34.800n
+.meas tran d2b3 find v(dout3) at=34.800n
+.meas tran d2b4 find v(dout4) at=34.800n
+.meas tran d2b5 find v(dout5) at=34.800n
+.meas tran d2b6 find v(dout6) at=34.800n
+.meas tran d2b7 find v(dout7) at=34.800n
+.meas tran d2b8 find v(dout8) at=34.800n
+.meas tran d2b9 find v(dout9) at=34.800n
+.meas tran d2b10 find v(dout10) at=34.800n
+.meas tran d2b11 find v(dout11) at=34.800n
+.meas tran d2b12 find v(dout12) at=34.800n
+.meas tran d2b13 find v(dout13) at=34.800n
+.meas tran d2b14 find v(dout14) at=34.800n
+.meas tran d2b15 find v(dout15) at=34.800n
+.meas tran d3b15 find v(dout15) at=44.800n
+.meas tran d4b15 find v(dout15) at=54.800n
+.meas tran d5b0 find v(dout0) at=64.800n
+.meas tran d5b1 find v(dout1) at=64.800n
+.meas tran d5b2 find v(dout2) at=64.800n
+.meas tran d5b3 find v(dout3) at=64.800n
+.meas tran d5b4 find v(dout4) at=64.800n
+.meas tran d5b5 find v(dout5) at=64.800n
+.meas tran d5b6 find v(dout6) at=64.800n
+.meas tran d5b7 find v(dout7) at=64.800n
+.meas tran d5b8 find v(dout8) at=64.800n
+.meas tran d5b9 find v(dout9) at=64.800n
+.meas tran d5b10 find v(dout10) at=64.800n
+.meas tran d5b11 find v(dout11) at=64.800n
+.meas tran d5b12 find v(dout12) at=64.800n
+.meas tran d5b13 find v(dout13) at=64.800n
+.meas tran d5b14 find v(dout14) at=64.800n
+.meas tran d5b15 find v(dout15) at=64.800n
+.meas tran wrong0 param='(d2b0 < vdd/2 ? 1 : 0) + (d2b1 < vdd/2 ? 1 : 0) + (d2b2 < vdd/2 ? 1 : 0) + (d2b3 < vdd/2 ? 1 : 0) + (d2b4 < vdd/2 ? 1 : 0) + (d2b5 < vdd/2 ? 1 : 0) + (d2b6 < vdd/2 ? 1 : 0) + (d2b7 < vdd/2 ? 1 : 0) + (d2b8 < vdd/2 ? 1 : 0) + (d2b9 < vdd/2 ? 1 : 0) + (d2b10 < vdd/2 ? 1 : 0) + (d2b11 < vdd/2 ? 1 : 0) + (d2b12 < vdd/2 ? 1 : 0) + (d2b13 < vdd/2 ? 1 : 0) + (d2b14 < vdd/2 ? 1 : 0) + (d2b15 < vdd/2 ? 1 : 0)'
+.meas tran wrong1 param='(d3b15 > vdd/2 ? 1 : 0) + (d4b15 > vdd/2 ? 1 : 0) + (d5b0 < vdd/2 ? 1 : 0) + (d5b1 < vdd/2 ? 1 : 0) + (d5b2 < vdd/2 ? 1 : 0) + (d5b3 < vdd/2 ? 1 : 0) + (d5b4 < vdd/2 ? 1 : 0) + (d5b5 < vdd/2 ? 1 : 0) + (d5b6 < vdd/2 ? 1 : 0) + (d5b7 < vdd/2 ? 1 : 0) + (d5b8 < vdd/2 ? 1 : 0) + (d5b9 < vdd/2 ? 1 : 0) + (d5b10 < vdd/2 ? 1 : 0) + (d5b11 < vdd/2 ? 1 : 0) + (d5b12 < vdd/2 ? 1 : 0) + (d5b13 < vdd/2 ? 1 : 0)'
+.meas tran wrong2 param='(d5b14 < vdd/2 ? 1 : 0) + (d5b15 < vdd/2 ? 1 : 0)'
+.meas tran errors param='wrong0 + wrong1 + wrong2'
+.meas tran checked param='34'
 
 * ------------------------------------------------------------------------------
 * Initial state: every storage cell holds 0
