@@ -153,10 +153,16 @@ march-bench: build
 	signoff sim signoff/kearam.toml march -j $(JOBS) 2>&1 | tee runs/march_bench.txt
 
 # Power-up and a 10 us standby, each with its first writes, at every
-# corner, two runs at a time
+# corner, two runs at a time; the error counts and probed levels follow
+WAKE_RUNS := build/signoff/kearam.sim.wake/spec/wake
+
 wake-bench: build
 	mkdir -p runs
 	signoff sim signoff/kearam.toml wake -j 2 2>&1 | tee runs/wake_bench.txt
+	for corner in tt ss_cold ss_hot ff_hot sf_cold; do \
+	    echo "== wake $$corner"; \
+	    grep -E '^[a-z0-9_]+ += ' $(WAKE_RUNS)/$$corner/run.log | grep -vE '^[cdsw][0-9]+b[0-9]+ '; \
+	done 2>&1 | tee -a runs/wake_bench.txt
 
 # ------------------------------------------------------------------------------
 # Datasheet

@@ -1,0 +1,217 @@
+First write after a long standby
+================================
+
+The wake bench (``benches/wake.sp``, ``make wake-bench``) runs the macro
+deck's blocks and instance with every supply ramped from 0 V. It checks the
+first accesses after power-up and after a 10 us standby, each the same
+four cycles: word 15 written with 0xFFFF, word 0 with 0x0000 (every address
+bit changes), then both read. The timing of the run is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Time
+     - Event
+   * - 0 to 1000 ns
+     - vdd, vdda, vddc and the bench supply ramp from 0 V, rst_n low, ce
+       low, clock stopped low
+   * - 1050 ns
+     - rst_n rises
+   * - 1060 to 1090 ns
+     - first edge after power-up (ce 5 ns before it): write 15, write 0,
+       read 15, read 0
+   * - 1100, 1110 ns
+     - word 15 set to 0x0000 and word 0 to 0xFFFF, so that both writes
+       after the wake flip their cells
+   * - 1120 ns
+     - the edge finds ce low: standby, the clock stops low
+   * - 11120 ns
+     - ce rises after 10 us of standby
+   * - 11125 to 11155 ns
+     - first edge after the wake: write 15, write 0, read 15, read 0
+
+The deck prints ``errors`` over 53 checks on the critical row and column:
+all 16 bits of each read of word 15, bit 15 of each read of word 0, bit 15
+of dout in the middle and at the end of the standby, and the 16 cells of
+word 15 and cell (0, 15) as the standby starts. ``powerup_errors``,
+``setup_errors``, ``standby_errors`` and ``wake_errors`` split the count.
+The row ``wake_errors`` (figure ``wake.errors``) holds it at 0 at every
+corner. The deck also prints the level of each probed node at the first
+edge after power-up, before the standby, 1 us before its end, at its end
+and 5 ns after ce rises.
+
+Integration
+-----------
+
+The macro bench caps its steps at 0.1 ns, which over a 10 us standby would
+take about 100,000 steps. The wake deck takes gear steps of up to 100 ns
+instead, and a step guide (a PWL source on a node of its own) puts a
+breakpoint every 0.5 ns through each access and every 5 ns through the
+ramp. After each breakpoint ngspice cuts the step to a tenth of the gap,
+so the steps stay near 0.2 ns in the accesses and 2 ns in the ramp, and
+grow freely through the quiet part of the standby.
+
+Failure 1: the ramp stops with free steps
+   With steps of up to 20 ns and no guide through the ramp, the run
+   stopped with "timestep too small" at 0.44 us at ss_cold and 0.37 us at
+   tt, with vdd near 0.45 V, at the standby control's rst_i. With a guide
+   every 10 ns through the ramp it stopped at 0.54 us at ss_cold. With
+   steps capped at 1 ns, or a guide every 5 ns, it ran through the ramp
+   (runs by hand of 2026-12-24 on the ss_cold deck, to 700 ns).
+
+Run length
+   Through the accesses the steps are set by the circuit itself, about 19
+   points a nanosecond, and the ten access cycles take most of the run. The
+   standby after its first 50 ns takes under 40 points. Two setup reads
+   were replaced by checks of the cells, to save two cycles. A run took
+   6.5 to 7.8 minutes a corner, 3620 to 3740 points, at load averages of 8
+   to 10 on the eight-core machine (signoff sim of 2026-12-24, two wake
+   runs side by side with other engineers' simulations). No corner
+   stopped.
+
+Runs with the present write rail
+--------------------------------
+
+signoff sim of 2026-12-24 (16:17 to 16:43 UTC, runs/wake_bench.txt), extracted core, the rest
+schematic, write rail as committed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 14 14 14 14 16
+
+   * - Corner
+     - errors
+     - powerup
+     - setup
+     - standby
+     - wake
+     - minutes
+   * - tt
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 7.8
+   * - ss_cold
+     - 16
+     - 0
+     - 0
+     - 0
+     - 16
+     - 6.7
+   * - ss_hot
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 7.5
+   * - ff_hot
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 6.5
+   * - sf_cold
+     - 16
+     - 0
+     - 0
+     - 0
+     - 16
+     - 6.5
+
+At ss_cold and sf_cold all 16 bits of the first write after the wake read
+back as 0 (the design review's R22), while the write of 0x0000 into word 0
+in the next cycle and every access after power-up read right.
+
+At ss_cold the write wordline of that first write peaks at 1.35 V but stays
+above 1.3 V for only 0.6 ns, against 3.6 ns in the first write after
+power-up, and b of cell (15, 15) reaches 0.60 V against 0.82 V (run by hand
+of the same deck with every node saved, 2026-12-24). The clamp reference
+vclamp stands at 0.64 V at the edge, 0.23 V under its level before the
+standby, so the clamp bleeds the boost. It is back to 0.72 V 20 ns after
+the edge and 0.79 V 40 ns after it. After power-up vclamp is settled
+(0.869 V at the first edge at ss_cold, 0.867 V before the standby).
+
+The rails still fall at the end of the standby, so a longer standby is
+harder than the 10 us that the row holds. Over its last microsecond the
+wordline rail falls 6 mV and vclamp 5 mV at ss_cold, and 12 and 6 mV at
+sf_cold. At ff_hot both are at ground within the first microsecond.
+
+Levels through the standby
+--------------------------
+
+Every node of the deck was saved in runs by hand at ss_cold and ff_hot
+(2026-12-24, the committed deck without its save list) and compared before
+the standby, at its end and 5 ns after ce rises, at the wake edge. The
+nodes that set a level in an access are listed below (volts, before / end
+/ 5 ns after ce).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 24 24 26
+
+   * - Node
+     - ss_cold
+     - ff_hot
+     - Back within the ce setup
+   * - vddp, headed periphery rail
+     - 1.080 / 0.893 / 1.080
+     - 1.320 / 0.023 / 1.320
+     - yes, 2 ns after ce
+   * - vddwl, wordline rail
+     - 1.080 / 0.621 / 1.080
+     - 1.320 / 0.007 / 1.320
+     - yes, 3 ns after ce
+   * - vddch, controller rail
+     - 1.080 / 0.631 / 1.079
+     - 1.319 / 0.009 / 1.319
+     - yes (1.067 V at ss_hot)
+   * - vwr, write rail
+     - 1.080 / 0.621 / 1.080
+     - 1.320 / 0.004 / 1.320
+     - yes, through its switch
+   * - vclamp, clamp reference
+     - 0.867 / 0.610 / 0.641
+     - 0.539 / 0.000 / 0.222
+     - no, about 0.1 us
+   * - vmid, clamp stack midpoint
+     - 0.410 / 0.288 / 0.301
+     - 0.253 / 0.000 / 0.103
+     - no, follows vclamp
+   * - ref, rblt, rbl15, wbl15
+     - 1.080 throughout
+     - 1.320 throughout
+     - never fall (unheaded precharge and write drivers)
+   * - pre_n, wde, wordlines
+     - 0 throughout
+     - 0 throughout
+     - clamped low by iso
+   * - sae, rd_en, wr_en
+     - 0 throughout
+     - 0 to 0.014
+     - driven low again at the wake
+   * - iso, header_off
+     - 0 / 1.080 / 0
+     - 0 / 1.320 / 0
+     - iso falls 2.6 ns after ce at ss_cold
+
+Only the write rail's clamp reference and its stack midpoint are not back
+within the 5 ns ce setup. The other nodes that differ at the wake are not
+levels an access relies on: the controller's flops, which iso_n clears
+(at ss_cold inner nodes of the kit flops sit at -0.19 V before the
+standby and at 1.30 V, above the 1.08 V rail, 5 ns after ce), stack nodes
+of the decoder's NAND3 gates and the replica drive, which follow their
+rails, the sense amplifiers' tail nodes, which float between reads (0.73 V
+before the standby and 0.86 to 0.88 V after it at ss_cold), and the a
+nodes of the cells of word 15, which rise from the write of 0 toward their
+hold level (0.33 V at ff_hot) whether or not the macro is in standby.
+
+A circuit change is needed in the write rail, which this bench does not
+make: vclamp must keep its charge through standby or be restored within
+the ce setup. Feeding its long PMOS from the unheaded vdd in place of the
+wordline rail would keep it through standby, at the cost of the clamp
+stack's current in standby.
