@@ -134,12 +134,13 @@ of the same deck with every node saved, 2026-12-24). The clamp reference
 vclamp stands at 0.64 V at the edge, 0.23 V under its level before the
 standby, so the clamp bleeds the boost. It is back to 0.72 V 20 ns after
 the edge and 0.79 V 40 ns after it. After power-up vclamp is settled
-(0.869 V at the first edge at ss_cold, 0.867 V before the standby).
+(0.869 V at the first edge at ss_cold, 0.867 V before the standby). At
+ff_hot it is 0.43 V 40 ns after the wake edge, against 0.54 V before.
 
 The rails still fall at the end of the standby, so a longer standby is
 harder than the 10 us that the row holds. Over its last microsecond the
-wordline rail falls 6 mV and vclamp 5 mV at ss_cold, and 12 and 6 mV at
-sf_cold. At ff_hot both are at ground within the first microsecond.
+wordline rail falls 6 mV and vclamp 5 mV at ss_cold, and 7 and 6 mV at
+sf_cold. At ff_hot both are already at ground 1 us before the end.
 
 Levels through the standby
 --------------------------
@@ -161,19 +162,19 @@ nodes that set a level in an access are listed below (volts, before / end
    * - vddp, headed periphery rail
      - 1.080 / 0.893 / 1.080
      - 1.320 / 0.023 / 1.320
-     - yes, 2 ns after ce
+     - yes, within 20 mV 1.9 ns after ce
    * - vddwl, wordline rail
      - 1.080 / 0.621 / 1.080
      - 1.320 / 0.007 / 1.320
-     - yes, 3 ns after ce
+     - yes, 2.2 ns after ce
    * - vddch, controller rail
      - 1.080 / 0.631 / 1.079
      - 1.319 / 0.009 / 1.319
-     - yes (1.067 V at ss_hot)
+     - yes, 2.5 ns after ce (1.067 V at the edge at ss_hot)
    * - vwr, write rail
      - 1.080 / 0.621 / 1.080
      - 1.320 / 0.004 / 1.320
-     - yes, through its switch
+     - yes, 2.3 ns after ce
    * - vclamp, clamp reference
      - 0.867 / 0.610 / 0.641
      - 0.539 / 0.000 / 0.222
@@ -197,7 +198,7 @@ nodes that set a level in an access are listed below (volts, before / end
    * - iso, header_off
      - 0 / 1.080 / 0
      - 0 / 1.320 / 0
-     - iso falls 2.6 ns after ce at ss_cold
+     - iso falls 2.7 ns after ce at ss_cold, 1.7 ns at ff_hot
 
 Only the write rail's clamp reference and its stack midpoint are not back
 within the 5 ns ce setup. The other nodes that differ at the wake are not
