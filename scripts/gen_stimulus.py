@@ -304,7 +304,8 @@ WAKE_LATE_NS = 1000.0
 WAKE_SUPPLIES = ["vdd", "vdda", "vddc", "vbench"]
 
 # Levels that an access relies on, probed at the first edge after power-up,
-# before the long standby, at its end and 5 ns after ce rises
+# before the long standby, 1 us before its end, at its end and 5 ns after ce
+# rises
 WAKE_PROBES = [
     ("vddp", "xdut.vddp"),
     ("vddwl", "xdut.vddwl"),
@@ -390,7 +391,7 @@ def wake_clock_source(cycles, edges):
 
 
 def wake_supplies():
-    """Every supply from 0 V, with rst_n low until WAKE_RESET_HOLD_NS after the ramp."""
+    """Every supply of the macro and the bench from 0 V to vdd."""
     lines = section(f"Supplies ramped from 0 V over {WAKE_RAMP_NS:g} ns")
     for supply in WAKE_SUPPLIES:
         lines.append(f"v{supply:<7} {supply:<7} 0 {pwl([(0.0, '0'), (WAKE_RAMP_NS, '{vdd}')])}")

@@ -189,3 +189,11 @@ def test_wake_errors_count_a_low_bit_where_a_one_was_written():
     assert "(c0b15 < vdd/2 ? 1 : 0)" in groups["setup_errors"]
     assert groups["errors"].endswith("param='powerup_errors + setup_errors + standby_errors + wake_errors'")
     assert groups["checked"].endswith("param='53'")
+
+
+def test_wake_deck_runs_to_the_end_of_the_program():
+    _, _, edges = wake_case()
+    deck = (ROOT / "benches" / "wake.sp").read_text().splitlines()
+    tran = [line.split() for line in deck if line.startswith(".tran")]
+    assert len(tran) == 1
+    assert tran[0][2] == f"{stimulus.end_of_wake(edges):g}n"
