@@ -58,7 +58,9 @@ Failure 1: the ramp stops with free steps
    tt, with vdd near 0.45 V, at the standby control's rst_i. With a guide
    every 10 ns through the ramp it stopped at 0.54 us at ss_cold. With
    steps capped at 1 ns, or a guide every 5 ns, it ran through the ramp
-   (runs by hand of 2026-12-24 on the ss_cold deck, to 700 ns).
+   (runs by hand of 2026-12-24 on the ss_cold deck, to 700 ns). The whole
+   deck under trapezoidal steps, with the 5 ns guide, stopped the same way
+   at 0.55 us at ss_cold, so the deck keeps gear.
 
 Run length
    Through the accesses the steps are set by the circuit itself, about 19
