@@ -213,8 +213,10 @@ before the standby and 0.86 to 0.88 V after it at ss_cold), and the a
 nodes of the cells of word 15, which rise from the write of 0 toward their
 hold level (0.33 V at ff_hot) whether or not the macro is in standby.
 
-A circuit change is needed in the write rail, which this bench does not
-make: vclamp must keep its charge through standby or be restored within
-the ce setup. Feeding its long PMOS from the unheaded vdd in place of the
-wordline rail would keep it through standby, at the cost of the clamp
-stack's current in standby.
+A change to the write rail is needed, which this bench does not make:
+vclamp must keep its level through standby or be restored within the ce
+setup. Its long PMOS and diode stack draw current from whichever rail
+feeds them, so feeding them from the unheaded vdd would add that current
+to the standby leakage, which already misses its row. Isolating vclamp
+from the stack alone would not keep it either, because the PMOS conducts
+back into the wordline rail once that rail falls below vclamp.
