@@ -297,3 +297,11 @@ def test_energy_bench_checks_its_reads():
     text = stimulus.files()["energy.inc"]
     assert ".meas tran errors " in text
     assert ".meas tran read_pj param='max(read_pj_fall, read_pj_rise)'" in text
+
+
+def test_wake_deck_runs_to_the_end_of_the_program():
+    _, _, edges = wake_case()
+    deck = (ROOT / "benches" / "wake.sp").read_text().splitlines()
+    tran = [line.split() for line in deck if line.startswith(".tran")]
+    assert len(tran) == 1
+    assert tran[0][2] == f"{stimulus.end_of_wake(edges):g}n"
