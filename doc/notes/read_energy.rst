@@ -76,7 +76,8 @@ Failure 3: the dearest read over 3 pJ (design review R23)
    edge to the next:
 
    - ``read_pj_fall``: word 0 read as 0x0000 right after word 15 read as
-     0xffff. Every address bit, every dout bit falls, and every bit reads 0.
+     0xffff. Every address bit and every dout bit falls, and every bit
+     reads 0.
    - ``read_pj_rise``: word 15 right after word 0, every bit rising.
    - ``read_pj_nochange``: word 0 again, nothing changes.
    - ``read_pj_written``: word 15 right after its write, every dout bit
@@ -215,13 +216,20 @@ Attempt 5: output latches at 0.25 um
    The bench gave, at tt (``signoff sim signoff/kearam.toml energy --corner
    tt``, 2026-12-24, extracted core, the rest schematic): read_pj 2.937 pJ
    (the fall), rise 2.742, no change 2.596, written 2.639 pJ; controller
-   0.744 pJ on the fall; 0 wrong bits of 34. Read access (``signoff sim
+   0.744 pJ on the fall; 0 wrong bits of 34. The copy with all 256 cells
+   gave 2.929 pJ (fall), 2.743 (rise), 2.592 (no change) and 2.640 pJ
+   (written). Read access (``signoff sim
    signoff/kearam.toml access``) fell to 2.92 ns at ss_cold and 2.96 ns at
    ss_hot, from 3.36 and 3.48 ns, since the latch's nodes now carry a
    quarter of the gate area. The model bench (``signoff sim
    signoff/kearam.toml model``) gave a model access of 3.01 ns at ss_cold
    and 3.05 ns at ss_hot, 0.07% and 0.88% from its transistor access run,
-   with no wrong read of its pattern.
+   with no wrong read of its pattern. The macro bench at tt read its
+   126 checked bits with no error (``signoff sim signoff/kearam.toml macro
+   --corner tt``, 22.5 minutes on a loaded machine), and the leakage bench
+   at ff_hot gave 21.36 nA a bit with every cell at 0 and 10.82 nA at 1,
+   periphery 2.25 and 0.85 uA, against 21.4, 10.9, 2.27 and 0.87 before.
+   The energy bench now runs 66 ns in place of 46 ns, about 3 minutes.
 
    Two steps on the way: the long PMOS halved and the dout PMOS at 1 by
    0.25 um gave 2.964 pJ (fall), 2.783 (rise), with access 2.90 and 2.93 ns;
