@@ -67,16 +67,17 @@ Run length
    points a nanosecond, and the ten access cycles take most of the run. The
    standby after its first 50 ns takes under 40 points. Two setup reads
    were replaced by checks of the cells, to save two cycles. A run took
-   6.5 to 7.8 minutes a corner, 3620 to 3740 points, at load averages of 8
+   6.2 to 7.8 minutes a corner, 3620 to 3740 points, at load averages of 8
    to 10 on the eight-core machine (signoff sim of 2026-12-24, two wake
-   runs side by side with other engineers' simulations). No corner
+   runs side by side with other simulations). None of the ten runs below,
+   five with the present write rail and five with the mended one,
    stopped.
 
 Runs with the present write rail
 --------------------------------
 
-signoff sim of 2026-12-24 (16:17 to 16:43 UTC, runs/wake_bench.txt), extracted core, the rest
-schematic, write rail as committed:
+signoff sim of 2026-12-24 (16:17 to 16:43 UTC, runs/wake_bench.txt),
+extracted core, the rest schematic, write rail as committed:
 
 .. list-table::
    :header-rows: 1
@@ -102,7 +103,7 @@ schematic, write rail as committed:
      - 0
      - 0
      - 16
-     - 6.7
+     - 6.5
    * - ss_hot
      - 0
      - 0
@@ -123,7 +124,7 @@ schematic, write rail as committed:
      - 0
      - 0
      - 16
-     - 6.5
+     - 6.7
 
 At ss_cold and sf_cold all 16 bits of the first write after the wake read
 back as 0 (the design review's R22), while the write of 0x0000 into word 0
@@ -143,6 +144,92 @@ The rails still fall at the end of the standby, so a longer standby is
 harder than the 10 us that the row holds. Over its last microsecond the
 wordline rail falls 6 mV and vclamp 5 mV at ss_cold, and 7 and 6 mV at
 sf_cold. At ff_hot both are already at ground 1 us before the end.
+
+Runs with the mended write rail
+-------------------------------
+
+The write rail of the rail branch's commit "Write rail: hold the clamp
+reference on a MIM capacitor behind a switch gated by the rail" was put in
+place of the committed one for these runs and then restored (signoff sim
+of 2026-12-24, 17:01 to 17:23 UTC, extracted core, the rest schematic).
+The clamp reference is shown at the first edge after power-up, before the
+standby, at its end and 5 ns after ce rises.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 10 10 30 8
+
+   * - Corner
+     - errors
+     - powerup
+     - setup
+     - standby
+     - wake
+     - vclamp (V)
+     - minutes
+   * - tt
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.714 / 0.723 / 0.665 / 0.699
+     - 7.0
+   * - ss_cold
+     - 33
+     - 16
+     - 1
+     - 0
+     - 16
+     - 0.536 / 0.579 / 0.554 / 0.577
+     - 7.3
+   * - ss_hot
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.600 / 0.617 / 0.534 / 0.575
+     - 6.9
+   * - ff_hot
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0.539 / 0.539 / 0.104 / 0.246
+     - 6.2
+   * - sf_cold
+     - 33
+     - 16
+     - 1
+     - 0
+     - 16
+     - 0.567 / 0.593 / 0.563 / 0.595
+     - 7.2
+
+The mended rail keeps the clamp reference through the standby at the
+cold corners (0.554 V at the end at ss_cold against 0.610 V before the
+mend), but the reference never reaches its level after power-up. The
+switch is an NMOS with its gate on the rail, so it charges vclamp only to
+the rail less a threshold, 0.54 V at ss_cold at the first edge against
+0.87 V before the mend, and each boosted write raises it by about 10 mV.
+At ss_cold and sf_cold every write of 1 in the run then fails: the first
+write after power-up (16 bits), the write of 1 into cell (0, 15) before
+the standby and the first write after the wake. At ff_hot the held level
+falls from 0.54 to 0.10 V through the standby, and the write still
+succeeds there.
+
+With vclamp started at its level before the mend by an initial condition
+(0.87 V at ss_cold, 0.83 V at sf_cold), the mended rail's deck read 0
+errors at both corners (runs by hand of 2026-12-24). vclamp stood at
+0.846 V before the standby, 0.822 V at its end and 0.838 V 5 ns after ce
+at ss_cold, and at 0.916, 0.885 and 0.906 V at sf_cold, where the ramp
+lifts it above its start.
+The hold through the standby therefore mends the design review's R22
+case, and what is left is the level after power-up: the reference must
+reach its level before the first write, for example through a switch that
+passes the full bias level without a boost.
 
 Levels through the standby
 --------------------------
