@@ -17,7 +17,11 @@ kearam wake bench: first writes after power-up and after a 10 us standby
 * The hardest case is the first write of 1s after the longest standby. The
 * headed rails and the write rail's clamp reference sag for the whole
 * standby, and that write gets only the 5 ns ce setup to restore them,
-* while a write of 1 is the one that needs the boosted wordline.
+* while a write of 1 is the one that needs the boosted wordline. The row
+* covers standbys of up to 10 us, and the rails still fall at its end, so
+* a longer one would be harder. After power-up the first write comes 60 ns
+* after the ramp ends, which leaves the write rail's bias little time to
+* charge.
 
 .include benches/macro_blocks.inc
 .include benches/macro_dut.inc

@@ -73,6 +73,15 @@ Run length
    five with the present write rail and five with the mended one,
    stopped.
 
+Shunt
+   The deck keeps the macro deck's 1 TOhm shunt on every node, although
+   its operating point, with every supply at 0 V, needs none. It draws
+   under 1 pA from the clamp reference, which sits on about 0.1 pF. The
+   same deck at ss_cold without the shunt gave the same 16 errors, with
+   vclamp at 0.612 V at the end of the standby against 0.610 V, and with
+   the mended rail below the held reference fell by 24 mV through the
+   standby with and without it (runs by hand of 2026-12-24).
+
 Runs with the present write rail
 --------------------------------
 
