@@ -157,9 +157,9 @@ sf_cold. At ff_hot both are already at ground 1 us before the end.
 Runs with the mended write rail
 -------------------------------
 
-The write rail of the rail branch's commit "Write rail: hold the clamp
-reference on a MIM capacitor behind a switch gated by the rail" was put in
-place of the committed one for these runs and then restored (signoff sim
+The write rail of the rail branch's commit 443100c ("Write rail: hold the
+clamp reference on a MIM capacitor behind a switch gated by the rail") was
+put in place of the committed one for these runs and then restored (signoff sim
 of 2026-12-24, 17:01 to 17:23 UTC, extracted core, the rest schematic).
 The clamp reference is shown at the first edge after power-up, before the
 standby, at its end and 5 ns after ce rises.
