@@ -29,7 +29,7 @@ xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 +     rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder
 xhdr  ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header
-xrail wr_en_d vwr vddwl vdd vss kearam_write_rail
+xrail wr_en_d vss vwr vddwl vdd vss kearam_write_rail
 xarr  rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 +     vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd

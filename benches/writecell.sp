@@ -36,7 +36,7 @@ xdec  addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +     wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 +     rd_en_d wr_en_d vddwl vwr vdd vss kearam_row_decoder
 xhdr  ce ce_q rd_en wr_en vddwl vdd vss kearam_wl_header
-xrail wr_en_d vwr vddwl vdd vss kearam_write_rail
+xrail wr_en_d vss vwr vddwl vdd vss kearam_write_rail
 xrep  rd_en_d pre_n ref rdone sae rwlr rwlt vddwl vdd vss kearam_replica_column
 xblc  rd_en rwlt wr_en wr_en_d pre_n wde vdd vss kearam_bitline_control
 

@@ -8,7 +8,7 @@ kearam design review
 The plan was broken by reviewers who worked concrete cases through it by hand
 (findings R1 to R9), and then by a second reading of the plan and the
 specification (cases C1 to C5), and then by later reviews of the first cut, of
-the standby state and drawn core, and of the drawn core's landing (R10 to R21).
+the standby state and drawn core, and of the drawn core's landing (R10 to R25).
 The table below gives each finding's failing case, its severity, the fix or the
 reason for none, and the run that covers it with what that run showed. Each
 figure says whether it is from the schematic or from the drawn core's
@@ -250,6 +250,52 @@ them.
      - Strike bench (extracted core, CI run of 2026-12-24 05:47): every
        case still run and printed, 3 of 9 wrong at tt, ss_cold, ss_hot and
        sf_cold and 6 of 27 at ff_hot. Open, in the pending list
+
+   * - R22
+     - The first write of 1 after a 10 us standby reads back 0 at ss_cold
+       and sf_cold: the write rail's clamp reference falls with the headed
+       rail and needs about 0.1 us after the wake, while the clamp bleeds
+       the boost
+     - high
+     - The clamp's gate is held on a 0.1 pF MIM behind a PMOS switch that
+       iso opens through standby, and its bias stack recharges behind the
+       switch. An NMOS switch gated by the rail, tried first, held the
+       level but left it a threshold low after power-up, so every write of
+       1 failed at the cold corners (doc/notes/write_rail.rst,
+       doc/notes/wake.rst)
+     - Wake bench (power-up, then a 10 us standby, first write of 0xffff
+       in the first cycle after each): 16 wrong bits at ss_cold and
+       sf_cold with the old rail, RESULT_R22 (signoff sim of 2026-12-24,
+       extracted core). The project's row wake_errors holds it
+   * - R23
+     - The energy bench read an easy word (no address change, 8 dout bits
+       rising); the dearest read gave 3.20 pJ
+     - medium
+     - The bench reads word 0 as 0x0000 right after word 15 as 0xffff
+       (every address and dout bit falls) and prints the rise, no-change
+       and written reads beside it. The output latch's PMOS are 0.25 um
+       long at half the width and the dout PMOS 0.6 by 0.25 um, which
+       took 0.28 pJ out of the latches (doc/notes/read_energy.rst)
+     - Energy bench at tt (signoff sim of 2026-12-24): 2.94 pJ on the
+       dearest read, 2.74 rise, 2.60 no change, 2.64 written; read access
+       2.92 ns at ss_cold and 2.96 ns at ss_hot
+   * - R24
+     - Standby leakage has levers not yet tried (a reduced array supply
+       in standby, a bitline standby level, stacked always-on devices)
+     - high
+     - The next piece of work, the retention mode
+     - Leakage bench at ff_hot with the new output latch: 21.36 and
+       10.82 nA a bit (signoff sim of 2026-12-24). Open, in the pending
+       list
+   * - R25
+     - The macro deck's trapezoidal steps stopped on a 161-cycle March C-
+       at ss_cold
+     - medium
+     - The integration is chosen by runs of two patterns longer than the
+       macro bench's: March C- with a standby between elements (166
+       cycles, benches/march.sp) and without (161 cycles,
+       benches/march_plain.sp)
+     - RESULT_R25
 
 2. Design benches
 =================

@@ -8,7 +8,7 @@
 * bottom plate is kicked to vdd, which lifts vwr and the wordline together
 * by the capacitor ratio, which is set for 1.08 V.
 
-.subckt kearam_write_rail wr_en_d vwr vddwl vdd vss
+.subckt kearam_write_rail wr_en_d iso vwr vddwl vdd vss
 
 * ------------------------------------------------------------------------------
 * Delay past the wordline driver
@@ -50,16 +50,17 @@ xcb   vwr    kick    cap_cmim  w=6.80u l=6.80u
 * -40 C. It never pulls vwr below vdd.
 * The headed rails fall in standby and the bias with them, and the bias
 * takes 0.1 us to recover, so the gate is held on a MIM capacitor behind
-* a switch. The switch's gate is the rail itself: it closes with the
-* rail and conducts best during a boost, and it opens as the rails fall,
-* so the gate keeps its level through the standby. MIM, since a gate
-* capacitor's leakage would set the held level.
-xmp8  vbias  vss     vddwl vddwl  sg13_lv_pmos  w=0.15u l=8.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn8  vbias  vbias   vmid  vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn9  vmid   vmid    vss   vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn10 vclamp vwr     vbias vss    sg13_lv_nmos  w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* about 0.1 pF: keeps the kick from lifting vclamp through the clamp's gate
+* a PMOS switch that iso opens through standby. A PMOS passes the whole
+* bias at every corner, where an NMOS gated by the rail left the gate a
+* threshold low after power-up. Its well rides on the held gate, since
+* vdd here is headed.
+xmp8  vbias  vss     vddwl vddwl   sg13_lv_pmos  w=0.15u l=8.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn8  vbias  vbias   vmid  vss     sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn9  vmid   vmid    vss   vss     sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp10 vclamp iso     vbias vclamp  sg13_lv_pmos  w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* MIM, about 0.1 pF: no gate leakage to set the held level, and the kick
+* cannot lift it through the clamp's gate
 xch   vclamp vss     cap_cmim  w=8.20u l=8.20u
-xmp9  vdd    vclamp  vwr   vwr    sg13_lv_pmos  w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
+xmp9  vdd    vclamp  vwr   vwr     sg13_lv_pmos  w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 
 .ends kearam_write_rail

@@ -275,7 +275,7 @@ def core():
     body += wrap("xctrl", f"clk rst_n iso_n ce we {bus('addr', 4)} {bus('din', BITS)} rdone "
                           f"{bus('addr_q', 4)} {bus('din_q', BITS)} rd_en wr_en vddch vss kearam_ctrl")
     body += section("Write rail")
-    body.append("xrail  wr_en_d vwr vddwl vddp vss kearam_write_rail")
+    body.append("xrail  wr_en_d iso vwr vddwl vddp vss kearam_write_rail")
     body += section("Row decoder")
     body += wrap("xdec", f"{bus('addr_q', 4)} rd_en wr_en {bus('rwl', ROWS)} "
                          f"{bus('wwl', ROWS)} rd_en_d wr_en_d vddwl vwr vddp vss kearam_row_decoder")

@@ -53,7 +53,7 @@ xctrl   clk rst_n iso_n ce we addr0 addr1 addr2 addr3
 * ------------------------------------------------------------------------------
 * Write rail, row decoder, replica row drivers, bitline control
 * ------------------------------------------------------------------------------
-xrail   wr_en_d vwr vddwl vddp vss kearam_write_rail
+xrail   wr_en_d iso vwr vddwl vddp vss kearam_write_rail
 xdec    addr_q0 addr_q1 addr_q2 addr_q3 rd_en wr_en
 +       rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +       wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15

@@ -37,7 +37,7 @@ xctrl clk rst_n iso_n ce we addr0 addr1 addr2 addr3 din0 din1 din2 din3 din4 din
 * ------------------------------------------------------------------------------
 * Write rail
 * ------------------------------------------------------------------------------
-xrail  wr_en_d vwr vddwl vddp vss kearam_write_rail
+xrail  wr_en_d iso vwr vddwl vddp vss kearam_write_rail
 
 * ------------------------------------------------------------------------------
 * Row decoder
