@@ -42,24 +42,33 @@ xmp7  vwr    open    vddwl vwr  sg13_lv_pmos  w=12.0u l=0.13u as=4.080p ad=4.080
 xcb   vwr    kick    cap_cmim  w=6.80u l=6.80u
 
 * ------------------------------------------------------------------------------
+* Clamp reference start-up
+* ------------------------------------------------------------------------------
+* The headed rails fall in standby and vclamp with them, and the clamp's
+* bias needs 0.1 us to recharge it, so a copy of the bias stack, eight
+* times wider on four times the bias, watches vclamp. While vclamp is
+* below its level the copy lets sense rise, and the PMOS below charges
+* vclamp from vddwl in a few ns; at the level sense falls and the PMOS
+* turns off, so the operating point is the bias stack's own.
+xmp10 sense  vss     vddwl vddwl  sg13_lv_pmos  w=0.15u l=2.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn11 sense  vclamp  vsmid vss    sg13_lv_nmos  w=2.40u l=1.00u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmn12 vsmid  vsmid   vss   vss    sg13_lv_nmos  w=2.40u l=1.00u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+xmp11 start  sense   vddwl vddwl  sg13_lv_pmos  w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmn13 start  sense   vss   vss    sg13_lv_nmos  w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmp12 vclamp start   vddwl vddwl  sg13_lv_pmos  w=0.30u l=0.50u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* ------------------------------------------------------------------------------
 * Peak clamp
 * ------------------------------------------------------------------------------
 * At 1.32 V the same lift would take the rail to 1.7 V. The clamp PMOS
 * returns the excess to vdd once vwr passes its gate by a threshold; the
 * gate sits two NMOS thresholds up, so the clamp stays off at 1.08 V and
 * -40 C. It never pulls vwr below vdd.
-* The headed rails fall in standby and the bias with them, and the bias
-* takes 0.1 us to recover, so the gate is held on a MIM capacitor behind
-* a switch. The switch's gate is the rail itself: it closes with the
-* rail and conducts best during a boost, and it opens as the rails fall,
-* so the gate keeps its level through the standby. MIM, since a gate
-* capacitor's leakage would set the held level.
-xmp8  vbias  vss     vddwl vddwl  sg13_lv_pmos  w=0.15u l=8.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-xmn8  vbias  vbias   vmid  vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp8  vclamp vss     vddwl vddwl  sg13_lv_pmos  w=0.15u l=8.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+xmn8  vclamp vclamp  vmid  vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmn9  vmid   vmid    vss   vss    sg13_lv_nmos  w=0.30u l=1.00u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmn10 vclamp vwr     vbias vss    sg13_lv_nmos  w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* about 0.1 pF: keeps the kick from lifting vclamp through the clamp's gate
-xch   vclamp vss     cap_cmim  w=8.20u l=8.20u
+* gate capacitor keeps the kick from lifting vclamp through the clamp's gate
+xmc1  vss    vclamp  vss   vss    sg13_lv_nmos  w=3.00u l=3.00u as=1.020p ad=1.020p ps=6.68u pd=6.68u
 xmp9  vdd    vclamp  vwr   vwr    sg13_lv_pmos  w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 
 .ends kearam_write_rail
