@@ -20,8 +20,7 @@ kearam wake bench: first writes after power-up and after a 10 us standby
 * while a write of 1 is the one that needs the boosted wordline. The row
 * covers standbys of up to 10 us, and the rails still fall at its end, so
 * a longer one would be harder. After power-up the first write comes 60 ns
-* after the ramp ends, which leaves the write rail's bias little time to
-* charge.
+* after the ramp ends.
 
 .include benches/macro_blocks.inc
 .include benches/macro_dut.inc
@@ -31,10 +30,11 @@ kearam wake bench: first writes after power-up and after a 10 us standby
 * Integration
 * ------------------------------------------------------------------------------
 * Gear steps of up to 100 ns through the quiet standby. The step guide's
-* breakpoints keep them near 0.2 ns through every access and near 2 ns
-* through the ramp: with steps of up to 20 ns the ramp stopped ("timestep
-* too small") at 0.44 us at ss_cold and 0.37 us at tt, and with a guide
-* every 10 ns at 0.54 us at ss_cold (doc/notes/wake.rst).
+* breakpoints, every 0.5 ns through every access and every 2 ns through
+* the ramp, keep the steps small there: with steps of up to 20 ns the ramp
+* stopped ("timestep too small") at 0.44 us at ss_cold and 0.37 us at tt,
+* and with a guide every 5 ns at 0.56 us at ss_cold once the write rail
+* changed (doc/notes/wake.rst).
 .option rshunt=1e12
 
 .save v(clk) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)

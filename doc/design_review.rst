@@ -265,8 +265,10 @@ them.
        doc/notes/wake.rst)
      - Wake bench (power-up, then a 10 us standby, first write of 0xffff
        in the first cycle after each): 16 wrong bits at ss_cold and
-       sf_cold with the old rail, RESULT_R22 (signoff sim of 2026-12-24,
-       extracted core). The project's row wake_errors holds it
+       sf_cold with the old rail, 33 with the NMOS switch, 0 at all five
+       corners with the PMOS switch (signoff sim of 2026-12-24, extracted
+       core), and 0 at ss_hot and ff_hot after a 100 us standby. The
+       project's row wake_errors holds it in CI
    * - R23
      - The energy bench read an easy word (no address change, 8 dout bits
        rising); the dearest read gave 3.20 pJ
@@ -295,7 +297,13 @@ them.
        macro bench's: March C- with a standby between elements (166
        cycles, benches/march.sp) and without (161 cycles,
        benches/march_plain.sp)
-     - RESULT_R25
+     - March C- with standby, trapezoidal steps capped at 0.1 ns: 0 wrong
+       of 255 checks at all five corners (runs/march_bench.txt, deck
+       before the rail and latch changes of this review); the 161-cycle
+       pattern ran to its end at ss_cold, 0 wrong of 155 (signoff sim of
+       2026-12-24, same deck). The wake bench, which must cross a supply
+       ramp, stopped under trapezoidal steps and runs gear steps
+       (doc/notes/wake.rst)
 
 2. Design benches
 =================

@@ -85,7 +85,8 @@ Shunt
 Runs with the present write rail
 --------------------------------
 
-signoff sim of 2026-12-24 (16:17 to 16:43 UTC, runs/wake_bench.txt),
+signoff sim of 2026-12-24 (16:17 to 16:43 UTC; runs/wake_bench.txt now holds
+the runs below with the PMOS switch),
 extracted core, the rest schematic, write rail as committed:
 
 .. list-table::
@@ -239,6 +240,53 @@ The hold through the standby therefore mends the design review's R22
 case, and what is left is the level after power-up: the reference must
 reach its level before the first write, for example through a switch that
 passes the full bias level without a boost.
+
+Runs with the clamp's gate behind a PMOS switch
+-----------------------------------------------
+
+The committed write rail holds the clamp's gate on its MIM behind a PMOS
+switch that iso opens through standby (doc/notes/write_rail.rst), so that
+the switch passes the whole bias in operation and after power-up. With
+it the deck stopped once more in the ramp at ss_cold ("timestep too small"
+at 0.563 us, at the standby control's rst_i, with the 5 ns guide); a run
+by hand of the first 0.8 us ran through with the ramp's guide every 2 ns,
+and with steps capped at 1 ns, and the deck now takes the 2 ns guide.
+signoff sim of 2026-12-24 (18:12 to 18:22 UTC, runs/wake_bench.txt),
+extracted core, the rest schematic, five runs side by side:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 44 14
+
+   * - Corner
+     - errors
+     - vclamp after power-up, before, end, 5 ns after ce (V)
+     - minutes
+   * - tt
+     - 0
+     - 0.734 / 0.734 / 0.681 / 0.719
+     - 9.3
+   * - ss_cold
+     - 0
+     - 0.865 / 0.866 / 0.845 / 0.853
+     - 9.5
+   * - ss_hot
+     - 0
+     - 0.607 / 0.634 / 0.578 / 0.622
+     - 9.0
+   * - ff_hot
+     - 0
+     - 0.539 / 0.539 / 0.405 / 0.525
+     - 8.6
+   * - sf_cold
+     - 0
+     - 0.833 / 0.830 / 0.800 / 0.815
+     - 9.4
+
+The same deck with a 100 us standby in place of 10 us (runs by hand of
+2026-12-24 at ss_hot and ff_hot, the hot corners where the held gate
+leaks most) read right at both, with vclamp at 0.546 V and 0.380 V over
+the last microsecond of the standby, where it had settled.
 
 Levels through the standby
 --------------------------

@@ -46,14 +46,13 @@ Write under mismatch
    4 ns, so these writes complete; they are slower than the 2 ns the
    architecture set for sf_cold.
 
-   With the start-up branch (``make write-mismatch``, 2026-12-24) every write
-   again completed: the slowest write of 1 took 2.64 ns at ss_cold and
-   3.15 ns at sf_cold, with a sigma of 0.22 and 0.36 ns, and the slowest
-   write of 0 took 0.63 and 0.55 ns. The wordline peaks spread as before
-   (1.41 to 1.42 V at ss_cold, 1.37 to 1.38 V at sf_cold), so the slower
-   sf_cold tail comes from the cells' samples, not from the rail; the
-   deck now holds six more devices, so the samples are not the same draws
-   as before. This was not looked into further.
+   With the clamp's gate held behind its switch (below; ``make
+   write-mismatch``, runs/write_mismatch.txt, 2026-12-24) every write
+   again completed: the write of 1 took 1.69 to 2.56 ns at ss_cold and
+   1.47 to 2.75 ns at sf_cold, with a sigma of 0.21 and 0.32 ns, and the
+   write of 0 at most 0.64 and 0.54 ns. The wordline peaked at 1.41 to
+   1.42 V at ss_cold and 1.37 to 1.38 V at sf_cold. The deck holds more
+   devices than before, so the samples are new draws.
 
 Clamp reference through a standby
    The clamp's gate was fed only from the headed wordline rail, through
@@ -97,15 +96,15 @@ Clamp reference through a standby
         - 1.41
         - 0.58 ns
 
-   A start-up branch now restores the gate at the wake. A copy of the
-   bias stack, eight times wider, is fed four times the bias current
-   (0.15/2 um PMOS) and drives an inverter. While the gate is below its
-   level the copy cannot sink that current, its output rises, and the
-   inverter turns on a 0.3/0.5 um PMOS that charges the gate from vddwl.
-   Near the level the copy takes the current and the PMOS turns off, so
-   the operating point is the bias stack's own at every corner (0.87 V at
-   ss_cold, 0.54 V at ff_hot, as before). The rail wake bench with the
-   new rail (runs/rail_wake_bench.txt, schematic):
+   The bias node is now apart from the clamp's gate. The gate sits on a
+   MIM capacitor of 8.2 um square (about 0.1 pF, with no gate leakage to
+   set its level) and takes the bias through a 0.3/0.13 um PMOS switch
+   whose gate is iso, so the switch is fully on in operation, passing the
+   whole bias at every corner, and off through standby, while the bias
+   stack falls behind it. The switch's well rides on the held gate, since
+   the rail's own supply is headed. The rail takes iso as a port. The rail
+   wake bench with this rail (``make
+   rail-wake-bench``, 2026-12-24, schematic):
 
    .. list-table::
       :header-rows: 1
@@ -115,55 +114,58 @@ Clamp reference through a standby
         - Wordline peak (V)
         - Write of 1, 10 us standby (20 ns standby)
       * - tt
-        - 0.74, 0.76
-        - 1.45
-        - 1.05 ns (1.07 ns)
+        - 0.735, 0.719
+        - 1.44
+        - 1.08 ns (1.07 ns)
       * - ss_cold
-        - 0.87, 0.81
+        - 0.871, 0.855
         - 1.41
-        - 2.08 ns (2.12 ns)
+        - 2.12 ns (2.10 ns)
       * - ss_hot
-        - 0.65, 0.40
-        - 1.28
-        - 1.91 ns (1.80 ns)
+        - 0.652, 0.638
+        - 1.31
+        - 1.81 ns (1.80 ns)
       * - ff_hot
-        - 0.54, 0.62
-        - 1.46
-        - 0.59 ns (0.59 ns)
+        - 0.540, 0.525
+        - 1.45
+        - 0.59 ns (0.58 ns)
       * - sf_cold
-        - 0.83, 0.85
-        - 1.38
-        - 1.72 ns (1.93 ns)
+        - 0.833, 0.815
+        - 1.37
+        - 1.97 ns (1.86 ns)
 
-   The branch overshoots by up to 0.08 V at ff_hot and stops early at
-   ss_hot, where the copy's current changes less with the gate voltage;
-   both cost little, since ff_hot needs no lift and ss_hot writes within
-   0.1 ns of its time after a short standby. At ss, 1.32 V, -40 C the
-   first write after the standby peaks at 1.69 V against 1.67 V after
-   20 ns (the peak row below). After power-up the branch charges the gate
-   in the same few ns, since it starts from the same fallen state.
+   In the whole macro's wake bench (doc/notes/wake.rst) the gate is at its
+   level 60 ns after the supply ramp ends, and the first writes after
+   power-up and after a 10 us standby read right at all five corners.
+   Through a standby the held gate falls only by the leakage of the
+   switch and its well: by 0.02 V at ss_cold and 0.13 V at ff_hot over
+   10 us, and to 0.55 V at ss_hot and 0.38 V at ff_hot over 100 us, where
+   it settles (wake bench with a 100 us standby, run by hand of
+   2026-12-24, every read right). A lower gate makes the clamp stronger,
+   which takes lift only at the hot corners, which need little. The
+   operating point is the bias stack's own, since the switch is on.
 
    The write bench (runs/write_bench.txt) gives a wordline peak of
-   1.44 V at tt, 1.47 V at ff_hot, 1.38 V at sf_cold and 1.41 V at
-   ss_cold, with the write of 1 in 1.03, 0.58, 1.80 and 1.95 ns, and
-   1.32 V with 1.73 ns at ss_hot (``signoff sim``). The decoder bench
-   (runs/decoder_bench.txt) drives the right wordline in every cycle,
-   with the rail at 1.45, 1.42 and 1.47 V at tt, ss_cold and ff_hot, and
-   1.32 V at ss_hot and 1.38 V at sf_cold (``signoff sim``). These are
-   the old rail's figures to within 0.01 V.
-
-   The branch draws its current only while vddwl is up: 2.2 uA more at
-   ss_cold, 3.0 uA at tt and sf_cold, 1.4 uA at ss_hot and 4.2 uA at
-   ff_hot (DC runs by hand of the rail alone). At tt this adds about
-   36 fJ to a 10 ns cycle. In standby vddwl falls to 7 mV at ff_hot with
-   both rails, and the leakage bench at ff_hot gives 21.4 nA a bit with
-   every cell at 0 and 10.9 nA at 1, as before (``signoff sim
-   signoff/kearam.toml leakage --corner ff_hot``, 2026-12-24).
+   1.45 V at tt, 1.47 V at ff_hot, 1.38 V at sf_cold and 1.41 V at
+   ss_cold, with the write of 1 in 1.03, 0.58, 1.78 and 1.94 ns, and the
+   decoder bench (runs/decoder_bench.txt) drives the right wordline in
+   every cycle (``make write-bench`` and ``make decoder-bench``,
+   2026-12-24). These are the old rail's figures to within 0.01 V.
 
 Attempts at the clamp reference
    Runs by hand of the wake deck or of the rail alone, with the rail
    swapped, schematic:
 
+   * A start-up branch in place of any hold: a copy of the bias stack,
+     eight times wider and fed four times the bias current by a 0.15/2 um
+     PMOS, drives an inverter that turns on a 0.3/0.5 um PMOS charging the
+     gate from vddwl while the gate is below its level. In the rail wake
+     bench every first write completed (2.08 ns at ss_cold, 1.72 ns at
+     sf_cold after a 10 us standby), but the branch overshot by 0.08 V at
+     ff_hot and stopped early at ss_hot (0.40 V at the edge against 0.65),
+     drew 1.4 to 4.2 uA more from vddwl in operation (about 36 fJ a cycle
+     at tt), and is a loop whose settling would need showing at every
+     corner. Not taken, for the held gate behind a PMOS switch above.
    * The clamp's gate held on a MIM capacitor of 8.2 um square behind an
      NMOS switch gated by the rail vwr, apart from the bias node. It kept
      the gate through 10 us at the cold corners and every first write
@@ -282,9 +284,10 @@ Peak at 1.32 V and -40 C: attempts
      supply, and the threshold's fall of about 0.15 V at 125 C then turns
      it on at 1.08 V and 125 C as well, which removes the lift at ss_hot
      (3.0 ns for the write of 1 with no lift). Not pursued further.
-   * The rail with the start-up branch peaks at 1.68 V at ss, 1.32 V,
-     -40 C in the write bench and at 1.69 V in the decoder bench, as
-     before (``signoff sim crossings/kearam_crossings.toml writecell
+   * The rail with the clamp's gate held behind its PMOS switch peaks at
+     1.68 V at ss, 1.32 V, -40 C in the write bench and at 1.69 V in the
+     decoder bench, as before (the same commands, 2026-12-24). With the
+     start-up branch it gave 1.68 and 1.69 V (``signoff sim crossings/kearam_crossings.toml writecell
      --corner ss_hv_cold --samples 0``, and the same for the decoder,
      2026-12-24), best figure so far. The other crossings give 1.21 to
      1.49 V in both benches, and every write completes. The held gate

@@ -45,8 +45,15 @@ of an access (ce setup), so that the headed rails are back and the
 controller, which is cleared on wake apart from rst_n, has left its reset.
 An idle cycle with ce low costs one standby entry and one wake, and the
 macro bench runs every idle cycle that way, with ce rising 5 ns after the
-edge that starts standby. A rise of ce sooner after that edge can cut the
-isolation pulse short and was not simulated.
+edge that starts standby. ce may also rise sooner after that edge: with ce
+rising 0.3, 0.6, 1.0 and 2.0 ns after it, every read and write after the
+standby and dout through it were right at tt, ss_cold, ff_hot and sf_cold
+(early-ce bench, schematic with the extracted core, signoff sim of
+2026-12-24). A rise 0.3 ns after the edge clears the standby flop before
+sleep rises, and a short sleep pulse reaches iso about 0.4 ns wider.
+After power-up (supplies ramped over 1 us with rst_n low) and after a
+10 us standby, the first write in the first cycle is right at every
+corner (wake bench, section 2).
 
 | Port      | Dir    | Width | Function                                        |
 |-----------|--------|-------|-------------------------------------------------|
