@@ -301,7 +301,9 @@ them.
        of 255 checks at all five corners (runs/march_bench.txt, deck
        before the rail and latch changes of this review); the 161-cycle
        pattern ran to its end at ss_cold, 0 wrong of 155 (signoff sim of
-       2026-12-24, same deck). The wake bench, which must cross a supply
+       2026-12-24, same deck). March C- with standby again at ss_cold
+       with the final rail and output latch: 0 wrong of 255 (signoff sim
+       of 2026-12-24). The wake bench, which must cross a supply
        ramp, stopped under trapezoidal steps and runs gear steps
        (doc/notes/wake.rst)
 

@@ -208,3 +208,13 @@ Early ce
    sleep rises. Every check read right at the four corners (0 wrong of
    240: the reads after each standby, and dout through each standby), so
    an early ce is safe, and the header now says what the run showed.
+
+Failure 7: leakage bench at ff_hot after the write rail took iso
+   In the clean-clone CI run of 2026-12-24 19:02 the leakage bench's
+   all-0 run at ff_hot stopped with "timestep too small" at 26.8 ns, in
+   the standby entry, at the standby control's rst_i; the all-1 run went
+   through (10.84 nA a bit). The write rail had just taken iso as a port
+   for its clamp gate's switch. The same deck with steps capped at 5 ns,
+   and with a 1 TOhm shunt on every node, stopped at the same time (runs
+   by hand of 2026-12-24). Not mended: the row stands in the pending list
+   with this stop, and CI fails its datasheet check on the missing value.

@@ -79,9 +79,13 @@ place: column 15, its periphery and the replica column are simulated from
 the core's extraction, and the rest of the macro from the schematic with
 estimated wire loads ("extracted core" below; signoff's table calls such a
 mixed deck "schematic"). "CI run" is a clean-clone run of `.ci/run` on 8
-cores started at 09:36 on 2026-12-24, which ended in 45.2 minutes with
-`SIGNOFF OPEN` for kearam (every failing row is in signoff/pending) and
-`SIGNOFF PASS` for kearam_core. The read margins are mean less three sigma
+cores started at 19:02 on 2026-12-24, which ended in 54.9 minutes with
+`SIGNOFF OPEN` for kearam and `SIGNOFF PASS` for kearam_core, and then
+failed in the datasheet check: the leakage bench stopped ("timestep too
+small") at the standby entry of its all-0 run at ff_hot, so
+standby_leakage had no value. Steps capped at 5 ns and a 1 TOhm node
+shunt each stopped at the same point in runs by hand of that deck, so the
+stop is open (doc/notes/standby_wake.rst) and CI is red until it is mended. The read margins are mean less three sigma
 of 40 mismatch samples at a corner. The model's figures are from the
 real-number model fed by the block testbenches (section 4), the flow's
 from OpenSTA on the routed controller. The datasheet (doc/datasheet.rst)
@@ -91,19 +95,19 @@ gives them per corner.
 |--------------------------|----------------|----------|------------------------------------------|--------|
 | function_typical         | 0 errors       | tt       | 0 of 126 bits                            | CI run |
 | checkerboard             | 0 errors       | all five | 0 of 126 bits at each                    | CI run |
-| read_access              | at most 5 ns   | ss_cold  | 3.36 ns                                  | CI run |
-| read_access              | at most 5 ns   | ss_hot   | 3.48 ns                                  | CI run |
-| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 3.36 ns, 3.48 ns                  | CI run |
-| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 177.9, 136.1, 146.2, 192.3, 113.2 mV | CI run |
-| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 194.8, 173.0, 153.8, 195.2, 177.9 mV | CI run |
-| read_energy              | at most 3 pJ   | tt       | 2.92 pJ                                  | CI run |
+| read_access              | at most 5 ns   | ss_cold  | 2.92 ns                                  | CI run |
+| read_access              | at most 5 ns   | ss_hot   | 2.96 ns                                  | CI run |
+| read_access_stretch      | at most 3.5 ns | ss_cold, ss_hot | 2.92 ns, 2.96 ns                  | CI run |
+| read_margin (read 0)     | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 178.4, 136.7, 145.7, 192.6, 113.5 mV | CI run |
+| read_margin_one (read 1) | at least 60 mV | tt, ss_cold, ss_hot, ff_hot, sf_cold | 195.0, 171.9, 154.4, 195.4, 177.1 mV | CI run |
+| read_energy              | at most 3 pJ   | tt       | 2.93 pJ on the dearest read (every address and dout bit falling) | CI run |
 | strike (200 fC)          | 0 wrong reads  | tt, ss_cold, ss_hot, sf_cold | 3 of 9 at each (unmet) | CI run |
 | strike (200 fC)          | 0 wrong reads  | ff_hot   | 6 of 27, with reads 1 us and 10 us later (unmet) | CI run |
 | strike_stretch (500 fC)  | 0 wrong reads  | as strike | 3 of 9; 6 of 27 at ff_hot                | CI run |
 | strike_recovery          | at most 2 ns   | all five | 15 ns, never recovered (unmet)            | CI run |
-| standby_leakage          | at most 10 nA  | ff_hot   | 21.4 nA (all 0), 10.9 nA (all 1) (unmet) | CI run |
-| model_access             | at most 10%    | all five | 1.7, 0.3, 0.8, 0.6, 1.2% (tt, ss_cold, ss_hot, ff_hot, sf_cold) | CI run |
-| model_read_access        | at most 5 ns   | ss_cold, ss_hot | 3.45 ns, 3.57 ns (model)          | CI run |
+| standby_leakage          | at most 10 nA  | ff_hot   | 21.36 nA (all 0), 10.82 nA (all 1) (unmet); all 0 stopped in the CI run | sim of 2026-12-24; CI run for all 1 |
+| model_access             | at most 10%    | all five | 2.1, 0.1, 0.9, 0.8, 1.5% (tt, ss_cold, ss_hot, ff_hot, sf_cold) | CI run |
+| model_read_access        | at most 5 ns   | ss_cold, ss_hot | 3.01 ns, 3.05 ns (model)          | CI run |
 | model_pattern            | 0 wrong reads  | all five | 0 of 10,000 accesses at each (model)     | CI run |
 | logic_bench              | 0 failures     | (RTL)    | 0                                        | CI run |
 | logic_reset              | 0 unknowns     | (RTL, gates) | 0                                    | CI run |
@@ -111,6 +115,7 @@ gives them per corner.
 | flow_setup_fast, flow_hold_fast | at least 0 ns | fast Liberty | 0.366 ns, 0.177 ns            | CI run |
 | flow_violations          | 0              | (layout) | 0                                        | CI run |
 | core_function            | 0 errors       | all five | 0 of 32 reads at each                    | CI run |
+| wake_errors              | 0 errors       | all five | 0 of 53 bits at each, after power-up and a 10 us standby | CI run |
 
 The read margin is the bitline less the reference at sense enable, less the
 amplifier's signed offset found in the same mismatch sample. Each read starts
@@ -129,9 +134,11 @@ search reads, 113.2 mV with six). Without mismatch the margins
 were 199 mV or more (read 0) and 180 mV or more (read 1) at the seven
 crossings (doc/crossings.rst).
 
-The read energy fell from 3.30 pJ (CI run of 2026-12-23 14:46) once sense
-enable ends the replica wordline and din is held in read cycles; the
-controller, which the row leaves out, takes a further 0.75 pJ (energy
+The read energy is taken on the dearest read, word 0 read as 0x0000
+right after word 15 read as 0xffff. It was 3.20 pJ there until the output
+latch's PMOS were shortened to 0.25 um; the bench prints 2.74 pJ for every
+bit rising, 2.60 pJ with no change and 2.64 pJ right after a write, and
+the controller, which the row leaves out, takes a further 0.74 pJ (energy
 bench, sim at tt; doc/notes/read_energy.rst). Unmet rows and unbuilt parts
 stand in signoff/pending.
 
@@ -143,26 +150,27 @@ priority (nice 19), on the core that kearam left.
 
 | Bench    | Runs in CI | Minutes a run      | CPU minutes |
 |----------|------------|--------------------|-------------|
-| macro    | 5          | 19.5 to 21.9       | 105         |
-| readpath | 200        | 0.40 to 0.80       | 101         |
-| strike   | 10         | 2.1 to 6.3         | 30          |
-| model    | 5          | 2.6 to 3.5         | 15          |
-| leakage  | 1          | 8.6                | 9           |
-| access   | 2          | 3.0 to 3.4         | 7           |
-| energy   | 1          | 1.8                | 2           |
+| macro    | 5          | 19.9 to 22.5       | 108         |
+| readpath | 200        | 0.48 to 0.78       | 122         |
+| strike   | 10         | 2.6 to 7.6         | 38          |
+| wake     | 5          | 6.7 to 7.3         | 35          |
+| model    | 5          | 2.9 to 4.1         | 18          |
+| leakage  | 1          | 12.9 (its all-0 run stopped) | 13 |
+| access   | 2          | 3.2 to 3.8         | 7           |
+| energy   | 1          | 3.3                | 3           |
 | flow     | 1          | 1.0                | 1           |
 | logic    | 1          | 0.1                | 0.1         |
-| core     | 5          | 6.5 to 12.6 (two at a time, nice 19) | 50 |
-| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.5 for all | about 14 |
+| core     | 5          | 7.0 to 13.1 (two at a time, nice 19) | 56 |
+| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.4 for all | about 14 |
 
-The run took 45.2 minutes of wall time (2713 s), 13 s over the 45-minute
-limit, with about 335 minutes of runs in all: the kearam rows ended at
-41.3 minutes, the leakage run (8.6 minutes, started at 32.7) last, and its
-planted faults took 3.5 minutes more. Its longest run, the macro run at
-sf_cold, took 21.9 minutes, and four of the five macro runs took over the
-20-minute limit. The clean-clone runs before it took 46.0, 46.1 and 48.4
-minutes. Both misses stand in signoff/pending as ci_time, with the
-attempts in doc/notes/ci_time.rst.
+The run took 54.9 minutes of wall time (3295 s), over the 45-minute limit,
+with about 415 minutes of runs in all; a March C- run at ss_cold shared the
+machine for its first 16 minutes. The wake runs, which start after every
+other row's, began at 42.6 minutes and ended at 51.1, and the planted
+faults took 3.4 minutes more. Its longest run, the macro run at sf_cold,
+took 22.5 minutes, and four of the five macro runs took over the 20-minute
+limit. Both misses stand in signoff/pending as ci_time, with the attempts
+in doc/notes/ci_time.rst.
 
 ## 3. Drawn core
 
