@@ -15,6 +15,13 @@ kearam leakage bench: standby current with every cell at 0 and at 1
 
 .param state=0
 
+* Trapezoidal steps: under gear the all-0 run at ff_hot stopped ("timestep
+* too small") at 26.8 ns, in the standby entry, once the write rail took
+* iso; trapezoidal steps ran both states through in 12.1 CPU minutes
+* against 15.4 for gear with breakpoints every 0.05 ns over the entry,
+* both 21.37 nA a bit at 0 (runs by hand of 2026-12-24)
+.option method=trap
+
 .include ip/levels/kearam.sp
 .include ip/levels/kearam_array_outer.sp
 .include ip/levels/kearam_row_decoder.sp

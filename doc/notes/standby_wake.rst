@@ -216,5 +216,14 @@ Failure 7: leakage bench at ff_hot after the write rail took iso
    through (10.84 nA a bit). The write rail had just taken iso as a port
    for its clamp gate's switch. The same deck with steps capped at 5 ns,
    and with a 1 TOhm shunt on every node, stopped at the same time (runs
-   by hand of 2026-12-24). Not mended: the row stands in the pending list
-   with this stop, and CI fails its datasheet check on the missing value.
+   by hand of 2026-12-24).
+
+   Fix: the deck's own steps. Runs by hand of the same deck (2026-12-24,
+   ff_hot): the all-0 run to 40 ns with steps capped at 0.05 ns went
+   through the entry, and so did trapezoidal steps; over the whole 3 us
+   both states ran through under trapezoidal steps in 12.1 CPU minutes
+   and under gear with breakpoints every 0.05 ns from 24 to 32 ns in
+   15.4, and both gave 21.37 nA a bit at 0 and 10.84 nA at 1, every rail
+   settled. The leakage deck now runs trapezoidal steps, the cheaper of
+   the two. The circuit is not changed; the stop came from gear's steps
+   over the fast iso edge beside nodes that settle over microseconds.
