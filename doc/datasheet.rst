@@ -206,8 +206,13 @@ Standby ends as soon as ce rises, with no clock edge needed. The isolation
 of the output latches and the controller's reset are released a delay
 after ce rises, and ce must rise at least 5 ns before the first edge of an
 access. An idle cycle with ce low costs one standby entry and one wake.
-The testbenches raise ce 5 ns after the edge that starts standby, and a
-rise of ce sooner after that edge was not simulated.
+The macro testbench raises ce 5 ns after the edge that starts standby. ce
+may also rise sooner after that edge. With ce rising 0.3, 0.6, 1.0 and 2.0
+ns after it, every read and write after the standby, and dout through it,
+were right at tt, ss_cold, ff_hot and sf_cold (early-ce bench, schematic
+with the extracted core, signoff sim of 2026-12-24). After power-up and
+after a 10 us standby the first write, in the first cycle, is right at
+every corner (wake bench, section 10).
 
 4.4 Reset
 ---------
@@ -228,19 +233,19 @@ extraction ("extracted layout"). The model's figures are marked as such.
 
 .. datasheet: begin run
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 The tables and plots of sections 5 to 10 were written by scripts/datasheet.py
-from the clean-clone CI run of 2026-12-24 05:47:
-/tmp/ci3/kearam/build/signoff/kearam (SIGNOFF OPEN) and
-/tmp/ci3/kearam/build/signoff/kearam_core (SIGNOFF PASS). The records of the
-design benches in section 6 are named where they are used.
+from the clean-clone CI run of 2026-12-24 22:04:
+/tmp/ci6.RmEX/kearam/build/signoff/kearam (SIGNOFF OPEN) and
+/tmp/ci6.RmEX/kearam/build/signoff/kearam_core (SIGNOFF PASS). The records of
+the design benches in section 6 are named where they are used.
 
 .. datasheet: end run
 
 .. datasheet: begin corners
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 The corners of the sign-off runs are listed below.
 
@@ -267,9 +272,9 @@ bits, with every cell at 0 and then at 1.
 
 .. datasheet: begin electrical
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
-The characteristics below are from the clean-clone CI run of 2026-12-24 05:47.
+The characteristics below are from the clean-clone CI run of 2026-12-24 22:04.
 The read margins are the mean less three sigma of 40 mismatch samples at each
 corner, and every other figure is from one run without mismatch. A corner at
 which a row is not simulated reads 'not run'. The last column gives the
@@ -278,27 +283,27 @@ netlist.
 ======================================  =====  ===========  ========  ========  ========  ========  ========  ================
 Characteristic                          Unit   Limit        tt        ss_cold   ss_hot    ff_hot    sf_cold   Netlist
 ======================================  =====  ===========  ========  ========  ========  ========  ========  ================
-Read access                             ns     at most 5    not run   3.36      3.48      not run   not run   extracted core
-Read access, model bench run            ns     none         2.21      3.44      3.55      1.69      2.75      extracted core
-Read margin, read 0                     mV     at least 60  178.0     136.0     145.8     191.9     112.5     extracted core
-Read margin, read 1                     mV     at least 60  194.9     172.7     154.8     195.2     177.9     extracted core
-Read energy, analog macro               pJ     at most 3    2.92      not run   not run   not run   not run   extracted core
-Read energy, controller                 pJ     none         0.75      not run   not run   not run   not run   extracted core
+Read access                             ns     at most 5    not run   2.92      2.96      not run   not run   extracted core
+Read access, model bench run            ns     none         1.88      3.01      3.03      1.40      2.35      extracted core
+Read margin, read 0                     mV     at least 60  178.4     136.7     145.7     192.6     113.5     extracted core
+Read margin, read 1                     mV     at least 60  195.0     171.9     154.4     195.4     177.1     extracted core
+Read energy, analog macro               pJ     at most 3    2.93      not run   not run   not run   not run   extracted core
+Read energy, controller                 pJ     none         0.74      not run   not run   not run   not run   extracted core
 Standby leakage a bit, every cell at 0  nA     at most 10   not run   not run   not run   21.4      not run   extracted core
-Standby leakage a bit, every cell at 1  nA     at most 10   not run   not run   not run   10.9      not run   extracted core
+Standby leakage a bit, every cell at 1  nA     at most 10   not run   not run   not run   10.8      not run   extracted core
 Wrong reads after 200 fC                reads  at most 0    3 of 9    3 of 9    3 of 9    6 of 27   3 of 9    extracted core
 Wrong reads after 500 fC                reads  at most 0    3 of 9    3 of 9    3 of 9    6 of 27   3 of 9    extracted core
 Recovery of q after 200 fC              ns     at most 2    15.00     15.00     15.00     15.00     15.00     extracted core
 Checkerboard errors                     bits   at most 0    0 of 126  0 of 126  0 of 126  0 of 126  0 of 126  extracted core
 Drawn core alone, errors                reads  at most 0    0 of 32   0 of 32   0 of 32   0 of 32   0 of 32   extracted layout
-Write time                              ns     none         1.70      3.05      2.81      1.04      2.72      extracted core
+Write time                              ns     none         1.70      3.05      2.81      1.04      2.71      extracted core
 ======================================  =====  ===========  ========  ========  ========  ========  ========  ================
 
 .. figure:: datasheet_access.png
    :width: 75%
 
    Read access from the clock edge to the last dout bit over the corners
-   (clean-clone CI run of 2026-12-24 05:47). The row's figure is from the
+   (clean-clone CI run of 2026-12-24 22:04). The row's figure is from the
    extracted core, the others from the model bench.
 
 .. figure:: datasheet_margin.png
@@ -306,30 +311,30 @@ Write time                              ns     none         1.70      3.05      
 
    Read margin, the mean less three sigma of the mismatch samples at each
    corner, for a read of 0 and a read of 1 (readpath bench, extracted core,
-   clean-clone CI run of 2026-12-24 05:47).
+   clean-clone CI run of 2026-12-24 22:04).
 
 .. figure:: datasheet_margin_samples.png
    :width: 75%
 
    Read margins of the 40 mismatch samples at sf_cold, where the read-0 margin
    is lowest (readpath bench, extracted core, clean-clone CI run of 2026-12-24
-   05:47). The dotted lines are the mean less three sigma.
+   22:04). The dotted lines are the mean less three sigma.
 
 .. datasheet: end electrical
 
 .. datasheet: begin leakage
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 The standby current at ff_hot is split by supply below (leakage bench,
-extracted core, clean-clone CI run of 2026-12-24 05:47). The periphery part
+extracted core, clean-clone CI run of 2026-12-24 22:04). The periphery part
 includes the current that the bitlines feed into the cells.
 
 ==========  ==========  ==============  ===============  ============
 Cells hold  Array (uA)  Periphery (uA)  Controller (uA)  Per bit (nA)
 ==========  ==========  ==============  ===============  ============
-0           3.159       2.272           0.055            21.4
-1           1.862       0.872           0.055            10.9
+0           3.159       2.257           0.055            21.4
+1           1.862       0.858           0.055            10.8
 ==========  ==========  ==============  ===============  ============
 
 .. datasheet: end leakage
@@ -358,11 +363,11 @@ corner (doc/notes/strike_sizing.rst).
 
 .. datasheet: begin strike
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 Each sensitive node of cell (15, 15) is struck in hold with 200 fC, and the
 read of row 15 begins 5.4 ns after the strike (strike bench, extracted core,
-clean-clone CI run of 2026-12-24 05:47). A cell of the table gives the read
+clean-clone CI run of 2026-12-24 22:04). A cell of the table gives the read
 and, for a right read, the time in ns from the strike's start until q stays
 within 10% of its rail.
 
@@ -401,7 +406,7 @@ a     0      up      right       right
    :width: 75%
 
    q of cell (15, 15) with q struck down in hold 1, at tt with 200 fC (strike
-   bench, extracted core, clean-clone CI run of 2026-12-24 05:47). The strike
+   bench, extracted core, clean-clone CI run of 2026-12-24 22:04). The strike
    begins at 5 ns and the read of row 15 at 10.4 ns. The dotted lines bound
    q's band of 10% about its rail, and the recovery time is the last time that
    q leaves it, 1.0 ns after the strike for this case.
@@ -414,7 +419,7 @@ decayed to its hold level.
 
 .. datasheet: begin hardened
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 A cell stays hardened against a downward strike on a only while b is still
 high after its last write. The hardening bench writes 1, strikes a down with
@@ -436,7 +441,7 @@ take it below ground and open n6 in every cell of its column.
 
 .. datasheet: begin standby_strike
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 In standby the write bitline of the critical column is struck with 200 fC, and
 ce then rises (``make standby-strike-bench``, runs/standby_strike_bench.txt,
@@ -478,10 +483,10 @@ end.
 
 .. datasheet: begin layout
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 The drawn core's size and its checks in the clean-clone CI run of 2026-12-24
-05:47 are listed below (/tmp/ci3/kearam/build/signoff/kearam_core,
+22:04 are listed below (/tmp/ci6.RmEX/kearam/build/signoff/kearam_core,
 report.json, and the layout that the run read).
 
 =========================  ============
@@ -560,10 +565,10 @@ cycles, and checks dout before every rising edge.
 
 .. datasheet: begin model
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 The parameters that the model bench measured at each corner (extracted core,
-clean-clone CI run of 2026-12-24 05:47) are listed below.
+clean-clone CI run of 2026-12-24 22:04) are listed below.
 
 =============  ====  =====  =======  ======  ======  =======  ===========================================
 Parameter      Unit  tt     ss_cold  ss_hot  ff_hot  sf_cold  Measures
@@ -573,9 +578,9 @@ t_decode_ns    ns    0.72   1.13     1.12    0.51    0.88     clock edge to word
 t_wordline_ns  ns    0.22   0.36     0.35    0.15    0.28     enable to replica wordline
 t_bitline_ns   ns    0.17   0.29     0.28    0.11    0.22     replica wordline to replica inverter trip
 t_replica_ns   ns    0.13   0.20     0.21    0.10    0.17     replica inverter to sense enable
-t_sense0_ns    ns    0.98   1.34     1.54    0.81    1.13     sense enable to dout falling
-t_sense1_ns    ns    1.01   1.47     1.62    0.82    1.23     sense enable to dout rising
-t_write_ns     ns    1.70   3.05     2.81    1.04    2.72     write enable to cell settled
+t_sense0_ns    ns    0.53   0.82     0.87    0.41    0.66     sense enable to dout falling
+t_sense1_ns    ns    0.68   1.03     1.09    0.53    0.83     sense enable to dout rising
+t_write_ns     ns    1.70   3.05     2.81    1.04    2.71     write enable to cell settled
 leak0_na       nA    0.46   0.033    0.74    17      0.049    one cell holding 0 in standby
 leak1_na       nA    0.073  0.0085   0.17    6.6     0.025    one cell holding 1 in standby
 =============  ====  =====  =======  ======  ======  =======  ===========================================
@@ -588,11 +593,11 @@ accesses of its random run.
 =======  ==========  ================  =========  ===========
 Corner   Model (ns)  Transistors (ns)  Error (%)  Wrong reads
 =======  ==========  ================  =========  ===========
-tt       2.25        2.21              1.7        0 of 10000
-ss_cold  3.45        3.44              0.3        0 of 10000
-ss_hot   3.57        3.55              0.8        0 of 10000
-ff_hot   1.70        1.69              0.6        0 of 10000
-sf_cold  2.78        2.75              1.2        0 of 10000
+tt       1.92        1.88              2.1        0 of 10000
+ss_cold  3.01        3.01              0.1        0 of 10000
+ss_hot   3.05        3.03              0.9        0 of 10000
+ff_hot   1.41        1.40              0.8        0 of 10000
+sf_cold  2.39        2.35              1.5        0 of 10000
 =======  ==========  ================  =========  ===========
 
 .. datasheet: end model
@@ -623,9 +628,9 @@ buffer drives every clock pin.
 
 .. datasheet: begin controller
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
-The controller's rows in the clean-clone CI run of 2026-12-24 05:47 are listed below.
+The controller's rows in the clean-clone CI run of 2026-12-24 22:04 are listed below.
 
 ===============  ====================  ============  ======
 Row              Limit                 Figure        Status
@@ -646,10 +651,10 @@ flow_violations  at most 0 violations  0 violations  met
 
 .. datasheet: begin rows
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
 Every row of the two sign-off configurations is listed below with its worst
-figure in the clean-clone CI run of 2026-12-24 05:47. A read margin's figure
+figure in the clean-clone CI run of 2026-12-24 22:04. A read margin's figure
 is the mean less three sigma of its samples.
 
 ===================  ====================  ============  =============================  ==============
@@ -657,14 +662,14 @@ Row                  Limit                 Figure        Where                  
 ===================  ====================  ============  =============================  ==============
 function_typical     at most 0 bits        0 bits        tt                             met
 checkerboard         at most 0 bits        0 bits        tt                             met
-read_access          at most 5 ns          3.48 ns       ss_hot                         met
-read_access_stretch  at most 3.5 ns        3.48 ns       ss_hot                         met
-read_margin          at least 60 mV        112.5 mV      sf_cold, 3sigma of 40 samples  met
+read_access          at most 5 ns          2.96 ns       ss_hot                         met
+read_access_stretch  at most 3.5 ns        2.96 ns       ss_hot                         met
+read_margin          at least 60 mV        113.5 mV      sf_cold, 3sigma of 40 samples  met
 strike               at most 0 reads       6 reads       ff_hot charge=2e-13            unmet, pending
 strike_stretch       at most 0 reads       6 reads       ff_hot charge=5e-13            unmet, stretch
 standby_leakage      at most 10 nA         21.4 nA       ff_hot                         unmet, pending
-read_energy          at most 3 pJ          2.92 pJ       tt                             met
-model_access         at most 10%           1.7%          tt                             met
+read_energy          at most 3 pJ          2.93 pJ       tt                             met
+model_access         at most 10%           2.1%          tt                             met
 logic_bench          at most 0 checks      0 checks      tt                             met
 logic_reset          at most 0 outputs     0 outputs     tt                             met
 flow_setup_slow      at least 0 ns         0.037 ns      tt                             met
@@ -672,10 +677,11 @@ flow_hold_slow       at least 0 ns         0.21 ns       tt                     
 flow_setup_fast      at least 0 ns         0.37 ns       tt                             met
 flow_hold_fast       at least 0 ns         0.18 ns       tt                             met
 flow_violations      at most 0 violations  0 violations  tt                             met
-read_margin_one      at least 60 mV        154.8 mV      ss_hot, 3sigma of 40 samples   met
+read_margin_one      at least 60 mV        154.4 mV      ss_hot, 3sigma of 40 samples   met
 strike_recovery      at most 2 ns          15.00 ns      tt charge=2e-13                unmet, pending
-model_read_access    at most 5 ns          3.57 ns       ss_hot                         met
+model_read_access    at most 5 ns          3.05 ns       ss_hot                         met
 model_pattern        at most 0 reads       0 reads       tt                             met
+wake_errors          at most 0 bits        0 bits        tt                             met
 core_function        at most 0 bits        0 bits        tt                             met
 ===================  ====================  ============  =============================  ==============
 
@@ -683,9 +689,9 @@ core_function        at most 0 bits        0 bits        tt                     
 
 .. datasheet: begin unmet
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 05:47; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
 
-The rows below are unmet in the clean-clone CI run of 2026-12-24 05:47. Each
+The rows below are unmet in the clean-clone CI run of 2026-12-24 22:04. Each
 is given with its figure in that run and the reason that signoff/pending
 records.
 
@@ -706,9 +712,11 @@ records.
        runs/crossings.txt): qb2 struck up and a struck down in hold 1 flip the
        cell at every corner, and qb1 struck up in hold 1 at tt and the cold
        corners, because a and b float at their leakage levels in hold (b at
-       0.16 to 0.33 V), so n1 and n2 hold qb1 and qb2 barely; four recorded
-       attempts (first cut, sizing search, wwl idle bias, weak p1 and p2),
-       doc/notes/strike_sizing.rst
+       0.16 to 0.33 V), so n1 and n2 hold qb1 and qb2 barely; three recorded
+       attempts after the first cut, one a file
+       (doc/notes/strike_attempt_sizing.rst, strike_attempt_wwl_bias.rst,
+       strike_attempt_weak_pullup.rst), summed up with the design review's
+       hold-supply runs (R21) in doc/notes/strike_sizing.rst
    * - strike_stretch
      - at most 0 reads
      - 6 reads at ff_hot charge=5e-13
@@ -723,7 +731,11 @@ records.
        the cells) 2.27 uA and 0.87 uA, controller 55 nA; the cells' own
        subthreshold leakage at 125 C with every off device at its minimum
        useful size; three recorded attempts (cell devices, standby state, cell
-       sizing), doc/notes/leakage.rst
+       sizing), doc/notes/leakage.rst; with the write rail on iso, 21.37 nA at
+       0 and 10.84 nA at 1 under the deck's trapezoidal steps (signoff sim of
+       2026-12-24 22:00 and the clean-clone CI run of 2026-12-24 22:04; gear
+       steps had stopped the all-0 run at the standby entry,
+       doc/notes/standby_wake.rst)
    * - strike_recovery
      - at most 2 ns
      - 15.00 ns at tt charge=2e-13
@@ -733,8 +745,9 @@ records.
        struck down in hold 1 is slowest (1.01 ns at tt, extracted core,
        signoff sim of 2026-12-24 with the recovery taken before the read; the
        6.3 ns once given for qb1 struck down in hold 0 was the read's own lift
-       of q); same cause and attempts as the strike row,
-       doc/notes/strike_sizing.rst
+       of q); same cause and attempts as the strike row
+       (doc/notes/strike_attempt_sizing.rst, strike_attempt_wwl_bias.rst,
+       strike_attempt_weak_pullup.rst; doc/notes/strike_sizing.rst)
 
 The parts of the project that are not built or not met outside the rows are listed below, from signoff/pending.
 
@@ -745,11 +758,17 @@ The parts of the project that are not built or not met outside the rows are list
    * - Item
      - Reason
    * - write_rail_peak_cold
-     - the write rail peaks at 1.68 V at ss, 1.32 V, -40 C (writecell and
-       decoder benches, crossing run of 2026-12-23, runs/crossings.txt), over
-       the 1.5 V device limit: the clamp turns on at two NMOS thresholds plus
-       a PMOS threshold, which all rise at ss and -40 C; a clamp set by a
-       reference that tracks no threshold is not built;
+     - the write rail peaks at 1.68 V in the write bench and 1.69 V in the
+       decoder bench at ss, 1.32 V, -40 C (rail with the clamp's gate held
+       behind its PMOS switch; signoff sim of the crossing corner, 2026-12-24;
+       the same with the start-up branch and with the rail before), over the
+       1.5 V device limit: the 0.3 vdd lift that the write of 1 needs at 1.08
+       V puts about 50 fC too much on the rail at 1.32 V within the kick's
+       rise, and the threshold clamp goes from 1 to 300 uA between 1.35 and
+       1.68 V at ss, -40 C; a wider clamp reached 1.47 V only with the 1.08 V
+       rail at 1.33 V (write of 1 in 3.9 ns), and two sizes of boost capacitor
+       cannot cover 1.08 to 1.32 V; a sharp clamp needs gain and a reference
+       that falls by no more than about 1 mV/K, which is not built;
        doc/notes/write_rail.rst
    * - leakage_bench_wake_crossings
      - the leakage bench stops with "timestep too small" in its first standby
@@ -759,15 +778,28 @@ The parts of the project that are not built or not met outside the rows are list
        20:30, runs/crossings.txt); the stop moves between crossings with small
        changes of the deck (ff 1.08 V 125 C and ss_cold with minimum MIM in
        the first run); the macro and access benches mend it with 0.1 ns steps,
-       which would make the 3 us leakage run too long for CI;
+       which would make the 3 us leakage run too long for CI; the crossing run
+       was made under gear steps, before the deck took trapezoidal steps
+       (2026-12-24), and has not been repeated with them;
        doc/notes/standby_wake.rst
    * - ci_time
-     - the clean-clone CI runs with the model, logic and flow took 46.0, 46.1
-       and 48.4 minutes (runs of 2026-12-24 02:47, 03:53 and 05:47), over the
-       45 minutes allowed, and a macro run took up to 21.7 minutes under the
-       full load, over 20; the kearam rows end at 42 to 45 minutes and their
-       planted faults add about 3.3; three recorded attempts (strike steps and
-       readpath stubs, core steps and no plain Newton start, and the ones not
-       taken), doc/notes/ci_time.rst
+     - the clean-clone CI run of 2026-12-24 22:04 took 56.0 minutes (3362 s),
+       over the 45 allowed, and all five of its macro runs took over 20
+       minutes (22.3 to 24.8); about 410 CPU minutes of runs in all, of which
+       the 200 runs of the read margins (40 mismatch samples at five corners)
+       take 130 and the five macro runs 120, so eight cores cannot finish
+       under about 51 minutes; the runs before: 54.9 (2026-12-24 19:02, red),
+       45.2, 46.0, 46.1 and 48.4 minutes; the wake rows (35 CPU minutes) start
+       after every other row; four recorded attempts (strike steps and
+       readpath stubs, core steps and no plain Newton start, the aimed offset
+       search with trapezoidal core steps and the core at nice 19, and the
+       ones not taken: wider macro steps, cshunt, xmu, clock gates, nodeset),
+       doc/notes/ci_time.rst
+   * - wide_pmos_fingers
+     - the kit's PMOS model gives less current above about 12 um in one finger
+       at ss (a 32 um device less than an 8 um one, DC run by hand of
+       2026-12-24, doc/notes/write_rail.rst); the 16 um single-finger PMOS of
+       kearam_wl_header (xmp8) and kearam_replica_timing (xmp3) have not been
+       checked against fingered copies or redrawn
 
 .. datasheet: end unmet

@@ -200,3 +200,24 @@ March C- on the macro deck (2026-12-24)
    at ss_cold and tt and had not finished at sf_cold after 60 minutes.
    The design review's stop (R25) came on its own 161-cycle pattern,
    which this run does not repeat.
+
+Failure 5: the wake bench and the write rail
+   The clean-clone CI run of 2026-12-24 19:02 added the wake bench's five
+   runs (35 CPU minutes) and took 54.9 minutes (3295 s). It failed its
+   datasheet check, since the leakage deck's all-0 run stopped at the
+   standby entry under gear steps (doc/notes/standby_wake.rst). With the
+   leakage deck under trapezoidal steps (8.6 minutes, against 12.9), the
+   clean-clone CI run of 2026-12-24 22:04 was green in 56.0 minutes
+   (3362 s), with about 410 CPU minutes of runs. The read margins' 200
+   runs took 130 of them, the five macro runs 120 (22.3 to 24.8 minutes
+   each, every one over 20), the core's five runs 60 at nice 19, the wake
+   runs 35 and the strike runs 31. The wake runs start after every other
+   row's (43.9 minutes) and ended at 51.9.
+
+   Eight cores cannot finish 410 CPU minutes under about 51 minutes, so
+   the order in which the rows start cannot bring the run under 45. The
+   locked read margin alone needs its 40 samples at five corners, and the
+   macro bench its five corners. Under the load of eight runs a macro run
+   takes about a third longer than alone (17 minutes at tt with fewer runs
+   beside it). No fifth attempt was made in this run, and ci_time stays in
+   the pending list with this figure.

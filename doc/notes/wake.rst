@@ -47,10 +47,10 @@ Integration
 The macro bench caps its steps at 0.1 ns, which over a 10 us standby would
 take about 100,000 steps. The wake deck takes gear steps of up to 100 ns
 instead, and a step guide (a PWL source on a node of its own) puts a
-breakpoint every 0.5 ns through each access and every 5 ns through the
+breakpoint every 0.5 ns through each access and every 2 ns through the
 ramp. After each breakpoint ngspice cuts the step to a tenth of the gap,
-so the steps stay near 0.2 ns in the accesses and 2 ns in the ramp, and
-grow freely through the quiet part of the standby.
+so the steps stay small in the accesses and the ramp, and grow freely
+through the quiet part of the standby.
 
 Failure 1: the ramp stops with free steps
    With steps of up to 20 ns and no guide through the ramp, the run
@@ -357,10 +357,9 @@ before the standby and 0.86 to 0.88 V after it at ss_cold), and the a
 nodes of the cells of word 15, which rise from the write of 0 toward their
 hold level (0.33 V at ff_hot) whether or not the macro is in standby.
 
-A change to the write rail is needed, which this bench does not make:
-vclamp must keep its level through standby or be restored within the ce
-setup. Its long PMOS and diode stack draw current from whichever rail
-feeds them, so feeding them from the unheaded vdd would add that current
-to the standby leakage, which already misses its row. Isolating vclamp
-from the stack alone would not keep it either, because the PMOS conducts
-back into the wordline rail once that rail falls below vclamp.
+These levels were read with the write rail before the mend. The clamp
+reference was the one node to mend. Its long PMOS and diode stack draw
+current from whichever rail feeds them, so feeding them from the unheaded
+vdd would add that current to the standby leakage, which already misses
+its row, and the committed rail holds the reference on its MIM behind the
+PMOS switch instead (the runs in the section above).

@@ -79,13 +79,9 @@ place: column 15, its periphery and the replica column are simulated from
 the core's extraction, and the rest of the macro from the schematic with
 estimated wire loads ("extracted core" below; signoff's table calls such a
 mixed deck "schematic"). "CI run" is a clean-clone run of `.ci/run` on 8
-cores started at 19:02 on 2026-12-24, which ended in 54.9 minutes with
-`SIGNOFF OPEN` for kearam and `SIGNOFF PASS` for kearam_core, and then
-failed in the datasheet check: the leakage bench stopped ("timestep too
-small") at the standby entry of its all-0 run at ff_hot, so
-standby_leakage had no value. Steps capped at 5 ns and a 1 TOhm node
-shunt each stopped at the same point in runs by hand of that deck, so the
-stop is open (doc/notes/standby_wake.rst) and CI is red until it is mended. The read margins are mean less three sigma
+cores started at 22:04 on 2026-12-24, which ended in 56.0 minutes with
+`SIGNOFF OPEN` for kearam and `SIGNOFF PASS` for kearam_core, and passed
+its datasheet check. The read margins are mean less three sigma
 of 40 mismatch samples at a corner. The model's figures are from the
 real-number model fed by the block testbenches (section 4), the flow's
 from OpenSTA on the routed controller. The datasheet (doc/datasheet.rst)
@@ -105,7 +101,7 @@ gives them per corner.
 | strike (200 fC)          | 0 wrong reads  | ff_hot   | 6 of 27, with reads 1 us and 10 us later (unmet) | CI run |
 | strike_stretch (500 fC)  | 0 wrong reads  | as strike | 3 of 9; 6 of 27 at ff_hot                | CI run |
 | strike_recovery          | at most 2 ns   | all five | 15 ns, never recovered (unmet)            | CI run |
-| standby_leakage          | at most 10 nA  | ff_hot   | 21.36 nA (all 0), 10.82 nA (all 1) (unmet); all 0 stopped in the CI run | sim of 2026-12-24; CI run for all 1 |
+| standby_leakage          | at most 10 nA  | ff_hot   | 21.37 nA (all 0), 10.84 nA (all 1) (unmet) | CI run |
 | model_access             | at most 10%    | all five | 2.1, 0.1, 0.9, 0.8, 1.5% (tt, ss_cold, ss_hot, ff_hot, sf_cold) | CI run |
 | model_read_access        | at most 5 ns   | ss_cold, ss_hot | 3.01 ns, 3.05 ns (model)          | CI run |
 | model_pattern            | 0 wrong reads  | all five | 0 of 10,000 accesses at each (model)     | CI run |
@@ -150,27 +146,31 @@ priority (nice 19), on the core that kearam left.
 
 | Bench    | Runs in CI | Minutes a run      | CPU minutes |
 |----------|------------|--------------------|-------------|
-| macro    | 5          | 19.9 to 22.5       | 108         |
-| readpath | 200        | 0.48 to 0.78       | 122         |
-| strike   | 10         | 2.6 to 7.6         | 38          |
-| wake     | 5          | 6.7 to 7.3         | 35          |
-| model    | 5          | 2.9 to 4.1         | 18          |
-| leakage  | 1          | 12.9 (its all-0 run stopped) | 13 |
-| access   | 2          | 3.2 to 3.8         | 7           |
-| energy   | 1          | 3.3                | 3           |
-| flow     | 1          | 1.0                | 1           |
+| macro    | 5          | 22.3 to 24.8       | 120         |
+| readpath | 200        | 0.51 to 0.83       | 130         |
+| strike   | 10         | 2.1 to 6.2         | 31          |
+| wake     | 5          | 6.4 to 7.1         | 35          |
+| model    | 5          | 2.6 to 3.5         | 15          |
+| leakage  | 1          | 8.6                | 9           |
+| access   | 2          | 3.6 to 4.3         | 8           |
+| energy   | 1          | 2.5                | 3           |
+| flow     | 1          | 0.9                | 1           |
 | logic    | 1          | 0.1                | 0.1         |
-| core     | 5          | 7.0 to 13.1 (two at a time, nice 19) | 56 |
-| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.4 for all | about 14 |
+| core     | 5          | 7.0 to 14.0 (two at a time, nice 19) | 60 |
+| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.5 for all | about 14 |
 
-The run took 54.9 minutes of wall time (3295 s), over the 45-minute limit,
-with about 415 minutes of runs in all; a March C- run at ss_cold shared the
-machine for its first 16 minutes. The wake runs, which start after every
-other row's, began at 42.6 minutes and ended at 51.1, and the planted
-faults took 3.4 minutes more. Its longest run, the macro run at sf_cold,
-took 22.5 minutes, and four of the five macro runs took over the 20-minute
-limit. Both misses stand in signoff/pending as ci_time, with the attempts
-in doc/notes/ci_time.rst.
+The run took 56.0 minutes of wall time (3362 s), over the 45-minute limit,
+with about 410 minutes of runs in all, so eight cores cannot finish it
+under about 51 minutes. The read margins' 200 runs (40 mismatch samples
+at five corners) take 130 of them and the five macro runs 120. The wake
+runs, which start after every other row's, began at 43.9 minutes and
+ended at 51.9, and the planted faults took 3.5 minutes more. Every macro
+run took over the 20-minute limit, the longest 24.8 minutes. Both misses
+stand in signoff/pending as ci_time, with the attempts in
+doc/notes/ci_time.rst. The run before it, of 2026-12-24 19:02, took 54.9
+minutes and failed its datasheet check, since the leakage deck then ran
+gear steps, which stopped its all-0 run at the standby entry
+(doc/notes/standby_wake.rst).
 
 ## 3. Drawn core
 
