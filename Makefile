@@ -154,18 +154,28 @@ write-mismatch: build
 standby-strike-bench: build
 	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
 
-early-ce-bench: build
-	$(call design_bench,early_ce,$(EARLY_CE_CORNERS),early_ce_bench)
+# The summary line leaves out the error count, so it is taken from each log
+EARLY_CE_RUNS := build/signoff/kearam.sim.early_ce/spec/early_ce
 
-# The macro deck under March C-, 166 cycles, at every corner
+early-ce-bench: build
+	mkdir -p runs
+	for corner in $(EARLY_CE_CORNERS); do \
+	    echo "== early_ce $$corner"; signoff sim signoff/kearam.toml early_ce --corner $$corner; \
+	    grep -H "^errors " $(EARLY_CE_RUNS)/$$corner/run.log; \
+	done 2>&1 | tee runs/early_ce_bench.txt
+
+# The macro deck under March C-, 166 cycles, at every corner, with each
+# corner's error count from its log
 march-bench: build
 	mkdir -p runs
-	signoff sim signoff/kearam.toml march -j $(JOBS) 2>&1 | tee runs/march_bench.txt
+	{ signoff sim signoff/kearam.toml march -j $(JOBS); \
+	  grep -H "^errors " build/signoff/kearam.sim.march/spec/march/*/run.log; } 2>&1 | tee runs/march_bench.txt
 
 # The same with no standby between elements, 161 cycles
 march-plain-bench: build
 	mkdir -p runs
-	signoff sim signoff/kearam.toml march_plain -j $(JOBS) 2>&1 | tee runs/march_plain_bench.txt
+	{ signoff sim signoff/kearam.toml march_plain -j $(JOBS); \
+	  grep -H "^errors " build/signoff/kearam.sim.march_plain/spec/march_plain/*/run.log; } 2>&1 | tee runs/march_plain_bench.txt
 
 # Power-up and a 10 us standby, each with its first writes, at every
 # corner, two runs at a time; the error counts and probed levels follow

@@ -210,7 +210,7 @@ The macro testbench raises ce 5 ns after the edge that starts standby. ce
 may also rise sooner after that edge. With ce rising 0.3, 0.6, 1.0 and 2.0
 ns after it, every read and write after the standby, and dout through it,
 were right at tt, ss_cold, ff_hot and sf_cold (early-ce bench, schematic
-with the extracted core, signoff sim of 2026-12-24). After power-up and
+with the extracted core, make early-ce-bench of 2026-12-24 23:37). After power-up and
 after a 10 us standby the first write, in the first cycle, is right at
 every corner (wake bench, section 10).
 
@@ -778,10 +778,15 @@ The parts of the project that are not built or not met outside the rows are list
        20:30, runs/crossings.txt); the stop moves between crossings with small
        changes of the deck (ff 1.08 V 125 C and ss_cold with minimum MIM in
        the first run); the macro and access benches mend it with 0.1 ns steps,
-       which would make the 3 us leakage run too long for CI; the crossing run
-       was made under gear steps, before the deck took trapezoidal steps
-       (2026-12-24), and has not been repeated with them;
-       doc/notes/standby_wake.rst
+       which would make the 3 us leakage run too long for CI; under the
+       trapezoidal steps that the deck took on 2026-12-24 it still stops at
+       ss, 1.32 V, -40 C (11.9 ns, the first wake) and fs at -40 C (7.7 ns,
+       the first standby entry), at the same node (signoff sim of those
+       crossings, 2026-12-24); the all-0 run at ss, 1.32 V, -40 C went through
+       its first 40 ns when the tran command's step was 0.02 ns in place of 2
+       ns, with and without 1 fF on rst_i (runs by hand), so steps held small
+       through the accesses and the entry, as the wake deck's guide holds
+       them, are the lead not yet built; doc/notes/standby_wake.rst
    * - ci_time
      - the clean-clone CI run of 2026-12-24 22:04 took 56.0 minutes (3362 s),
        over the 45 allowed, and all five of its macro runs took over 20

@@ -279,16 +279,17 @@ them.
        long at half the width and the dout PMOS 0.6 by 0.25 um, which
        took 0.28 pJ out of the latches (doc/notes/read_energy.rst)
      - Energy bench at tt (signoff sim of 2026-12-24): 2.94 pJ on the
-       dearest read, 2.74 rise, 2.60 no change, 2.64 written; read access
-       2.92 ns at ss_cold and 2.96 ns at ss_hot
+       dearest read, 2.74 rise, 2.60 no change, 2.64 written; 2.93 pJ, and
+       read access 2.92 ns at ss_cold and 2.96 ns at ss_hot, in the
+       clean-clone CI run of 2026-12-24 22:04
    * - R24
      - Standby leakage has levers not yet tried (a reduced array supply
        in standby, a bitline standby level, stacked always-on devices)
      - high
      - The next piece of work, the retention mode
-     - Leakage bench at ff_hot with the new output latch: 21.36 and
-       10.82 nA a bit (signoff sim of 2026-12-24). Open, in the pending
-       list
+     - Leakage bench at ff_hot with the new output latch and write rail:
+       21.37 and 10.84 nA a bit (clean-clone CI run of 2026-12-24 22:04).
+       Open, in the pending list
    * - R25
      - The macro deck's trapezoidal steps stopped on a 161-cycle March C-
        at ss_cold
@@ -297,15 +298,17 @@ them.
        macro bench's: March C- with a standby between elements (166
        cycles, benches/march.sp) and without (161 cycles,
        benches/march_plain.sp)
-     - March C- with standby, trapezoidal steps capped at 0.1 ns: 0 wrong
-       of 255 checks at all five corners (runs/march_bench.txt, deck
-       before the rail and latch changes of this review); the 161-cycle
-       pattern ran to its end at ss_cold, 0 wrong of 155 (signoff sim of
-       2026-12-24, same deck). March C- with standby again at ss_cold
-       with the final rail and output latch: 0 wrong of 255 (signoff sim
-       of 2026-12-24). The wake bench, which must cross a supply
-       ramp, stopped under trapezoidal steps and runs gear steps
-       (doc/notes/wake.rst)
+     - March C- with standby, trapezoidal steps capped at 0.1 ns, on the
+       final deck: 0 wrong of 255 checks at all five corners, every run to
+       its end (``make march-bench``, runs/march_bench.txt, 2026-12-24
+       23:02, 47 to 53 minutes a corner with six runs side by side). The
+       same on the deck before the rail and latch changes of this review
+       gave the same, and the 161-cycle pattern ran to its end at ss_cold
+       on that deck, 0 wrong of 155 (signoff sim of 2026-12-24). The wake
+       bench, which must cross a supply ramp, stopped under trapezoidal
+       steps and runs gear steps, and the leakage deck, whose gear steps
+       stopped at the standby entry at ff_hot, runs trapezoidal steps
+       (doc/notes/wake.rst, doc/notes/standby_wake.rst)
 
 2. Design benches
 =================

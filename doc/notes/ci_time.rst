@@ -199,7 +199,10 @@ March C- on the macro deck (2026-12-24)
    wrong of 255 checks at each. The same deck under gear steps read right
    at ss_cold and tt and had not finished at sf_cold after 60 minutes.
    The design review's stop (R25) came on its own 161-cycle pattern,
-   which this run does not repeat.
+   which this run does not repeat. With the final write rail and output
+   latch the same target ran to the end at all five corners once more,
+   0 wrong of 255 at each (2026-12-24 23:02, 47 to 53 minutes a corner
+   with six runs side by side), so the macro deck keeps its steps.
 
 Failure 5: the wake bench and the write rail
    The clean-clone CI run of 2026-12-24 19:02 added the wake bench's five

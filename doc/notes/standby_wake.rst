@@ -227,3 +227,13 @@ Failure 7: leakage bench at ff_hot after the write rail took iso
    settled. The leakage deck now runs trapezoidal steps, the cheaper of
    the two. The circuit is not changed; the stop came from gear's steps
    over the fast iso edge beside nodes that settle over microseconds.
+
+   Trapezoidal steps do not mend the crossings. The same deck stopped at
+   ss, 1.32 V, -40 C at 11.9 ns (the first wake) and at fs, -40 C at 7.7 ns
+   (the first standby entry), again at rst_i (signoff sim of the two
+   crossings, 2026-12-24). The all-0 run at ss, 1.32 V, -40 C went through
+   its first 40 ns, under trapezoidal steps, when the tran command's step
+   was 0.02 ns in place of 2 ns, with and without 1 fF on rst_i (runs by
+   hand), so the stop depends on the step sizes and not on the node's
+   capacitance. Steps held small through the accesses and the entry, as the wake
+   deck's guide holds them, are the lead; the crossing row stays pending.

@@ -48,8 +48,8 @@ macro bench runs every idle cycle that way, with ce rising 5 ns after the
 edge that starts standby. ce may also rise sooner after that edge: with ce
 rising 0.3, 0.6, 1.0 and 2.0 ns after it, every read and write after the
 standby and dout through it were right at tt, ss_cold, ff_hot and sf_cold
-(early-ce bench, schematic with the extracted core, signoff sim of
-2026-12-24). A rise 0.3 ns after the edge clears the standby flop before
+(early-ce bench, schematic with the extracted core, `make early-ce-bench`
+of 2026-12-24 23:37, runs/early_ce_bench.txt). A rise 0.3 ns after the edge clears the standby flop before
 sleep rises, and a short sleep pulse reaches iso about 0.4 ns wider.
 After power-up (supplies ramped over 1 us with rst_n low) and after a
 10 us standby, the first write in the first cycle is right at every
@@ -367,8 +367,14 @@ wordline per access over all 16 addresses), `make hardened-bench` (a
 struck down 10 us and 1 ms after the cell's last write, at tt and ff_hot),
 `make standby-strike-bench` (200 fC on the write bitline of the critical
 column from settled standby, then a wake, at tt, ff_hot, ss_cold and
-sf_cold) and `make crossings` (each block's shortest bench at seven
-corners that cross process, supply, temperature and MIM capacitance).
+sf_cold), `make rail-wake-bench` (the first write after a 10 us and a
+20 ns standby), `make wake-bench` (the wake row's bench with every probed
+level), `make early-ce-bench` (ce rising 0.3 to 2 ns after the standby
+edge, at tt, ss_cold, ff_hot and sf_cold), `make march-bench` and `make
+march-plain-bench` (March C- on the macro deck, 166 cycles with standby
+between elements and 161 without, at every corner) and `make crossings`
+(each block's shortest bench at seven corners that cross process,
+supply, temperature and MIM capacitance).
 Their results are in doc/design_review.rst and doc/crossings.rst.
 
 ## 6. Layout of the repository
