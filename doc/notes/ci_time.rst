@@ -224,3 +224,13 @@ Failure 5: the wake bench and the write rail
    takes about a third longer than alone (17 minutes at tt with fewer runs
    beside it). No fifth attempt was made in this run, and ci_time stays in
    the pending list with this figure.
+
+Failure 6: the macro runs past their time-out
+   In the clean-clone CI run of 2026-12-25 00:01, on the same design and
+   decks, every run was slower than in the run before (the read margins'
+   runs 147 CPU minutes against 130, the strike runs 42 against 31), and
+   four of the five macro runs passed the bench's time-out of 25 minutes
+   and were stopped, so function_typical and checkerboard had no value.
+   Only ss_hot ended, in 23.6 minutes. The time-out, 60 minutes until the
+   macro deck took trapezoidal steps, is now 35. The runs' length over the
+   20 minutes allowed stays the miss that ci_time records.
