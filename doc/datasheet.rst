@@ -233,19 +233,19 @@ extraction ("extracted layout"). The model's figures are marked as such.
 
 .. datasheet: begin run
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 The tables and plots of sections 5 to 10 were written by scripts/datasheet.py
-from the clean-clone CI run of 2026-12-24 22:04:
-/tmp/ci6.RmEX/kearam/build/signoff/kearam (SIGNOFF OPEN) and
-/tmp/ci6.RmEX/kearam/build/signoff/kearam_core (SIGNOFF PASS). The records of
+from the clean-clone CI run of 2026-12-25 01:06:
+/tmp/ci8.vCkY/kearam/build/signoff/kearam (SIGNOFF OPEN) and
+/tmp/ci8.vCkY/kearam/build/signoff/kearam_core (SIGNOFF PASS). The records of
 the design benches in section 6 are named where they are used.
 
 .. datasheet: end run
 
 .. datasheet: begin corners
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 The corners of the sign-off runs are listed below.
 
@@ -272,9 +272,9 @@ bits, with every cell at 0 and then at 1.
 
 .. datasheet: begin electrical
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
-The characteristics below are from the clean-clone CI run of 2026-12-24 22:04.
+The characteristics below are from the clean-clone CI run of 2026-12-25 01:06.
 The read margins are the mean less three sigma of 40 mismatch samples at each
 corner, and every other figure is from one run without mismatch. A corner at
 which a row is not simulated reads 'not run'. The last column gives the
@@ -303,7 +303,7 @@ Write time                              ns     none         1.70      3.05      
    :width: 75%
 
    Read access from the clock edge to the last dout bit over the corners
-   (clean-clone CI run of 2026-12-24 22:04). The row's figure is from the
+   (clean-clone CI run of 2026-12-25 01:06). The row's figure is from the
    extracted core, the others from the model bench.
 
 .. figure:: datasheet_margin.png
@@ -311,23 +311,23 @@ Write time                              ns     none         1.70      3.05      
 
    Read margin, the mean less three sigma of the mismatch samples at each
    corner, for a read of 0 and a read of 1 (readpath bench, extracted core,
-   clean-clone CI run of 2026-12-24 22:04).
+   clean-clone CI run of 2026-12-25 01:06).
 
 .. figure:: datasheet_margin_samples.png
    :width: 75%
 
    Read margins of the 40 mismatch samples at sf_cold, where the read-0 margin
-   is lowest (readpath bench, extracted core, clean-clone CI run of 2026-12-24
-   22:04). The dotted lines are the mean less three sigma.
+   is lowest (readpath bench, extracted core, clean-clone CI run of 2026-12-25
+   01:06). The dotted lines are the mean less three sigma.
 
 .. datasheet: end electrical
 
 .. datasheet: begin leakage
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 The standby current at ff_hot is split by supply below (leakage bench,
-extracted core, clean-clone CI run of 2026-12-24 22:04). The periphery part
+extracted core, clean-clone CI run of 2026-12-25 01:06). The periphery part
 includes the current that the bitlines feed into the cells.
 
 ==========  ==========  ==============  ===============  ============
@@ -363,11 +363,11 @@ corner (doc/notes/strike_sizing.rst).
 
 .. datasheet: begin strike
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 Each sensitive node of cell (15, 15) is struck in hold with 200 fC, and the
 read of row 15 begins 5.4 ns after the strike (strike bench, extracted core,
-clean-clone CI run of 2026-12-24 22:04). A cell of the table gives the read
+clean-clone CI run of 2026-12-25 01:06). A cell of the table gives the read
 and, for a right read, the time in ns from the strike's start until q stays
 within 10% of its rail.
 
@@ -406,7 +406,7 @@ a     0      up      right       right
    :width: 75%
 
    q of cell (15, 15) with q struck down in hold 1, at tt with 200 fC (strike
-   bench, extracted core, clean-clone CI run of 2026-12-24 22:04). The strike
+   bench, extracted core, clean-clone CI run of 2026-12-25 01:06). The strike
    begins at 5 ns and the read of row 15 at 10.4 ns. The dotted lines bound
    q's band of 10% about its rail, and the recovery time is the last time that
    q leaves it, 1.0 ns after the strike for this case.
@@ -419,7 +419,7 @@ decayed to its hold level.
 
 .. datasheet: begin hardened
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 A cell stays hardened against a downward strike on a only while b is still
 high after its last write. The hardening bench writes 1, strikes a down with
@@ -441,7 +441,7 @@ take it below ground and open n6 in every cell of its column.
 
 .. datasheet: begin standby_strike
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 In standby the write bitline of the critical column is struck with 200 fC, and
 ce then rises (``make standby-strike-bench``, runs/standby_strike_bench.txt,
@@ -483,10 +483,10 @@ end.
 
 .. datasheet: begin layout
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
-The drawn core's size and its checks in the clean-clone CI run of 2026-12-24
-22:04 are listed below (/tmp/ci6.RmEX/kearam/build/signoff/kearam_core,
+The drawn core's size and its checks in the clean-clone CI run of 2026-12-25
+01:06 are listed below (/tmp/ci8.vCkY/kearam/build/signoff/kearam_core,
 report.json, and the layout that the run read).
 
 =========================  ============
@@ -565,10 +565,10 @@ cycles, and checks dout before every rising edge.
 
 .. datasheet: begin model
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 The parameters that the model bench measured at each corner (extracted core,
-clean-clone CI run of 2026-12-24 22:04) are listed below.
+clean-clone CI run of 2026-12-25 01:06) are listed below.
 
 =============  ====  =====  =======  ======  ======  =======  ===========================================
 Parameter      Unit  tt     ss_cold  ss_hot  ff_hot  sf_cold  Measures
@@ -628,9 +628,9 @@ buffer drives every clock pin.
 
 .. datasheet: begin controller
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
-The controller's rows in the clean-clone CI run of 2026-12-24 22:04 are listed below.
+The controller's rows in the clean-clone CI run of 2026-12-25 01:06 are listed below.
 
 ===============  ====================  ============  ======
 Row              Limit                 Figure        Status
@@ -651,10 +651,10 @@ flow_violations  at most 0 violations  0 violations  met
 
 .. datasheet: begin rows
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
 Every row of the two sign-off configurations is listed below with its worst
-figure in the clean-clone CI run of 2026-12-24 22:04. A read margin's figure
+figure in the clean-clone CI run of 2026-12-25 01:06. A read margin's figure
 is the mean less three sigma of its samples.
 
 ===================  ====================  ============  =============================  ==============
@@ -689,9 +689,9 @@ core_function        at most 0 bits        0 bits        tt                     
 
 .. datasheet: begin unmet
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-24 22:04; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
 
-The rows below are unmet in the clean-clone CI run of 2026-12-24 22:04. Each
+The rows below are unmet in the clean-clone CI run of 2026-12-25 01:06. Each
 is given with its figure in that run and the reason that signoff/pending
 records.
 
@@ -793,13 +793,18 @@ The parts of the project that are not built or not met outside the rows are list
        minutes (22.3 to 24.8); about 410 CPU minutes of runs in all, of which
        the 200 runs of the read margins (40 mismatch samples at five corners)
        take 130 and the five macro runs 120, so eight cores cannot finish
-       under about 51 minutes; the runs before: 54.9 (2026-12-24 19:02, red),
-       45.2, 46.0, 46.1 and 48.4 minutes; the wake rows (35 CPU minutes) start
-       after every other row; four recorded attempts (strike steps and
-       readpath stubs, core steps and no plain Newton start, the aimed offset
-       search with trapezoidal core steps and the core at nice 19, and the
-       ones not taken: wider macro steps, cshunt, xmu, clock gates, nodeset),
-       doc/notes/ci_time.rst
+       under about 51 minutes; in the clean-clone CI run of 2026-12-25 00:01
+       four of the five macro runs passed the macro bench's time-out of 25
+       minutes and were stopped, so the time-out is now 35 minutes, and a
+       run's length stays this row's miss; the clean-clone CI run of
+       2026-12-25 01:06 took 56.5 minutes with macro runs of 19.3 to 21.5
+       minutes and about 400 CPU minutes; the runs before: 54.9 (2026-12-24
+       19:02, red), 45.2, 46.0, 46.1 and 48.4 minutes; the wake rows (35 CPU
+       minutes) start after every other row; four recorded attempts (strike
+       steps and readpath stubs, core steps and no plain Newton start, the
+       aimed offset search with trapezoidal core steps and the core at nice
+       19, and the ones not taken: wider macro steps, cshunt, xmu, clock
+       gates, nodeset), doc/notes/ci_time.rst
    * - wide_pmos_fingers
      - the kit's PMOS model gives less current above about 12 um in one finger
        at ss (a 32 um device less than an 8 um one, DC run by hand of

@@ -79,9 +79,9 @@ place: column 15, its periphery and the replica column are simulated from
 the core's extraction, and the rest of the macro from the schematic with
 estimated wire loads ("extracted core" below; signoff's table calls such a
 mixed deck "schematic"). "CI run" is a clean-clone run of `.ci/run` on 8
-cores started at 22:04 on 2026-12-24, which ended in 56.0 minutes with
+cores started at 01:06 on 2026-12-25, which ended in 56.5 minutes with
 `SIGNOFF OPEN` for kearam and `SIGNOFF PASS` for kearam_core, and passed
-its datasheet check. The read margins are mean less three sigma
+its datasheet check; the run of 2026-12-24 22:04 gave the same figures. The read margins are mean less three sigma
 of 40 mismatch samples at a corner. The model's figures are from the
 real-number model fed by the block testbenches (section 4), the flow's
 from OpenSTA on the routed controller. The datasheet (doc/datasheet.rst)
@@ -146,28 +146,28 @@ priority (nice 19), on the core that kearam left.
 
 | Bench    | Runs in CI | Minutes a run      | CPU minutes |
 |----------|------------|--------------------|-------------|
-| macro    | 5          | 22.3 to 24.8       | 120         |
-| readpath | 200        | 0.51 to 0.83       | 130         |
-| strike   | 10         | 2.1 to 6.2         | 31          |
-| wake     | 5          | 6.4 to 7.1         | 35          |
-| model    | 5          | 2.6 to 3.5         | 15          |
-| leakage  | 1          | 8.6                | 9           |
-| access   | 2          | 3.6 to 4.3         | 8           |
-| energy   | 1          | 2.5                | 3           |
-| flow     | 1          | 0.9                | 1           |
+| macro    | 5          | 19.3 to 21.5       | 105         |
+| readpath | 200        | 0.48 to 0.80       | 120         |
+| strike   | 10         | 2.7 to 7.7         | 39          |
+| wake     | 5          | 7.8 to 8.4         | 41          |
+| model    | 5          | 3.2 to 4.4         | 19          |
+| leakage  | 1          | 10.8               | 11          |
+| access   | 2          | 3.2 to 3.6         | 7           |
+| energy   | 1          | 3.3                | 3           |
+| flow     | 1          | 1.3                | 1           |
 | logic    | 1          | 0.1                | 0.1         |
-| core     | 5          | 7.0 to 14.0 (two at a time, nice 19) | 60 |
-| faults   | 2 access runs, 2 model runs, logic, LVS of the core | 3.5 for all | about 14 |
+| core     | 5          | 6.0 to 11.9 (two at a time, nice 19) | 51 |
+| faults   | 2 access runs, 2 model runs, logic, LVS of the core | about 3.5 for all | about 14 |
 
-The run took 56.0 minutes of wall time (3362 s), over the 45-minute limit,
-with about 410 minutes of runs in all, so eight cores cannot finish it
-under about 51 minutes. The read margins' 200 runs (40 mismatch samples
-at five corners) take 130 of them and the five macro runs 120. The wake
-runs, which start after every other row's, began at 43.9 minutes and
-ended at 51.9, and the planted faults took 3.5 minutes more. Every macro
-run took over the 20-minute limit, the longest 24.8 minutes. Both misses
+The run took 56.5 minutes of wall time, over the 45-minute limit, with
+about 400 minutes of runs in all, so eight cores cannot finish it under
+about 50 minutes. The wake runs, which start after every other row's,
+ended at 51.8 minutes. The macro runs took 19.3 to 21.5 minutes, so
+some passed the 20-minute limit; in the run of 2026-12-24 22:04
+they took 22.3 to 24.8 minutes, and in a run of 2026-12-25 00:01 four
+passed the bench's time-out, then 25 minutes, now 35. Both misses
 stand in signoff/pending as ci_time, with the attempts in
-doc/notes/ci_time.rst. The run before it, of 2026-12-24 19:02, took 54.9
+doc/notes/ci_time.rst. The run of 2026-12-24 19:02 took 54.9
 minutes and failed its datasheet check, since the leakage deck then ran
 gear steps, which stopped its all-0 run at the standby entry
 (doc/notes/standby_wake.rst).
