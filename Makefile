@@ -104,11 +104,17 @@ STANDBY_CORNERS  := tt ff_hot ss_cold sf_cold
 EARLY_CE_CORNERS := tt ss_cold ff_hot sf_cold
 WAKE_CORNERS     := tt ss_cold ss_hot ff_hot sf_cold
 
-# $(call design_bench,BENCH,CORNERS,RECORD)
+# The summary line of signoff sim leaves out a deck's error count, so a
+# bench that prints one has it taken from each corner's log
+# $(call run_errors,BENCH,CORNER)
+run_errors = grep -H "^errors " build/signoff/kearam.sim.$(1)/spec/$(1)/$(2)/run.log
+
+# $(call design_bench,BENCH,CORNERS,RECORD[,errors])
 define design_bench
 	mkdir -p runs
 	for corner in $(2); do \
 	    echo "== $(1) $$corner"; signoff sim signoff/kearam.toml $(1) --corner $$corner; \
+	    $(if $(4),$(call run_errors,$(1),$$corner);) \
 	done 2>&1 | tee runs/$(3).txt
 endef
 
@@ -154,28 +160,20 @@ write-mismatch: build
 standby-strike-bench: build
 	$(call design_bench,standby_strike,$(STANDBY_CORNERS),standby_strike_bench)
 
-# The summary line leaves out the error count, so it is taken from each log
-EARLY_CE_RUNS := build/signoff/kearam.sim.early_ce/spec/early_ce
-
 early-ce-bench: build
-	mkdir -p runs
-	for corner in $(EARLY_CE_CORNERS); do \
-	    echo "== early_ce $$corner"; signoff sim signoff/kearam.toml early_ce --corner $$corner; \
-	    grep -H "^errors " $(EARLY_CE_RUNS)/$$corner/run.log; \
-	done 2>&1 | tee runs/early_ce_bench.txt
+	$(call design_bench,early_ce,$(EARLY_CE_CORNERS),early_ce_bench,errors)
 
-# The macro deck under March C-, 166 cycles, at every corner, with each
-# corner's error count from its log
+# The macro deck under March C-, 166 cycles, at every corner
 march-bench: build
 	mkdir -p runs
 	{ signoff sim signoff/kearam.toml march -j $(JOBS); \
-	  grep -H "^errors " build/signoff/kearam.sim.march/spec/march/*/run.log; } 2>&1 | tee runs/march_bench.txt
+	  $(call run_errors,march,*); } 2>&1 | tee runs/march_bench.txt
 
 # The same with no standby between elements, 161 cycles
 march-plain-bench: build
 	mkdir -p runs
 	{ signoff sim signoff/kearam.toml march_plain -j $(JOBS); \
-	  grep -H "^errors " build/signoff/kearam.sim.march_plain/spec/march_plain/*/run.log; } 2>&1 | tee runs/march_plain_bench.txt
+	  $(call run_errors,march_plain,*); } 2>&1 | tee runs/march_plain_bench.txt
 
 # Power-up and a 10 us standby, each with its first writes, at every
 # corner, two runs at a time; the error counts and probed levels follow

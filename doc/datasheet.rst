@@ -788,22 +788,18 @@ The parts of the project that are not built or not met outside the rows are list
        through the accesses and the entry, as the wake deck's guide holds
        them, are the lead not yet built; doc/notes/standby_wake.rst
    * - ci_time
-     - the clean-clone CI run of 2026-12-24 22:04 took 56.0 minutes (3362 s),
-       over the 45 allowed, and all five of its macro runs took over 20
-       minutes (22.3 to 24.8); about 410 CPU minutes of runs in all, of which
-       the 200 runs of the read margins (40 mismatch samples at five corners)
-       take 130 and the five macro runs 120, so eight cores cannot finish
-       under about 51 minutes; in the clean-clone CI run of 2026-12-25 00:01
-       four of the five macro runs passed the macro bench's time-out of 25
-       minutes and were stopped, so the time-out is now 35 minutes, and a
-       run's length stays this row's miss; the clean-clone CI run of
-       2026-12-25 01:06 took 56.5 minutes with macro runs of 19.3 to 21.5
-       minutes and about 400 CPU minutes; the runs before: 54.9 (2026-12-24
-       19:02, red), 45.2, 46.0, 46.1 and 48.4 minutes; the wake rows (35 CPU
-       minutes) start after every other row; four recorded attempts (strike
-       steps and readpath stubs, core steps and no plain Newton start, the
-       aimed offset search with trapezoidal core steps and the core at nice
-       19, and the ones not taken: wider macro steps, cshunt, xmu, clock
+     - the clean-clone CI run of 2026-12-25 01:06 took 56.5 minutes, over the
+       45 allowed, with macro runs of 19.3 to 21.5 minutes against the 20
+       allowed a run (22.3 to 24.8 in the run of 2026-12-24 22:04, 56.0
+       minutes, and over the bench's former 25-minute time-out at four corners
+       in the run of 2026-12-25 00:01); its runs add up to about 400 CPU
+       minutes, of which the read margins' 200 runs (40 mismatch samples at
+       five corners) take 120 and the five macro runs 105, so eight cores
+       cannot finish under about 50 minutes; the runs before: 54.9 (2026-12-24
+       19:02, red), 45.2, 46.0, 46.1 and 48.4 minutes; four recorded attempts
+       (strike steps and readpath stubs, core steps and no plain Newton start,
+       the aimed offset search with trapezoidal core steps and the core at
+       nice 19, and the ones not taken: wider macro steps, cshunt, xmu, clock
        gates, nodeset), doc/notes/ci_time.rst
    * - wide_pmos_fingers
      - the kit's PMOS model gives less current above about 12 um in one finger

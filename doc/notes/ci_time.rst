@@ -233,4 +233,6 @@ Failure 6: the macro runs past their time-out
    and were stopped, so function_typical and checkerboard had no value.
    Only ss_hot ended, in 23.6 minutes. The time-out, 60 minutes until the
    macro deck took trapezoidal steps, is now 35. The runs' length over the
-   20 minutes allowed stays the miss that ci_time records.
+   20 minutes allowed stays the miss that ci_time records. With it the
+   clean-clone CI run of 2026-12-25 01:06 was green in 56.5 minutes, about
+   400 CPU minutes, with macro runs of 19.3 to 21.5 minutes.
