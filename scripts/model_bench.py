@@ -184,17 +184,20 @@ def plusargs(parameters):
     return [f"+{name}={parameters[name]:.6g}" for name in PARAMETERS]
 
 
-def run_model(folder, parameters):
+def run_model(folder, parameters, name="model"):
+    """The model's figures with the given parameters, or with its built-in set for None."""
     sources = [ROOT / path for path in MODEL_SOURCES]
     for path in sources:
         if not path.is_file():
             raise BenchError(f"missing model source {path}")
-    program = folder / "pattern.vvp"
+    program = folder / f"{name}.vvp"
     program.unlink(missing_ok=True)
-    log = folder / "model.log"
+    log = folder / f"{name}.log"
     log.write_text("")
-    arguments = plusargs(parameters)
-    (folder / "parameters.txt").write_text("\n".join(arguments) + "\n")
+    arguments = []
+    if parameters is not None:
+        arguments = plusargs(parameters)
+        (folder / "parameters.txt").write_text("\n".join(arguments) + "\n")
 
     commands = (["iverilog", "-g2012", "-o", str(program)] + [str(path) for path in sources],
                 ["vvp", "-n", str(program)] + arguments)
@@ -241,12 +244,15 @@ def bench():
             figures.setdefault(key, value)
 
     model = run_model(folder, figures)
+    default = run_model(folder, None, "model_default")
     result = {
-        "access_error_pct": access_error_pct(model["access_ns"], figures["tran_access_ns"]),
-        "access_ns":        model["access_ns"],
-        "tran_access_ns":   figures["tran_access_ns"],
-        "tran_rise_ns":     figures["access_rise_ns"],
-        "tran_fall_ns":     figures["access_fall_ns"],
+        "access_error_pct":  access_error_pct(model["access_ns"], figures["tran_access_ns"]),
+        "access_ns":         model["access_ns"],
+        "default_error_pct": access_error_pct(default["access_ns"], figures["tran_access_ns"]),
+        "default_access_ns": default["access_ns"],
+        "tran_access_ns":    figures["tran_access_ns"],
+        "tran_rise_ns":      figures["access_rise_ns"],
+        "tran_fall_ns":      figures["access_fall_ns"],
     }
     result.update((name, figures[name]) for name in PARAMETERS)
     result.update((name, figures[name]) for name in ("t_write1_ns", "t_write0_ns"))

@@ -23,6 +23,7 @@ CHAIN_NS = 0.362171 + 0.278757 + 0.196667
 SENSE0_NS = 1.34139
 SENSE1_NS = 1.46161
 TRAN_NS = 3.4
+DEFAULT_NS = 2.247
 
 
 # ------------------------------------------------------------------------------
@@ -56,16 +57,20 @@ from pathlib import Path
 Path(sys.argv[sys.argv.index("-o") + 1]).write_text("program")
 """
 
-# The model's access equation on its plusargs
+# The model's access equation on its plusargs, or STUB_DEFAULT_NS with none
 MODEL = """#!{python}
 import os, sys
 values = dict(word[1:].split("=") for word in sys.argv if word.startswith("+"))
 values = {{name: float(value) for name, value in values.items()}}
-if os.environ.get("STUB_SILENT"):
+if os.environ.get("STUB_SILENT") or (not values and os.environ.get("STUB_DEFAULT_SILENT")):
     sys.exit(0)
-access = (max(values["t_address_ns"], values["t_decode_ns"]) + values["t_wordline_ns"]
-          + values["t_bitline_ns"] + values["t_replica_ns"]
-          + max(values["t_sense0_ns"], values["t_sense1_ns"]))
+if values:
+    access = (max(values["t_address_ns"], values["t_decode_ns"]) + values["t_wordline_ns"]
+              + values["t_bitline_ns"] + values["t_replica_ns"]
+              + max(values["t_sense0_ns"], values["t_sense1_ns"]))
+else:
+    access = float(os.environ["STUB_DEFAULT_NS"])
+    values = dict(t_write_ns=1.7, leak0_na=0.46, leak1_na=0.073)
 print("access_ns = %0.4f" % access)
 print("write_ns = %0.4f" % values["t_write_ns"])
 print("leakage0_na = %0.4f" % values["leak0_na"])
@@ -121,6 +126,7 @@ def run(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
     monkeypatch.setenv("STUB_LOGS", str(logs))
+    monkeypatch.setenv("STUB_DEFAULT_NS", str(DEFAULT_NS))
     return logs
 
 
@@ -181,6 +187,30 @@ def test_bench(run, capsys):
     assert values["leak0_na"] == pytest.approx(0.0330265, rel=1e-4)
     assert values["leakage1_na"] == pytest.approx(0.0085, abs=1e-4)
     assert values["errors"] == 0
+
+
+def test_default_parameters(run, capsys, tmp_path):
+    assert model_bench.main() == 0
+    values = printed(capsys)
+    assert values["default_access_ns"] == pytest.approx(DEFAULT_NS)
+    assert values["default_error_pct"] == pytest.approx(100 * (TRAN_NS - DEFAULT_NS) / TRAN_NS, abs=0.01)
+    log = (tmp_path / "run" / "model_default.log").read_text().splitlines()
+    commands = [line for line in log if line.startswith("$ vvp")]
+    assert len(commands) == 1 and "+" not in commands[0]
+
+
+@pytest.mark.parametrize("default, answer", [(3.74, 10.0), (3.06, 10.0), (6.8, 100.0)])
+def test_default_error_both_ways(run, capsys, monkeypatch, default, answer):
+    monkeypatch.setenv("STUB_DEFAULT_NS", str(default))
+    assert model_bench.main() == 0
+    values = printed(capsys)
+    assert values["default_error_pct"] == pytest.approx(answer, abs=0.01)
+    assert values["access_error_pct"] < 5
+
+
+def test_default_run_silent(run, capsys, monkeypatch):
+    monkeypatch.setenv("STUB_DEFAULT_SILENT", "1")
+    fails(capsys, "model_default.log: no access_ns")
 
 
 def test_transistors_slower(run, capsys):

@@ -12,6 +12,7 @@
 | Real-number model read access against the extracted transistors | at most 0 | 0 | x | tt | 0 | 0 | met on the schematic |
 | Read access of the real-number model, the sum of its block delays | at most 5 | 3.22 | ns | ss_cold | 3.22 | 3.22 | met on the schematic |
 | Wrong reads of the real-number model over 10,000 random accesses | at most 0 | 0 | reads | tt | 0 | 0 | met on the schematic |
+| Read access of the model with its built-in parameters against the extracted transistors | at most 10 | 3.57 | % | tt | 3.57 | 3.57 | met on the schematic |
 | Wrong bits of the first writes and reads after power-up and after a 10 us standby | at most 0 | 16 | bits | ss_cold | 0 | 16 | missed on the schematic |
 | Failed checks of the self-checking bench around the model | at most 0 | 0 | x | tt | 0 | 0 | met |
 | Unknown outputs after reset in Icarus | at most 0 | 0 | x | tt | 0 | 0 | met |
