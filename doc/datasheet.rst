@@ -563,6 +563,10 @@ addresses with a fixed seed, half of the writes followed by one or two
 reads of the same word, with idle cycles and standby stretches of up to 21
 cycles, and checks dout before every rising edge.
 
+With no plusargs the model runs on its built-in parameters, the tt column
+of the table below. The project's row model_default_access holds its read
+access within 10% of the typical transistor access of the same bench.
+
 .. datasheet: begin model
 
 .. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.

@@ -309,6 +309,13 @@ them.
        steps and runs gear steps, and the leakage deck, whose gear steps
        stopped at the standby entry at ff_hot, runs trapezoidal steps
        (doc/notes/wake.rst, doc/notes/standby_wake.rst)
+   * - R26
+     - The model's built-in set, older than the output latch change, read
+       19.7% slow at tt
+     - medium
+     - Built-in set from the datasheet's tt parameters, row
+       model_default_access
+     - Model bench at tt, 2.25% (signoff sim of 2026-12-25 12:00)
 
 2. Design benches
 =================

@@ -21,19 +21,20 @@ module kearam_model (
 
   // Each delay is measured by a block bench at the corner and given as a
   // plusarg (+t_decode_ns=0.72). The defaults are the typical corner's,
-  // from the model bench at tt of 2026-12-24 02:23 (extracted core, the
-  // rest schematic); t_iso is the isolation delay at tt.
-  real t_address_ns  = 0.549;  // clk to predecoder outputs
-  real t_decode_ns   = 0.722;  // clk to wordline enable at the NAND3s
-  real t_wordline_ns = 0.220;  // enable to replica wordline
-  real t_bitline_ns  = 0.167;  // replica wordline to replica inverter trip
-  real t_replica_ns  = 0.132;  // replica inverter to sense enable
-  real t_sense0_ns   = 0.981;  // sense enable to dout falling
-  real t_sense1_ns   = 1.006;  // sense enable to dout rising
-  real t_write_ns    = 1.700;  // write enable to cell settled
+  // from the model bench at tt of the clean-clone CI run of 2026-12-25
+  // 01:06 (extracted core, the rest schematic) as the datasheet's section
+  // 8 prints them; t_iso is the isolation delay at tt.
+  real t_address_ns  = 0.55;   // clk to predecoder outputs
+  real t_decode_ns   = 0.72;   // clk to wordline enable at the NAND3s
+  real t_wordline_ns = 0.22;   // enable to replica wordline
+  real t_bitline_ns  = 0.17;   // replica wordline to replica inverter trip
+  real t_replica_ns  = 0.13;   // replica inverter to sense enable
+  real t_sense0_ns   = 0.53;   // sense enable to dout falling
+  real t_sense1_ns   = 0.68;   // sense enable to dout rising
+  real t_write_ns    = 1.70;   // write enable to cell settled
   real t_iso_ns      = 1.60;   // sleep to isolation, both edges
-  real leak0_na      = 0.464;  // one cell holding 0, standby
-  real leak1_na      = 0.0725; // one cell holding 1, standby
+  real leak0_na      = 0.46;   // one cell holding 0, standby
+  real leak1_na      = 0.073;  // one cell holding 1, standby
 
   localparam real CE_SETUP_NS = 5.0;
   localparam int  WORDS       = 16;

@@ -105,6 +105,7 @@ gives them per corner.
 | model_access             | at most 10%    | all five | 2.1, 0.1, 0.9, 0.8, 1.5% (tt, ss_cold, ss_hot, ff_hot, sf_cold) | CI run |
 | model_read_access        | at most 5 ns   | ss_cold, ss_hot | 3.01 ns, 3.05 ns (model)          | CI run |
 | model_pattern            | 0 wrong reads  | all five | 0 of 10,000 accesses at each (model)     | CI run |
+| model_default_access     | at most 10%    | tt       | 2.25%, built-in parameters (model)       | sim of 2026-12-25 12:00 |
 | logic_bench              | 0 failures     | (RTL)    | 0                                        | CI run |
 | logic_reset              | 0 unknowns     | (RTL, gates) | 0                                    | CI run |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | slow Liberty | 0.037 ns, 0.205 ns            | CI run |
@@ -290,8 +291,11 @@ transistor access run of the whole macro with the extracted core at the
 same corner, one after the other, then the model's own pattern
 (model/kearam_pattern.sv: 10,000 random reads and writes with a fixed
 seed, reads of a word just written, idle cycles and standby stretches,
-dout checked before every edge) with the measured parameters. The results
-of the CI run are given below (model figures from the block testbenches,
+dout checked before every edge) with the measured parameters. With no
+plusargs the model takes its built-in parameters, the typical corner's of
+the datasheet's section 8, and the project's row model_default_access
+holds that read access within 10% of the same bench's typical transistor
+access. The results of the CI run are given below (model figures from the block testbenches,
 transistor figures from the extracted core with the rest schematic).
 
 | Corner  | Model access | Transistor access | Error | t_write | leak0, leak1 (a cell) | Wrong reads |
