@@ -157,7 +157,7 @@ bit, is given per corner in section 5.
      - Note
    * - Clock frequency
      - 100 MHz
-     - duty cycle 40 to 60%, simulated at 50%
+     - duty cycle 50 to 60%, simulated at 50%
    * - Input hold after the rising edge
      - 0.5 ns
      - the clock passes one buffer before the controller's flops
@@ -167,6 +167,11 @@ bit, is given per corner in section 5.
    * - dout load in the access figures
      - one sg13g2_buf_1 input and 10 fF
      - each bit
+   * - Power-up
+     - supplies ramped over at least 1 us with rst_n low, first access at
+       least 60 ns after the ramp ends
+     - wake bench. After a much faster ramp the first writes of 1 were
+       seen to fail at ss_cold
 
 4.1 Read
 --------
@@ -188,7 +193,9 @@ read, through writes and standby.
 A write starts at a rising edge with ce and we high. The write drivers put
 din on every write bitline for the whole cycle. The write enable is set at
 the rising edge and cleared at the falling edge, so the selected write
-wordline is high for at least 4 ns. The write rail lifts it above vdd,
+wordline is high for most of the clock's high phase. At 40% duty a write
+of 1 was seen to fail at slow devices, 1.08 V, -40 C with the bcs MIM
+under mismatch. The write rail lifts the wordline above vdd,
 because a wordline at vdd passes too little to the cell's a and b nodes at
 the cold, 1.08 V corners. din is taken into the controller in write cycles
 only, so that a read does not toggle the columns' write data inverters.
@@ -213,6 +220,10 @@ were right at tt, ss_cold, ff_hot and sf_cold (early-ce bench, schematic
 with the extracted core, make early-ce-bench of 2026-12-24 23:37). After power-up and
 after a 10 us standby the first write, in the first cycle, is right at
 every corner (wake bench, section 10).
+
+Power-up: supplies ramped over at least 1 us with rst_n low, first access
+at least 60 ns after the ramp ends (wake bench). After a much faster ramp
+the first writes of 1 were seen to fail at ss_cold.
 
 4.4 Reset
 ---------
@@ -772,8 +783,9 @@ The parts of the project that are not built or not met outside the rows are list
        1.68 V at ss, -40 C; a wider clamp reached 1.47 V only with the 1.08 V
        rail at 1.33 V (write of 1 in 3.9 ns), and two sizes of boost capacitor
        cannot cover 1.08 to 1.32 V; a sharp clamp needs gain and a reference
-       that falls by no more than about 1 mV/K, which is not built;
-       doc/notes/write_rail.rst
+       that falls by no more than about 1 mV/K, which is not built. The rail
+       also passes 1.5 V at 1.32 V and -40 C with typical, fast and skewed
+       devices; doc/notes/write_rail.rst
    * - leakage_bench_wake_crossings
      - the leakage bench stops with "timestep too small" in its first standby
        entry or wake at ss, 1.32 V, -40 C (27.0 ns), fs at -40 C (27.5 ns) and

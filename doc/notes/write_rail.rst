@@ -289,8 +289,8 @@ Peak at 1.32 V and -40 C: attempts
      decoder bench, as before (the same commands, 2026-12-24). With the
      start-up branch it gave 1.68 and 1.69 V (``signoff sim crossings/kearam_crossings.toml writecell
      --corner ss_hv_cold --samples 0``, and the same for the decoder,
-     2026-12-24), best figure so far. The other crossings give 1.21 to
-     1.49 V in both benches, and every write completes. The held gate
+     2026-12-24), best figure so far. The other crossings of those run give
+     1.21 to 1.49 V in both benches, and every write completes. The held gate
      (attempts at the clamp reference above) gave 1.69 and 1.71 V there.
 
 Limit of the clamp

@@ -51,9 +51,11 @@ standby and dout through it were right at tt, ss_cold, ff_hot and sf_cold
 (early-ce bench, schematic with the extracted core, `make early-ce-bench`
 of 2026-12-24 23:37, runs/early_ce_bench.txt). A rise 0.3 ns after the edge clears the standby flop before
 sleep rises, and a short sleep pulse reaches iso about 0.4 ns wider.
-After power-up (supplies ramped over 1 us with rst_n low) and after a
-10 us standby, the first write in the first cycle is right at every
-corner (wake bench, section 2).
+After power-up and after a 10 us standby, the first write in the first
+cycle is right at every corner (wake bench, section 2). Power-up:
+supplies ramped over at least 1 us with rst_n low, first access at least
+60 ns after the ramp ends (wake bench). After a much faster ramp the
+first writes of 1 were seen to fail at ss_cold.
 
 | Port      | Dir    | Width | Function                                        |
 |-----------|--------|-------|-------------------------------------------------|
@@ -295,16 +297,18 @@ dout checked before every edge) with the measured parameters. With no
 plusargs the model takes its built-in parameters, the typical corner's of
 the datasheet's section 8, and the project's row model_default_access
 holds that read access within 10% of the same bench's typical transistor
-access. The results of the CI run are given below (model figures from the block testbenches,
-transistor figures from the extracted core with the rest schematic).
+access. The results of the clean-clone CI run of 2026-12-25 01:06 (the
+CI run of section 2, from which the datasheet's section 8 is written) are
+given below, model figures from the block testbenches and transistor
+figures from the extracted core with the rest schematic.
 
 | Corner  | Model access | Transistor access | Error | t_write | leak0, leak1 (a cell) | Wrong reads |
 |---------|--------------|-------------------|-------|---------|-----------------------|-------------|
-| tt      | 2.25 ns      | 2.21 ns           | 1.7%  | 1.70 ns | 0.46, 0.073 nA        | 0 of 10,000 |
-| ss_cold | 3.45 ns      | 3.44 ns           | 0.3%  | 3.05 ns | 0.033, 0.0085 nA      | 0 of 10,000 |
-| ss_hot  | 3.57 ns      | 3.55 ns           | 0.8%  | 2.81 ns | 0.74, 0.17 nA         | 0 of 10,000 |
-| ff_hot  | 1.70 ns      | 1.69 ns           | 0.6%  | 1.04 ns | 17.1, 6.6 nA          | 0 of 10,000 |
-| sf_cold | 2.78 ns      | 2.75 ns           | 1.2%  | 2.72 ns | 0.049, 0.025 nA       | 0 of 10,000 |
+| tt      | 1.92 ns      | 1.88 ns           | 2.1%  | 1.70 ns | 0.46, 0.073 nA        | 0 of 10,000 |
+| ss_cold | 3.01 ns      | 3.01 ns           | 0.1%  | 3.05 ns | 0.033, 0.0085 nA      | 0 of 10,000 |
+| ss_hot  | 3.05 ns      | 3.03 ns           | 0.9%  | 2.81 ns | 0.74, 0.17 nA         | 0 of 10,000 |
+| ff_hot  | 1.41 ns      | 1.40 ns           | 0.8%  | 1.04 ns | 17, 6.6 nA            | 0 of 10,000 |
+| sf_cold | 2.39 ns      | 2.35 ns           | 1.5%  | 2.71 ns | 0.049, 0.025 nA       | 0 of 10,000 |
 
 The controller's logic bench (`logic`, benches/logic/) drives the model
 with 50,000 random cycles of reads, writes, idle cycles, standby spans and
