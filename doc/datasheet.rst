@@ -244,19 +244,19 @@ extraction ("extracted layout"). The model's figures are marked as such.
 
 .. datasheet: begin run
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 The tables and plots of sections 5 to 10 were written by scripts/datasheet.py
-from the clean-clone CI run of 2026-12-25 01:06:
-/tmp/ci8.vCkY/kearam/build/signoff/kearam (SIGNOFF OPEN) and
-/tmp/ci8.vCkY/kearam/build/signoff/kearam_core (SIGNOFF PASS). The records of
-the design benches in section 6 are named where they are used.
+from the clean-clone CI run of 2026-12-25 12:07:
+/tmp/ci-clone/build/signoff/kearam (SIGNOFF OPEN) and
+/tmp/ci-clone/build/signoff/kearam_core (SIGNOFF PASS). The records of the
+design benches in section 6 are named where they are used.
 
 .. datasheet: end run
 
 .. datasheet: begin corners
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 The corners of the sign-off runs are listed below.
 
@@ -283,9 +283,9 @@ bits, with every cell at 0 and then at 1.
 
 .. datasheet: begin electrical
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
-The characteristics below are from the clean-clone CI run of 2026-12-25 01:06.
+The characteristics below are from the clean-clone CI run of 2026-12-25 12:07.
 The read margins are the mean less three sigma of 40 mismatch samples at each
 corner, and every other figure is from one run without mismatch. A corner at
 which a row is not simulated reads 'not run'. The last column gives the
@@ -314,7 +314,7 @@ Write time                              ns     none         1.70      3.05      
    :width: 75%
 
    Read access from the clock edge to the last dout bit over the corners
-   (clean-clone CI run of 2026-12-25 01:06). The row's figure is from the
+   (clean-clone CI run of 2026-12-25 12:07). The row's figure is from the
    extracted core, the others from the model bench.
 
 .. figure:: datasheet_margin.png
@@ -322,23 +322,23 @@ Write time                              ns     none         1.70      3.05      
 
    Read margin, the mean less three sigma of the mismatch samples at each
    corner, for a read of 0 and a read of 1 (readpath bench, extracted core,
-   clean-clone CI run of 2026-12-25 01:06).
+   clean-clone CI run of 2026-12-25 12:07).
 
 .. figure:: datasheet_margin_samples.png
    :width: 75%
 
    Read margins of the 40 mismatch samples at sf_cold, where the read-0 margin
    is lowest (readpath bench, extracted core, clean-clone CI run of 2026-12-25
-   01:06). The dotted lines are the mean less three sigma.
+   12:07). The dotted lines are the mean less three sigma.
 
 .. datasheet: end electrical
 
 .. datasheet: begin leakage
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 The standby current at ff_hot is split by supply below (leakage bench,
-extracted core, clean-clone CI run of 2026-12-25 01:06). The periphery part
+extracted core, clean-clone CI run of 2026-12-25 12:07). The periphery part
 includes the current that the bitlines feed into the cells.
 
 ==========  ==========  ==============  ===============  ============
@@ -374,11 +374,11 @@ corner (doc/notes/strike_sizing.rst).
 
 .. datasheet: begin strike
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 Each sensitive node of cell (15, 15) is struck in hold with 200 fC, and the
 read of row 15 begins 5.4 ns after the strike (strike bench, extracted core,
-clean-clone CI run of 2026-12-25 01:06). A cell of the table gives the read
+clean-clone CI run of 2026-12-25 12:07). A cell of the table gives the read
 and, for a right read, the time in ns from the strike's start until q stays
 within 10% of its rail.
 
@@ -417,7 +417,7 @@ a     0      up      right       right
    :width: 75%
 
    q of cell (15, 15) with q struck down in hold 1, at tt with 200 fC (strike
-   bench, extracted core, clean-clone CI run of 2026-12-25 01:06). The strike
+   bench, extracted core, clean-clone CI run of 2026-12-25 12:07). The strike
    begins at 5 ns and the read of row 15 at 10.4 ns. The dotted lines bound
    q's band of 10% about its rail, and the recovery time is the last time that
    q leaves it, 1.0 ns after the strike for this case.
@@ -430,7 +430,7 @@ decayed to its hold level.
 
 .. datasheet: begin hardened
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 A cell stays hardened against a downward strike on a only while b is still
 high after its last write. The hardening bench writes 1, strikes a down with
@@ -452,7 +452,7 @@ take it below ground and open n6 in every cell of its column.
 
 .. datasheet: begin standby_strike
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 In standby the write bitline of the critical column is struck with 200 fC, and
 ce then rises (``make standby-strike-bench``, runs/standby_strike_bench.txt,
@@ -494,11 +494,11 @@ end.
 
 .. datasheet: begin layout
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 The drawn core's size and its checks in the clean-clone CI run of 2026-12-25
-01:06 are listed below (/tmp/ci8.vCkY/kearam/build/signoff/kearam_core,
-report.json, and the layout that the run read).
+12:07 are listed below (/tmp/ci-clone/build/signoff/kearam_core, report.json,
+and the layout that the run read).
 
 =========================  ============
 Item                       Value
@@ -580,10 +580,10 @@ access within 10% of the typical transistor access of the same bench.
 
 .. datasheet: begin model
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 The parameters that the model bench measured at each corner (extracted core,
-clean-clone CI run of 2026-12-25 01:06) are listed below.
+clean-clone CI run of 2026-12-25 12:07) are listed below.
 
 =============  ====  =====  =======  ======  ======  =======  ===========================================
 Parameter      Unit  tt     ss_cold  ss_hot  ff_hot  sf_cold  Measures
@@ -643,9 +643,9 @@ buffer drives every clock pin.
 
 .. datasheet: begin controller
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
-The controller's rows in the clean-clone CI run of 2026-12-25 01:06 are listed below.
+The controller's rows in the clean-clone CI run of 2026-12-25 12:07 are listed below.
 
 ===============  ====================  ============  ======
 Row              Limit                 Figure        Status
@@ -666,47 +666,48 @@ flow_violations  at most 0 violations  0 violations  met
 
 .. datasheet: begin rows
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
 Every row of the two sign-off configurations is listed below with its worst
-figure in the clean-clone CI run of 2026-12-25 01:06. A read margin's figure
+figure in the clean-clone CI run of 2026-12-25 12:07. A read margin's figure
 is the mean less three sigma of its samples.
 
-===================  ====================  ============  =============================  ==============
-Row                  Limit                 Figure        Where                          Status
-===================  ====================  ============  =============================  ==============
-function_typical     at most 0 bits        0 bits        tt                             met
-checkerboard         at most 0 bits        0 bits        tt                             met
-read_access          at most 5 ns          2.96 ns       ss_hot                         met
-read_access_stretch  at most 3.5 ns        2.96 ns       ss_hot                         met
-read_margin          at least 60 mV        113.5 mV      sf_cold, 3sigma of 40 samples  met
-strike               at most 0 reads       6 reads       ff_hot charge=2e-13            unmet, pending
-strike_stretch       at most 0 reads       6 reads       ff_hot charge=5e-13            unmet, stretch
-standby_leakage      at most 10 nA         21.4 nA       ff_hot                         unmet, pending
-read_energy          at most 3 pJ          2.93 pJ       tt                             met
-model_access         at most 10%           2.1%          tt                             met
-logic_bench          at most 0 checks      0 checks      tt                             met
-logic_reset          at most 0 outputs     0 outputs     tt                             met
-flow_setup_slow      at least 0 ns         0.037 ns      tt                             met
-flow_hold_slow       at least 0 ns         0.21 ns       tt                             met
-flow_setup_fast      at least 0 ns         0.37 ns       tt                             met
-flow_hold_fast       at least 0 ns         0.18 ns       tt                             met
-flow_violations      at most 0 violations  0 violations  tt                             met
-read_margin_one      at least 60 mV        154.4 mV      ss_hot, 3sigma of 40 samples   met
-strike_recovery      at most 2 ns          15.00 ns      tt charge=2e-13                unmet, pending
-model_read_access    at most 5 ns          3.05 ns       ss_hot                         met
-model_pattern        at most 0 reads       0 reads       tt                             met
-wake_errors          at most 0 bits        0 bits        tt                             met
-core_function        at most 0 bits        0 bits        tt                             met
-===================  ====================  ============  =============================  ==============
+====================  ====================  ============  =============================  ==============
+Row                   Limit                 Figure        Where                          Status
+====================  ====================  ============  =============================  ==============
+function_typical      at most 0 bits        0 bits        tt                             met
+checkerboard          at most 0 bits        0 bits        tt                             met
+read_access           at most 5 ns          2.96 ns       ss_hot                         met
+read_access_stretch   at most 3.5 ns        2.96 ns       ss_hot                         met
+read_margin           at least 60 mV        113.5 mV      sf_cold, 3sigma of 40 samples  met
+strike                at most 0 reads       6 reads       ff_hot charge=2e-13            unmet, pending
+strike_stretch        at most 0 reads       6 reads       ff_hot charge=5e-13            unmet, stretch
+standby_leakage       at most 10 nA         21.4 nA       ff_hot                         unmet, pending
+read_energy           at most 3 pJ          2.93 pJ       tt                             met
+model_access          at most 10%           2.1%          tt                             met
+logic_bench           at most 0 checks      0 checks      tt                             met
+logic_reset           at most 0 outputs     0 outputs     tt                             met
+flow_setup_slow       at least 0 ns         0.037 ns      tt                             met
+flow_hold_slow        at least 0 ns         0.21 ns       tt                             met
+flow_setup_fast       at least 0 ns         0.37 ns       tt                             met
+flow_hold_fast        at least 0 ns         0.18 ns       tt                             met
+flow_violations       at most 0 violations  0 violations  tt                             met
+read_margin_one       at least 60 mV        154.4 mV      ss_hot, 3sigma of 40 samples   met
+strike_recovery       at most 2 ns          15.00 ns      tt charge=2e-13                unmet, pending
+model_read_access     at most 5 ns          3.05 ns       ss_hot                         met
+model_pattern         at most 0 reads       0 reads       tt                             met
+model_default_access  at most 10%           2.3%          tt                             met
+wake_errors           at most 0 bits        0 bits        tt                             met
+core_function         at most 0 bits        0 bits        tt                             met
+====================  ====================  ============  =============================  ==============
 
 .. datasheet: end rows
 
 .. datasheet: begin unmet
 
-.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 01:06; edit the script, not this block.
+.. Written by scripts/datasheet.py from the clean-clone CI run of 2026-12-25 12:07; edit the script, not this block.
 
-The rows below are unmet in the clean-clone CI run of 2026-12-25 01:06. Each
+The rows below are unmet in the clean-clone CI run of 2026-12-25 12:07. Each
 is given with its figure in that run and the reason that signoff/pending
 records.
 
@@ -804,19 +805,20 @@ The parts of the project that are not built or not met outside the rows are list
        through the accesses and the entry, as the wake deck's guide holds
        them, are the lead not yet built; doc/notes/standby_wake.rst
    * - ci_time
-     - the clean-clone CI run of 2026-12-25 01:06 took 56.5 minutes, over the
-       45 allowed, with macro runs of 19.3 to 21.5 minutes against the 20
-       allowed a run (22.3 to 24.8 in the run of 2026-12-24 22:04, 56.0
-       minutes, and over the bench's former 25-minute time-out at four corners
-       in the run of 2026-12-25 00:01); its runs add up to about 400 CPU
-       minutes, of which the read margins' 200 runs (40 mismatch samples at
-       five corners) take 120 and the five macro runs 105, so eight cores
-       cannot finish under about 50 minutes; the runs before: 54.9 (2026-12-24
-       19:02, red), 45.2, 46.0, 46.1 and 48.4 minutes; four recorded attempts
-       (strike steps and readpath stubs, core steps and no plain Newton start,
-       the aimed offset search with trapezoidal core steps and the core at
-       nice 19, and the ones not taken: wider macro steps, cshunt, xmu, clock
-       gates, nodeset), doc/notes/ci_time.rst
+     - the clean-clone CI run of 2026-12-25 12:07 took 58.3 minutes, over the
+       45 allowed, with macro runs of 26.1 to 28.7 minutes against the 20
+       allowed a run (19.3 to 21.5 in the run of 2026-12-25 01:06, 56.5
+       minutes, 22.3 to 24.8 in the run of 2026-12-24 22:04, 56.0 minutes, and
+       over the bench's former 25-minute time-out at four corners in the run
+       of 2026-12-25 00:01); its runs add up to about 450 CPU minutes, of
+       which the read margins' 200 runs (40 mismatch samples at five corners)
+       take 141 and the five macro runs 139, so eight cores cannot finish
+       under about 56 minutes; the runs before: 54.9 (2026-12-24 19:02, red),
+       45.2, 46.0, 46.1 and 48.4 minutes; four recorded attempts (strike steps
+       and readpath stubs, core steps and no plain Newton start, the aimed
+       offset search with trapezoidal core steps and the core at nice 19, and
+       the ones not taken: wider macro steps, cshunt, xmu, clock gates,
+       nodeset), doc/notes/ci_time.rst
    * - wide_pmos_fingers
      - the kit's PMOS model gives less current above about 12 um in one finger
        at ss (a 32 um device less than an 8 um one, DC run by hand of

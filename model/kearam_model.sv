@@ -22,7 +22,7 @@ module kearam_model (
   // Each delay is measured by a block bench at the corner and given as a
   // plusarg (+t_decode_ns=0.72). The defaults are the typical corner's,
   // from the model bench at tt of the clean-clone CI run of 2026-12-25
-  // 01:06 (extracted core, the rest schematic) as the datasheet's section
+  // 12:07 (extracted core, the rest schematic) as the datasheet's section
   // 8 prints them; t_iso is the isolation delay at tt.
   real t_address_ns  = 0.55;   // clk to predecoder outputs
   real t_decode_ns   = 0.72;   // clk to wordline enable at the NAND3s

@@ -236,3 +236,7 @@ Failure 6: the macro runs past their time-out
    20 minutes allowed stays the miss that ci_time records. With it the
    clean-clone CI run of 2026-12-25 01:06 was green in 56.5 minutes, about
    400 CPU minutes, with macro runs of 19.3 to 21.5 minutes.
+   The clean-clone CI run of 2026-12-25 12:07, on the same circuits with
+   a second, built-in model run in the model bench, was green in 58.3
+   minutes, about 450 CPU minutes, with macro runs of 26.1 to 28.7
+   minutes and the read margins' runs at 141 CPU minutes.

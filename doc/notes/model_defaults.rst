@@ -18,4 +18,5 @@ Fix
    from the same run as that section. The model bench also runs the model
    with no plusargs, and the project's row model_default_access holds that
    access to 10% of the typical transistor access: 2.25% (signoff sim of
-   the model bench at tt, 2026-12-25 12:00).
+   the model bench at tt, 2026-12-25 12:00, and the clean-clone CI run of
+   2026-12-25 12:07).

@@ -81,9 +81,9 @@ place: column 15, its periphery and the replica column are simulated from
 the core's extraction, and the rest of the macro from the schematic with
 estimated wire loads ("extracted core" below; signoff's table calls such a
 mixed deck "schematic"). "CI run" is a clean-clone run of `.ci/run` on 8
-cores started at 01:06 on 2026-12-25, which ended in 56.5 minutes with
+cores started at 12:07 on 2026-12-25, which ended in 58.3 minutes with
 `SIGNOFF OPEN` for kearam and `SIGNOFF PASS` for kearam_core, and passed
-its datasheet check; the run of 2026-12-24 22:04 gave the same figures. The read margins are mean less three sigma
+its datasheet check; the run of 2026-12-25 01:06 gave the same figures. The read margins are mean less three sigma
 of 40 mismatch samples at a corner. The model's figures are from the
 real-number model fed by the block testbenches (section 4), the flow's
 from OpenSTA on the routed controller. The datasheet (doc/datasheet.rst)
@@ -107,7 +107,7 @@ gives them per corner.
 | model_access             | at most 10%    | all five | 2.1, 0.1, 0.9, 0.8, 1.5% (tt, ss_cold, ss_hot, ff_hot, sf_cold) | CI run |
 | model_read_access        | at most 5 ns   | ss_cold, ss_hot | 3.01 ns, 3.05 ns (model)          | CI run |
 | model_pattern            | 0 wrong reads  | all five | 0 of 10,000 accesses at each (model)     | CI run |
-| model_default_access     | at most 10%    | tt       | 2.25%, built-in parameters (model)       | sim of 2026-12-25 12:00 |
+| model_default_access     | at most 10%    | tt       | 2.25%, built-in parameters (model)       | CI run |
 | logic_bench              | 0 failures     | (RTL)    | 0                                        | CI run |
 | logic_reset              | 0 unknowns     | (RTL, gates) | 0                                    | CI run |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | slow Liberty | 0.037 ns, 0.205 ns            | CI run |
@@ -122,10 +122,10 @@ from a settled precharge, with rbl and ref checked within 10 mV of the
 supply. The offset search aims its first draw on rbl15 at 0 mV of input,
 which also calibrates the line from draw to input, and then halves a
 bracket of plus and minus 96 mV of input five times more
-(doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.2 to
-9.3 mV over the corners, its mean -6.4 mV (ff_hot) to -30.6 mV (sf_cold),
+(doc/notes/offset_search.rst). In the CI run the offset's sigma was 7.4 to
+9.2 mV over the corners, its mean -6.4 mV (ff_hot) to -30.5 mV (sf_cold),
 its samples between -48.7 and +11.8 mV, and each search's last interval
-was 2.7 to 3.4 mV wide. The readpath deck reads the row beside the core
+was 2.9 to 7.5 mV wide. The readpath deck reads the row beside the core
 from read stubs, which moved every later device's mismatch draw, so the
 samples differ from those of runs before 2026-12-24 05:47 (read 0 at
 sf_cold was 121.0 mV on the old draws, 112.5 mV on the new with seven
@@ -149,26 +149,27 @@ priority (nice 19), on the core that kearam left.
 
 | Bench    | Runs in CI | Minutes a run      | CPU minutes |
 |----------|------------|--------------------|-------------|
-| macro    | 5          | 19.3 to 21.5       | 105         |
-| readpath | 200        | 0.48 to 0.80       | 120         |
-| strike   | 10         | 2.7 to 7.7         | 39          |
-| wake     | 5          | 7.8 to 8.4         | 41          |
-| model    | 5          | 3.2 to 4.4         | 19          |
-| leakage  | 1          | 10.8               | 11          |
-| access   | 2          | 3.2 to 3.6         | 7           |
-| energy   | 1          | 3.3                | 3           |
-| flow     | 1          | 1.3                | 1           |
+| macro    | 5          | 26.1 to 28.7       | 139         |
+| readpath | 200        | 0.43 to 1.13       | 141         |
+| strike   | 10         | 2.1 to 6.0         | 30          |
+| wake     | 5          | 5.6 to 6.1         | 29          |
+| model    | 5          | 2.6 to 3.5         | 15          |
+| leakage  | 1          | 8.4                | 8           |
+| access   | 2          | 3.6 to 4.4         | 8           |
+| energy   | 1          | 2.8                | 3           |
+| flow     | 1          | 1.1                | 1           |
 | logic    | 1          | 0.1                | 0.1         |
-| core     | 5          | 6.0 to 11.9 (two at a time, nice 19) | 51 |
-| faults   | 2 access runs, 2 model runs, logic, LVS of the core | about 3.5 for all | about 14 |
+| core     | 5          | 9.0 to 17.3 (two at a time, nice 19) | 69 |
+| faults   | 2 access runs, 2 model runs, logic, LVS of the core | about 2.7 for all | about 9 |
 
-The run took 56.5 minutes of wall time, over the 45-minute limit, with
-about 400 minutes of runs in all, so eight cores cannot finish it under
-about 50 minutes. The wake runs, which start after every other row's,
-ended at 51.8 minutes. The macro runs took 19.3 to 21.5 minutes, so
-some passed the 20-minute limit; in the run of 2026-12-24 22:04
-they took 22.3 to 24.8 minutes, and in a run of 2026-12-25 00:01 four
-passed the bench's time-out, then 25 minutes, now 35. Both misses
+The run took 58.3 minutes of wall time, over the 45-minute limit, with
+about 450 minutes of runs in all, so eight cores cannot finish it under
+about 56 minutes. The wake runs, which start after every other row's,
+ended at 55.5 minutes. The macro runs took 26.1 to 28.7 minutes, so
+every one passed the 20-minute limit; in the run of 2026-12-25 01:06
+they took 19.3 to 21.5 minutes, in the run of 2026-12-24 22:04 22.3 to
+24.8, and in a run of 2026-12-25 00:01 four passed the bench's
+time-out, then 25 minutes, now 35. Both misses
 stand in signoff/pending as ci_time, with the attempts in
 doc/notes/ci_time.rst. The run of 2026-12-24 19:02 took 54.9
 minutes and failed its datasheet check, since the leakage deck then ran
@@ -297,7 +298,7 @@ dout checked before every edge) with the measured parameters. With no
 plusargs the model takes its built-in parameters, the typical corner's of
 the datasheet's section 8, and the project's row model_default_access
 holds that read access within 10% of the same bench's typical transistor
-access. The results of the clean-clone CI run of 2026-12-25 01:06 (the
+access. The results of the clean-clone CI run of 2026-12-25 12:07 (the
 CI run of section 2, from which the datasheet's section 8 is written) are
 given below, model figures from the block testbenches and transistor
 figures from the extracted core with the rest schematic.
@@ -307,7 +308,7 @@ figures from the extracted core with the rest schematic.
 | tt      | 1.92 ns      | 1.88 ns           | 2.1%  | 1.70 ns | 0.46, 0.073 nA        | 0 of 10,000 |
 | ss_cold | 3.01 ns      | 3.01 ns           | 0.1%  | 3.05 ns | 0.033, 0.0085 nA      | 0 of 10,000 |
 | ss_hot  | 3.05 ns      | 3.03 ns           | 0.9%  | 2.81 ns | 0.74, 0.17 nA         | 0 of 10,000 |
-| ff_hot  | 1.41 ns      | 1.40 ns           | 0.8%  | 1.04 ns | 17, 6.6 nA            | 0 of 10,000 |
+| ff_hot  | 1.41 ns      | 1.40 ns           | 0.8%  | 1.04 ns | 17.1, 6.6 nA          | 0 of 10,000 |
 | sf_cold | 2.39 ns      | 2.35 ns           | 1.5%  | 2.71 ns | 0.049, 0.025 nA       | 0 of 10,000 |
 
 The controller's logic bench (`logic`, benches/logic/) drives the model
