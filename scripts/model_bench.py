@@ -184,34 +184,39 @@ def plusargs(parameters):
     return [f"+{name}={parameters[name]:.6g}" for name in PARAMETERS]
 
 
-def run_model(folder, parameters, name="model"):
-    """The model's figures with the given parameters, or with its built-in set for None."""
+def run_tool(command, folder, log):
+    """The command's standard output, with both outputs appended to log."""
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not installed") from None
+    with log.open("a") as handle:
+        handle.write(f"$ {' '.join(command)}\n{done.stdout}{done.stderr}")
+    if done.returncode != 0:
+        raise BenchError(f"{command[0]} exit code {done.returncode} (see {log})")
+    return done.stdout
+
+
+def run_model(folder, parameters):
+    """The model's figures with the measured parameters, and with its built-in set (no plusargs)."""
     sources = [ROOT / path for path in MODEL_SOURCES]
     for path in sources:
         if not path.is_file():
             raise BenchError(f"missing model source {path}")
-    program = folder / f"{name}.vvp"
+    program = folder / "pattern.vvp"
     program.unlink(missing_ok=True)
-    log = folder / f"{name}.log"
+    log = folder / "model.log"
     log.write_text("")
-    arguments = []
-    if parameters is not None:
-        arguments = plusargs(parameters)
-        (folder / "parameters.txt").write_text("\n".join(arguments) + "\n")
+    default_log = folder / "model_default.log"
+    default_log.write_text("")
+    arguments = plusargs(parameters)
+    (folder / "parameters.txt").write_text("\n".join(arguments) + "\n")
 
-    commands = (["iverilog", "-g2012", "-o", str(program)] + [str(path) for path in sources],
-                ["vvp", "-n", str(program)] + arguments)
-    for command in commands:
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        except FileNotFoundError:
-            raise BenchError(f"{command[0]} is not installed") from None
-        printed = done.stdout
-        with log.open("a") as handle:
-            handle.write(f"$ {' '.join(command)}\n{done.stdout}{done.stderr}")
-        if done.returncode != 0:
-            raise BenchError(f"{command[0]} exit code {done.returncode} (see {log})")
-    return parse_figures(printed, MODEL_FIGURES, str(log))
+    run_tool(["iverilog", "-g2012", "-o", str(program)] + [str(path) for path in sources], folder, log)
+    measured = run_tool(["vvp", "-n", str(program)] + arguments, folder, log)
+    built_in = run_tool(["vvp", "-n", str(program)], folder, default_log)
+    return (parse_figures(measured, MODEL_FIGURES, str(log)),
+            parse_figures(built_in, MODEL_FIGURES, str(default_log)))
 
 
 # ------------------------------------------------------------------------------
@@ -243,8 +248,7 @@ def bench():
         for key, value in run_deck(name, folder, paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"]).items():
             figures.setdefault(key, value)
 
-    model = run_model(folder, figures)
-    default = run_model(folder, None, "model_default")
+    model, default = run_model(folder, figures)
     result = {
         "access_error_pct":  access_error_pct(model["access_ns"], figures["tran_access_ns"]),
         "access_ns":         model["access_ns"],
